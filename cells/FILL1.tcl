@@ -1,0 +1,1 @@
+cell FILL1 fill sites 1

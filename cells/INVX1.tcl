@@ -1,0 +1,1 @@
+cell INVX1 inverter drive 1

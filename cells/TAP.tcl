@@ -1,0 +1,1 @@
+cell TAP tap sites 2

@@ -1,0 +1,81 @@
+# SICLE template and device constants, all lengths in nm
+
+namespace eval template {
+    variable kit ihp-sg13g2
+    variable nmos sg13_lv_nmos
+    variable pmos sg13_lv_pmos
+
+    # cell frame
+    variable height 5040
+    variable site 480
+    variable track 420
+    variable rail 440
+    variable middle 2520
+
+    # tap strips, centred on the cell edges like the rails
+    variable strip 300
+
+    # a lower gap is refused; this is a latchup margin above the kit's 620
+    variable gap_min 960
+    variable gap_max 2000
+
+    # device rows start this far from the cell edges
+    variable row_edge 480
+
+    # device sizes
+    variable length 130
+    variable width_min 150
+    variable inverter_n 800
+    variable inverter_p 1200
+    variable stack_n {2 1000 3 1200 4 1400}
+    variable stack_p {2 1500 3 1560 4 1560}
+    variable keeper_width 150
+    # series keeper devices: n fights the p stack, p fights the n stack
+    variable keeper_n {2 3 3 4 4 5}
+    variable keeper_p {2 2 3 3 4 3}
+    variable tie_diode_n 300
+    variable tie_diode_p 450
+    variable tie_out_n 700
+    variable tie_out_p 1000
+
+    # SG13G2 layout rules used by the drawing (SG13G2 layout rules, sections 5.5 to 5.19)
+    variable activ_space 210
+    variable activ_extension 230
+    variable gate_endcap 180
+    variable poly_space 180
+    variable poly_to_activ 70
+    variable cont 160
+    variable cont_space 180
+    variable cont_in_activ 70
+    variable cont_in_poly 70
+    variable cont_to_poly 110
+    variable polycont_to_activ 140
+    variable metal_width 160
+    variable metal_space 180
+    variable metal_endcap 50
+    variable pin_width 210
+    variable pin_height 440
+    variable nwell_tie_enclosure 240
+    variable nwell_ptie_margin 310
+    variable implant_space 310
+    variable implant_over_tie 30
+    variable psd_over_pdiff 180
+    variable psd_over_pgate 300
+    variable psd_to_ntie 30
+}
+
+proc template::site_centre {k} {
+    variable site
+    return [expr {$site / 2 + $k * $site}]
+}
+
+proc template::check_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        error "unknown kit '$name': SICLE cells are drawn for $kit only"
+    }
+    if {[info exists ::env(PDK_ROOT)] && ![file isdirectory [file join $::env(PDK_ROOT) $name]]} {
+        error "kit $name not found under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    return $name
+}
