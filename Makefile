@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= ihp-sg13g2
+export PDK
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD := $(CURDIR)/build
+
+CELLS := INVX1 C2X1 TIE TAP FILL1
+GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl
+
+CDL := $(CELLS:%=build/cdl/%.cdl)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all cdl layout views check test signoff pending variants clean
+
+all: cdl layout
+
+cdl: $(CDL)
+
+layout: $(GDS) build/lef/SicleSite.lef
+
+build/cdl/%.cdl: cells/%.tcl generator/cdl.tcl $(GENERATOR)
+	tclsh generator/cdl.tcl build/cdl $<
+
+# one Magic run and run folder per cell, so that make -j keeps them apart
+build/gds/%.gds: cells/%.tcl generator/layout.tcl $(GENERATOR)
+	mkdir -p build/run/$*
+	cd build/run/$* && SICLE_CELLS=$(CURDIR)/$< SICLE_BUILD=$(BUILD) $(MAGIC) $(CURDIR)/generator/layout.tcl > layout.log 2>&1 \
+		|| { cat layout.log; exit 1; }
+	@grep -E '^(magic drc|layout):' build/run/$*/layout.log || true
+	@test -f build/lef/$*.lef && test -f build/ext/$*.spice
+
+build/lef/SicleSite.lef: $(GDS)
+
+# the committed views, refreshed from a build
+views: all
+	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cdl/
+
+test:
+	tclsh tests/all.tcl
+
+variants:
+	$(MAKE) -f tests/variants.mk
+
+signoff: all
+	signoff run signoff/sicle.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: test all variants
+	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build
