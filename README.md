@@ -1,0 +1,41 @@
+# SICLE
+
+SICLE is a library of C-elements, an arbiter and their support cells for the IHP SG13G2 process, for self-timed control that must switch faster than C-elements built from sg13g2_stdcell gates. The cells use sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um on a 1.2 V supply, and sit on a template of their own, 5.04 um high on a 0.48 um site (SicleSite), which does not abut the kit's cells.
+
+Each cell is one parameter line in `cells/`. A Tcl generator turns it into a topology, from which `generator/cdl.tcl` writes the CDL schematic and `generator/layout.tcl`, run in Magic with the kit's magicrc, draws the layout and writes GDS, LEF and an ext2spice netlist.
+
+## Cells
+
+| Cell | Ports | Function |
+|---|---|---|
+| INVX1 | A, Y | Y = !A |
+| C2X1 | A, B, Y | Y rises when A and B are 1, falls when both are 0, else holds |
+| TIE | HI, LO | HI = 1, LO = 0 |
+| TAP | none | well and substrate ties over the whole cell |
+| FILL1 | none | one site of rails, wells and tap strips |
+
+The cells still to come are listed in `signoff/pending`.
+
+## Tools
+
+The build needs Magic, Netgen, KLayout, ngspice 45, tclsh 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Sign-off needs the `signoff` command, which the project does not ship. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sicle.toml` signs the library off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
+
+## Commands
+
+    make            # builds the library: CDL, GDS, LEF and extracted netlists in build/
+    make check      # unit tests, every cell rebuilt, the 4-input variant through LVS,
+                    # signoff run signoff/sicle.toml, then signoff/pending printed
+
+`make check` fails when signoff ends in FAIL or ERROR. `make views` copies the LEF and CDL just built into `lef/` and `cdl/`, which signoff compares with the next build.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one parameter line for each cell |
+| generator/ | template constants, topology, placement and routing, CDL writer, Magic layout script |
+| benches/ | ngspice benches and their drivers |
+| lef/, cdl/ | committed views, each written by the generator |
+| signoff/ | sicle.toml, the locked sicle.limits.toml, and pending |
+| tests/ | tcltest files run by tests/all.tcl, cases/ with inputs the project writes, fixtures/ |
+| doc/ | template, characterisation and design review notes |
