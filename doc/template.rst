@@ -27,14 +27,14 @@ The tie strips sit under the rails, so every cell carries its own substrate and 
 Device rows
 -----------
 
-The n-to-p gap is centred on y = 2.52 um, the middle Metal1 track. The nMOS devices hang below the gap and the pMOS devices stand above it, each aligned to the gap side, so a device of any width keeps the gap set by the cell's ``np_gap`` parameter exactly. Devices must stay 0.48 um clear of the cell edges, which leaves 1.56 um for the widest nMOS and the widest pMOS at the minimum gap. A wider gap leaves correspondingly less, and the generator refuses a device that does not fit.
+The n-to-p gap is centred on y = 2.52 um, the middle Metal1 track, or on the nearest other track at which both rows fit when a wide gap leaves too little room above or below (C2X1 drawn at a 1.20 um gap centres it on y = 2.10 um). The nMOS devices hang below the gap and the pMOS devices stand above it, each aligned to the gap side, so a device of any width keeps the gap set by the cell's ``np_gap`` parameter exactly. Devices must stay 0.48 um clear of the cell edges, which leaves 1.56 um for the widest nMOS and the widest pMOS at the minimum gap. A wider gap leaves correspondingly less, and the generator refuses a device that does not fit.
 
-Gate contacts and input pins sit on y = 2.52 um in the gap. Internal Metal1 runs on two horizontal tracks at y = 2.04 um and 3.00 um, one each side of the gap, and vertical Metal1 straps join the n and p drains of a net in one column. Wiring inside a cell uses only poly and Metal1, so Metal2 and above are free for the router. Gates of one net with no other gate between them share a poly bar in the gap and one contact.
+Gate contacts and input pins sit on the gap's centre line. Internal Metal1 runs on two horizontal tracks 0.48 um either side of it (y = 2.04 um and 3.00 um in the library cells), and vertical Metal1 straps join the n and p drains of a net in one column. Wiring inside a cell uses only poly and Metal1, so Metal2 and above are free for the router. Gates of one net with no other gate between them share a poly bar in the gap and one contact.
 
 Pins
 ----
 
-Every signal pin is Metal1, 0.21 um wide and centred on a site centre line (x = 0.24 + 0.48 k). It crosses at least one Metal1 track (y = 0.42 k) with at least 0.145 um of metal above and below the crossing, which holds a Via1 with its enclosure. Input pins are 0.21 um by 0.44 um pads around the gate contact at y = 2.52 um. Output pins are the drain straps, which cross the gap and with it the track at y = 2.52 um. VDD and VSS are the rails.
+Every signal pin is Metal1, 0.21 um wide and centred on a site centre line (x = 0.24 + 0.48 k). It crosses at least one Metal1 track (y = 0.42 k) with at least 0.145 um of metal above and below the crossing, which holds a Via1 with its enclosure. Input pins are 0.21 um by 0.44 um pads around the gate contact on the gap's centre track. Output pins are the drain straps, which cross the gap and with it that track. VDD and VSS are the rails.
 
 Cell edges
 ----------

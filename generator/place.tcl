@@ -7,10 +7,29 @@ namespace eval place {
     namespace import ::tcl::mathfunc::*
 }
 
+# the gap sits on the Metal1 track nearest the cell's middle at which both rows fit
 proc place::frame {circuit} {
     set gap [dict get $circuit params np_gap_nm]
-    set middle $::template::middle
     set half [expr {$gap / 2}]
+    set widest(n) 0
+    set widest(p) 0
+    foreach device [dict get $circuit devices] {
+        set type [dict get $device type]
+        set widest($type) [max $widest($type) [dict get $device w]]
+    }
+    set low [expr {$::template::row_edge + $widest(n) + $half}]
+    set high [expr {$::template::height - $::template::row_edge - $widest(p) - $half}]
+    set middle ""
+    foreach k {6 5 7 4 8} {
+        set y [expr {$k * $::template::track}]
+        if {$y >= $low && $y <= $high} {
+            set middle $y
+            break
+        }
+    }
+    if {$middle eq ""} {
+        error "[dict get $circuit name]: devices of [expr {$widest(n) / 1000.0}] and [expr {$widest(p) / 1000.0}] um do not fit at np_gap [dict get $circuit params np_gap] um"
+    }
     return [dict create middle $middle ntop [expr {$middle - $half}] pbottom [expr {$middle + $half}]]
 }
 
@@ -274,7 +293,7 @@ proc place::metal_conflicts {shapes} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             set b [lindex $shapes $j]
             if {[lindex $a 5] eq [lindex $b 5] || [lindex $a 0] ne "m1" || [lindex $b 0] ne "m1"} continue
-            if {[separation $a $b] < $::template::metal_space - 0.5} {
+            if {[separation $a $b] < $::template::metal_space} {
                 lappend found [list $a $b]
             }
         }
@@ -658,7 +677,7 @@ proc place::metal {circuit frame terminals band pins nheights pheights centres s
                 set clear 1
                 foreach shape $shapes {
                     if {[lindex $shape 5] eq $net || [lindex $shape 0] ne "m1"} continue
-                    if {[separation $trial $shape] < $::template::metal_space - 0.5} {set clear 0; break}
+                    if {[separation $trial $shape] < $::template::metal_space} {set clear 0; break}
                 }
                 if {!$clear} break
                 lappend chosen $y

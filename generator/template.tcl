@@ -10,7 +10,6 @@ namespace eval template {
     variable site 480
     variable track 420
     variable rail 440
-    variable middle 2520
 
     # tap strips, centred on the cell edges like the rails
     variable strip 300

@@ -2,12 +2,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 OUT := $(CURDIR)/build/variants
-VARIANTS := C4TEST
+VARIANTS := C4TEST CGAP120
 GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl generator/layout.tcl generator/cdl.tcl
 
 .PHONY: all
 .SECONDARY:
-all: $(VARIANTS:%=build/variants/extracted/%.ok)
+all: $(VARIANTS:%=build/variants/gds/%.gds) $(VARIANTS:%=build/variants/cdl/%.cdl)
+	signoff run tests/cases/variants.toml --only drc,lvs -v
 
 build/variants/cdl/%.cdl: tests/cases/%.tcl $(GENERATOR)
 	tclsh generator/cdl.tcl build/variants/cdl $<
@@ -16,9 +17,3 @@ build/variants/gds/%.gds: tests/cases/%.tcl $(GENERATOR)
 	mkdir -p build/variants/run/$*
 	cd build/variants/run/$* && SICLE_CELLS=$(CURDIR)/$< SICLE_BUILD=$(OUT) $(MAGIC) $(CURDIR)/generator/layout.tcl > layout.log 2>&1 \
 		|| { cat layout.log; exit 1; }
-
-# signoff's match of layout against CDL; it exits non-zero on a mismatch
-build/variants/extracted/%.ok: build/variants/gds/%.gds build/variants/cdl/%.cdl
-	signoff extract tests/cases/variants.toml $*
-	mkdir -p build/variants/extracted
-	touch $@

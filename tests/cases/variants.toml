@@ -3,6 +3,7 @@ kit = "ihp-sg13g2"
 name = "variants"
 
 [library]
-cells = ["C4TEST"]
+cells = ["C4TEST", "CGAP120"]
 layout = "build/variants/gds/{cell}.gds"
 schematic = "build/variants/cdl/{cell}.cdl"
+lef = ["build/variants/lef/{cell}.lef", "build/variants/lef/SicleSite.lef"]

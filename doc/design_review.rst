@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and its findings R1 to R15 are carried into the plan. The table below keeps each finding with the test or run that covers it in this repository. A row whose part is not built yet names the step of the plan's order of work that must cover it, and the part stands in ``signoff/pending``.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A command bench that reads only GDS never reads $SIGNOFF_NETLIST, so signoff fails it and the np_gap fault is lost.
+     - The template command takes its cells from the ``.subckt`` lines of $SIGNOFF_NETLIST, lists every row cell and gives ``no_corners``.
+     - Not built. Step 7, with rules/template.lydrc (``brief:bench:template``).
+   * - R2
+     - serious
+     - ``signoff extract`` deletes its netlist on a mismatch, so a wiring fault stopped in its own build.
+     - ``make layout`` and ``make tables`` never call ``signoff extract``.
+     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). The faults that rely on it come in steps 4 to 6.
+   * - R3
+     - serious
+     - C2GX1 stores state only as charge on Y, so a model that holds the old level after an off phase fails logic.
+     - Hold after float is X in the statetable, the UDP and the intended function.
+     - Not built. Step 8, with C2GX1 (``brief:cell:C2GX1``). The topology already builds the gated form.
+   * - R4
+     - serious
+     - Without a keeper the core drifts to VDD, so only a held 1 at Y is lost. A fault on the pMOS keeper or on hold_low is never caught.
+     - The patch removes the nMOS keeper's drain contact and fails hold_high_C2X1. keeper_off_us is measured on a held 1.
+     - Not built. Step 5. In the drawn C2X1 the nMOS keeper shares its drain diffusion and contact with the pull-down stack, so the patch would cut the stack as well. Step 5 must give the keeper a drain contact of its own (``brief:fault:keeper_contact``).
+   * - R5
+     - serious
+     - A tau fit over the whole sweep reads half the true value when one latch node carries 0.1 to 0.2 fF more.
+     - Bisect for the balance skew s0 and fit against the log of the skew from s0 on the log-linear part.
+     - Not built. Step 6 (``brief:bench:mutex``).
+   * - R6
+     - serious
+     - CI planned for 120 minutes where the client allows 60 on two cores.
+     - One budget of 60 minutes on two cores, timed with ``taskset -c 0,1``.
+     - The CI times under ``taskset -c 0,1`` in doc/characterisation.rst. Later steps add their own times.
+   * - R7
+     - moderate
+     - A single minimum keeper out-fights a three-high stack.
+     - Keeper split and gated by the inputs, or series minimum devices at most a quarter of the weakest stack's current at ss.
+     - C2X1 uses series minimum devices (three nMOS, two pMOS). ``tclsh benches/keeper_fight.tcl C2X1 ss`` and its hand calculation in doc/characterisation.rst. C3X1 in step 8 (``brief:bench:keeper_fight_C3X1``).
+   * - R8
+     - moderate
+     - Under mutex_swap the delay measures find no crossing and the run is void instead of failing.
+     - Grant levels by ``meas ... find ... at=``, delays in ``may_fail``, the fit skips points without a delay.
+     - Not built. Step 6 (``brief:fault:mutex_swap``).
+   * - R9
+     - moderate
+     - The generator refuses np_gap below 0.96 um, so a patch through the parameter stops in the build.
+     - The patch changes the drawing code past the parameter check.
+     - The refusal is in tests/topology.test (0.95 um refused, 0.96 um accepted). The fault itself is step 7 (``brief:fault:np_gap``).
+   * - R10
+     - moderate
+     - The routed check stayed pending for two steps.
+     - Step 2 routes the first handshake block from LEF alone.
+     - Not built. Step 2 (``brief:block:handshake``, ``sicle:routed``).
+   * - R11
+     - moderate
+     - The held level, the losing grant's peak and the gap had no second method.
+     - A DC calculation of keeper against leakage, a second simulation of the filter stage, and C2X1 at np_gap 1.20 um reading 1.20 um.
+     - The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap). The template check's reading comes in step 7, the others in steps 5 and 6.
+   * - R12
+     - moderate
+     - A 1 ms hold transient at a 1 ns step takes over two CPU-hours for all patterns.
+     - 10 ns of settling, then a maximum step of 1 us.
+     - Not built. Step 5 (``brief:bench:hold``).
+   * - R13
+     - minor
+     - The corners promised worst and best wiring, which one extraction cannot give.
+     - Typical wiring at every corner.
+     - The corners table in doc/characterisation.rst.
+   * - R14
+     - minor
+     - Half-spacing at the edges would leave FILL1 and TAP without NWell or well ties.
+     - NWell, tie Activ and their implants run to the edges and merge.
+     - signoff's drc and abutment on FILL1 and TAP pass in ``signoff run signoff/sicle.toml``. The template check is step 7.
+   * - R15
+     - minor
+     - The gap margin was argued from gate contacts, and tracks were asked on every layer.
+     - The gap minimum is a latchup margin, and tracks are made on Metal1 to Metal5.
+     - The gap's reason is stated in doc/template.rst. The tracks come with flow/pnr.tcl in step 2.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan, with nothing simulated, gave two cases. Each was taken along with the first cells.
+
+**Mutex rows measured around zero skew.** A drawn arbiter has a balance skew s0 of a few picoseconds, so a sweep from 100 ps down to 1 fs around zero never comes near the metastable point, and the binding rows pass a filter that would fail there. Grant levels read at one instant also miss a losing grant that pulses and falls back. The rule for bench mutex is therefore that every run, each mismatch sample included, finds its own s0, counts grant errors over the sweep around s0 as well as around zero, and takes the loser's peak as the highest level of the losing grant over the whole transient. The arbiter is not built yet, so the case stays open as ``brief:case:mutex_balance`` until step 6.
+
+**C2GX1 loses a held level.** With the cell enabled, A = B = 1 drives Y to 0, and after B falls both stacks are off and Y is stored charge alone. ``benches/c2gx1_hold_drift.sp`` simulates the gated topology as a schematic with 2 fF on Y at ss (mos_ss, 1.08 V, 125 C). Y crosses 10% of the supply 1.06 us after B falls, half the supply after 7.3 us, and stands at 1.04 V after 1 ms, so the held 0 becomes a 1 with no input event. The case holds for the plan. The rule for C2GX1 is that bench hold measures its hold time for both levels at every corner, the least goes to the datasheet as a usage limit, and the Verilog model gives X on Y when a hold outlasts it. The cell is not built yet, so the case stays open as ``brief:case:c2gx1_hold`` until step 8.

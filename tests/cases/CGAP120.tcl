@@ -1,0 +1,1 @@
+cell CGAP120 celement inputs 2 keeper on drive 1 np_gap 1.20

@@ -1,0 +1,125 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches keeper_fight.tcl]
+
+set flipped {fall 1 rise 1}
+
+proc verdict {ratios flips} {
+    set verdict [keeper_fight::judge $ratios $flips]
+    return [list [dict get $verdict pass] [dict get $verdict ratio_max]]
+}
+
+proc figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return $figures
+}
+
+# judging
+test keeper_fight-judge-at-limit {a ratio of exactly 0.25 passes} -body {
+    verdict {fall 0.1 rise 0.25} $flipped
+} -result {1 0.25}
+
+test keeper_fight-judge-past-limit {a ratio of 0.2501 fails} -body {
+    verdict {fall 0.1 rise 0.2501} $flipped
+} -result {0 0.2501}
+
+test keeper_fight-judge-largest-second {the larger ratio is judged when it comes second} -body {
+    verdict {fall 0.1 rise 0.3} $flipped
+} -result {0 0.3}
+
+test keeper_fight-judge-largest-first {the larger ratio is judged when it comes first} -body {
+    verdict {fall 0.3 rise 0.1} $flipped
+} -result {0 0.3}
+
+test keeper_fight-judge-no-flip {a cell that does not flip fails} -body {
+    list [verdict {fall 0.1 rise 0.2} {fall 1 rise 0}] [verdict {fall 0.1 rise 0.2} {fall 0 rise 1}]
+} -result {{0 0.2} {0 0.2}}
+
+test keeper_fight-judge-flip-missing {a missing or garbled flip reading fails} -body {
+    list [verdict {fall 0.1 rise 0.2} {fall 1}] [verdict {fall 0.1 rise 0.2} {fall 1 rise yes}] \
+        [verdict {fall 0.1 rise 0.2} {fall 1 rise ""}]
+} -result {{0 0.2} {0 0.2} {0 0.2}}
+
+test keeper_fight-judge-ratio-garbled {a missing, empty or non-numeric ratio fails} -body {
+    set verdicts {}
+    foreach ratios {{fall 0.1} {fall 0.1 rise ""} {fall 0.1 rise abc} {fall 0.1 rise nan} {fall 0.1 rise 0.2.1}} {
+        lappend verdicts [verdict $ratios $flipped]
+    }
+    set verdicts
+} -result {{0 {}} {0 {}} {0 {}} {0 {}} {0 {}}}
+
+test keeper_fight-judge-problem {a failure names the edge and the limit} -body {
+    dict get [keeper_fight::judge {fall 0.1 rise 0.3} $flipped] problems
+} -result {{X rising: the keeper carries 0.3 of the stack's current, above 0.25}}
+
+# ngspice logs
+test keeper_fight-parse-good {numbers and failed measurements are read} -body {
+    keeper_fight::parse "No. of Data Rows : 1\nstack_current = 7.4e-05\n\
+        meas tran core_rise when v(y)=0.972 rise=1 failed!\n\
+        delay_fall          =  1.05e-10 targ=  1.13e-09 trig=  1.02e-09\n" {stack_current core_rise delay_fall}
+} -result {stack_current 7.4e-05 core_rise failed delay_fall 1.05e-10}
+
+test keeper_fight-parse-garbled-number {a garbled number is refused} -body {
+    keeper_fight::parse "stack_current = 7.4e-0x5\nkeeper_current = 1.6e-05\n" {stack_current keeper_current}
+} -returnCodes error -result {measurement stack_current reads '7.4e-0x5', not a number}
+
+test keeper_fight-parse-empty-value {an empty value is refused} -body {
+    keeper_fight::parse "stack_current =\nkeeper_current = 1.6e-05\n" {stack_current keeper_current}
+} -returnCodes error -result {measurement stack_current reads '', not a number}
+
+test keeper_fight-parse-missing {a measurement missing from the log is refused} -body {
+    keeper_fight::parse "stack_current = 7.4e-05\n" {stack_current keeper_current}
+} -returnCodes error -result {measurement keeper_current is missing from the ngspice log}
+
+test keeper_fight-parse-error {an ngspice error is refused even with numbers in the log} -body {
+    keeper_fight::parse "Error: unknown subckt: xn dd vdd 0 0 sg13_lv_nmoz\nstack_current = 7.4e-05\n\
+        keeper_current = 1.6e-05\n" {stack_current keeper_current}
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
+
+test keeper_fight-parse-truncated {a truncated log is refused} -body {
+    keeper_fight::parse "Circuit: keeper fight c2x1 ss\nstack_cur" {stack_current keeper_current}
+} -returnCodes error -result {measurement stack_current is missing from the ngspice log}
+
+# decks and corners
+test keeper_fight-corner-ss {ss comes from the limits file} -body {
+    set corner [keeper_fight::corner ss]
+    list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+} -result {ss 1.08 125}
+
+test keeper_fight-corner-unknown {an unknown corner is refused} -body {
+    keeper_fight::corner xx
+} -returnCodes error -match glob -result {corner 'xx' is not in signoff/sicle.limits.toml*}
+
+test keeper_fight-deck-ammeters {the ammeters sit on the fighting devices' X terminals} -body {
+    set circuit [topology::load [file join $root cells C2X1.tcl]]
+    set corner [dict merge [keeper_fight::corner ss] {name ss}]
+    set found {}
+    foreach edge {fall rise} {
+        set lines [split [keeper_fight::dc_deck $circuit $corner $edge] \n]
+        lappend found [lsearch -all -inline -regexp $lines {(stack|keeper)_x}]
+    }
+    set found
+} -result {{{vstack X stack_x 0} {vkeeper keeper_x X 0} {xMNB stack_x B SN1 VSS sg13_lv_nmos w=1u l=0.13u} {xMKP1 keeper_x Y KP1 VDD sg13_lv_pmos w=0.15u l=0.13u}} {{vstack stack_x X 0} {vkeeper X keeper_x 0} {xMPB stack_x B SP1 VDD sg13_lv_pmos w=1.5u l=0.13u} {xMKN1 keeper_x Y KN1 VSS sg13_lv_nmos w=0.15u l=0.13u}}}
+
+# the bench itself
+test keeper_fight-no-keeper {a cell without a keeper fails the bench} -body {
+    list [catch {exec tclsh [file join $root benches keeper_fight.tcl] INVX1 ss} output] $output
+} -result {1 {keeper_fight: INVX1 ss: INVX1 has no keeper}}
+
+test keeper_fight-C2X1-ss {C2X1 passes at ss on its extracted netlist} -body {
+    if {![file exists [file join $root build ext C2X1.spice]]} {
+        error "build/ext/C2X1.spice is missing, run make layout first"
+    }
+    if {[catch {exec tclsh [file join $root benches keeper_fight.tcl] C2X1 ss} output]} {
+        error "the bench failed:\n$output"
+    }
+    set figures [figures $output]
+    list [dict get $figures flip_fall] [dict get $figures flip_rise] [expr {[dict get $figures ratio_max] <= 0.25}]
+} -result {1 1 1}
+
+cleanupTests

@@ -1,0 +1,119 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root generator place.tcl]
+
+set cells {INVX1 C2X1 TIE TAP FILL1}
+
+proc drawing {name} {
+    return [place::cell [topology::load [file join $::root cells $name.tcl]]]
+}
+
+# a routing grid point inside the rectangle with room for a via pad around it
+proc on_grid {rect} {
+    lassign $rect - x1 y1 x2 y2
+    for {set x 240} {$x <= $x2} {incr x 480} {
+        for {set y 0} {$y <= $y2} {incr y 420} {
+            if {$x - 105 >= $x1 && $x + 105 <= $x2 && $y - 145 >= $y1 && $y + 145 <= $y2} {return 1}
+        }
+    }
+    return 0
+}
+
+proc signal_ports {name} {
+    set ports {}
+    foreach port [dict get [topology::load [file join $::root cells $name.tcl]] ports] {
+        if {[lindex $port 1] in {input output}} {lappend ports [lindex $port 0]}
+    }
+    return $ports
+}
+
+# least distance from the top of the n row to the bottom of the p row
+proc row_gap {np_gap} {
+    set drawing [place::cell [topology::build [topology::parameters C2X1 celement [list np_gap $np_gap]]]]
+    set ntop {}
+    set pbottom {}
+    foreach shape [dict get $drawing shapes] {
+        if {[lindex $shape 0] eq "ndiff"} {lappend ntop [lindex $shape 4]}
+        if {[lindex $shape 0] eq "pdiff"} {lappend pbottom [lindex $shape 2]}
+    }
+    return [expr {[tcl::mathfunc::min {*}$pbottom] - [tcl::mathfunc::max {*}$ntop]}]
+}
+
+# library cells
+
+foreach name $cells {
+    test place-cell-$name {} -body {
+        catch {drawing $name}
+    } -result 0
+
+    test place-pins-$name {every pin shape holds a grid point} -body {
+        set missing {}
+        set pins [dict get [drawing $name] pins]
+        foreach port [signal_ports $name] {
+            if {![dict exists $pins $port]} {lappend missing $port}
+        }
+        foreach {net rect} $pins {
+            if {![on_grid $rect]} {lappend missing $rect}
+        }
+        set missing
+    } -result {}
+
+    test place-width-$name {whole sites, and nothing drawn past them} -body {
+        set drawing [drawing $name]
+        set width [expr {[dict get $drawing sites] * $template::site}]
+        set outside {}
+        foreach shape [dict get $drawing shapes] {
+            lassign $shape layer x1 - x2
+            if {$layer in {nwell psdhint}} continue
+            if {$x1 < 0 || $x2 > $width} {lappend outside $shape}
+        }
+        set rail [lsearch -inline [dict get $drawing shapes] {m1 0 -220 * 220 VSS}]
+        list [string is integer -strict [dict get $drawing sites]] [expr {[lindex $rail 3] == $width}] $outside
+    } -result {1 1 {}}
+}
+
+# spacing checks
+
+test place-space-179 {} -body {
+    set a {m1 0 0 200 200 P}
+    set b {m1 379 0 579 200 Q}
+    list [llength [place::metal_conflicts [list $a $b]]] [llength [place::metal_conflicts [list $b $a]]]
+} -result {1 1}
+
+test place-space-180 {} -body {
+    set a {m1 0 0 200 200 P}
+    set b {m1 0 380 200 580 Q}
+    list [llength [place::metal_conflicts [list $a $b]]] [llength [place::metal_conflicts [list $b $a]]]
+} -result {0 0}
+
+test place-space-same-net {} -body {
+    set a {m1 0 0 200 200 P}
+    list [llength [place::metal_conflicts [list $a {m1 210 0 400 200 P}]]] \
+        [llength [place::metal_conflicts [list $a {m1 100 100 300 300 P}]]]
+} -result {0 0}
+
+test place-separation-diagonal {} -body {
+    format %.1f [place::separation {m1 0 0 200 200 P} {m1 330 330 500 500 Q}]
+} -result 183.8
+
+test place-space-diagonal-179.6 {dx = dy = 127} -body {
+    llength [place::metal_conflicts {{m1 0 0 200 200 P} {m1 327 327 500 500 Q}}]
+} -result 1
+
+test place-space-diagonal-181.0 {dx = dy = 128} -body {
+    llength [place::metal_conflicts {{m1 0 0 200 200 P} {m1 328 328 500 500 Q}}]
+} -result 0
+
+# row gap
+
+test place-gap-0.96 {} -body {
+    row_gap 0.96
+} -result 960
+
+test place-gap-1.20 {} -body {
+    row_gap 1.20
+} -result 1200
+
+cleanupTests

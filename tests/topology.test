@@ -1,0 +1,236 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root generator topology.tcl]
+
+proc cell {name} {
+    return [topology::load [file join $::root cells $name.tcl]]
+}
+
+proc variant {settings} {
+    return [topology::build [topology::parameters CTEST celement $settings]]
+}
+
+proc counts {circuit} {
+    return [list [topology::count $circuit n] [topology::count $circuit p]]
+}
+
+# names of the devices whose terminal matches, e.g. g Y
+proc devices {circuit terminal net} {
+    set names {}
+    foreach device [dict get $circuit devices] {
+        if {[dict get $device $terminal] eq $net} {lappend names [dict get $device name]}
+    }
+    return [lsort $names]
+}
+
+proc terminals {circuit name} {
+    foreach device [dict get $circuit devices] {
+        if {[dict get $device name] eq $name} {
+            return [list [dict get $device d] [dict get $device g] [dict get $device s]]
+        }
+    }
+    error "no device $name"
+}
+
+# the series path from one net to another through devices of one type gated by gates,
+# as net gate net gate ... net
+proc chain {circuit type from to gates} {
+    set path [list $from]
+    set net $from
+    set used {}
+    while {$net ne $to} {
+        set next ""
+        foreach device [dict get $circuit devices] {
+            set name [dict get $device name]
+            if {[dict get $device type] ne $type || [dict get $device g] ni $gates || $name in $used} continue
+            if {[dict get $device s] eq $net} {
+                set next [list $name [dict get $device g] [dict get $device d]]
+            } elseif {[dict get $device d] eq $net} {
+                set next [list $name [dict get $device g] [dict get $device s]]
+            }
+            if {$next ne ""} break
+        }
+        if {$next eq ""} {return [concat $path dead]}
+        lassign $next name gate net
+        lappend used $name
+        lappend path $gate $net
+    }
+    return $path
+}
+
+proc refusal {kind settings} {
+    catch {topology::parameters CTEST $kind $settings} message
+    return $message
+}
+
+# library cells
+
+test topology-INVX1 {one inverter from A to Y} -body {
+    set c [cell INVX1]
+    list [counts $c] [terminals $c MNI] [terminals $c MPI] [topology::port_names $c]
+} -result {{1 1} {Y A VSS} {Y A VDD} {A Y VDD VSS}}
+
+test topology-C2X1-counts {six n, five p} -body {
+    counts [cell C2X1]
+} -result {6 5}
+
+test topology-C2X1-nets {} -body {
+    lsort [dict get [cell C2X1] nets]
+} -result {A B KN1 KN2 KP1 SN1 SP1 VDD VSS X Y}
+
+test topology-C2X1-inverter {core X drives Y} -body {
+    set c [cell C2X1]
+    list [terminals $c MNI] [terminals $c MPI] [devices $c g X]
+} -result {{Y X VSS} {Y X VDD} {MNI MPI}}
+
+test topology-C2X1-stacks {A then B from either rail to X} -body {
+    set c [cell C2X1]
+    list [chain $c n VSS X {A B}] [chain $c p VDD X {A B}]
+} -result {{VSS A SN1 B X} {VDD A SP1 B X}}
+
+test topology-C2X1-keeper {} -body {
+    set c [cell C2X1]
+    list [devices $c g Y] [chain $c n X VSS Y] [chain $c p X VDD Y]
+} -result {{MKN1 MKN2 MKN3 MKP1 MKP2} {X Y KN1 Y KN2 Y VSS} {X Y KP1 Y VDD}}
+
+test topology-TIE {outputs never drive a gate} -body {
+    set c [cell TIE]
+    list [counts $c] [terminals $c MPH] [terminals $c MNL] [terminals $c MND] [terminals $c MPD] \
+        [devices $c g HI] [devices $c g LO]
+} -result {{2 2} {HI NLO VDD} {LO NHI VSS} {NLO NLO VSS} {NHI NHI VDD} {} {}}
+
+test topology-TAP {} -body {
+    set c [cell TAP]
+    list [counts $c] [dict get $c nets] [dict get $c sites]
+} -result {{0 0} {VDD VSS} 2}
+
+test topology-FILL1 {} -body {
+    set c [cell FILL1]
+    list [counts $c] [dict get $c nets] [dict get $c sites]
+} -result {{0 0} {VDD VSS} 1}
+
+# variants
+
+test topology-inputs4 {four in each stack} -body {
+    set c [variant {inputs 4}]
+    list [counts $c] [chain $c n VSS X {A B C D}] [chain $c p VDD X {A B C D}]
+} -result {{10 8} {VSS A SN1 B SN2 C SN3 D X} {VDD A SP1 B SP2 C SP3 D X}}
+
+test topology-plus {a plus input sits in the pull-down only} -body {
+    set c [variant {names {A P} roles {both plus}}]
+    list [counts $c] [chain $c n VSS X {A P}] [chain $c p VDD X {A P}] [devices $c g P]
+} -result {{6 4} {VSS A SN1 P X} {VDD A X} MNP}
+
+test topology-minus {a minus input sits in the pull-up only} -body {
+    set c [variant {names {A M} roles {both minus}}]
+    list [counts $c] [chain $c n VSS X {A M}] [chain $c p VDD X {A M}] [devices $c g M]
+} -result {{5 5} {VSS A X} {VDD A SP1 M X} MPM}
+
+test topology-gated {clocked stacks straight onto Y} -body {
+    set c [variant {gated on keeper off}]
+    list [counts $c] [topology::port_names $c] [chain $c n VSS Y {A B NCK}] [chain $c p VDD Y {A B CLK}] \
+        [expr {"X" in [dict get $c nets]}]
+} -result {{3 3} {A B CLK NCK Y VDD VSS} {VSS A SN1 B SN2 NCK Y} {VDD A SP1 B SP2 CLK Y} 0}
+
+test topology-drive2 {} -body {
+    set c [variant {drive 2}]
+    list [devices $c g X] [devices $c d Y]
+} -result {{MNI0 MNI1 MPI0 MPI1} {MNI0 MNI1 MPI0 MPI1}}
+
+test topology-drive4 {} -body {
+    devices [variant {drive 4}] g X
+} -result {MNI0 MNI1 MNI2 MNI3 MPI0 MPI1 MPI2 MPI3}
+
+test topology-keeper-off {} -body {
+    set c [variant {keeper off}]
+    list [counts $c] [devices $c g Y] [devices $c g X]
+} -result {{3 3} {} {MNI MPI}}
+
+# refusals
+
+test topology-gap-low {} -body {
+    refusal celement {np_gap 0.95}
+} -match glob -result {*np_gap 0.95 um is below the template's minimum of 0.96 um}
+
+test topology-gap-least {} -body {
+    dict get [topology::parameters CTEST celement {np_gap 0.96}] params np_gap_nm
+} -result 960
+
+test topology-inputs1 {} -body {
+    refusal celement {inputs 1}
+} -match glob -result {*inputs must be one of 2, 3, 4, got '1'}
+
+test topology-inputs5 {} -body {
+    refusal celement {inputs 5}
+} -match glob -result {*inputs must be one of 2, 3, 4, got '5'}
+
+test topology-role {} -body {
+    refusal celement {roles {both either}}
+} -match glob -result {*role 'either' is not one of both, plus, minus}
+
+test topology-roles-plus {no input for the pull-up} -body {
+    refusal celement {roles {plus plus}}
+} -match glob -result {*leave one edge of Y without an input}
+
+test topology-roles-minus {no input for the pull-down} -body {
+    refusal celement {roles {minus minus}}
+} -match glob -result {*leave one edge of Y without an input}
+
+test topology-gated-keeper {} -body {
+    refusal celement {gated on keeper on}
+} -match glob -result {*gated cell*takes keeper off}
+
+test topology-parameter {} -body {
+    refusal celement {width 2}
+} -match glob -result {*parameter 'width' does not apply to a celement*}
+
+test topology-kind {} -body {
+    refusal nand {}
+} -match glob -result {*unknown cell kind 'nand'*}
+
+# description files
+
+test topology-file-missing {} -body {
+    catch {topology::read [file join [temporaryDirectory] NONE.tcl]} message
+    set message
+} -match glob -result {*NONE.tcl: cell description not found}
+
+test topology-file-two {} -body {
+    catch {topology::read [makeFile "cell TWO inverter\ncell TWO inverter" TWO.tcl]} message
+    set message
+} -match glob -result {*expected one 'cell' line, found 2 lines}
+
+test topology-file-word {} -body {
+    catch {topology::read [makeFile "device WORD inverter" WORD.tcl]} message
+    set message
+} -match glob -result {*expected 'cell NAME KIND key value ...'*}
+
+test topology-file-name {} -body {
+    catch {topology::read [makeFile "cell INVX1 inverter" OTHER.tcl]} message
+    set message
+} -match glob -result {*cell name 'INVX1' does not match the file name}
+
+test topology-file-odd {} -body {
+    catch {topology::read [makeFile "cell ODD inverter drive" ODD.tcl]} message
+    set message
+} -match glob -result {*parameters must be key value pairs*}
+
+test topology-file-braces {} -body {
+    catch {topology::read [makeFile "cell BRACE celement roles \{both both" BRACE.tcl]} message
+    set message
+} -match glob -result {*expected 'cell NAME KIND key value ...'*}
+
+# kit
+
+test topology-kit {} -body {
+    template::check_kit ihp-sg13g2
+} -result ihp-sg13g2
+
+test topology-nokit {} -body {
+    catch {template::check_kit nokit} message
+    set message
+} -match glob -result {*'nokit'*}
+
+cleanupTests
