@@ -52,7 +52,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test all variants
+check: all test variants
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -18,7 +18,7 @@ VDD rail               Metal1, 0.44 um wide, centred on y = 5.04, full width
 Substrate tie strip    Activ 0.30 um wide centred on y = 0 under pSD, full width
 Well tie strip         Activ 0.30 um wide centred on y = 5.04 inside NWell, full width
 Tie contacts           one 0.16 um contact on every site centre line in each strip
-NWell                  from y = 2.52 up to 5.43, and 0.24 um past the left and right edges
+NWell                  from the gap's centre line (y = 2.52) up to 5.43, and 0.24 um past the side edges
 pSD over the p row     one band from 0.30 um below the p devices up to 4.86, 0.075 um past both edges
 =====================  ==============================================================
 

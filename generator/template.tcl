@@ -30,7 +30,7 @@ namespace eval template {
     variable stack_p {2 1500 3 1560 4 1560}
     variable keeper_width 150
     # series keeper devices: n fights the p stack, p fights the n stack
-    variable keeper_n {2 3 3 4 4 5}
+    variable keeper_n {2 3 3 4 4 6}
     variable keeper_p {2 2 3 3 4 3}
     variable tie_diode_n 300
     variable tie_diode_p 450

@@ -130,8 +130,10 @@ proc topology::check {kind params where} {
             if {[llength $names] != $inputs || [llength [lsort -unique $names]] != $inputs} {
                 error "$where: names must give $inputs distinct input names, got '$names'"
             }
+            # internal nets and device names of the topology are not free for inputs
             foreach input $names {
-                if {$input in {Y VDD VSS CLK NCK} || ![regexp {^[A-Z][A-Z0-9]*$} $input]} {
+                if {$input in {I X Y Z VDD VSS CLK NCK NLO NHI} || [regexp {^(SN|SP|KN|KP)[0-9]+$} $input]
+                    || ![regexp {^[A-Z][A-Z0-9]*$} $input]} {
                     error "$where: '$input' cannot name an input"
                 }
             }

@@ -113,10 +113,10 @@ test topology-FILL1 {} -body {
 
 # variants
 
-test topology-inputs4 {four in each stack} -body {
+test topology-inputs4 {four in each stack, six keeper nMOS and three keeper pMOS} -body {
     set c [variant {inputs 4}]
     list [counts $c] [chain $c n VSS X {A B C D}] [chain $c p VDD X {A B C D}]
-} -result {{10 8} {VSS A SN1 B SN2 C SN3 D X} {VDD A SP1 B SP2 C SP3 D X}}
+} -result {{11 8} {VSS A SN1 B SN2 C SN3 D X} {VDD A SP1 B SP2 C SP3 D X}}
 
 test topology-plus {a plus input sits in the pull-down only} -body {
     set c [variant {names {A P} roles {both plus}}]
@@ -181,6 +181,22 @@ test topology-roles-minus {no input for the pull-down} -body {
 test topology-gated-keeper {} -body {
     refusal celement {gated on keeper on}
 } -match glob -result {*gated cell*takes keeper off}
+
+test topology-input-inverter {an input named I would share the inverter's device names} -body {
+    refusal celement {names {A I}}
+} -match glob -result {*'I' cannot name an input*}
+
+test topology-input-core {} -body {
+    refusal celement {names {X B}}
+} -match glob -result {*'X' cannot name an input*}
+
+test topology-input-stack-net {} -body {
+    refusal celement {names {A SN1}}
+} -match glob -result {*'SN1' cannot name an input*}
+
+test topology-input-free {} -body {
+    dict get [topology::parameters CTEST celement {names {A SN}}] params names
+} -result {A SN}
 
 test topology-parameter {} -body {
     refusal celement {width 2}

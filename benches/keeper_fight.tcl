@@ -1,0 +1,409 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] generator topology.tcl]
+
+namespace eval keeper_fight {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable limit 0.25
+    variable ramp 50e-12
+    variable rise_at 1e-9
+    variable fall_at 4e-9
+    variable stop 7e-9
+    variable step 1e-12
+    variable edges {fall rise}
+    variable words {fall falling rise rising}
+}
+
+proc keeper_fight::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc keeper_fight::word {edge} {
+    variable words
+    return [dict get $words $edge]
+}
+
+proc keeper_fight::judge {ratios flips} {
+    variable edges
+    variable limit
+    set problems {}
+    set largest ""
+    set complete 1
+    foreach edge $edges {
+        set ratio ""
+        if {[dict exists $ratios $edge]} {set ratio [dict get $ratios $edge]}
+        if {![number $ratio] || $ratio < 0} {
+            lappend problems "X [word $edge]: no keeper ratio (read '$ratio')"
+            set complete 0
+            continue
+        }
+        if {$largest eq "" || $ratio > $largest} {set largest $ratio}
+        if {$ratio > $limit} {
+            lappend problems "X [word $edge]: the keeper carries [format %.4g $ratio] of the stack's current, above $limit"
+        }
+    }
+    if {!$complete} {set largest ""}
+    foreach edge $edges {
+        set flip ""
+        if {[dict exists $flips $edge]} {set flip [dict get $flips $edge]}
+        if {$flip eq "0"} {
+            lappend problems "X [word $edge]: the cell does not flip"
+        } elseif {$flip ne "1"} {
+            lappend problems "X [word $edge]: no flip reading (read '$flip')"
+        }
+    }
+    return [dict create pass [expr {[llength $problems] == 0}] ratio_max $largest problems $problems]
+}
+
+# measurements from an ngspice log, each a number or "failed"
+proc keeper_fight::parse {log names} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error: measure} $line]} continue
+        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|no simulations run|timestep too small|singular matrix} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {[regexp -nocase {^\s*\.?meas\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
+            dict set found [string tolower $name] failed
+        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "measurement $name is missing from the ngspice log"
+        }
+        set value [dict get $found $name]
+        if {$value ne "failed" && ![number $value]} {
+            error "measurement $name reads '$value', not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc keeper_fight::corner {name} {
+    variable root
+    set path [file join $root signoff sicle.limits.toml]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set corners {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[[corner]]}}]
+            if {$inside} {lappend corners {}}
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+            lset corners end [dict replace [lindex $corners end] $key $value]
+        }
+    }
+
+    set names {}
+    foreach entry $corners {
+        if {![dict exists $entry name]} continue
+        lappend names [dict get $entry name]
+        if {[dict get $entry name] ne $name} continue
+        foreach key {process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "corner '$name' in signoff/sicle.limits.toml has no $key"
+            }
+        }
+        return $entry
+    }
+    error "corner '$name' is not in signoff/sicle.limits.toml (one of [join $names {, }])"
+}
+
+proc keeper_fight::size {nm} {
+    return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]u
+}
+
+proc keeper_fight::volts {value} {
+    return [format %.6g $value]
+}
+
+proc keeper_fight::header {title corner} {
+    return [list $title ".lib cornerMOSlv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]" ""]
+}
+
+proc keeper_fight::control {commands} {
+    return [concat {.control} {{set num_threads=1}} {{set rndseed=1}} $commands {.endc .end}]
+}
+
+# stack against keeper with X held at mid-supply, from the topology
+proc keeper_fight::dc_deck {circuit corner edge} {
+    set vdd [dict get $corner vdd]
+    set function [dict get $circuit function]
+    if {$edge eq "fall"} {
+        set stack_type n
+        set stack_names [lmap input [dict get $function set] {string cat MN $input}]
+        set keeper_type p
+        set input_level $vdd
+        set output_level 0
+    } else {
+        set stack_type p
+        set stack_names [lmap input [dict get $function reset] {string cat MP $input}]
+        set keeper_type n
+        set input_level 0
+        set output_level $vdd
+    }
+
+    set lines [header "keeper fight [dict get $circuit name] [dict get $corner name], X [word $edge]" $corner]
+    lappend lines "vdd VDD 0 [volts $vdd]" "vss VSS 0 0" "vx X 0 [volts [expr {$vdd / 2.0}]]" \
+        "vy Y 0 [volts $output_level]"
+    foreach input [dict get $circuit params names] {
+        lappend lines "vinput_$input $input 0 [volts $input_level]"
+    }
+
+    # ammeters read positive when the stack pulls X toward its rail and the keeper pulls it back
+    if {$edge eq "fall"} {
+        lappend lines "vstack X stack_x 0" "vkeeper keeper_x X 0" ""
+    } else {
+        lappend lines "vstack stack_x X 0" "vkeeper X keeper_x 0" ""
+    }
+
+    set stack_count 0
+    set keeper_count 0
+    foreach device [dict get $circuit devices] {
+        set name [dict get $device name]
+        set type [dict get $device type]
+        set group ""
+        if {$type eq $stack_type && $name in $stack_names} {
+            set group stack
+        } elseif {$type eq $keeper_type && [string match MK[string toupper $keeper_type]* $name]} {
+            set group keeper
+        }
+        foreach terminal {d s} {
+            if {$group ne "" && [dict get $device $terminal] eq "X"} {
+                dict set device $terminal ${group}_x
+                incr ${group}_count
+            }
+        }
+        set model [expr {$type eq "n" ? $::template::nmos : $::template::pmos}]
+        lappend lines [format "x%s %s %s %s %s %s w=%s l=%s" $name [dict get $device d] [dict get $device g] \
+            [dict get $device s] [dict get $device b] $model [size [dict get $device w]] [size [dict get $device l]]]
+    }
+    if {$stack_count == 0 || $keeper_count == 0} {
+        error "[dict get $circuit name]: no stack or no keeper device on X for X [word $edge]"
+    }
+
+    lappend lines ""
+    return [join [concat $lines [control {op {let stack_current = vstack#branch} \
+        {let keeper_current = vkeeper#branch} {print stack_current} {print keeper_current}}]] \n]\n
+}
+
+# ports and core node of the extracted subcircuit
+proc keeper_fight::extracted {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+
+    set ports ""
+    set gates {}
+    set inside 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
+            set ports [lrange $fields 2 end]
+            set inside 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match {[xm]*} $first] && [llength $fields] >= 6} {
+            lassign $fields name drain gate source
+            if {($drain eq "Y" || $source eq "Y") && $gate ne "Y" && $gate ni $gates} {
+                lappend gates $gate
+            }
+        }
+    }
+    if {$ports eq ""} {
+        error "$path holds no subcircuit $cell"
+    }
+    if {[llength $gates] != 1} {
+        error "$path: cannot tell the core node from the gates driving Y ([join $gates {, }])"
+    }
+    return [dict create ports $ports core [lindex $gates 0]]
+}
+
+# every input switches at once, on the extracted netlist
+proc keeper_fight::tran_deck {circuit corner netlist} {
+    variable ramp
+    variable rise_at
+    variable fall_at
+    variable stop
+    variable step
+    set cell [dict get $circuit name]
+    set vdd [dict get $corner vdd]
+    set layout [extracted $netlist $cell]
+
+    set inputs [dict get $circuit params names]
+    set wanted [lsort [concat $inputs Y VDD VSS]]
+    if {[lsort [dict get $layout ports]] ne $wanted} {
+        error "$netlist: ports [dict get $layout ports] of $cell do not match the topology's [join $wanted { }]"
+    }
+    set connections {}
+    foreach port [dict get $layout ports] {
+        lappend connections [expr {$port in $inputs ? "inputs" : [string tolower $port]}]
+    }
+
+    set core "v(xdut.[dict get $layout core])"
+    set high [volts [expr {0.9 * $vdd}]]
+    set low [volts [expr {0.1 * $vdd}]]
+    set middle [volts [expr {0.5 * $vdd}]]
+    set wave [format "pwl(0 0 %g 0 %g %s %g %s %g 0)" $rise_at [expr {$rise_at + $ramp}] [volts $vdd] \
+        $fall_at [volts $vdd] [expr {$fall_at + $ramp}]]
+
+    set lines [header "keeper fight $cell [dict get $corner name], extracted netlist" $corner]
+    lappend lines ".include [file normalize $netlist]" "" \
+        "vdd vdd 0 [volts $vdd]" "vss vss 0 0" "vinputs inputs 0 $wave" \
+        "xdut [join $connections { }] $cell" ""
+    set commands [list "tran [format %g $step] [format %g $stop]" \
+        "meas tran core_start find $core at=[format %g $rise_at]" \
+        "meas tran output_start find v(y) at=[format %g $rise_at]" \
+        "meas tran output_settled find v(y) at=[format %g $fall_at]" \
+        "meas tran output_end find v(y) at=[format %g $stop]" \
+        "meas tran core_fall when $core=$low fall=1 td=[format %g $rise_at]" \
+        "meas tran output_high when v(y)=$high rise=1 td=[format %g $rise_at]" \
+        "meas tran core_rise when $core=$high rise=1 td=[format %g $fall_at]" \
+        "meas tran output_low when v(y)=$low fall=1 td=[format %g $fall_at]" \
+        "meas tran delay_fall trig v(inputs) val=$middle rise=1 targ v(y) val=$middle rise=1" \
+        "meas tran delay_rise trig v(inputs) val=$middle fall=1 targ v(y) val=$middle fall=1"]
+    return [join [concat $lines [control $commands]] \n]\n
+}
+
+proc keeper_fight::simulate {folder deck} {
+    set kit $::template::kit
+    if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
+    set ::env(PDK) $kit
+    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        error "$spiceinit not found"
+    }
+
+    # a stale log must never be read as this run's
+    file delete -force $folder
+    file mkdir $folder
+    file copy $spiceinit [file join $folder .spiceinit]
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.sp >& ngspice.log} problem]
+    } finally {
+        cd $here
+    }
+    set path [file join $folder ngspice.log]
+    set log ""
+    if {[file readable $path]} {
+        set handle [open $path]
+        set log [read $handle]
+        close $handle
+    }
+    if {$status} {
+        set first [lsearch -inline -regexp [split $log \n] {(?i)error}]
+        error "ngspice failed in $folder: [expr {$first ne "" ? [string trim $first] : $problem}]"
+    }
+    return $log
+}
+
+proc keeper_fight::show {name value} {
+    puts "$name = $value"
+}
+
+proc keeper_fight::run {cell corner_name} {
+    variable root
+    variable edges
+    variable fall_at
+    set circuit [topology::load [file join $root cells $cell.tcl]]
+    set params [dict get $circuit params]
+    if {[dict get $circuit kind] ne "celement" || [dict get $params keeper] ne "on"} {
+        error "$cell has no keeper"
+    }
+    set netlist [file join $root build ext $cell.spice]
+    if {![file readable $netlist]} {
+        error "build/ext/$cell.spice not found, run make layout first"
+    }
+    set corner [corner $corner_name]
+    dict set corner name $corner_name
+    set folder [file join $root build bench keeper_fight $cell $corner_name]
+    show cell $cell
+    show corner $corner_name
+
+    set ratios {}
+    foreach edge $edges {
+        set log [simulate [file join $folder dc_$edge] [dc_deck $circuit $corner $edge]]
+        set values [parse $log {stack_current keeper_current}]
+        dict with values {}
+        if {$stack_current eq "failed" || $keeper_current eq "failed" || $stack_current <= 0 || $keeper_current <= 0} {
+            error "X [word $edge]: stack current $stack_current A and keeper current $keeper_current A, expected both above zero"
+        }
+        show stack_${edge}_ua [format %.4g [expr {$stack_current * 1e6}]]
+        show keeper_${edge}_ua [format %.4g [expr {$keeper_current * 1e6}]]
+        dict set ratios $edge [expr {$keeper_current / $stack_current}]
+        show ratio_$edge [format %.4g [dict get $ratios $edge]]
+    }
+
+    set log [simulate [file join $folder tran] [tran_deck $circuit $corner $netlist]]
+    set levels {core_start output_start output_settled output_end}
+    set values [parse $log [concat $levels {core_fall output_high core_rise output_low delay_fall delay_rise}]]
+    foreach name $levels {
+        if {[dict get $values $name] eq "failed"} {
+            error "the level $name was not measured"
+        }
+    }
+    dict with values {}
+
+    # each flip starts from the state the previous edge left, so a cell that powers up wrong cannot pass
+    set vdd [dict get $corner vdd]
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    set reset [expr {$core_start > $high && $output_start < $low}]
+    set fall [expr {$reset && $core_fall ne "failed" && $output_high ne "failed" \
+        && $output_high < $fall_at && $output_settled > $high}]
+    set rise [expr {$fall && $core_rise ne "failed" && $output_low ne "failed" && $output_end < $low}]
+    set flips [dict create fall $fall rise $rise]
+    foreach edge $edges {
+        show flip_$edge [dict get $flips $edge]
+    }
+    foreach edge $edges {
+        set delay [set delay_$edge]
+        if {$delay eq "failed" && [dict get $flips $edge]} {
+            error "X [word $edge]: the cell flips but delay_$edge was not measured"
+        }
+        show delay_${edge}_ps [expr {$delay eq "failed" ? "none" : [format %.1f [expr {$delay * 1e12}]]}]
+    }
+
+    set verdict [judge $ratios $flips]
+    show ratio_max [format %.4g [dict get $verdict ratio_max]]
+    return $verdict
+}
+
+proc keeper_fight::main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: tclsh benches/keeper_fight.tcl CELL \[CORNER\]"
+        return 2
+    }
+    lassign $arguments cell corner
+    if {$corner eq ""} {set corner ss}
+    if {[catch {run $cell $corner} verdict]} {
+        puts stderr "keeper_fight: $cell $corner: $verdict"
+        return 1
+    }
+    if {![dict get $verdict pass]} {
+        foreach problem [dict get $verdict problems] {
+            puts "keeper_fight: $cell $corner fails: $problem"
+        }
+        return 1
+    }
+    puts "keeper_fight: $cell $corner passes"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [keeper_fight::main $argv]
+}
