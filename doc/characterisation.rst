@@ -1,6 +1,39 @@
 Characterisation
 ================
 
+SICLE's cells are characterised on the netlists that ``signoff extract`` writes, at the three corners below. This page holds the corners, the areas, the keeper fight and the CI times. Timing and power tables come with the characteriser.
+
+Corners
+-------
+
+The corners are those of the kit's own Liberty files, so SICLE's figures sit beside sg13g2_stdcell's.
+
+======  ======  ======  ===========  ==============
+Corner  Models  Supply  Temperature  Parasitics
+======  ======  ======  ===========  ==============
+tt      mos_tt  1.20 V  25 C         typical wiring
+ss      mos_ss  1.08 V  125 C        typical wiring
+ff      mos_ff  1.32 V  -40 C        typical wiring
+======  ======  ======  ===========  ==============
+
+One extraction serves every corner. The res and cap keys of the ss and ff corners pick only the kit's resistor and MIM models, which no SICLE cell uses.
+
+Area
+----
+
+Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commit 64c6ec8, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is Y = A·B + Y·(A + B) from sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 with Y fed back. That counterpart is a sum of cell areas, not a built block.
+
+======  ===========  ==============================================
+Cell    Area (um2)   Kit counterpart (um2)
+======  ===========  ==============================================
+INVX1   7.258        sg13g2_inv_1, 5.443
+TIE     9.677        sg13g2_tiehi and sg13g2_tielo, 14.515
+C2X1    19.354       sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1, 30.845
+TAP     4.838        none
+FILL1   2.419        sg13g2_fill_1, 1.814
+======  ===========  ==============================================
+
+
 Keeper fight
 ------------
 
@@ -48,3 +81,17 @@ ratio_rise                          13.03 / 74.28 = 0.175    0.217
 ==================================  =======================  ========
 
 The bench's ratio is 1.24 times the hand calculation, well within a factor of two. The division is close for the two pMOS, whose stack carries 0.4 % less than the estimate. It is 1.23 times too low for the three keeper nMOS. A chain of three acts roughly as one device three times as long, and a single 0.13 um device at VDD/2 is already limited by velocity saturation, so its current falls by much less than its length grows. The hand calculation therefore errs low for this ratio, and near the limit the bench decides.
+
+CI time
+-------
+
+The budget for the whole of CI is 60 minutes on two cores. The times below were taken on a clean clone of commit 64c6ec8, each step run on its own under ``taskset -c 0,1`` with an empty HOME, and the whole of ``bash .ci/run`` under the same conditions took 41 s.
+
+==================  ======  ===============================================================
+Step                Time    Work
+==================  ======  ===============================================================
+``make all``        3.2 s   CDL and Magic layout, LEF and ext2spice for five cells
+``make test``       2.0 s   92 unit tests, among them the keeper fight bench on C2X1 at ss
+``make variants``   14.8 s  the 4-input and 1.20 um gap variants through signoff's drc and lvs
+``make signoff``    24.6 s  ``signoff run signoff/sicle.toml``, whole
+==================  ======  ===============================================================
