@@ -52,7 +52,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: all test variants
+# every cell is drawn again from source before the tests and the sign-off
+check:
+	rm -rf build/cdl build/gds build/lef build/ext build/run
+	$(MAKE) all
+	$(MAKE) test
+	$(MAKE) variants
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

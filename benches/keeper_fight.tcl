@@ -251,7 +251,6 @@ proc keeper_fight::tran_deck {circuit corner netlist} {
     set core "v(xdut.[dict get $layout core])"
     set high [volts [expr {0.9 * $vdd}]]
     set low [volts [expr {0.1 * $vdd}]]
-    set middle [volts [expr {0.5 * $vdd}]]
     set wave [format "pwl(0 0 %g 0 %g %s %g %s %g 0)" $rise_at [expr {$rise_at + $ramp}] [volts $vdd] \
         $fall_at [volts $vdd] [expr {$fall_at + $ramp}]]
 
@@ -267,9 +266,7 @@ proc keeper_fight::tran_deck {circuit corner netlist} {
         "meas tran core_fall when $core=$low fall=1 td=[format %g $rise_at]" \
         "meas tran output_high when v(y)=$high rise=1 td=[format %g $rise_at]" \
         "meas tran core_rise when $core=$high rise=1 td=[format %g $fall_at]" \
-        "meas tran output_low when v(y)=$low fall=1 td=[format %g $fall_at]" \
-        "meas tran delay_fall trig v(inputs) val=$middle rise=1 targ v(y) val=$middle rise=1" \
-        "meas tran delay_rise trig v(inputs) val=$middle fall=1 targ v(y) val=$middle fall=1"]
+        "meas tran output_low when v(y)=$low fall=1 td=[format %g $fall_at]"]
     return [join [concat $lines [control $commands]] \n]\n
 }
 
@@ -350,7 +347,7 @@ proc keeper_fight::run {cell corner_name} {
 
     set log [simulate [file join $folder tran] [tran_deck $circuit $corner $netlist]]
     set levels {core_start output_start output_settled output_end}
-    set values [parse $log [concat $levels {core_fall output_high core_rise output_low delay_fall delay_rise}]]
+    set values [parse $log [concat $levels {core_fall output_high core_rise output_low}]]
     foreach name $levels {
         if {[dict get $values $name] eq "failed"} {
             error "the level $name was not measured"
@@ -370,14 +367,6 @@ proc keeper_fight::run {cell corner_name} {
     foreach edge $edges {
         show flip_$edge [dict get $flips $edge]
     }
-    foreach edge $edges {
-        set delay [set delay_$edge]
-        if {$delay eq "failed" && [dict get $flips $edge]} {
-            error "X [word $edge]: the cell flips but delay_$edge was not measured"
-        }
-        show delay_${edge}_ps [expr {$delay eq "failed" ? "none" : [format %.1f [expr {$delay * 1e12}]]}]
-    }
-
     set verdict [judge $ratios $flips]
     show ratio_max [format %.4g [dict get $verdict ratio_max]]
     return $verdict

@@ -55,8 +55,6 @@ ratio_rise      0.2172   keeper over stack, X rising
 ratio_max       0.2172   larger of the two ratios, limit 0.25
 flip_fall       1        Y rises past 90 % of VDD
 flip_rise       1        Y then falls past 10 % of VDD
-delay_fall_ps   105.9    inputs at 50 % to Y at 50 %, Y rising
-delay_rise_ps   139.4    inputs at 50 % to Y at 50 %, Y falling
 ==============  =======  ===============================================
 
 Hand calculation

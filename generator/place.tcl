@@ -251,10 +251,6 @@ proc place::neck {columns gate diff nheights pheights} {
     return 0
 }
 
-proc place::reversed {columns} {
-    return [lreverse $columns]
-}
-
 # row extents: y1 y2 of a device or region of height h in a row
 proc place::row_span {frame row height} {
     if {$row eq "n"} {
@@ -326,7 +322,7 @@ proc place::cell {circuit} {
     set columns [dict get $circuit columns]
     set best ""
     foreach order {forward backward} {
-        set trial [expr {$order eq "forward" ? $columns : [reversed $columns]}]
+        set trial [expr {$order eq "forward" ? $columns : [lreverse $columns]}]
         if {[catch {draw $circuit $trial} result]} {
             set problem($order) $result
             continue
@@ -507,22 +503,18 @@ proc place::draw {circuit columns} {
     }
 
     set pins [port_nets $circuit]
-    set routed [route $circuit $frame $terminals $pins $heights(n) $heights(p) $centres $sites]
+    set routed [route $circuit $frame $terminals $pins $heights(n) $heights(p) $centres]
     foreach shape [dict get $routed shapes] {lappend shapes $shape}
     return [dict create sites $sites shapes $shapes pins [dict get $routed pins] columns $columns xs $xs]
 }
 
 # Metal1 for every net: contact stacks, straps, pads, one track per net on either side of the gap
-proc place::route {circuit frame terminals pins nheights pheights centres sites} {
+proc place::route {circuit frame terminals pins nheights pheights centres} {
     set middle [dict get $frame middle]
     set name [dict get $circuit name]
-    set mw [expr {$::template::metal_width / 2}]
-    set pw [expr {$::template::pin_width / 2}]
-    set endcap $::template::metal_endcap
-    set half_cut [expr {$::template::cont / 2}]
-    set pin_half_height [expr {$::template::pin_height / 2}]
+
     # tracks just clear of the pin pads
-    set offset [expr {$pin_half_height + $::template::metal_space + $::template::metal_width / 2}]
+    set offset [expr {$::template::pin_height / 2 + $::template::metal_space + $::template::metal_width / 2}]
     set track(n) [expr {$middle - $offset}]
     set track(p) [expr {$middle + $offset}]
 
@@ -551,8 +543,8 @@ proc place::route {circuit frame terminals pins nheights pheights centres sites}
             dict set band $net [expr {($mask >> $index) & 1 ? "p" : "n"}]
             incr index
         }
-        # prefer the row that holds more of the net's contacts
-        if {[catch {metal $circuit $frame $terminals $band $pins $nheights $pheights $centres $sites [array get track]} result]} {
+        # every assignment of nets to the two tracks, in order; the first clean one is taken
+        if {[catch {metal $circuit $frame $terminals $band $pins $nheights $pheights $centres [array get track]} result]} {
             lappend failures $result
             continue
         }
@@ -565,7 +557,7 @@ proc place::route {circuit frame terminals pins nheights pheights centres sites}
     error "$name: Metal1 cannot be routed: [lindex $failures 0]"
 }
 
-proc place::metal {circuit frame terminals band pins nheights pheights centres sites trackpairs} {
+proc place::metal {circuit frame terminals band pins nheights pheights centres trackpairs} {
     array set track $trackpairs
     set middle [dict get $frame middle]
     set mw [expr {$::template::metal_width / 2}]
@@ -574,7 +566,6 @@ proc place::metal {circuit frame terminals band pins nheights pheights centres s
     set cut $::template::cont
     set half_cut [expr {$cut / 2}]
     set pin_half_height [expr {$::template::pin_height / 2}]
-    set half_rail [expr {$::template::rail / 2}]
     set height $::template::height
     set shapes {}
     set pinshapes {}
@@ -694,7 +685,7 @@ proc place::metal {circuit frame terminals band pins nheights pheights centres s
             if {$net in $pins && [lindex $centres $index] ne ""} {
                 set low [expr {[min {*}$chosen] - $endcap}]
                 set high [expr {[max {*}$chosen] + $cut + $endcap}]
-                set pin [pin_span $low $high $kind]
+                set pin [pin_span $low $high]
                 lappend shapes [rect m1 [expr {$cx - $width}] [lindex $pin 0] [expr {$cx + $width}] [lindex $pin 1] $net]
                 lappend pinshapes [lindex $shapes end]
             }
@@ -709,11 +700,11 @@ proc place::metal {circuit frame terminals band pins nheights pheights centres s
 }
 
 # the least extension of low..high that holds a track line with half a via pad either side
-proc place::pin_span {low high row} {
+proc place::pin_span {low high} {
     set track $::template::track
-    set margin 145
+    set margin $::template::via_pad
     set best ""
-    for {set k 1} {$k < 12} {incr k} {
+    for {set k 1} {$k * $track < $::template::height} {incr k} {
         set y [expr {$k * $track}]
         set a [min $low [expr {$y - $margin}]]
         set b [max $high [expr {$y + $margin}]]
@@ -722,9 +713,4 @@ proc place::pin_span {low high row} {
         }
     }
     return $best
-}
-
-# cell-level summary for tests and reports
-proc place::width_um {drawing} {
-    return [expr {[dict get $drawing sites] * $::template::site / 1000.0}]
 }

@@ -54,6 +54,8 @@ namespace eval template {
     variable metal_endcap 50
     variable pin_width 210
     variable pin_height 440
+    # half a Via1 (0.19 um) and its Metal1 endcap, above and below a track crossing
+    variable via_pad 145
     variable nwell_tie_enclosure 240
     variable nwell_ptie_margin 310
     variable implant_space 310
