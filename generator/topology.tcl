@@ -209,17 +209,22 @@ proc topology::fingers {circuit input output count first_rail prefix nwidth pwid
     return $circuit
 }
 
-proc topology::build_inverter {circuit params} {
-    set drive [dict get $params drive]
-    dict set circuit ports {{A input} {Y output}}
-    set circuit [supplies $circuit]
+# output inverter from its first column, ending on a rail column that what follows can share
+proc topology::inverter_to_rail {circuit input drive} {
     set start_rail [expr {$drive % 2 == 0}]
     if {$start_rail} {
         set circuit [diff $circuit VSS 1 VDD 1]
     } else {
         set circuit [diff $circuit Y 1 Y 1]
     }
-    set circuit [fingers $circuit A Y $drive $start_rail I $::template::inverter_n $::template::inverter_p]
+    return [fingers $circuit $input Y $drive $start_rail I $::template::inverter_n $::template::inverter_p]
+}
+
+proc topology::build_inverter {circuit params} {
+    set drive [dict get $params drive]
+    dict set circuit ports {{A input} {Y output}}
+    set circuit [supplies $circuit]
+    set circuit [inverter_to_rail $circuit A $drive]
     dict set circuit function {type comb Y {!A}}
     return $circuit
 }
@@ -308,13 +313,7 @@ proc topology::build_celement {circuit params} {
 
     # with no keeper the inverter goes first and shares the stack's rails
     if {!$gated && !$keeper} {
-        set start_rail [expr {$drive % 2 == 0}]
-        if {$start_rail} {
-            set circuit [diff $circuit VSS 1 VDD 1]
-        } else {
-            set circuit [diff $circuit Y 1 Y 1]
-        }
-        set circuit [fingers $circuit X Y $drive $start_rail I $::template::inverter_n $::template::inverter_p]
+        set circuit [inverter_to_rail $circuit X $drive]
     } else {
         set circuit [diff $circuit VSS 1 VDD 1]
     }
