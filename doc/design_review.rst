@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and its findings R1 to R15 are carried into the plan. The table below keeps each finding with the test or run that covers it in this repository. A row whose part is not built yet names the step of the plan's order of work that must cover it, and the part stands in ``signoff/pending``.
+The findings R1 to R15 come from the document Design review of the SICLE plan, and their fixes are part of SICLE architecture, the plan. The table below keeps each finding with the test or run that covers it in this repository. A row whose part is not built yet names the step of the plan's order of work that must cover it, and the part stands in ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
