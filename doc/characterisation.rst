@@ -83,13 +83,13 @@ The bench's ratio is 1.24 times the hand calculation, well within a factor of tw
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. The times below were taken on a clean clone of commit 64c6ec8, each step run on its own under ``taskset -c 0,1`` with an empty HOME, and the whole of ``bash .ci/run`` under the same conditions took 41 s.
+The budget for the whole of CI is 60 minutes on two cores. The times below were taken on a clean clone of commit 6a9f901, each step run on its own under ``taskset -c 0,1`` with an empty HOME, and the whole of ``bash .ci/run`` under the same conditions took 60 s.
 
 ==================  ======  ===============================================================
 Step                Time    Work
 ==================  ======  ===============================================================
-``make all``        3.2 s   CDL and Magic layout, LEF and ext2spice for five cells
-``make test``       2.0 s   92 unit tests, among them the keeper fight bench on C2X1 at ss
-``make variants``   14.8 s  the 4-input and 1.20 um gap variants through signoff's drc and lvs
-``make signoff``    24.6 s  ``signoff run signoff/sicle.toml``, whole
+``make all``        3.7 s   CDL and Magic layout, LEF and ext2spice for five cells
+``make test``       2.3 s   92 unit tests, among them the keeper fight bench on C2X1 at ss
+``make variants``   19.3 s  the 4-input and 1.20 um gap variants through signoff's drc and lvs
+``make signoff``    30.0 s  ``signoff run signoff/sicle.toml``, whole
 ==================  ======  ===============================================================
