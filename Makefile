@@ -29,7 +29,6 @@ build/gds/%.gds: cells/%.tcl generator/layout.tcl $(GENERATOR)
 	mkdir -p build/run/$*
 	cd build/run/$* && SICLE_CELLS=$(CURDIR)/$< SICLE_BUILD=$(BUILD) $(MAGIC) $(CURDIR)/generator/layout.tcl > layout.log 2>&1 \
 		|| { cat layout.log; exit 1; }
-	@grep -E '^(magic drc|layout):' build/run/$*/layout.log || true
 	@test -f build/lef/$*.lef && test -f build/ext/$*.spice
 
 build/lef/SicleSite.lef: $(GDS)
@@ -39,7 +38,8 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 
-test:
+# the keeper fight test simulates the extracted C2X1
+test: layout
 	tclsh tests/all.tcl
 
 variants:
@@ -52,13 +52,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# every cell is drawn again from source before the tests and the sign-off
+# every cell is drawn again from source before the tests and the sign-off; each step's time is printed
+STEP = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "check: make $(1) took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+
 check:
 	rm -rf build/cdl build/gds build/lef build/ext build/run
-	$(MAKE) all
-	$(MAKE) test
-	$(MAKE) variants
-	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@$(call STEP,all)
+	@$(call STEP,test)
+	@$(call STEP,variants)
+	@$(call STEP,signoff); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -82,24 +82,7 @@ proc keeper_fight::parse {log names} {
 }
 
 proc keeper_fight::corner {name} {
-    variable root
-    set path [file join $root signoff sicle.limits.toml]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set corners {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq {[[corner]]}}]
-            if {$inside} {lappend corners {}}
-        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-            lset corners end [dict replace [lindex $corners end] $key $value]
-        }
-    }
-
+    set corners [::limits::tables $::template::limits corner]
     set names {}
     foreach entry $corners {
         if {![dict exists $entry name]} continue

@@ -1,1 +1,1 @@
-cell C2X1 celement inputs 2 roles {both both} keeper on gated off drive 1 np_gap 0.96
+cell C2X1 celement inputs 2 roles {both both} keeper on gated off drive 1

@@ -1,1 +1,1 @@
-cell TIE tie np_gap 0.96
+cell TIE tie

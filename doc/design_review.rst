@@ -69,7 +69,7 @@ Findings of the plan's review
      - moderate
      - The held level, the losing grant's peak and the gap had no second method.
      - A DC calculation of keeper against leakage, a second simulation of the filter stage, and C2X1 at np_gap 1.20 um reading 1.20 um.
-     - The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap). The template check's reading comes in step 7, the others in steps 5 and 6.
+     - The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap), and that variant passes signoff's drc, lvs, lef and abutment in ``make variants``. The template check's reading comes in step 7, the others in steps 5 and 6.
    * - R12
      - moderate
      - A 1 ms hold transient at a 1 ns step takes over two CPU-hours for all patterns.
@@ -90,6 +90,39 @@ Findings of the plan's review
      - The gap margin was argued from gate contacts, and tracks were asked on every layer.
      - The gap minimum is a latchup margin, and tracks are made on Metal1 to Metal5.
      - The gap's reason is stated in doc/template.rst. The tracks come with flow/pnr.tcl in step 2.
+
+Changes to the template
+-----------------------
+
+Two rules of the template were settled while the first cells were drawn. A reader with no part in the design was given the plan, its review and the first change, and worked the distances out against the kit's rule values. Its findings and what was done follow.
+
+**The pSD band.** The plan lets only the NWell, the tie strips and their implants cross the side edges. A p diffusion that keeps half of Act.b (0.105 um) to the edge already needs pSD 0.075 um past it (pSD.c is 0.18 um), so the plan's row cannot be met as written, and keeping half of pSD.b instead would put p Activ 0.335 um from each edge and cost 0.46 um at every abutment. The pSD over the p row is therefore one band per cell, 0.075 um past both edges, from 0.30 um below the p devices to 0.03 um short of the well tie strip, which the kit's own cells also do. Device cells side by side share one pSD region, a band keeps 0.11 um from a TAP's well ties (pSD.d1 is 0.03 um), and mirrored rows keep 0.36 um across VDD (pSD.b is 0.31 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Finding
+     - Severity
+     - What was done
+   * - Magic cannot paint pSD, so a band cannot be drawn as a shape.
+     - serious
+     - Magic's cifoutput ORs the cell property MASKHINTS_PSD into the PSD layer, and the generator sets it. The band is in every device cell's GDS (layer 14/0 measured with KLayout) and signoff's drc and abutment pass.
+   * - The plan's cell-edge row is broken either way and should record the band.
+     - moderate
+     - doc/template.rst states the band, its limits and the rejected alternative. The plan's own text is not this repository's to change.
+   * - The n-to-p split must not differ between cells, or NW.d and pSD.d fail across an abutment.
+     - moderate
+     - The gap is centred on y = 2.52 um in every cell, and a wider np_gap narrows the devices that no longer fit. An earlier drawing that moved the gap to another track failed NW.d in signoff's abutment check of the cell variants, which is how the case was found.
+   * - Cell size must come from the boundary, not the bounding box.
+     - moderate
+     - Every cell has its abutment box (FIXED_BBOX), written as prBoundary and as the LEF SIZE, and signoff's lef check passes each cell's size.
+   * - The band's vertical limits should be constants.
+     - minor
+     - The well tie strip's bottom is 4.89 um and the band's top 4.86 um, both from generator/template.tcl.
+   * - A FILL1 between two bands leaves 0.33 um against pSD.b's 0.31 um.
+     - minor
+     - FILL1 carries the band too, so the implants merge across it.
 
 Cases from the second review
 ----------------------------

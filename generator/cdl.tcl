@@ -1,6 +1,3 @@
-# tclsh generator/cdl.tcl OUTDIR cells/CELL.tcl ...
-# Writes OUTDIR/CELL.cdl from the topology alone; it never reads a layout.
-
 source [file join [file dirname [file normalize [info script]]] topology.tcl]
 
 namespace eval cdl {}

@@ -1,7 +1,3 @@
-# Run in Magic with the kit's magicrc:
-#   SICLE_CELLS="cells/INVX1.tcl ..." SICLE_BUILD=build magic -dnull -noconsole -rcfile RC generator/layout.tcl
-# Writes BUILD/gds/CELL.gds, BUILD/lef/CELL.lef and BUILD/ext/CELL.spice for each cell.
-
 set generator [file dirname [file normalize [info script]]]
 source [file join $generator place.tcl]
 
@@ -95,7 +91,10 @@ proc draw_cell {path build} {
 
     # abutment box, in the display units that the kit's magicrc sets (um)
     property FIXED_BBOX [list 0 0 [expr {$width / 1000.0}] [expr {$::template::height / 1000.0}]]
-    property LEFclass CORE
+    set class CORE
+    if {[dict get $circuit kind] eq "tap"} {set class "CORE WELLTAP"}
+    if {[dict get $circuit kind] eq "fill"} {set class "CORE SPACER"}
+    property LEFclass $class
     property LEFsite SicleSite
     property LEFsymmetry "X Y"
 
@@ -105,10 +104,10 @@ proc draw_cell {path build} {
     drc check
     drc catchup
     set errors [drc list count total]
-    if {$errors ne "" && [lindex $errors 0 1] > 0} {
-        puts "magic drc: $name: [drc listall why]"
-    }
     drc off
+    if {$errors ne "" && [lindex $errors 0 1] > 0} {
+        error "$name: Magic's rule check finds [lindex $errors 0 1] errors: [drc listall why]"
+    }
 
     file mkdir [file join $build gds] [file join $build lef] [file join $build ext]
     gds write [file join $build gds $name.gds]

@@ -1,35 +1,13 @@
 source [file join [file dirname [info script]] topology.tcl]
 
-# Shapes of a cell in nm, from its topology. Pure Tcl, so that tclsh tests can reach it.
-# A shape is {layer x1 y1 x2 y2 net}; layers are Magic's type names.
-
 namespace eval place {
     namespace import ::tcl::mathfunc::*
 }
 
-# the gap sits on the Metal1 track nearest the cell's middle at which both rows fit
+# the gap is centred on the middle track in every cell, so that all wells meet at one height
 proc place::frame {circuit} {
-    set gap [dict get $circuit params np_gap_nm]
-    set half [expr {$gap / 2}]
-    set widest(n) 0
-    set widest(p) 0
-    foreach device [dict get $circuit devices] {
-        set type [dict get $device type]
-        set widest($type) [max $widest($type) [dict get $device w]]
-    }
-    set low [expr {$::template::row_edge + $widest(n) + $half}]
-    set high [expr {$::template::height - $::template::row_edge - $widest(p) - $half}]
-    set middle ""
-    foreach k {6 5 7 4 8} {
-        set y [expr {$k * $::template::track}]
-        if {$y >= $low && $y <= $high} {
-            set middle $y
-            break
-        }
-    }
-    if {$middle eq ""} {
-        error "[dict get $circuit name]: devices of [expr {$widest(n) / 1000.0}] and [expr {$widest(p) / 1000.0}] um do not fit at np_gap [dict get $circuit params np_gap] um"
-    }
+    set half [expr {[dict get $circuit params np_gap_nm] / 2}]
+    set middle $::template::middle
     return [dict create middle $middle ntop [expr {$middle - $half}] pbottom [expr {$middle + $half}]]
 }
 
@@ -261,6 +239,7 @@ proc place::row_span {frame row height} {
     return [list $bottom [expr {$bottom + $height}]]
 }
 
+# a shape, in nm, on one of Magic's layer types
 proc place::rect {layer x1 y1 x2 y2 {net ""}} {
     return [list $layer [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2] $net]
 }
@@ -359,9 +338,21 @@ proc place::frame_shapes {circuit sites} {
     return $shapes
 }
 
+# one pSD band over the p row, so that neighbours' implants merge or keep their space
+proc place::psd_band {circuit sites} {
+    set frame [frame $circuit]
+    set width [expr {$sites * $::template::site}]
+    set reach [expr {$::template::psd_over_pdiff - $::template::activ_space / 2}]
+    return [rect psdhint [expr {-$reach}] [expr {[dict get $frame pbottom] - $::template::psd_over_pgate}] \
+        [expr {$width + $reach}] [expr {$::template::height - $::template::strip / 2 - $::template::psd_to_ntie}]]
+}
+
 proc place::empty_cell {circuit} {
     set sites [dict get $circuit sites]
     set shapes [frame_shapes $circuit $sites]
+    if {[dict get $circuit kind] eq "fill"} {
+        lappend shapes [psd_band $circuit $sites]
+    }
     if {[dict get $circuit kind] eq "tap"} {
         # tie regions over both device rows, clear of the neighbours by half a spacing
         set frame [frame $circuit]
@@ -413,13 +404,8 @@ proc place::draw {circuit columns} {
     }
 
     set shapes [frame_shapes $circuit $sites]
+    lappend shapes [psd_band $circuit $sites]
     set count [llength $columns]
-
-    # one pSD band over the p row, so that neighbours' implants merge or keep their space
-    set width [expr {$sites * $::template::site}]
-    set reach [expr {$::template::psd_over_pdiff - $::template::activ_space / 2}]
-    lappend shapes [rect psdhint [expr {-$reach}] [expr {[dict get $frame pbottom] - $::template::psd_over_pgate}] \
-        [expr {$width + $reach}] [expr {$::template::height - $::template::strip / 2 - $::template::psd_to_ntie}]]
     set half [expr {$::template::length / 2}]
     set enclosure [expr {$::template::cont / 2 + $::template::cont_in_activ}]
 

@@ -1,6 +1,8 @@
-# SICLE template and device constants, all lengths in nm
+source [file join [file dirname [file normalize [info script]]] limits.tcl]
 
 namespace eval template {
+    variable limits [file join [file dirname [file dirname [file normalize [info script]]]] signoff sicle.limits.toml]
+
     variable kit ihp-sg13g2
     variable nmos sg13_lv_nmos
     variable pmos sg13_lv_pmos
@@ -9,13 +11,14 @@ namespace eval template {
     variable height 5040
     variable site 480
     variable track 420
+    variable middle 2520
     variable rail 440
 
     # tap strips, centred on the cell edges like the rails
     variable strip 300
 
-    # a lower gap is refused; this is a latchup margin above the kit's 620
-    variable gap_min 960
+    # lengths in nm; the least n-to-p gap is the locked specification's row np_gap
+    variable gap_min [expr {round([::limits::spec $limits np_gap min] * 1000)}]
     variable gap_max 2000
 
     # device rows start this far from the cell edges
@@ -26,8 +29,9 @@ namespace eval template {
     variable width_min 150
     variable inverter_n 800
     variable inverter_p 1200
-    variable stack_n {2 1000 3 1200 4 1400}
-    variable stack_p {2 1500 3 1560 4 1560}
+    # stack device widths by stack height
+    variable stack_n {1 800 2 1000 3 1200 4 1400 5 1500}
+    variable stack_p {1 1200 2 1500 3 1560 4 1560 5 1560}
     variable keeper_width 150
     # series keeper devices: n fights the p stack, p fights the n stack
     variable keeper_n {2 3 3 4 4 6}

@@ -3,12 +3,12 @@ source [file join [file dirname [info script]] template.tcl]
 namespace eval topology {
     variable kinds {inverter buffer celement tie tap fill}
     variable defaults {
-        inverter {drive 1 np_gap 0.96}
-        buffer   {drive 2 np_gap 0.96}
-        celement {inputs 2 roles {} names {} keeper on gated off drive 1 np_gap 0.96}
-        tie      {np_gap 0.96}
-        tap      {sites 2 np_gap 0.96}
-        fill     {sites 1 np_gap 0.96}
+        inverter {drive 1}
+        buffer   {drive 2}
+        celement {inputs 2 roles {} names {} keeper on gated off drive 1}
+        tie      {}
+        tap      {sites 2}
+        fill     {sites 1}
     }
 }
 
@@ -55,6 +55,7 @@ proc topology::parameters {name kind settings {where ""}} {
         error "$where: parameters must be key value pairs: '$settings'"
     }
     set params [dict get $defaults $kind]
+    dict set params np_gap [expr {$::template::gap_min / 1000.0}]
     foreach {key value} $settings {
         if {![dict exists $params $key]} {
             error "$where: parameter '$key' does not apply to a $kind (takes [join [dict keys $params] {, }])"
@@ -119,8 +120,9 @@ proc topology::check {kind params where} {
                     error "$where: role '$role' is not one of both, plus, minus"
                 }
             }
-            if {"minus" ni $roles && "both" ni $roles || "plus" ni $roles && "both" ni $roles} {
-                error "$where: roles '$roles' leave one edge of Y without an input"
+            # with no shared input a plus and a minus input can turn both stacks on at once
+            if {"both" ni $roles} {
+                error "$where: roles '$roles' give no input acting on both edges of Y"
             }
             dict set params roles $roles
             set names [dict get $params names]
@@ -165,7 +167,14 @@ proc topology::load {path} {
     return [build [read $path]]
 }
 
+# room for a device between its tap strip and the gap; a wider gap narrows the widest devices
+proc topology::room {circuit} {
+    set half [expr {[dict get $circuit params np_gap_nm] / 2}]
+    return [expr {$::template::middle - $half - $::template::row_edge}]
+}
+
 proc topology::device {circuit name type drain gate source width} {
+    set width [expr {min($width, [room $circuit])}]
     set bulk [expr {$type eq "n" ? "VSS" : "VDD"}]
     dict lappend circuit devices [dict create name $name type $type d $drain g $gate s $source b $bulk \
         w $width l $::template::length]
@@ -180,6 +189,8 @@ proc topology::diff {circuit nnet ncontact pnet pcontact} {
 }
 
 proc topology::gate {circuit net ndevice nwidth pdevice pwidth} {
+    set nwidth [expr {min($nwidth, [room $circuit])}]
+    set pwidth [expr {min($pwidth, [room $circuit])}]
     set n [expr {$ndevice eq "" ? {} : [dict create device $ndevice w $nwidth]}]
     set p [expr {$pdevice eq "" ? {} : [dict create device $pdevice w $pwidth]}]
     dict lappend circuit columns [dict create kind gate net $net n $n p $p]
@@ -278,8 +289,6 @@ proc topology::build_celement {circuit params} {
     set gated [expr {[dict get $params gated] eq "on"}]
     set keeper [expr {[dict get $params keeper] eq "on"}]
     set drive [dict get $params drive]
-    set wn [dict get $::template::stack_n $inputs]
-    set wp [dict get $::template::stack_p $inputs]
 
     # inputs that share both stacks come first, then the single-stack ones
     set order {}
@@ -302,6 +311,10 @@ proc topology::build_celement {circuit params} {
         lappend up CLK
         lappend columns NCK CLK
     }
+
+    # devices are sized by the height of their own stack
+    set wn [dict get $::template::stack_n [llength $down]]
+    set wp [dict get $::template::stack_p [llength $up]]
 
     set core [expr {$gated ? "Y" : "X"}]
     set ports {}

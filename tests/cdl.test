@@ -21,12 +21,32 @@ proc ordered_ports {circuit} {
     return $ports
 }
 
+# comment lines aside, the same lines in any device order
+proc normal {lines} {
+    set kept {}
+    foreach line $lines {
+        if {$line eq "" || [string match {\* *} $line]} continue
+        lappend kept $line
+    }
+    return [lsort $kept]
+}
+
 test cdl-C2X1 {matches the netlist written from the circuit} -body {
     set handle [open [file join $root tests cases C2X1.cdl]]
     set expected [split [read $handle] \n]
     close $handle
-    expr {[lrange [netlist C2X1] 1 end] eq [lrange $expected 1 end]}
+    expr {[normal [netlist C2X1]] eq [normal $expected]}
 } -result 1
+
+test cdl-C2X1-order {the comparison sees a changed device line} -body {
+    set lines [netlist C2X1]
+    set index [lsearch -glob $lines {MKN3 *}]
+    lset lines $index [string map {w=0.15u w=0.3u} [lindex $lines $index]]
+    set handle [open [file join $root tests cases C2X1.cdl]]
+    set expected [split [read $handle] \n]
+    close $handle
+    expr {[normal $lines] eq [normal $expected]}
+} -result 0
 
 foreach name $cells {
     test cdl-subckt-$name {ports in the order inputs, outputs, VDD, VSS} -body {

@@ -118,6 +118,33 @@ test topology-inputs4 {four in each stack, six keeper nMOS and three keeper pMOS
     list [counts $c] [chain $c n VSS X {A B C D}] [chain $c p VDD X {A B C D}]
 } -result {{11 8} {VSS A SN1 B SN2 C SN3 D X} {VDD A SP1 B SP2 C SP3 D X}}
 
+test topology-inputs4-nets {keeper chains of the 4-input variant} -body {
+    set c [variant {inputs 4}]
+    list [chain $c n X VSS Y] [chain $c p X VDD Y] [devices $c g X] [devices $c d Y]
+} -result {{X Y KN1 Y KN2 Y KN3 Y KN4 Y KN5 Y VSS} {X Y KP1 Y KP2 Y VDD} {MNI MPI} {MNI MPI}}
+
+test topology-inputs3 {} -body {
+    set c [variant {inputs 3}]
+    list [counts $c] [chain $c n VSS X {A B C}] [chain $c p VDD X {A B C}] [chain $c n X VSS Y] [chain $c p X VDD Y]
+} -result {{8 7} {VSS A SN1 B SN2 C X} {VDD A SP1 B SP2 C X} {X Y KN1 Y KN2 Y KN3 Y VSS} {X Y KP1 Y KP2 Y VDD}}
+
+test topology-stack-widths {each stack sized by its own height} -body {
+    set plus [variant {names {A P} roles {both plus}}]
+    set gated [variant {gated on keeper off}]
+    set widths {}
+    foreach {c name} [list $plus MNA $plus MPA $gated MNA $gated MPA] {
+        foreach device [dict get $c devices] {
+            if {[dict get $device name] eq $name} {lappend widths [dict get $device w]}
+        }
+    }
+    set widths
+} -result {1000 1200 1200 1560}
+
+test topology-plus-nets {} -body {
+    set c [variant {names {A P} roles {both plus}}]
+    list [dict get $c nets] [chain $c n X VSS Y] [chain $c p X VDD Y]
+} -result {{A P Y VDD VSS SN1 X KN1 KP1 KN2} {X Y KN1 Y KN2 Y VSS} {X Y KP1 Y VDD}}
+
 test topology-plus {a plus input sits in the pull-down only} -body {
     set c [variant {names {A P} roles {both plus}}]
     list [counts $c] [chain $c n VSS X {A P}] [chain $c p VDD X {A P}] [devices $c g P]
@@ -136,12 +163,13 @@ test topology-gated {clocked stacks straight onto Y} -body {
 
 test topology-drive2 {} -body {
     set c [variant {drive 2}]
-    list [devices $c g X] [devices $c d Y]
-} -result {{MNI0 MNI1 MPI0 MPI1} {MNI0 MNI1 MPI0 MPI1}}
+    list [counts $c] [devices $c g X] [devices $c d Y]
+} -result {{7 6} {MNI0 MNI1 MPI0 MPI1} {MNI0 MNI1 MPI0 MPI1}}
 
 test topology-drive4 {} -body {
-    devices [variant {drive 4}] g X
-} -result {MNI0 MNI1 MNI2 MNI3 MPI0 MPI1 MPI2 MPI3}
+    set c [variant {drive 4}]
+    list [counts $c] [devices $c g X]
+} -result {{9 8} {MNI0 MNI1 MNI2 MNI3 MPI0 MPI1 MPI2 MPI3}}
 
 test topology-keeper-off {} -body {
     set c [variant {keeper off}]
@@ -158,6 +186,10 @@ test topology-gap-least {} -body {
     dict get [topology::parameters CTEST celement {np_gap 0.96}] params np_gap_nm
 } -result 960
 
+test topology-gap-default {the default gap is the specification's least} -body {
+    list $::template::gap_min [dict get [topology::parameters CTEST celement {}] params np_gap_nm]
+} -result {960 960}
+
 test topology-inputs1 {} -body {
     refusal celement {inputs 1}
 } -match glob -result {*inputs must be one of 2, 3, 4, got '1'}
@@ -172,11 +204,15 @@ test topology-role {} -body {
 
 test topology-roles-plus {no input for the pull-up} -body {
     refusal celement {roles {plus plus}}
-} -match glob -result {*leave one edge of Y without an input}
+} -match glob -result {*give no input acting on both edges of Y}
 
 test topology-roles-minus {no input for the pull-down} -body {
     refusal celement {roles {minus minus}}
-} -match glob -result {*leave one edge of Y without an input}
+} -match glob -result {*give no input acting on both edges of Y}
+
+test topology-roles-plus-minus {A = 1 and B = 0 would turn both stacks on} -body {
+    refusal celement {roles {plus minus}}
+} -match glob -result {*give no input acting on both edges of Y}
 
 test topology-gated-keeper {} -body {
     refusal celement {gated on keeper on}

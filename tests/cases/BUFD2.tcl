@@ -1,0 +1,1 @@
+cell BUFD2 buffer drive 2

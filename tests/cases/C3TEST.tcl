@@ -1,0 +1,1 @@
+cell C3TEST celement inputs 3

@@ -1,0 +1,1 @@
+cell CDRIVE2 celement drive 2

@@ -1,0 +1,1 @@
+cell CDRIVE4 celement drive 4

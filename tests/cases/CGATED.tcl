@@ -1,0 +1,1 @@
+cell CGATED celement gated on keeper off

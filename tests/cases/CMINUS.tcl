@@ -1,0 +1,1 @@
+cell CMINUS celement names {A M} roles {both minus}

@@ -1,0 +1,1 @@
+cell CNOKEEP celement keeper off

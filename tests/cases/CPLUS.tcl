@@ -1,0 +1,1 @@
+cell CPLUS celement names {A P} roles {both plus}

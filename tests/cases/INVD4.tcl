@@ -1,0 +1,1 @@
+cell INVD4 inverter drive 4

@@ -18,12 +18,13 @@ The cells still to come are listed in `signoff/pending`.
 
 ## Tools
 
-The build needs Magic, Netgen, KLayout, ngspice 45, tclsh 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Sign-off needs the `signoff` command, which the project does not ship. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sicle.toml` signs the library off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
+The build needs Magic, Netgen, KLayout, ngspice 45, tclsh 8.6 with tcltest, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Sign-off needs the `signoff` command, which the project does not ship. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sicle.toml` signs the library off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
 
 ## Commands
 
     make            # builds the library: CDL, GDS, LEF and extracted netlists in build/
-    make check      # unit tests, every cell rebuilt, the 4-input variant through LVS,
+    make check      # every cell drawn again, unit tests, cell variants (4-input among them)
+                    # through signoff's drc, lvs, lef and abutment,
                     # signoff run signoff/sicle.toml, then signoff/pending printed
 
 `make check` fails when signoff ends in FAIL or ERROR. `make views` copies the LEF and CDL just built into `lef/` and `cdl/`, which signoff compares with the next build.
@@ -33,9 +34,9 @@ The build needs Magic, Netgen, KLayout, ngspice 45, tclsh 8.6 with tcllib, GNU m
 | Folder | Contents |
 |---|---|
 | cells/ | one parameter line for each cell |
-| generator/ | template constants, topology, placement and routing, CDL writer, Magic layout script |
+| generator/ | template constants, topology, placement and routing, CDL writer, Magic layout script, reader of the limits file |
 | benches/ | ngspice benches and their drivers |
 | lef/, cdl/ | committed views, each written by the generator |
 | signoff/ | sicle.toml, the locked sicle.limits.toml, and pending |
-| tests/ | tcltest files run by tests/all.tcl, cases/ with inputs the project writes, fixtures/ |
+| tests/ | tcltest files run by tests/all.tcl, and cases/ with the inputs the project writes (cell variants, the C2X1 CDL case) |
 | doc/ | template, characterisation and design review notes |
