@@ -83,13 +83,13 @@ The bench's ratio is 1.24 times the hand calculation, well within a factor of tw
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. The times below were taken on a clean clone of commit 6a9f901, each step run on its own under ``taskset -c 0,1`` with an empty HOME, and the whole of ``bash .ci/run`` under the same conditions took 60 s.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 1912205 under ``taskset -c 0,1`` with an empty HOME, which took 77 s in all.
 
-==================  ======  ===============================================================
+==================  ======  ====================================================================
 Step                Time    Work
-==================  ======  ===============================================================
-``make all``        3.7 s   CDL and Magic layout, LEF and ext2spice for five cells
-``make test``       2.3 s   92 unit tests, among them the keeper fight bench on C2X1 at ss
-``make variants``   19.3 s  the 4-input and 1.20 um gap variants through signoff's drc and lvs
-``make signoff``    30.0 s  ``signoff run signoff/sicle.toml``, whole
-==================  ======  ===============================================================
+==================  ======  ====================================================================
+``make all``        3 s     CDL and Magic layout, LEF and ext2spice for five cells
+``make test``       3 s     107 unit tests, among them the keeper fight bench on C2X1 at ss
+``make variants``   43 s    eleven cell variants through signoff's drc, lvs, lef and abutment
+``make signoff``    27 s    ``signoff run signoff/sicle.toml``, whole
+==================  ======  ====================================================================
