@@ -21,7 +21,7 @@ One extraction serves every corner. The res and cap keys of the ss and ff corner
 Area
 ----
 
-Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commit 64c6ec8, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is Y = A·B + Y·(A + B) from sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 with Y fed back. That counterpart is a sum of cell areas, not a built block.
+Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is Y = A·B + Y·(A + B) from sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 with Y fed back. That counterpart is a sum of cell areas, not a built block.
 
 ======  ===========  ==============================================
 Cell    Area (um2)   Kit counterpart (um2)
