@@ -12,13 +12,13 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := $(CURDIR)/build
 
-CELLS := INVX1 C2X1 TIE TAP FILL1
+CELLS := INVX1 C2X1 C2PX1 TIE TAP FILL1
 GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl
 
 BLOCKS := handshake
 
 # cells with an output are timed; the others are physical only
-TIMED := INVX1 C2X1 TIE
+TIMED := INVX1 C2X1 C2PX1 TIE
 CORNERS := tt ss ff
 LIBRARY_NAMES := sicle_tt_1p20V_25C sicle_ss_1p08V_125C sicle_ff_1p32V_m40C
 CHAR := char/ngspice.tcl char/files.tcl generator/template.tcl generator/limits.tcl signoff/sicle.limits.toml

@@ -25,5 +25,6 @@ module handshake (lreq, lack, rreq, rack);
     // spare cells for metal-only changes, inputs held by the tie cell
     TIE tie (.HI(hi), .LO(lo));
     C2X1 spare_c2 (.A(lo), .B(lo), .Y());
+    C2PX1 spare_c2p (.A(lo), .P(lo), .Y());
     INVX1 spare_inv (.A(hi), .Y());
 endmodule

@@ -45,47 +45,22 @@ proc arcs::flip {vector index} {
     return [string replace $vector $index $index [expr {$bit eq "1" ? 0 : 1}]]
 }
 
-# states (input vector and outputs) that the table keeps
-proc arcs::stable {table} {
-    set states {}
-    dict for {key after} [dict get $table next] {
-        lassign $key vector before
-        if {$after eq $before} {lappend states [list $vector $before]}
-    }
-    return [lsort $states]
-}
-
 # arcs from the table: an input that moves alone from a stable state and changes an output
 proc arcs::find {table} {
-    set inputs [dict get $table inputs]
-    set outputs [dict get $table outputs]
-    set next [dict get $table next]
     set found {}
-    foreach state [stable $table] {
-        lassign $state vector before
-        foreach input $inputs {
-            set index [lsearch -exact $inputs $input]
-            set moved [flip $vector $index]
-            set after [dict get $next "$moved $before"]
-            set input_edge [expr {[string index $moved $index] eq "1" ? "rise" : "fall"}]
-            foreach output $outputs {
-                set position [lsearch -exact $outputs $output]
-                set from [string index $before $position]
-                set to [string index $after $position]
-                if {$from eq $to || $to ni {0 1}} continue
-                set edge [expr {$to eq "1" ? "rise" : "fall"}]
-                set key [list $input $output $edge]
-                set sense [expr {$edge eq $input_edge ? "positive_unate" : "negative_unate"}]
-                if {[dict exists $found $key] && [dict get $found $key sense] ne $sense} {
-                    set sense non_unate
-                }
-                dict set found $key sense $sense
-                dict set found $key input_edge $input_edge
-                set states {}
-                if {[dict exists $found $key states]} {set states [dict get $found $key states]}
-                dict set found $key states [linsert $states end $state]
-            }
+    foreach move [charfiles::moves $table] {
+        dict with move {}
+        set key [list $input $output $edge]
+        set sense [expr {$edge eq $input_edge ? "positive_unate" : "negative_unate"}]
+        if {[dict exists $found $key] && [dict get $found $key sense] ne $sense} {
+            set sense non_unate
         }
+        dict set found $key sense $sense
+        dict set found $key input_edge $input_edge
+        set states {}
+        if {[dict exists $found $key states]} {set states [dict get $found $key states]}
+        if {$state ni $states} {lappend states $state}
+        dict set found $key states $states
     }
     return $found
 }
@@ -283,7 +258,7 @@ proc arcs::leakage_decks {cell netlist table corner} {
     set transient [concat [list "* leakage set-up of $cell at [dict get $corner name]"] $header]
     set operating [concat [list "* leakage of $cell at [dict get $corner name]"] $header]
     set longest 0
-    set states [stable $table]
+    set states [charfiles::stable $table]
     set index 0
     foreach state $states {
         lassign $state vector before

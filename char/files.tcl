@@ -120,6 +120,43 @@ proc charfiles::read_table {path} {
     return $table
 }
 
+# states (input vector and outputs) that the table keeps
+proc charfiles::stable {table} {
+    set states {}
+    dict for {key after} [dict get $table next] {
+        lassign $key vector before
+        if {$after eq $before} {lappend states [list $vector $before]}
+    }
+    return [lsort $states]
+}
+
+# output edges caused by an input moving alone from a state that the table keeps
+proc charfiles::moves {table} {
+    set inputs [dict get $table inputs]
+    set outputs [dict get $table outputs]
+    set next [dict get $table next]
+    set moves {}
+    foreach state [stable $table] {
+        lassign $state vector before
+        foreach input $inputs {
+            set index [lsearch -exact $inputs $input]
+            set level [expr {[string index $vector $index] eq "1" ? 0 : 1}]
+            set moved [string replace $vector $index $index $level]
+            set after [dict get $next "$moved $before"]
+            set input_edge [expr {$level == 1 ? "rise" : "fall"}]
+            foreach output $outputs {
+                set position [lsearch -exact $outputs $output]
+                set from [string index $before $position]
+                set to [string index $after $position]
+                if {$from eq $to || $to ni {0 1}} continue
+                lappend moves [dict create state $state input $input input_edge $input_edge \
+                    output $output edge [expr {$to eq "1" ? "rise" : "fall"}]]
+            }
+        }
+    }
+    return $moves
+}
+
 # every 0/1 string of a width, "-" for none
 proc charfiles::vectors {width} {
     if {$width == 0} {return -}

@@ -327,12 +327,20 @@ proc liberty::timing {path table arcs} {
         dict set groups $pin $related $edge $arc
     }
 
-    # both edges of every arc, and no pin left untimed
+    # exactly the edges that the function table's single moves give, and no pin left untimed
+    set expected {}
+    foreach move [charfiles::moves $table] {
+        dict set expected [dict get $move output] [dict get $move input] [dict get $move edge] 1
+    }
     dict for {pin by_related} $groups {
         dict for {related edges} $by_related {
             foreach edge {rise fall} {
-                if {![dict exists $edges $edge]} {
+                set made [dict exists $edges $edge]
+                set wanted [dict exists $expected $pin $related $edge]
+                if {$wanted && !$made} {
                     error "$path: arc from $related to $pin has no $edge edge"
+                } elseif {$made && !$wanted} {
+                    error "$path: arc from $related to $pin has a $edge edge that no move in the function table gives"
                 }
             }
         }
@@ -491,23 +499,24 @@ proc liberty::logic_cell {path table area arcs} {
         lappend lines "      max_capacitance : [number [tcl::mathfunc::max {*}$loads]];"
         foreach input $inputs {
             if {![dict exists $groups $output $input]} continue
-            set rise [dict get $groups $output $input rise]
-            set fall [dict get $groups $output $input fall]
-            set sense [dict get $rise sense]
-            if {[dict get $fall sense] ne $sense} {
-                set sense non_unate
-            }
+            # an input that moves the output one way only (C2PX1's P) has that edge alone
+            set edges [dict get $groups $output $input]
+            set senses [lsort -unique [lmap arc [dict values $edges] {dict get $arc sense}]]
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
             lappend lines "      timing () \{" \
                 "        related_pin : \"$input\";" \
                 "        timing_sense : $sense;" \
                 "        timing_type : combinational;"
-            foreach {group arc field} [list cell_rise $rise delay rise_transition $rise transition \
-                    cell_fall $fall delay fall_transition $fall transition] {
-                lappend lines {*}[lookup $group $delay_template $slews $loads [dict get $arc $field] "        "]
+            foreach edge {rise fall} {
+                if {![dict exists $edges $edge]} continue
+                set arc [dict get $edges $edge]
+                lappend lines {*}[lookup cell_$edge $delay_template $slews $loads [dict get $arc delay] "        "]
+                lappend lines {*}[lookup ${edge}_transition $delay_template $slews $loads [dict get $arc transition] "        "]
             }
             lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$input\";"
-            foreach {group arc} [list rise_power $rise fall_power $fall] {
-                lappend lines {*}[lookup $group $energy_template $slews $loads [dict get $arc energy] "        "]
+            foreach edge {rise fall} {
+                if {![dict exists $edges $edge]} continue
+                lappend lines {*}[lookup ${edge}_power $energy_template $slews $loads [dict get $edges $edge energy] "        "]
             }
             lappend lines "      \}"
         }

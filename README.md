@@ -10,6 +10,7 @@ Each cell is one parameter line in `cells/`. A Tcl generator turns it into a top
 |---|---|---|
 | INVX1 | A, Y | Y = !A |
 | C2X1 | A, B, Y | Y rises when A and B are 1, falls when both are 0, else holds |
+| C2PX1 | A, P, Y | Y rises when A and P are 1, falls when A is 0, else holds |
 | TIE | HI, LO | HI = 1, LO = 0 |
 | TAP | none | well and substrate ties over the whole cell |
 | FILL1 | none | one site of rails, wells and tap strips |
