@@ -15,7 +15,7 @@ BUILD := $(CURDIR)/build
 CELLS := INVX1 C2X1 C2PX1 TIE TAP FILL1
 GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl
 
-BLOCKS := handshake
+BLOCKS := handshake ring5
 
 # cells with an output are timed; the others are physical only
 TIMED := INVX1 C2X1 C2PX1 TIE
@@ -37,12 +37,16 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/SicleSite.lef
 
 all: cdl layout tables liberty models study blocks
 
-cdl: $(CDL)
+cdl: $(CDL) build/cdl/ring5.cdl
 
 layout: $(GDS) build/lef/SicleSite.lef
 
 build/cdl/%.cdl: cells/%.tcl generator/cdl.tcl $(GENERATOR)
 	tclsh generator/cdl.tcl build/cdl $<
+
+# blocks signed off as cells of their own
+build/cdl/ring5.cdl: blocks/ring5.v generator/cdl.tcl $(GENERATOR) $(CELLS:%=cells/%.tcl)
+	tclsh generator/cdl.tcl -block build/cdl $<
 
 # one Magic run and run folder per cell, so that make -j keeps them apart
 build/gds/%.gds: cells/%.tcl generator/layout.tcl $(GENERATOR)

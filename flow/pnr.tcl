@@ -231,6 +231,7 @@ report_wire_length -net * -detailed_route -summary
 write_db [file join $out $top.odb]
 write_def [file join $out $top.def]
 write_verilog [file join $out $top.v]
+write_abstract_lef -bloat_occupied_layers [file join $out $top.lef]
 
 # parasitics with the kit's OpenRCX rules
 define_process_corner -ext_model_index 0 X
