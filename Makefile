@@ -136,7 +136,26 @@ build/blocks/$(1)/$(1).gds: build/blocks/$(1)/$(1).def flow/merge.py $(GDS)
 endef
 $(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block))))
 
-blocks: $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds)
+# ring5_kit is the comparison ring of sg13g2_stdcell gates, on the kit's own LEF and GDS
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_CELLS := sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_tiehi
+
+build/blocks/ring5_kit/ring5_kit.def: blocks/ring5_kit.tcl blocks/ring5_kit.v flow/pnr.tcl
+	rm -rf build/blocks/ring5_kit
+	mkdir -p build/blocks/ring5_kit
+	BLOCK=blocks/ring5_kit.tcl OUT=build/blocks/ring5_kit openroad -exit -no_init flow/pnr.tcl > build/blocks/ring5_kit/pnr.log 2>&1 \
+		|| { tail -n 30 build/blocks/ring5_kit/pnr.log; exit 1; }
+	@grep '^pnr: die' build/blocks/ring5_kit/pnr.log
+
+build/blocks/ring5_kit/ring5_kit.gds: build/blocks/ring5_kit/ring5_kit.def flow/merge.py
+	$(PYTHON_EXE) flow/merge.py --def $< --lef $(TECH_LEF) --lef $(KIT)/lef/sg13g2_stdcell.lef --gds $(KIT)/gds/sg13g2_stdcell.gds --out $@
+
+# the kit cells of ring5_kit, extracted as SICLE's own cells are for the ring's second run
+$(KIT_CELLS:%=build/extracted/%.spice) &: signoff/sicle.toml
+	signoff extract signoff/sicle.toml $(KIT_CELLS)
+
+blocks: $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds) build/blocks/ring5_kit/ring5_kit.gds \
+	$(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
 
 # the committed views, refreshed from a build
 views: all

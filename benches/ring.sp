@@ -1,12 +1,11 @@
 * ring: cycle rate of the routed five-stage Muller ring ring5
-* start y = 10100 with four tokens and one bubble, so stage 3 fires first and then one
-* stage at a time, each one enabled through its successor's inverter
+* start y = 11000, so that two transitions travel forward through stages 0 and 2
 
 xring y0 vdd 0 ring5
 vdd vdd 0 {vdd}
 
-.ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)={vdd} v(xring.y3)=0 v(xring.y4)=0
-+ v(xring.free0)={vdd} v(xring.free1)=0 v(xring.free2)={vdd} v(xring.free3)={vdd} v(xring.free4)=0
+.ic v(y0)={vdd} v(xring.y1)={vdd} v(xring.y2)=0 v(xring.y3)=0 v(xring.y4)=0
++ v(xring.free0)=0 v(xring.free1)={vdd} v(xring.free2)={vdd} v(xring.free3)={vdd} v(xring.free4)=0
 + v(xring.back)=0
 
 .tran 5p 60n

@@ -1,4 +1,4 @@
-// five-stage Muller ring; the benches start it with y = 10100, four tokens and one bubble
+// five-stage Muller ring; the benches start it with y = 11000, two transitions in flight
 module ring5 (y0);
     output y0;
 
