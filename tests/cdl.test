@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator cdl.tcl]
 
-set cells {INVX1 C2X1 TIE TAP FILL1}
+set cells {INVX1 C2X1 C2PX1 TIE TAP FILL1}
 
 proc netlist {name} {
     set path [file join $::root cells $name.tcl]
@@ -69,5 +69,51 @@ test cdl-write-missing {} -body {
     catch {cdl::write [file join [temporaryDirectory] NONE.tcl] [file join [temporaryDirectory] cdl]} message
     set message
 } -match glob -result {*NONE.tcl: cell description not found}
+
+# blocks from their structural Verilog
+set block_cases [file join $root tests cases cdl]
+
+proc block {name} {
+    return [lindex [cdl::block_text [file join $::block_cases $name.v] [file join $::root cells]] 1]
+}
+
+test cdl-block-pair {cell ports in their CDL order, open pins on nets of their own} -body {
+    lrange [split [block pair] \n] 1 end
+} -result {{.SUBCKT pair a y VDD VSS} {*.PININFO a:I y:O VDD:B VSS:B} {Xfirst a hi middle VDD VSS C2X1} {Xsecond middle y VDD VSS INVX1} {Xtie hi tie_LO VDD VSS TIE} {Xspare hi middle spare_Y VDD VSS C2PX1} {.ENDS pair} {}}
+
+test cdl-block-ring5 {the ring's twelve instances and its one port} -body {
+    set text [lindex [cdl::block_text [file join $root blocks ring5.v] [file join $root cells]] 1]
+    set lines [split $text \n]
+    list [lsearch -inline $lines {.SUBCKT *}] [llength [lsearch -all $lines X*]] \
+        [lsearch -inline $lines {Xpass *}] [lsearch -inline $lines {Xempty4 *}]
+} -result {{.SUBCKT ring5 y0 VDD VSS} 12 {Xpass y4 hi back VDD VSS C2PX1} {Xempty4 y0 free4 VDD VSS INVX1}}
+
+foreach {name message} {
+    bus {*bus.v: 'wire \[1:0\] middle' declares a bus, and only scalar nets are taken}
+    garbled {*garbled.v: cannot read 'assign y = ~a'}
+    no_direction {*no_direction.v: port y has no direction}
+    supply_pin {*supply_pin.v: first connects VDD, which is not a signal pin of INVX1}
+    two_modules {*two_modules.v: one module expected, found 2}
+    undeclared {*undeclared.v: first connects Y to middle, which is not declared}
+    unknown_cell {*unknown_cell.v: first is of NAND2X1, which has no cell file *NAND2X1.tcl}
+    unknown_pin {*unknown_pin.v: first connects Z, which is not a signal pin of INVX1}
+} {
+    test cdl-block-$name "a refused block: $name" -body {
+        block $name
+    } -returnCodes error -match glob -result $message
+}
+
+test cdl-block-missing {a missing Verilog file is refused} -body {
+    block none
+} -returnCodes error -match glob -result {*none.v*}
+
+test cdl-block-script {the script writes the block's CDL and names a refused file} -body {
+    set out [file join [temporaryDirectory] cdl-block]
+    exec tclsh [file join $root generator cdl.tcl] -block $out [file join $block_cases pair.v]
+    set status [catch {exec tclsh [file join $root generator cdl.tcl] -block $out [file join $block_cases bus.v]} message]
+    set written [file exists [file join $out pair.cdl]]
+    file delete -force $out
+    list $written $status [string match {cdl: *bus.v: *} $message]
+} -result {1 1 1}
 
 cleanupTests

@@ -7,8 +7,8 @@ source [file join $root char liberty.tcl]
 set cases [file join $root tests cases char]
 set work [file normalize [file join /tmp sicle-liberty-[pid]]]
 file mkdir $work
-set cells {INVX1 C2X1 TIE TAP FILL1}
-set widths {INVX1 1.440 C2X1 3.840 TIE 1.920 TAP 0.960 FILL1 0.480}
+set cells {INVX1 C2X1 C2PX1 TIE TAP FILL1}
+set widths {INVX1 1.440 C2X1 3.840 C2PX1 3.840 TIE 1.920 TAP 0.960 FILL1 0.480}
 
 proc text {path} {
     set handle [open $path]
@@ -104,7 +104,7 @@ test liberty-header-tt {operating conditions and the greatest slew and load at t
 test liberty-file-ss {the ss library is written under its own name} -body {
     set top [tree ss]
     file mkdir [file join $top build char ss]
-    foreach cell {INVX1 C2X1 TIE} {
+    foreach cell {INVX1 C2X1 C2PX1 TIE} {
         put [file join $top build char ss $cell.arcs] [string map {"corner tt vdd 1.2 temp 25" "corner ss vdd 1.08 temp 125"} \
             [text [file join $top build char tt $cell.arcs]]]
     }
@@ -301,6 +301,24 @@ test liberty-arc-missing-edge {an arc without its fall edge is refused} -body {
     library $top
 } -returnCodes error -match glob -result {*/C2X1.arcs: arc from B to Y has no fall edge}
 
+test liberty-arc-one-edge {an input that only raises the output has a rise arc alone} -body {
+    set cell [cell_text $sample C2PX1]
+    set groups [regexp -all -inline {related_pin : "P";.*?\n      \}} $cell]
+    list [attribute $cell related_pin] [attribute $cell timing_sense] \
+        [regexp -all {cell_rise|rise_transition|rise_power} [lindex $groups 0]] \
+        [regexp -all {cell_fall|fall_transition|fall_power} [lindex $groups 0]] \
+        [regexp -all {cell_fall|fall_transition} $cell]
+} -result {{A A P P} {positive_unate positive_unate} 2 0 2}
+
+test liberty-arc-extra-edge {a fall arc that no move of the function table gives is refused} -body {
+    set top [tree extra]
+    set path [file join $top build char tt C2PX1.arcs]
+    set data [text $path]
+    regexp -line {^arc related P pin Y edge rise .*$} $data line
+    put $path "$data[string map {"edge rise" "edge fall"} $line]\n"
+    library $top
+} -returnCodes error -match glob -result {*/C2PX1.arcs: arc from P to Y has a fall edge that no move in the function table gives}
+
 test liberty-arc-twice {two rise arcs of one pair are refused} -body {
     set top [tree twice]
     edit $top build/char/tt/C2X1.arcs {^arc related B pin Y edge fall } {arc related B pin Y edge rise }
@@ -310,7 +328,7 @@ test liberty-arc-twice {two rise arcs of one pair are refused} -body {
 # cells and files
 test liberty-area {area from the LEF size} -body {
     lmap cell $cells {attribute [cell_text $sample $cell] area}
-} -result {7.2576 19.3536 9.6768 4.8384 2.4192}
+} -result {7.2576 19.3536 19.3536 9.6768 4.8384 2.4192}
 
 test liberty-physical {tap and filler cells have no pins, only the filler is marked} -body {
     lmap cell {TAP FILL1} {
@@ -414,12 +432,12 @@ test liberty-sta {OpenSTA reads the library without a warning} -body {
         "read_liberty $path\nputs \"cells \[llength \[get_lib_cells sicle_tt_1p20V_25C/*\]\]\"\n"]
     set log [exec sta -no_init -no_splash -exit $script 2>@1]
     list [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}] [lsearch -inline [split $log \n] {cells *}]
-} -result {{} {cells 5}}
+} -result {{} {cells 6}}
 
 test liberty-yosys {yosys reads the library as cell types} -body {
     set path [liberty::write $good tt $cells]
     set log [exec yosys -p "read_liberty -lib $path" 2>@1]
-    list [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}] [regexp {Imported 5 cell types} $log]
+    list [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}] [regexp {Imported 6 cell types} $log]
 } -result {{} 1}
 
 if {[string match /tmp/sicle-liberty-* $work]} {

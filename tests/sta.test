@@ -37,7 +37,7 @@ test sta-clean {the Liberty, routed Verilog and SPEF load with no warning and an
         if {[regexp {^ (\S+)$} $line -> driver]} {lappend unannotated $driver}
     }
     list $complaints [lsort $unannotated]
-} -result {{} {VDD VSS spare_c2/Y spare_inv/Y}}
+} -result {{} {VDD VSS spare_c2/Y spare_c2p/Y spare_inv/Y}}
 
 test sta-longest-path {the longest path runs from rack through every stage to lack} -body {
     set output [sta_run [concat [load_block] {{report_checks -unconstrained -from [get_ports rack] -to [get_ports lack]}}]]

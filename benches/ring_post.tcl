@@ -1,0 +1,875 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+
+namespace eval ring {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable bench [file join $root benches ring.sp]
+    variable extracted [file join $root build extracted]
+    variable blocks [file join $root build blocks]
+    variable figure rate_mhz
+    variable supplies {VDD VSS}
+    variable identifier {[A-Za-z_][A-Za-z0-9_$]*}
+
+    # ring5_kit ran at 0.39 to 0.46 of ring5's rate at tt, ss and ff, so its run is
+    # three times as long to reach the same last rise
+    variable kit_stretch 3
+}
+
+proc ring::number {text} {
+    return [ngspice::number $text]
+}
+
+# a SPICE value with an optional scale suffix and unit letters, in base units
+proc ring::value {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt]?)[a-z]*$} $text -> mantissa scale]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set scale [string tolower $scale]
+    return [expr {$scale eq "" ? double($mantissa) : $mantissa * [dict get $scales $scale]}]
+}
+
+proc ring::supply {name} {
+    variable supplies
+    return [expr {[string toupper $name] in $supplies}]
+}
+
+proc ring::signals {ports} {
+    set found {}
+    foreach port $ports {
+        if {![supply $port]} {lappend found $port}
+    }
+    return $found
+}
+
+# routed Verilog
+
+# statements with the line on which each one starts; comments become blanks so that lines still count
+proc ring::statements {path text} {
+    regsub -all {//[^\n]*} $text {} text
+    while {[set start [string first /* $text]] >= 0} {
+        set end [string first */ $text [expr {$start + 2}]]
+        if {$end < 0} {
+            set line [expr {[regexp -all \n [string range $text 0 $start]] + 1}]
+            error "$path:$line: unclosed comment"
+        }
+        set comment [string range $text $start [expr {$end + 1}]]
+        set text [string replace $text $start [expr {$end + 1}] [regsub -all {[^\n]} $comment { }]]
+    }
+
+    set statements {}
+    set line 1
+    set position 0
+    while {[set end [string first ";" $text $position]] >= 0} {
+        set chunk [string range $text $position [expr {$end - 1}]]
+        regexp {^\s*} $chunk lead
+        lappend statements [list [expr {$line + [regexp -all \n $lead]}] [string trim $chunk]]
+        incr line [regexp -all \n $chunk]
+        set position [expr {$end + 1}]
+    }
+    set rest [string range $text $position end]
+    regexp {^\s*} $rest lead
+    lappend statements [list [expr {$line + [regexp -all \n $lead]}] [string trim $rest]]
+    return $statements
+}
+
+proc ring::verilog {path} {
+    variable identifier
+    set name "($identifier)"
+    set text [charfiles::slurp $path "routed Verilog"]
+    set design [dict create top "" ports {} directions {} nets {} instances {} cells {} pins {} lines {}]
+    set ended 0
+
+    foreach statement [statements $path $text] {
+        lassign $statement line body
+        if {$body eq ""} continue
+        if {$ended} {
+            error "$path:$line: cannot read '$body' after endmodule"
+        }
+        if {[dict get $design top] eq ""} {
+            if {![regexp "^module\\s+$name\\s*(?:\\((.*)\\))?\$" $body -> top ports]} {
+                error "$path:$line: cannot read '$body' where the module should start"
+            }
+            dict set design top $top
+            foreach port [split $ports ,] {
+                set port [string trim $port]
+                if {![regexp "^$identifier\$" $port]} {
+                    error "$path:$line: cannot read port '$port'"
+                }
+                dict lappend design ports $port
+                dict lappend design nets $port
+            }
+            continue
+        }
+        if {$body eq "endmodule"} {
+            set ended 1
+            continue
+        }
+        if {[regexp {^(input|output|inout)\s+(.*)$} $body -> direction names]} {
+            foreach port [split $names ,] {
+                set port [string trim $port]
+                if {$port ni [dict get $design ports]} {
+                    error "$path:$line: cannot read '$body': '$port' is not a port of [dict get $design top]"
+                }
+                dict set design directions $port $direction
+            }
+            continue
+        }
+        if {[regexp {^wire\s+(.*)$} $body -> names]} {
+            foreach net [split $names ,] {
+                set net [string trim $net]
+                if {![regexp "^$identifier\$" $net]} {
+                    error "$path:$line: cannot read wire '$net'"
+                }
+                if {$net in [dict get $design nets]} {
+                    error "$path:$line: net $net is declared twice"
+                }
+                dict lappend design nets $net
+            }
+            continue
+        }
+        if {[regexp "^$name\\s+$name\\s*\\((.*)\\)\$" $body -> cell instance connections]} {
+            if {$cell in {module input output inout wire assign}} {
+                error "$path:$line: cannot read '$body'"
+            }
+            if {$instance in [dict get $design instances]} {
+                error "$path:$line: instance $instance appears twice"
+            }
+            set pins {}
+            regsub -all {\s} $connections {} connections
+            if {$connections ne ""} {
+                foreach connection [split $connections ,] {
+                    if {![regexp "^\\.$name\\((${identifier})?\\)\$" $connection -> pin net]} {
+                        error "$path:$line: cannot read connection '$connection' of $instance"
+                    }
+                    if {[dict exists $pins $pin]} {
+                        error "$path:$line: pin $pin of $instance is connected twice"
+                    }
+                    dict set pins $pin $net
+                }
+            }
+            dict lappend design instances $instance
+            dict set design cells $instance $cell
+            dict set design pins $instance $pins
+            dict set design lines $instance $line
+            continue
+        }
+        error "$path:$line: cannot read '$body'"
+    }
+
+    if {[dict get $design top] eq ""} {
+        error "$path: no module"
+    }
+    if {!$ended} {
+        error "$path: no endmodule"
+    }
+    foreach port [dict get $design ports] {
+        if {![dict exists $design directions $port]} {
+            error "$path: port $port has no direction"
+        }
+    }
+    foreach instance [dict get $design instances] {
+        dict for {pin net} [dict get $design pins $instance] {
+            if {$net ne "" && $net ni [dict get $design nets]} {
+                error "$path:[dict get $design lines $instance]: $instance.$pin connects to $net, which is not declared"
+            }
+        }
+    }
+    return $design
+}
+
+# instance pins on each net, as inst:pin
+proc ring::connections {design} {
+    set found {}
+    foreach net [dict get $design nets] {dict set found $net {}}
+    foreach instance [dict get $design instances] {
+        dict for {pin net} [dict get $design pins $instance] {
+            if {$net ne ""} {dict lappend found $net $instance:$pin}
+        }
+    }
+    return $found
+}
+
+# SPEF
+
+proc ring::spef {path} {
+    set text [charfiles::slurp $path SPEF]
+    set spef [dict create design "" delimiter : cunit "" runit "" names {} ports {} nets {} order {}]
+    set section header
+    set net ""
+    set number 0
+    set units {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 OHM 1 KOHM 1e3}
+
+    foreach line [split $text \n] {
+        incr number
+        regsub {//.*$} $line {} line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        set key [lindex $fields 0]
+        set where "$path:$number"
+
+        switch -- $key {
+            *SPEF - *DATE - *VENDOR - *PROGRAM - *VERSION - *DESIGN_FLOW - *DIVIDER - *BUS_DELIMITER - *T_UNIT - *L_UNIT {
+                if {$section ne "header"} {error "$where: $key after the header"}
+                continue
+            }
+            *DESIGN {
+                if {[llength $fields] != 2} {error "$where: cannot read '[string trim $line]'"}
+                dict set spef design [string trim [lindex $fields 1] \"]
+                continue
+            }
+            *DELIMITER {
+                if {[llength $fields] != 2 || [string length [lindex $fields 1]] != 1} {
+                    error "$where: cannot read '[string trim $line]'"
+                }
+                dict set spef delimiter [lindex $fields 1]
+                continue
+            }
+            *C_UNIT - *R_UNIT {
+                lassign $fields - scale unit
+                set unit [string toupper $unit]
+                set kind [expr {$key eq "*C_UNIT" ? "F" : "OHM"}]
+                if {[llength $fields] != 3 || ![number $scale] || ![dict exists $units $unit] || ![string match *$kind $unit]} {
+                    error "$where: cannot read '[string trim $line]'"
+                }
+                dict set spef [expr {$key eq "*C_UNIT" ? "cunit" : "runit"}] [expr {$scale * [dict get $units $unit]}]
+                continue
+            }
+            *NAME_MAP - *PORTS {
+                set section [string tolower [string range $key 1 end]]
+                continue
+            }
+            *D_NET {
+                if {$section ni {header name_map ports end}} {
+                    error "$where: *D_NET inside another net"
+                }
+                if {[llength $fields] != 3 || ![number [lindex $fields 2]]} {
+                    error "$where: cannot read '[string trim $line]'"
+                }
+                set net [unmap $spef [lindex $fields 1] $where]
+                if {[dict exists $spef nets $net]} {
+                    error "$where: net $net has a second *D_NET"
+                }
+                dict set spef nets $net [dict create line $number conn {} cap {} res {}]
+                dict lappend spef order $net
+                set section net
+                continue
+            }
+            *CONN - *CAP - *RES {
+                if {$section ni {net conn cap res}} {
+                    error "$where: $key outside a *D_NET"
+                }
+                set section [string tolower [string range $key 1 end]]
+                continue
+            }
+            *END {
+                if {$section ni {net conn cap res}} {
+                    error "$where: *END outside a *D_NET"
+                }
+                set section end
+                continue
+            }
+        }
+
+        switch -- $section {
+            name_map {
+                if {[llength $fields] != 2 || ![regexp {^\*[0-9]+$} $key]} {
+                    error "$where: cannot read name map entry '[string trim $line]'"
+                }
+                dict set spef names $key [lindex $fields 1]
+            }
+            ports {
+                if {[llength $fields] < 2 || [lindex $fields 1] ni {I O B}} {
+                    error "$where: cannot read port '[string trim $line]'"
+                }
+                dict set spef ports [unmap $spef $key $where] [lindex $fields 1]
+            }
+            conn {
+                lassign $fields kind node direction
+                if {$kind ni {*I *P} || $direction ni {I O B}} {
+                    error "$where: cannot read connection '[string trim $line]'"
+                }
+                set cell ""
+                set rest [lrange $fields 3 end]
+                while {[llength $rest] > 0} {
+                    set rest [lassign $rest option]
+                    switch -- $option {
+                        *D {set rest [lassign $rest cell]}
+                        *C {set rest [lrange $rest 2 end]}
+                        *L {set rest [lrange $rest 1 end]}
+                        *S {set rest [lrange $rest 2 end]}
+                        default {error "$where: cannot read connection '[string trim $line]'"}
+                    }
+                }
+                set entry [dict get $spef nets $net]
+                dict lappend entry conn [dict create line $number kind $kind node [unmap $spef $node $where] \
+                    direction $direction cell $cell]
+                dict set spef nets $net $entry
+            }
+            cap - res {
+                set count [llength $fields]
+                set value [lindex $fields end]
+                if {![number $key] || $count < 3 || $count > 4 || ($section eq "res" && $count != 4)} {
+                    error "$where: cannot read [expr {$section eq "cap" ? "capacitance" : "resistance"}] '[string trim $line]'"
+                }
+                if {![number $value] || $value < 0} {
+                    error "$where: '$value' is not a value of zero or more"
+                }
+                set nodes [lmap node [lrange $fields 1 end-1] {unmap $spef $node $where}]
+                set entry [dict get $spef nets $net]
+                dict lappend entry $section [dict create line $number nodes $nodes value $value]
+                dict set spef nets $net $entry
+            }
+            default {
+                error "$where: cannot read '[string trim $line]'"
+            }
+        }
+    }
+
+    if {$section ni {end name_map ports header}} {
+        error "$path: the last *D_NET has no *END"
+    }
+    foreach key {cunit runit} unit {*C_UNIT *R_UNIT} {
+        if {[dict get $spef $key] eq ""} {error "$path: no $unit line"}
+    }
+    return $spef
+}
+
+# a SPEF name with its *N index, or the *N part before the delimiter, written out
+proc ring::unmap {spef name where} {
+    set delimiter [dict get $spef delimiter]
+    set cut [string first $delimiter $name]
+    set head [expr {$cut < 0 ? $name : [string range $name 0 [expr {$cut - 1}]]}]
+    set tail [expr {$cut < 0 ? "" : [string range $name $cut end]}]
+    if {[string index $head 0] eq "*"} {
+        if {![dict exists $spef names $head]} {
+            error "$where: $head is not in the name map"
+        }
+        set head [dict get $spef names $head]
+    }
+    return $head$tail
+}
+
+# the routed block as a subcircuit
+
+# net and key of a SPEF node: an instance pin (inst:pin), a net's inner node (net:n) or a port
+proc ring::place {design spef node where} {
+    set delimiter [dict get $spef delimiter]
+    set cut [string first $delimiter $node]
+    if {$cut < 0} {
+        if {$node ni [dict get $design ports]} {
+            error "$where: node $node is no port of the routed Verilog"
+        }
+        return [list $node $node]
+    }
+    set head [string range $node 0 [expr {$cut - 1}]]
+    set tail [string range $node [expr {$cut + 1}] end]
+    if {$head in [dict get $design instances]} {
+        set pins [dict get $design pins $head]
+        if {![dict exists $pins $tail] || [dict get $pins $tail] eq ""} {
+            error "$where: pin $head:$tail has no net in the routed Verilog"
+        }
+        return [list [dict get $pins $tail] $head:$tail]
+    }
+    if {$head in [dict get $design nets]} {
+        return [list $head $head:$tail]
+    }
+    error "$where: node $node names no instance or net of the routed Verilog"
+}
+
+proc ring::claim {registry name origin} {
+    upvar $registry names
+    set key [string tolower $name]
+    if {[dict exists $names $key] && [dict get $names $key] ne $origin} {
+        error "node name $name stands for both [dict get $names $key] and $origin"
+    }
+    dict set names $key $origin
+}
+
+# subcircuit lines of the routed block and the deck nodes that each net is split into
+proc ring::block {verilog_path spef_path extracted} {
+    set design [verilog $verilog_path]
+    set spef [spef $spef_path]
+    set top [dict get $design top]
+    if {[dict get $spef design] ne $top} {
+        error "$spef_path is for design '[dict get $spef design]', $verilog_path for $top"
+    }
+    set on_net [connections $design]
+
+    # cells with signal pins, and their port order
+    set used {}
+    set ports {}
+    foreach instance [dict get $design instances] {
+        if {[dict size [dict get $design pins $instance]] == 0} continue
+        set cell [dict get $design cells $instance]
+        if {![dict exists $ports $cell]} {
+            set netlist [file join $extracted $cell.spice]
+            if {![file readable $netlist]} {
+                error "$verilog_path:[dict get $design lines $instance]: cell $cell of $instance has no extracted netlist $netlist"
+            }
+            dict set ports $cell [ngspice::ports $netlist $cell]
+            lappend used $cell
+        }
+        set upper [lmap port [dict get $ports $cell] {string toupper $port}]
+        foreach pin [dict keys [dict get $design pins $instance]] {
+            if {[string toupper $pin] ni $upper} {
+                error "$verilog_path:[dict get $design lines $instance]: pin $pin of $instance is no port of $cell in [file join $extracted $cell.spice]"
+            }
+            if {[supply $pin] && [string toupper [dict get $design pins $instance $pin]] ne [string toupper $pin]} {
+                error "$verilog_path:[dict get $design lines $instance]: supply pin $pin of $instance is not on net $pin"
+            }
+        }
+    }
+
+    # every net with two or more pins gets its parasitics from the SPEF
+    set rc {}
+    foreach net [dict get $spef order] {
+        set entry [dict get $spef nets $net]
+        set where "$spef_path:[dict get $entry line]"
+        if {$net ni [dict get $design nets]} {
+            error "$where: the SPEF names net $net, which the routed Verilog lacks"
+        }
+        if {[supply $net]} {
+            error "$where: the SPEF holds supply net $net, which the second run takes as ideal"
+        }
+        set listed {}
+        set home ""
+        foreach conn [dict get $entry conn] {
+            set where "$spef_path:[dict get $conn line]"
+            lassign [place $design $spef [dict get $conn node] $where] owner key
+            if {$owner ne $net} {
+                error "$where: [dict get $conn node] is on net $owner in the routed Verilog, not on $net"
+            }
+            if {[dict get $conn kind] eq "*I"} {
+                set instance [lindex [split $key :] 0]
+                set cell [dict get $design cells $instance]
+                if {[dict get $conn cell] ne "" && [dict get $conn cell] ne $cell} {
+                    error "$where: $instance is a [dict get $conn cell] in the SPEF and a $cell in the routed Verilog"
+                }
+            } elseif {$key ni [dict get $design ports]} {
+                error "$where: [dict get $conn node] is no port"
+            }
+            lappend listed $key
+            # the port, or else the driver, keeps the net's own name
+            if {$key in [dict get $design ports]} {
+                set home $key
+            } elseif {$home eq "" && [dict get $conn direction] eq "O"} {
+                set home $key
+            }
+        }
+        set wanted [dict get $on_net $net]
+        if {$net in [dict get $design ports]} {lappend wanted $net}
+        foreach key $wanted {
+            if {$key ni $listed} {
+                error "$spef_path:[dict get $entry line]: $key is on net $net in the routed Verilog but not in its *CONN"
+            }
+        }
+        if {$home eq ""} {set home [lindex $listed 0]}
+        dict set rc $net [dict create home $home lumped [expr {[llength [dict get $entry res]] == 0}]]
+    }
+    foreach net [dict get $design nets] {
+        if {[supply $net] || [dict exists $rc $net]} continue
+        set count [llength [dict get $on_net $net]]
+        if {$net in [dict get $design ports]} {incr count}
+        if {$count > 1} {
+            error "$spef_path: net $net of the routed Verilog has no *D_NET"
+        }
+    }
+
+    # deck node of every SPEF node and instance pin
+    set registry {}
+    foreach supply {VDD VSS} {claim registry $supply supply}
+    foreach net [dict get $design nets] {
+        if {![supply $net]} {claim registry $net "net $net"}
+    }
+    set pieces {}
+    foreach net [dict get $design nets] {
+        if {![supply $net]} {dict set pieces $net [list $net]}
+    }
+    set name_of [list apply {{rc net key} {
+        if {![dict exists $rc $net] || [dict get $rc $net lumped] || [dict get $rc $net home] eq $key} {
+            return $net
+        }
+        return ${net}__[string map {: _} $key]
+    }} $rc]
+    set node [list apply {{name_of registry_name pieces_name net key} {
+        upvar 1 $registry_name registry $pieces_name pieces
+        set name [{*}$name_of $net $key]
+        if {$name ne $net} {
+            ::ring::claim registry $name "$key on net $net"
+            if {$name ni [dict get $pieces $net]} {dict lappend pieces $net $name}
+        }
+        return $name
+    }} $name_of]
+
+    set lines [list ".subckt $top [join [signals [dict get $design ports]] { }] VDD VSS"]
+    foreach instance [dict get $design instances] {
+        set pins [dict get $design pins $instance]
+        if {[dict size $pins] == 0} continue
+        set cell [dict get $design cells $instance]
+        set nodes {}
+        foreach port [dict get $ports $cell] {
+            set pin ""
+            foreach candidate [dict keys $pins] {
+                if {[string equal -nocase $candidate $port]} {set pin $candidate}
+            }
+            if {[supply $port]} {
+                lappend nodes [string toupper $port]
+            } elseif {$pin eq "" || [dict get $pins $pin] eq ""} {
+                set open ${instance}_$port
+                claim registry $open "open pin $instance:$port"
+                lappend nodes $open
+            } else {
+                lappend nodes [{*}$node registry pieces [dict get $pins $pin] $instance:$pin]
+            }
+        }
+        lappend lines "X$instance [join $nodes { }] $cell"
+    }
+
+    set count(R) 0
+    set count(C) 0
+    set coupled {}
+    foreach net [dict get $spef order] {
+        set entry [dict get $spef nets $net]
+        set links {}
+        foreach resistor [dict get $entry res] {
+            set where "$spef_path:[dict get $resistor line]"
+            set ends {}
+            foreach end [dict get $resistor nodes] {
+                lassign [place $design $spef $end $where] owner key
+                if {$owner ne $net} {
+                    error "$where: resistor end $end is on net $owner, not on $net"
+                }
+                lappend ends [{*}$node registry pieces $net $key]
+            }
+            dict lappend links [lindex $ends 0] [lindex $ends 1]
+            dict lappend links [lindex $ends 1] [lindex $ends 0]
+            set ohms [expr {[dict get $resistor value] * [dict get $spef runit]}]
+            lappend lines "R[incr count(R)] [join $ends { }] [format %.6g $ohms]"
+        }
+
+        foreach capacitor [dict get $entry cap] {
+            set where "$spef_path:[dict get $capacitor line]"
+            set ends {}
+            set owners {}
+            foreach end [dict get $capacitor nodes] {
+                lassign [place $design $spef $end $where] owner key
+                lappend owners $owner
+                lappend ends [{*}$node registry pieces $owner $key]
+            }
+            if {$net ni $owners} {
+                error "$where: capacitor on [join [dict get $capacitor nodes] { and }] has no node on net $net"
+            }
+            set farads [expr {[dict get $capacitor value] * [dict get $spef cunit]}]
+            if {[llength $ends] == 1} {
+                if {$farads > 0} {lappend lines "C[incr count(C)] [lindex $ends 0] VSS [format %.6g $farads]"}
+                continue
+            }
+
+            # a coupling capacitor is listed under both of its nets
+            set pair [lsort $ends]
+            if {[dict exists $coupled $pair]} {
+                set before [dict get $coupled $pair]
+                if {abs($before - $farads) > 1e-6 * max(abs($before), abs($farads))} {
+                    error "$where: coupling between [join [dict get $capacitor nodes] { and }] is [format %.6g $farads] F here and [format %.6g $before] F before"
+                }
+                continue
+            }
+            dict set coupled $pair $farads
+            if {$farads > 0} {lappend lines "C[incr count(C)] [join $ends { }] [format %.6g $farads]"}
+        }
+
+        # every piece must hang on the net through its resistors
+        if {[dict get $rc $net lumped]} continue
+        set reached [list $net]
+        set queue [list $net]
+        while {[llength $queue] > 0} {
+            set queue [lassign $queue here]
+            if {![dict exists $links $here]} continue
+            foreach there [dict get $links $here] {
+                if {$there ni $reached} {
+                    lappend reached $there
+                    lappend queue $there
+                }
+            }
+        }
+        foreach piece [dict get $pieces $net] {
+            if {$piece ni $reached} {
+                error "$spef_path:[dict get $entry line]: node $piece of net $net is not reached through its *RES"
+            }
+        }
+    }
+    lappend lines ".ends $top"
+
+    set includes [lmap cell $used {file join $extracted $cell.spice}]
+    return [dict create top $top ports [dict get $design ports] lines $lines pieces $pieces includes $includes]
+}
+
+# the bench deck
+
+# the ring's instance, sources, start, run and measurements, as the deck states them
+proc ring::bench {path cell} {
+    set text [charfiles::slurp $path "bench deck"]
+    set lines [split $text \n]
+    set joined {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number == 1} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $joined] == 0} {error "$path:$number: a continuation with no line before it"}
+            lset joined end 1 "[lindex $joined end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend joined [list $number $line]
+    }
+
+    set bench [dict create instance "" body {} ic {} tran "" tran_line 0 rises {} cell $cell]
+    foreach entry $joined {
+        lassign $entry number line
+        set line [string trim $line]
+        set fields [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $fields 0]]
+        set where "$path:$number"
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {$key eq ".end"} break
+
+        if {[string index $key 0] eq "x" && [string equal -nocase [lindex $fields end] $cell]} {
+            if {[dict get $bench instance] ne ""} {error "$where: a second instance of $cell"}
+            dict set bench instance $fields
+            dict lappend bench body [list instance]
+        } elseif {$key eq ".ic"} {
+            set rest [string trim [string range $line 3 end]]
+            regsub -all {\s*=\s*} $rest = rest
+            foreach item [regexp -all -inline {\S+} $rest] {
+                if {![regexp -nocase {^v\(([^(),]+)\)=(\S+)$} $item -> node level]} {
+                    error "$where: cannot read '$item' in .ic"
+                }
+                dict lappend bench ic [list $node $level]
+            }
+            dict lappend bench body [list ic]
+        } elseif {$key eq ".tran"} {
+            if {[dict get $bench tran] ne ""} {error "$where: a second .tran"}
+            if {[llength $fields] < 3} {error "$where: cannot read '$line'"}
+            if {[catch {value [lindex $fields 2]} problem]} {error "$where: .tran stop $problem"}
+            dict set bench tran $fields
+            dict set bench tran_line $number
+            dict lappend bench body [list tran]
+        } elseif {[string match .meas* $key]} {
+            if {[regexp -nocase {^\.meas\S*\s+tran\s+(\S+)\s+when\s+(\S+)\s+rise=([0-9]+)\s*$} $line -> name condition rise]} {
+                dict lappend bench rises [list $rise [string tolower $name] $condition]
+            }
+            dict lappend bench body [list text $line]
+        } elseif {[string index $key 0] in {v i r c} || $key eq ".param"} {
+            dict lappend bench body [list text $line]
+        } else {
+            error "$where: the second run does not take '$line'"
+        }
+    }
+    foreach {key what} {instance "no instance of $cell" ic "no .ic line" tran "no .tran line" rises "no '.meas tran NAME when ... rise=N' line"} {
+        if {[dict get $bench $key] eq ""} {error "$path: [subst $what]"}
+    }
+    dict set bench rises [lsort -integer -index 0 [dict get $bench rises]]
+    return $bench
+}
+
+# .ic entries for every piece of each named net of the block
+proc ring::start {bench block} {
+    set instance [dict get $bench instance]
+    set prefix [string tolower [lindex $instance 0]].
+    set signals [signals [dict get $block ports]]
+    set outside {}
+    foreach node [lrange $instance 1 end-1] port [concat $signals VDD VSS] {
+        if {$node eq "" || $port eq ""} {
+            error "[lindex $instance 0] has [expr {[llength $instance] - 2}] nodes, [dict get $block top] has [expr {[llength $signals] + 2}] ports"
+        }
+        if {![supply $port]} {dict set outside [string tolower $node] $port}
+    }
+
+    set pieces [dict create]
+    dict for {net names} [dict get $block pieces] {dict set pieces [string tolower $net] $names}
+    set entries {}
+    foreach item [dict get $bench ic] {
+        lassign $item node level
+        set lower [string tolower $node]
+        if {[string first $prefix $lower] == 0} {
+            set net [string range $lower [string length $prefix] end]
+            if {![dict exists $pieces $net]} {
+                error ".ic names $node, which is no net of the routed [dict get $block top]"
+            }
+            lappend entries [lmap piece [dict get $pieces $net] {string cat "v($prefix[string tolower $piece])=$level"}]
+        } elseif {[dict exists $outside $lower]} {
+            set names [dict get $pieces [string tolower [dict get $outside $lower]]]
+            lappend entries [concat [list "v($node)=$level"] [lmap piece [lrange $names 1 end] {string cat "v($prefix[string tolower $piece])=$level"}]]
+        } else {
+            lappend entries [list "v($node)=$level"]
+        }
+    }
+    return [join [lmap entry $entries {string cat "+ " [join $entry { }]}] \n]
+}
+
+proc ring::deck {bench block corner stretch} {
+    set top [dict get $block top]
+    set name [dict get $corner name]
+    set lines [list "* $top, second run at $name from its routed Verilog, SPEF and extracted cells"]
+    lappend lines [ngspice::models $corner] ".option seed=1" ".temp [dict get $corner temp]" ""
+    foreach path [dict get $block includes] {lappend lines ".include [file normalize $path]"}
+    lappend lines "" {*}[dict get $block lines] ""
+
+    foreach entry [dict get $bench body] {
+        switch -- [lindex $entry 0] {
+            instance {lappend lines [join [lreplace [dict get $bench instance] end end $top] { }]}
+            ic {lappend lines ".ic\n[start $bench $block]"}
+            tran {
+                set tran [dict get $bench tran]
+                if {$stretch != 1} {
+                    lset tran 2 [format %g [expr {[value [lindex $tran 2]] * $stretch}]]
+                }
+                lappend lines [join $tran { }]
+            }
+            text {lappend lines [lindex $entry 1]}
+        }
+    }
+
+    # where the ring stopped, for the error messages
+    set condition [lindex [dict get $bench rises] 0 2]
+    lappend lines ".meas tran ring_any when $condition cross=1" ".meas tran ring_last when $condition rise=last"
+    lappend lines ".param vdd=[dict get $corner vdd]" ""
+    return [join [concat $lines [ngspice::control run]] \n]\n
+}
+
+# the ring's rate in a log: every rise that the rate rests on must be there
+proc ring::rate {log path rises} {
+    variable figure
+    set found {}
+    set failed {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]} {
+            lappend failed [string tolower $name]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
+            lappend failed [string tolower $name]
+            continue
+        }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            dict set found [string tolower $name] $value
+            if {$value eq "failed"} {lappend failed [string tolower $name]}
+        }
+    }
+
+    # a failed measurement leaves lines about its name behind, and those alone are allowed
+    foreach line [split $log \n] {
+        if {![regexp -nocase {^\s*(error|fatal)|undefined parameter|expression err|cannot compute|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted} $line]} continue
+        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line]} continue
+        if {[llength $failed] > 0 && [regexp -nocase {expression err|cannot compute} $line]} continue
+        if {[regexp -nocase {undefined parameter \[(\S+)\]} $line -> name] && [string tolower $name] in $failed} continue
+        error "$path: ngspice: [string trim $line]"
+    }
+
+    set last ""
+    if {[dict exists $found ring_last] && [number [dict get $found ring_last]]} {
+        set last " (its last rise is at [format %.4g [expr {[dict get $found ring_last] * 1e9}]] ns)"
+    }
+    if {"ring_any" in $failed} {
+        error "$path: the ring never oscillates, [lindex $rises 0 2] is never crossed"
+    }
+    set count [lindex $rises end 0]
+    foreach rise $rises {
+        lassign $rise index name condition
+        if {$name in $failed} {
+            if {$index == $count} {
+                error "$path: fewer cycles than the count, rise $index of [lindex [split $condition =] 0] is missing$last"
+            }
+            error "$path: the ring stopped before rise $index of [lindex [split $condition =] 0]$last"
+        }
+        if {![dict exists $found $name]} {
+            error "$path: no $name line, so the log is cut short or not ngspice's"
+        }
+        if {![number [dict get $found $name]]} {
+            error "$path: $name reads '[dict get $found $name]', not a number"
+        }
+    }
+    if {$figure in $failed} {
+        error "$path: measurement $figure failed"
+    }
+    if {![dict exists $found $figure]} {
+        error "$path: no $figure line, so the log is cut short or not ngspice's"
+    }
+    set rate [dict get $found $figure]
+    if {![number $rate] || $rate <= 0} {
+        error "$path: $figure reads '$rate', not a rate above zero"
+    }
+    return $rate
+}
+
+proc ring::match {first second} {
+    if {$first <= 0 || $second <= 0} {
+        error "rates $first and $second must both be above zero"
+    }
+    return [expr {100.0 * abs($first - $second) / min($first, $second)}]
+}
+
+# the corner that signoff names, with the supply and temperature that it ran
+proc ring::corner {} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {error "$name is not set"}
+    }
+    set corner [ngspice::corner $::env(SIGNOFF_CORNER)]
+    dict set corner name $::env(SIGNOFF_CORNER)
+    if {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) ne [dict get $corner process]} {
+        error "SIGNOFF_PROCESS is '$::env(SIGNOFF_PROCESS)', corner $::env(SIGNOFF_CORNER) has process [dict get $corner process]"
+    }
+    foreach key {vdd temp} {
+        set name SIGNOFF_[string toupper $key]
+        if {![info exists ::env($name)]} continue
+        if {![number $::env($name)]} {error "$name is '$::env($name)', not a number"}
+        dict set corner $key $::env($name)
+    }
+
+    # mismatch samples need the kit's mismatch models, which ngspice::models does not load
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        error "SIGNOFF_SEED is $::env(SIGNOFF_SEED): the second run has no mismatch samples"
+    }
+    return $corner
+}
+
+proc ring::second {bench name folder corner stretch} {
+    variable blocks
+    variable extracted
+    set verilog [file join $blocks $name $name.v]
+    set spef [file join $blocks $name $name.spef]
+    foreach path [list $verilog $spef] {
+        if {![file readable $path]} {error "$path not found, run make blocks first"}
+    }
+    set block [block $verilog $spef $extracted]
+    set log [ngspice::run $folder [deck $bench $block $corner $stretch]]
+    return [rate $log [file join $folder ngspice.log] [dict get $bench rises]]
+}
+
+proc ring::main {} {
+    variable bench
+    variable kit_stretch
+    variable figure
+    set corner [corner]
+    set folder [file normalize $::env(SIGNOFF_DIR)]
+    if {![file isdirectory $folder]} {error "SIGNOFF_DIR $folder is not a folder"}
+    set deck [ring::bench $bench ring5]
+
+    set path [file join $folder run.log]
+    set first [rate [charfiles::slurp $path "ngspice log"] $path [dict get $deck rises]]
+    set second [second $deck ring5 [file join $folder second] $corner 1]
+    set kit [second $deck ring5_kit [file join $folder kit] $corner $kit_stretch]
+
+    puts "second_rate_mhz = [format %.6g $second]"
+    puts "match_pct = [format %.4g [match $first $second]]"
+    puts "kit_rate_mhz = [format %.6g $kit]"
+    puts "kit_ratio = [format %.4g [expr {$second / $kit}]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ring::main} problem]} {
+        puts stderr "ring_post: $problem"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,4 @@
+module no_direction (a, y);
+    input a;
+    INVX1 first (.A(a), .Y(y));
+endmodule

@@ -1,0 +1,6 @@
+module first (a);
+    input a;
+endmodule
+module second (y);
+    output y;
+endmodule
