@@ -8,7 +8,9 @@ export FLOW_HOME
 PYTHON_EXE ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_CELLS := sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_tiehi
+TECH_LEF := $(KIT)/lef/sg13g2_tech.lef
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := $(CURDIR)/build
 
@@ -37,7 +39,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/SicleSite.lef
 
 all: cdl layout tables liberty models study blocks
 
-cdl: $(CDL) build/cdl/ring5.cdl
+cdl: $(CDL) build/cdl/ring5.cdl build/cdl/ring5_kit.cdl
 
 layout: $(GDS) build/lef/SicleSite.lef
 
@@ -47,6 +49,9 @@ build/cdl/%.cdl: cells/%.tcl generator/cdl.tcl $(GENERATOR)
 # blocks signed off as cells of their own
 build/cdl/ring5.cdl: blocks/ring5.v generator/cdl.tcl $(GENERATOR) $(CELLS:%=cells/%.tcl)
 	tclsh generator/cdl.tcl -block build/cdl $<
+
+build/cdl/ring5_kit.cdl: blocks/ring5_kit.v generator/cdl.tcl
+	tclsh generator/cdl.tcl -block build/cdl $< -library $(KIT)/cdl/sg13g2_stdcell.cdl
 
 # one Magic run and run folder per cell, so that make -j keeps them apart
 build/gds/%.gds: cells/%.tcl generator/layout.tcl $(GENERATOR)
@@ -137,8 +142,6 @@ endef
 $(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block))))
 
 # ring5_kit is the comparison ring of sg13g2_stdcell gates, on the kit's own LEF and GDS
-KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-KIT_CELLS := sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_tiehi
 
 build/blocks/ring5_kit/ring5_kit.def: blocks/ring5_kit.tcl blocks/ring5_kit.v flow/pnr.tcl
 	rm -rf build/blocks/ring5_kit

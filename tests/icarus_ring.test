@@ -1,0 +1,281 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests icarus_ring.tcl]
+
+set cases [file join $root tests cases icarus]
+set work [file normalize [file join /tmp sicle-icarus-ring-[pid]]]
+file mkdir $work
+
+proc text {path} {
+    set handle [open $path]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+proc put {path data} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $data
+    close $handle
+    return $path
+}
+
+proc built {args} {
+    set path [file join $::root {*}$args]
+    if {![file exists $path]} {
+        error "[file join {*}$args] is missing, run make blocks and make models first"
+    }
+    return $path
+}
+
+proc order {netlist deck count} {
+    set ring [icarus_ring::build $netlist $deck]
+    return [lmap event [icarus_ring::reference $ring $count] {icarus_ring::named {*}$event}]
+}
+
+# a scratch copy of a file with one piece of text replaced, and the piece must be there
+proc altered {source target from to} {
+    set data [text $source]
+    if {[string first $from $data] < 0} {
+        error "$source holds no '$from'"
+    }
+    return [put $target [string map [list $from $to] $data]]
+}
+
+# the cells' models copied to a scratch folder, with one of them altered
+proc models {name cell from to} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    foreach path [glob -directory [built build verilog] *.v] {
+        file copy -force $path $folder
+    }
+    altered [file join [built build verilog] $cell.v] [file join $folder $cell.v] $from $to
+    return $folder
+}
+
+# exit status and output of the command as signoff runs it
+proc ring_test {args} {
+    set command [list [info nameofexecutable] [file join $::root tests icarus_ring.tcl] -run [file join $::work run] {*}$args]
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status $output]
+}
+
+proc bubble {} {
+    return [file join $::cases ring5_bubble.sp]
+}
+
+# reference order
+test icarus_ring-reference-routed {the routed ring5 from y = 10100 moves one stage at a time} -body {
+    order [built build blocks ring5 ring5.v] [bubble] 12
+} -result {{y3 rise} {y2 fall} {y1 rise} {y0 fall} {y4 rise} {y3 fall} {y2 rise} {y1 fall} {y0 rise} {y4 fall} {y3 rise} {y2 fall}}
+
+test icarus_ring-reference-source {the block's source Verilog gives the routed netlist's order} -body {
+    expr {[order [file join $root blocks ring5.v] [bubble] 40] eq [order [built build blocks ring5 ring5.v] [bubble] 40]}
+} -result 1
+
+test icarus_ring-reference-ring3 {the hand-written three-stage ring} -body {
+    order [file join $cases ring3.v] [file join $cases ring3.sp] 7
+} -result {{y1 rise} {y0 fall} {y2 rise} {y1 fall} {y0 rise} {y2 fall} {y1 rise}}
+
+test icarus_ring-reference-two-enabled {y = 11000 enables stages 0 and 2 at once and is refused} -body {
+    order [file join $root blocks ring5.v] [file join $cases ring5_tokens.sp] 40
+} -returnCodes error -result {the order is not unique after 0 transitions: y0 fall or y2 rise can come next}
+
+test icarus_ring-reference-withdraw {a gate that can withdraw the next stage is refused} -body {
+    order [file join $cases withdraw.v] [file join $cases withdraw.sp] 1
+} -returnCodes error -result {after 0 transitions another gate can withdraw y0 rise}
+
+test icarus_ring-reference-race {a race that can end before the next stage is refused} -body {
+    order [file join $cases race.v] [file join $cases race.sp] 1
+} -returnCodes error -result {after 0 transitions the ring can stop short of y0 rise}
+
+test icarus_ring-reference-stops {a ring that stops by its intended functions is refused} -body {
+    list [order [file join $cases ring3_stuck.v] [file join $cases ring3.sp] 2] \
+        [catch {order [file join $cases ring3_stuck.v] [file join $cases ring3.sp] 3} problem] $problem
+} -result {{{y1 rise} {y0 fall}} 1 {the intended ring stops after 2 transitions}}
+
+# netlist and start
+test icarus_ring-start-followed {nets the deck leaves out follow their drivers} -body {
+    set ring [icarus_ring::build [file join $cases ring3.v] [file join $cases ring3.sp]]
+    list [dict get $ring nets] [dict get $ring start] [dict get $ring watch]
+} -result {{free0 free1 free2 y0 y1 y2} 110100 {y0 y1 y2}}
+
+test icarus_ring-start-disagrees {a start that an inverter contradicts is refused} -body {
+    set deck [put [file join $work disagrees.sp] "* ring3\n.ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0\n+ v(xring.free0)=0\n"]
+    icarus_ring::build [file join $cases ring3.v] $deck
+} -returnCodes error -match glob -result {*disagrees.sp: the start sets free0 to 0, but empty0 (INVX1) drives 1 from its inputs}
+
+test icarus_ring-start-missing {a start without every C-element output is refused} -body {
+    set deck [put [file join $work missing.sp] "* ring3\n.ic v(y0)={vdd} v(xring.y1)=0\n"]
+    icarus_ring::build [file join $cases ring3.v] $deck
+} -returnCodes error -match glob -result {*missing.sp: the .ic statement does not set y2, the output of stage2}
+
+test icarus_ring-start-garbled {a level other than 0 or {vdd}, a stray word or a second .ic is refused} -body {
+    set results {}
+    foreach {name line} {
+        half ".ic v(y0)=0.6 v(xring.y1)=0 v(xring.y2)=0\n"
+        stray ".ic v(y0)={vdd} y1=0 v(xring.y2)=0\n"
+        twice ".ic v(y0)={vdd}\n.ic v(xring.y1)=0 v(xring.y2)=0\n"
+        none ".tran 5p 60n\n"
+        unknown ".ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0 v(xring.y9)=0\n"
+    } {
+        set deck [put [file join $work $name.sp] "* ring3\n$line"]
+        catch {icarus_ring::build [file join $cases ring3.v] $deck} problem
+        lappend results [lindex [split $problem :] end]
+    }
+    set results
+} -result {{ v(y0) is '0.6', and the start takes 0 or {vdd}} { cannot read 'y1=0' in the .ic statement} { one .ic statement expected, found 2} { one .ic statement expected, found 0} { the .ic statement sets y9, which no cell of ring3 drives}}
+
+test icarus_ring-netlist-garbled {positional connections, an undeclared net and a floating input are refused} -body {
+    set results {}
+    foreach {name from to} {
+        positional {C2X1 stage1 (.A(y0), .B(free1), .Y(y1));} {C2X1 stage1 (y0, free1, y1);}
+        undeclared {.B(free1)} {.B(free9)}
+        floating {.B(free1)} {.B()}
+    } {
+        set netlist [altered [file join $cases ring3.v] [file join $work $name.v] $from $to]
+        catch {icarus_ring::build $netlist [file join $cases ring3.sp]} problem
+        lappend results [lindex [split $problem :] end]
+    }
+    set results
+} -result {{ cannot read the connections of stage1: 'y0, free1, y1'} { stage1 connects B to free9, which is not declared} { input B of stage1 is not connected}}
+
+test icarus_ring-unknown-cell {an instance of a cell the library does not have fails} -body {
+    set netlist [altered [file join $cases ring3.v] [file join $work unknown.v] {INVX1 empty1} {NAND9 empty1}]
+    ring_test -netlist $netlist -deck [file join $cases ring3.sp]
+} -result {1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/unknown.v: empty1 is of NAND9, an unknown cell (no cells/NAND9.tcl)}} -match glob
+
+test icarus_ring-missing-netlist {a missing netlist fails} -body {
+    ring_test -netlist [file join $work nothing.v] -deck [bubble]
+} -match glob -result {1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/nothing.v: netlist not found}}
+
+# setting the start in Icarus
+test icarus_ring-setting {each C-element's inputs are forced to its start level first} -body {
+    set ring [icarus_ring::build [built build blocks ring5 ring5.v] [bubble]]
+    list [dict get $ring nets] [dict get $ring start] [icarus_ring::setting $ring]
+} -result {{back free0 free1 free2 free3 free4 hi y0 y1 y2 y3 y4} 010110110100 110010001000}
+
+test icarus_ring-setting-conflict {a net feeding C-elements of unlike start levels is refused} -body {
+    set netlist [altered [file join $cases ring3.v] [file join $work conflict.v] {C2X1 stage0 (.A(y2)} {C2X1 stage0 (.A(y0)}]
+    icarus_ring::setting [icarus_ring::build $netlist [file join $cases ring3.sp] stage1]
+} -returnCodes error -result {y0 feeds both stage0, which starts at 1, and stage1, which starts at 0, so one force cannot set both}
+
+# vvp output
+set watch {y0 y1}
+
+test icarus_ring-parse-reached {transitions and the end of a full run are read} -body {
+    icarus_ring::parse "transition 0.000 y1 1\n\ntransition 0.648 y0 0\nreached 2\n" $watch 2
+} -result {transitions {{0.000 y1 1} {0.648 y0 0}} end reached}
+
+test icarus_ring-parse-stopped {a run that reaches the time cap is read as stopped} -body {
+    icarus_ring::parse "transition 0.000 y1 x\nstopped 100.000 1\n" $watch 2
+} -result {transitions {{0.000 y1 x}} end {stopped 100.000}}
+
+test icarus_ring-parse-garbled {garbled, truncated or inconsistent vvp output is refused} -body {
+    set results {}
+    foreach output {
+        "transition 0.000 y1 1\nVCD info: dumpfile bench.vcd opened\nreached 1\n"
+        "transition 0.0a0 y1 1\nreached 1\n"
+        "transition 0.000 y7 1\nreached 1\n"
+        "transition 0.000 y1 1\ntransition 0.6"
+        "transition 0.000 y1 1\nreached 2\n"
+        "transition 0.000 y1 1\nstopped 100.000 0\n"
+        "transition 0.000 y1 1\nreached 1\ntransition 0.648 y0 0\n"
+    } {
+        catch {icarus_ring::parse $output $watch 1} problem
+        lappend results $problem
+    }
+    set results
+} -result {{unparsed vvp line 'VCD info: dumpfile bench.vcd opened'} {unparsed vvp line 'transition 0.0a0 y1 1'} {vvp line names y7, which is not a stage output: 'transition 0.000 y7 1'} {unparsed vvp line 'transition 0.6'} {vvp reports 2 of 1 transitions after 1 lines of them} {vvp reports 0 transitions at the time cap after 1 lines of them} {vvp line after the end of the run: 'transition 0.648 y0 0'}}
+
+test icarus_ring-parse-empty {empty vvp output is refused} -body {
+    icarus_ring::parse "" $watch 1
+} -returnCodes error -result {vvp output ends after 0 transitions without the end of the run}
+
+# comparison
+set intended {{y1 1} {y0 0} {y1 0}}
+
+proc run_of {transitions {end reached}} {
+    return [dict create transitions $transitions end $end]
+}
+
+test icarus_ring-compare-pass {the intended order passes} -body {
+    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y1 0}}]
+} -result {}
+
+test icarus_ring-compare-first-early {of two differences the earlier one is named, here the second transition} -body {
+    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 1} {1.3 y1 1}}]
+} -result {transition 2 is y0 rise at 0.6 ns where the intended order has y0 fall}
+
+test icarus_ring-compare-first-late {of two differences the earlier one is named, here the third transition} -body {
+    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y0 1}}]
+} -result {transition 3 is y0 rise at 1.3 ns where the intended order has y1 fall}
+
+test icarus_ring-compare-unknown {a stage output going to x fails} -body {
+    icarus_ring::compare $intended [run_of {{0.0 y1 x} {0.6 y0 0} {1.3 y1 0}}]
+} -result {transition 1 is y1 to x at 0.0 ns where the intended order has y1 rise}
+
+test icarus_ring-compare-stopped {a ring one transition short of the count fails} -body {
+    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0}} {stopped 150.000}]
+} -result {the ring stopped after 2 of 3 transitions and made no other by the cap at 150.000 ns, where the intended order goes on with y1 fall}
+
+test icarus_ring-compare-extra {a transition past the count fails} -body {
+    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y1 0} {1.9 y0 1}}]
+} -result {transition 4 (y0 rise at 1.9 ns) is past the 3 asked for}
+
+# options
+test icarus_ring-options-events {a count of 1 is taken and 0 or a word is refused} -body {
+    list [dict get [icarus_ring::options {-events 1}] -events] [catch {icarus_ring::options {-events 0}} zero] $zero \
+        [catch {icarus_ring::options {-events forty}} word] $word
+} -result {1 1 {-events takes a count of 1 or more, not '0'} 1 {-events takes a count of 1 or more, not 'forty'}}
+
+test icarus_ring-options-unknown {an unknown option or one without a value fails} -body {
+    list [ring_test -netlist] [lindex [ring_test -corner tt] 0]
+} -result {{1 {icarus_ring: FAIL: options take a value each: '-run /tmp/sicle-icarus-ring-[pid]/run -netlist'}} 1} -match glob
+
+# Icarus runs
+test icarus_ring-pass {the routed ring5 on the built models passes from y = 10100} -body {
+    built build blocks ring5 ring5.v
+    ring_test -deck [bubble]
+} -result {0 {icarus_ring: PASS, 40 transitions in the intended order}}
+
+test icarus_ring-pass-ring3 {the hand-written three-stage ring passes} -body {
+    built build verilog
+    ring_test -netlist [file join $cases ring3.v] -deck [file join $cases ring3.sp] -events 12
+} -result {0 {icarus_ring: PASS, 12 transitions in the intended order}}
+
+test icarus_ring-swapped-pass-cell {with C2PX1's A and P exchanged the pass cell latches high and the ring stops} -body {
+    set folder [models swapped C2PX1 {C2PX1_Y core_Y (Y, A, P);} {C2PX1_Y core_Y (Y, P, A);}]
+    ring_test -deck [bubble] -models $folder
+} -result {1 {icarus_ring: FAIL: the ring stopped after 13 of 40 transitions and made no other by the cap at 2000.000 ns, where the intended order goes on with y0 fall}}
+
+test icarus_ring-garbled-output {a model that prints a line of its own fails the run} -body {
+    set folder [models chatty TIE {assign LO = 1'b0;} "assign LO = 1'b0;\n    initial \$display(\"tie ready\");"]
+    ring_test -deck [bubble] -models $folder
+} -result {1 {icarus_ring: FAIL: unparsed vvp line 'tie ready'}}
+
+test icarus_ring-missing-model {a models folder without INVX1 fails} -body {
+    set folder [file join $work no_inverter]
+    file mkdir $folder
+    foreach cell {C2X1 C2PX1 TIE TAP FILL1} {
+        file copy -force [file join [built build verilog] $cell.v] $folder
+    }
+    ring_test -deck [bubble] -models $folder
+} -match glob -result {1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/no_inverter/INVX1.v: Verilog model of INVX1 not found}}
+
+test icarus_ring-missing-tool {a PATH without Icarus fails} -body {
+    set empty [file join $work empty_path]
+    file mkdir $empty
+    set status [catch {exec env PATH=$empty [info nameofexecutable] [file join $root tests icarus_ring.tcl] \
+        -deck [bubble] -run [file join $work run] 2>@1} output]
+    list $status $output
+} -result {1 {icarus_ring: FAIL: iverilog not found on PATH, and the ring test needs Icarus Verilog}}
+
+file delete -force $work
+cleanupTests
