@@ -2,16 +2,14 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable bench [file join $root benches ring.sp]
+    variable deck [file join $root benches ring.sp]
     variable extracted [file join $root build extracted]
-    variable blocks [file join $root build blocks]
+    variable builds [file join $root build blocks]
+    variable blocks {ring5 ring5_kit}
     variable figure rate_mhz
+    variable kit_figure kit_rate_mhz
     variable supplies {VDD VSS}
     variable identifier {[A-Za-z_][A-Za-z0-9_$]*}
-
-    # ring5_kit ran at 0.39 to 0.46 of ring5's rate at tt, ss and ff, so its run is
-    # three times as long to reach the same last rise
-    variable kit_stretch 3
 }
 
 proc ring::number {text} {
@@ -606,13 +604,12 @@ proc ring::block {verilog_path spef_path extracted} {
 
 # the bench deck
 
-# the ring's instance, sources, start, run and measurements, as the deck states them
-proc ring::bench {path cell} {
+# instances, start, run and measurements, as the deck states them
+proc ring::bench {path blocks} {
     set text [charfiles::slurp $path "bench deck"]
-    set lines [split $text \n]
     set joined {}
     set number 0
-    foreach line $lines {
+    foreach line [split $text \n] {
         incr number
         if {$number == 1} continue
         if {[string index $line 0] eq "+"} {
@@ -623,7 +620,7 @@ proc ring::bench {path cell} {
         lappend joined [list $number $line]
     }
 
-    set bench [dict create instance "" body {} ic {} tran "" tran_line 0 rises {} cell $cell]
+    set bench [dict create path $path instances {} body {} tran "" measures {}]
     foreach entry $joined {
         lassign $entry number line
         set line [string trim $line]
@@ -633,31 +630,39 @@ proc ring::bench {path cell} {
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {$key eq ".end"} break
 
-        if {[string index $key 0] eq "x" && [string equal -nocase [lindex $fields end] $cell]} {
-            if {[dict get $bench instance] ne ""} {error "$where: a second instance of $cell"}
-            dict set bench instance $fields
-            dict lappend bench body [list instance]
+        if {[string index $key 0] eq "x"} {
+            set cell [lindex $fields end]
+            if {$cell ni $blocks} {
+                error "$where: the second run has no netlist for $cell, only for [join $blocks {, }]"
+            }
+            dict lappend bench instances $fields
+            dict lappend bench body [list instance $fields]
         } elseif {$key eq ".ic"} {
-            set rest [string trim [string range $line 3 end]]
-            regsub -all {\s*=\s*} $rest = rest
+            regsub -all {\s*=\s*} [string range $line 3 end] = rest
+            set items {}
             foreach item [regexp -all -inline {\S+} $rest] {
                 if {![regexp -nocase {^v\(([^(),]+)\)=(\S+)$} $item -> node level]} {
                     error "$where: cannot read '$item' in .ic"
                 }
-                dict lappend bench ic [list $node $level]
+                lappend items [list $node $level]
             }
-            dict lappend bench body [list ic]
+            dict lappend bench body [list ic $items]
         } elseif {$key eq ".tran"} {
             if {[dict get $bench tran] ne ""} {error "$where: a second .tran"}
-            if {[llength $fields] < 3} {error "$where: cannot read '$line'"}
-            if {[catch {value [lindex $fields 2]} problem]} {error "$where: .tran stop $problem"}
+            if {[llength $fields] < 3 || [catch {value [lindex $fields 2]}]} {error "$where: cannot read '$line'"}
             dict set bench tran $fields
-            dict set bench tran_line $number
-            dict lappend bench body [list tran]
+            dict lappend bench body [list text $line]
         } elseif {[string match .meas* $key]} {
-            if {[regexp -nocase {^\.meas\S*\s+tran\s+(\S+)\s+when\s+(\S+)\s+rise=([0-9]+)\s*$} $line -> name condition rise]} {
-                dict lappend bench rises [list $rise [string tolower $name] $condition]
+            set name [string tolower [lindex $fields 2]]
+            if {[regexp -nocase {^\.meas\S*\s+tran\s+\S+\s+when\s+(\S+)\s+rise=([0-9]+)$} $line -> condition rise]} {
+                set measure [dict create kind rise condition $condition rise $rise]
+            } elseif {[regexp -nocase {^\.meas\S*\s+tran\s+\S+\s+param\s*=\s*'([^']*)'$} $line -> expression]} {
+                set measure [dict create kind param expression $expression]
+            } else {
+                set measure [dict create kind other]
             }
+            if {[dict exists $bench measures $name]} {error "$where: a second measurement $name"}
+            dict set bench measures $name $measure
             dict lappend bench body [list text $line]
         } elseif {[string index $key 0] in {v i r c} || $key eq ".param"} {
             dict lappend bench body [list text $line]
@@ -665,93 +670,142 @@ proc ring::bench {path cell} {
             error "$where: the second run does not take '$line'"
         }
     }
-    foreach {key what} {instance "no instance of $cell" ic "no .ic line" tran "no .tran line" rises "no '.meas tran NAME when ... rise=N' line"} {
-        if {[dict get $bench $key] eq ""} {error "$path: [subst $what]"}
-    }
-    dict set bench rises [lsort -integer -index 0 [dict get $bench rises]]
+    if {[llength [dict get $bench instances]] == 0} {error "$path: no instance of [join $blocks { or }]"}
+    if {[dict get $bench tran] eq ""} {error "$path: no .tran line"}
     return $bench
 }
 
-# .ic entries for every piece of each named net of the block
-proc ring::start {bench block} {
-    set instance [dict get $bench instance]
-    set prefix [string tolower [lindex $instance 0]].
-    set signals [signals [dict get $block ports]]
-    set outside {}
-    foreach node [lrange $instance 1 end-1] port [concat $signals VDD VSS] {
-        if {$node eq "" || $port eq ""} {
-            error "[lindex $instance 0] has [expr {[llength $instance] - 2}] nodes, [dict get $block top] has [expr {[llength $signals] + 2}] ports"
+# the rise measurements that a figure rests on, in order of their count
+proc ring::rises {bench figure} {
+    set measures [dict get $bench measures]
+    set todo [list $figure]
+    set seen {}
+    set rises {}
+    while {[llength $todo] > 0} {
+        set todo [lassign $todo name]
+        if {$name in $seen} continue
+        lappend seen $name
+        if {![dict exists $measures $name]} {
+            error "[dict get $bench path]: no measurement $name"
         }
-        if {![supply $port]} {dict set outside [string tolower $node] $port}
-    }
-
-    set pieces [dict create]
-    dict for {net names} [dict get $block pieces] {dict set pieces [string tolower $net] $names}
-    set entries {}
-    foreach item [dict get $bench ic] {
-        lassign $item node level
-        set lower [string tolower $node]
-        if {[string first $prefix $lower] == 0} {
-            set net [string range $lower [string length $prefix] end]
-            if {![dict exists $pieces $net]} {
-                error ".ic names $node, which is no net of the routed [dict get $block top]"
+        set measure [dict get $measures $name]
+        switch -- [dict get $measure kind] {
+            rise {lappend rises [list [dict get $measure rise] $name [dict get $measure condition]]}
+            param {
+                foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $measure expression]] {
+                    if {[dict exists $measures [string tolower $word]]} {lappend todo [string tolower $word]}
+                }
             }
-            lappend entries [lmap piece [dict get $pieces $net] {string cat "v($prefix[string tolower $piece])=$level"}]
-        } elseif {[dict exists $outside $lower]} {
-            set names [dict get $pieces [string tolower [dict get $outside $lower]]]
-            lappend entries [concat [list "v($node)=$level"] [lmap piece [lrange $names 1 end] {string cat "v($prefix[string tolower $piece])=$level"}]]
-        } else {
-            lappend entries [list "v($node)=$level"]
         }
     }
-    return [join [lmap entry $entries {string cat "+ " [join $entry { }]}] \n]
+    if {[llength $rises] == 0} {
+        error "[dict get $bench path]: $figure rests on no '.meas tran NAME when ... rise=N' line"
+    }
+    return [lsort -integer -index 0 $rises]
 }
 
-proc ring::deck {bench block corner stretch} {
-    set top [dict get $block top]
-    set name [dict get $corner name]
-    set lines [list "* $top, second run at $name from its routed Verilog, SPEF and extracted cells"]
-    lappend lines [ngspice::models $corner] ".option seed=1" ".temp [dict get $corner temp]" ""
-    foreach path [dict get $block includes] {lappend lines ".include [file normalize $path]"}
-    lappend lines "" {*}[dict get $block lines] ""
-
-    foreach entry [dict get $bench body] {
-        switch -- [lindex $entry 0] {
-            instance {lappend lines [join [lreplace [dict get $bench instance] end end $top] { }]}
-            ic {lappend lines ".ic\n[start $bench $block]"}
-            tran {
-                set tran [dict get $bench tran]
-                if {$stretch != 1} {
-                    lset tran 2 [format %g [expr {[value [lindex $tran 2]] * $stretch}]]
+# measurement names for the first crossing and the last rise of each condition, which
+# tell a ring that never started from one that stopped
+proc ring::probes {bench figures} {
+    set probes {}
+    foreach figure $figures {
+        foreach rise [rises $bench $figure] {
+            set condition [lindex $rise 2]
+            if {[dict exists $probes $condition]} continue
+            set index [expr {[dict size $probes] + 1}]
+            foreach name [list probe_cross$index probe_last$index] {
+                if {[dict exists $bench measures $name]} {
+                    error "[dict get $bench path]: measurement $name is taken by the second run"
                 }
-                lappend lines [join $tran { }]
             }
-            text {lappend lines [lindex $entry 1]}
+            dict set probes $condition [dict create cross probe_cross$index last probe_last$index]
+        }
+    }
+    return $probes
+}
+
+# .ic entries for every piece of each named net of the blocks
+proc ring::start {items bench blocks} {
+    set outside {}
+    set inside {}
+    foreach instance [dict get $bench instances] {
+        set block [dict get $blocks [lindex $instance end]]
+        set prefix [string tolower [lindex $instance 0]].
+        set signals [signals [dict get $block ports]]
+        set nodes [lrange $instance 1 end-1]
+        if {[llength $nodes] != [llength $signals] + 2} {
+            error "[lindex $instance 0] has [llength $nodes] nodes, [dict get $block top] has [expr {[llength $signals] + 2}] ports"
+        }
+        set pieces {}
+        dict for {net names} [dict get $block pieces] {
+            dict set pieces [string tolower $net] [lmap name $names {string cat $prefix [string tolower $name]}]
+        }
+        dict set inside $prefix $pieces
+        foreach node $nodes port $signals {
+            if {$port ne ""} {dict set outside [string tolower $node] [lrange [dict get $pieces [string tolower $port]] 1 end]}
         }
     }
 
-    # where the ring stopped, for the error messages
-    set condition [lindex [dict get $bench rises] 0 2]
-    lappend lines ".meas tran ring_any when $condition cross=1" ".meas tran ring_last when $condition rise=last"
+    set entries {}
+    foreach item $items {
+        lassign $item node level
+        set lower [string tolower $node]
+        set names [list $node]
+        if {[dict exists $outside $lower]} {
+            lappend names {*}[dict get $outside $lower]
+        } elseif {[regexp {^([^.]+\.)(.+)$} $lower -> prefix net] && [dict exists $inside $prefix]} {
+            if {![dict exists $inside $prefix $net]} {
+                error ".ic names $node, which is no net of the routed block"
+            }
+            set names [dict get $inside $prefix $net]
+        }
+        lappend entries [join [lmap name $names {string cat "v($name)=$level"}] { }]
+    }
+    return [join [concat .ic [lmap entry $entries {string cat "+ " $entry}]] \n]
+}
+
+proc ring::deck {bench blocks probes corner} {
+    set title [join [lmap instance [dict get $bench instances] {lindex $instance end}] { and }]
+    set lines [list "* $title, second run at [dict get $corner name] from the routed Verilog, SPEF and extracted cells"]
+    lappend lines [ngspice::models $corner] ".option seed=1" ".temp [dict get $corner temp]" ""
+    set included {}
+    dict for {name block} $blocks {
+        foreach path [dict get $block includes] {
+            set path [file normalize $path]
+            if {$path ni $included} {lappend included $path}
+        }
+    }
+    foreach path $included {lappend lines ".include $path"}
+    dict for {name block} $blocks {
+        lappend lines "" {*}[dict get $block lines]
+    }
+    lappend lines ""
+
+    foreach entry [dict get $bench body] {
+        lassign $entry kind content
+        switch -- $kind {
+            instance {lappend lines [join $content { }]}
+            ic {lappend lines [start $content $bench $blocks]}
+            text {lappend lines $content}
+        }
+    }
+    dict for {condition names} $probes {
+        lappend lines ".meas tran [dict get $names cross] when $condition cross=1" \
+            ".meas tran [dict get $names last] when $condition rise=last"
+    }
     lappend lines ".param vdd=[dict get $corner vdd]" ""
     return [join [concat $lines [ngspice::control run]] \n]\n
 }
 
-# the ring's rate in a log: every rise that the rate rests on must be there
-proc ring::rate {log path rises} {
-    variable figure
+# the figure in a log, where every rise that it rests on must be there
+proc ring::rate {log path rises probes figure} {
     set found {}
     set failed {}
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]} {
+        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]
+            || [regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
             lappend failed [string tolower $name]
-            continue
-        }
-        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
-            lappend failed [string tolower $name]
-            continue
-        }
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
             dict set found [string tolower $name] $value
             if {$value eq "failed"} {lappend failed [string tolower $name]}
         }
@@ -760,27 +814,30 @@ proc ring::rate {log path rises} {
     # a failed measurement leaves lines about its name behind, and those alone are allowed
     foreach line [split $log \n] {
         if {![regexp -nocase {^\s*(error|fatal)|undefined parameter|expression err|cannot compute|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted} $line]} continue
-        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line]} continue
+        if {[regexp -nocase {^\s*error: measure\s} $line]} continue
         if {[llength $failed] > 0 && [regexp -nocase {expression err|cannot compute} $line]} continue
         if {[regexp -nocase {undefined parameter \[(\S+)\]} $line -> name] && [string tolower $name] in $failed} continue
         error "$path: ngspice: [string trim $line]"
     }
 
-    set last ""
-    if {[dict exists $found ring_last] && [number [dict get $found ring_last]]} {
-        set last " (its last rise is at [format %.4g [expr {[dict get $found ring_last] * 1e9}]] ns)"
-    }
-    if {"ring_any" in $failed} {
-        error "$path: the ring never oscillates, [lindex $rises 0 2] is never crossed"
-    }
     set count [lindex $rises end 0]
     foreach rise $rises {
         lassign $rise index name condition
+        set signal [lindex [split $condition =] 0]
+        set last ""
+        if {[dict exists $probes $condition]} {
+            set probe [dict get $probes $condition]
+            if {[dict get $probe cross] in $failed} {
+                error "$path: the ring never oscillates, $signal never crosses [lindex [split $condition =] 1]"
+            }
+            set time [expr {[dict exists $found [dict get $probe last]] ? [dict get $found [dict get $probe last]] : ""}]
+            if {[number $time]} {set last ", and its last rise is at [format %.4g [expr {$time * 1e9}]] ns"}
+        }
         if {$name in $failed} {
             if {$index == $count} {
-                error "$path: fewer cycles than the count, rise $index of [lindex [split $condition =] 0] is missing$last"
+                error "$path: fewer cycles than the count, rise $index of $signal is missing$last"
             }
-            error "$path: the ring stopped before rise $index of [lindex [split $condition =] 0]$last"
+            error "$path: the ring stopped before rise $index of $signal$last"
         }
         if {![dict exists $found $name]} {
             error "$path: no $name line, so the log is cut short or not ngspice's"
@@ -803,8 +860,8 @@ proc ring::rate {log path rises} {
 }
 
 proc ring::match {first second} {
-    if {$first <= 0 || $second <= 0} {
-        error "rates $first and $second must both be above zero"
+    if {![number $first] || ![number $second] || $first <= 0 || $second <= 0} {
+        error "rates '$first' and '$second' must both be above zero"
     }
     return [expr {100.0 * abs($first - $second) / min($first, $second)}]
 }
@@ -833,32 +890,45 @@ proc ring::corner {} {
     return $corner
 }
 
-proc ring::second {bench name folder corner stretch} {
-    variable blocks
+# the bench with every block replaced by its routed netlist, run once
+proc ring::second {bench folder corner figures} {
+    variable builds
     variable extracted
-    set verilog [file join $blocks $name $name.v]
-    set spef [file join $blocks $name $name.spef]
-    foreach path [list $verilog $spef] {
-        if {![file readable $path]} {error "$path not found, run make blocks first"}
+    set blocks {}
+    foreach instance [dict get $bench instances] {
+        set name [lindex $instance end]
+        if {[dict exists $blocks $name]} continue
+        set verilog [file join $builds $name $name.v]
+        set spef [file join $builds $name $name.spef]
+        foreach path [list $verilog $spef] {
+            if {![file readable $path]} {error "$path not found, run make blocks first"}
+        }
+        dict set blocks $name [block $verilog $spef $extracted]
     }
-    set block [block $verilog $spef $extracted]
-    set log [ngspice::run $folder [deck $bench $block $corner $stretch]]
-    return [rate $log [file join $folder ngspice.log] [dict get $bench rises]]
+    set probes [probes $bench $figures]
+    set log [ngspice::run $folder [deck $bench $blocks $probes $corner]]
+    set path [file join $folder ngspice.log]
+    return [lmap figure $figures {rate $log $path [rises $bench $figure] $probes $figure}]
 }
 
 proc ring::main {} {
-    variable bench
-    variable kit_stretch
+    variable deck
+    variable blocks
     variable figure
+    variable kit_figure
     set corner [corner]
     set folder [file normalize $::env(SIGNOFF_DIR)]
     if {![file isdirectory $folder]} {error "SIGNOFF_DIR $folder is not a folder"}
-    set deck [ring::bench $bench ring5]
+    set bench [bench $deck $blocks]
+    foreach block $blocks {
+        if {$block ni [lmap instance [dict get $bench instances] {lindex $instance end}]} {
+            error "$deck: no instance of $block"
+        }
+    }
 
     set path [file join $folder run.log]
-    set first [rate [charfiles::slurp $path "ngspice log"] $path [dict get $deck rises]]
-    set second [second $deck ring5 [file join $folder second] $corner 1]
-    set kit [second $deck ring5_kit [file join $folder kit] $corner $kit_stretch]
+    set first [rate [charfiles::slurp $path "ngspice log"] $path [rises $bench $figure] {} $figure]
+    lassign [second $bench [file join $folder second] $corner [list $figure $kit_figure]] second kit
 
     puts "second_rate_mhz = [format %.6g $second]"
     puts "match_pct = [format %.4g [match $first $second]]"

@@ -29,6 +29,7 @@ Cell    Area (um2)   Kit counterpart (um2)
 INVX1   7.258        sg13g2_inv_1, 5.443
 TIE     9.677        sg13g2_tiehi and sg13g2_tielo, 14.515
 C2X1    19.354       sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1, 30.845
+C2PX1   19.354       none
 TAP     4.838        none
 FILL1   2.419        sg13g2_fill_1, 1.814
 ======  ===========  ==============================================
@@ -53,6 +54,21 @@ stack_rise_ua   74.01    pull-up stack, X rising
 keeper_rise_ua  16.07    nMOS keeper, X rising
 ratio_rise      0.2172   keeper over stack, X rising
 ratio_max       0.2172   larger of the two ratios, limit 0.25
+flip_fall       1        Y rises past 90 % of VDD
+flip_rise       1        Y then falls past 10 % of VDD
+==============  =======  ===============================================
+
+C2PX1 has the same keeper and the same pull-down stack, and its pull-up is the single 1.2 um pMOS of input A. Its figures from ``tclsh benches/keeper_fight.tcl C2PX1 ss`` are below, and its ratio for X rising is well under C2X1's.
+
+==============  =======  ===============================================
+Figure          Value    Meaning
+==============  =======  ===============================================
+stack_fall_ua   106.6    pull-down stack of A and P, X falling
+keeper_fall_ua  10.33    pMOS keeper, X falling
+ratio_fall      0.0969   keeper over stack, X falling
+stack_rise_ua   119.8    pull-up pMOS of A, X rising
+keeper_rise_ua  16.07    nMOS keeper, X rising
+ratio_rise      0.1342   keeper over stack, X rising
 flip_fall       1        Y rises past 90 % of VDD
 flip_rise       1        Y then falls past 10 % of VDD
 ==============  =======  ===============================================
@@ -183,6 +199,33 @@ ss      B fall  510.6 ps  448.2 ps   13.9 %  14.48 fJ    9.46 fJ     53 %
 The keeper costs about 9 % of the delay when Y rises and 22 % when it falls at tt, and 6 % and 14 % at ss. Y falls when the core node rises against the nMOS keeper, whose ratio to the pull-up stack is the larger of the two in the keeper fight above. Energy grows by 7 to 9 fJ for each transition at tt, mostly the current that flows through the keeper while the stack overpowers it.
 
 The second method is ``benches/keeper_cost.sp``, a hand-written deck that drives C2X1 and C2X1NK side by side at tt from one pair of sources, with the middle point's ramp and load and a supply for each cell. ``tests/keeper_off.test`` runs it and requires each A to Y delay within 2 % or 3 ps and each energy within 5 % of the tables. On commit f958934 it read 326.9 and 298.9 ps for the rise with and without the keeper, 337.3 and 273.4 ps for the fall, and 10.86, 3.77, 19.99 and 11.26 fJ for the energies.
+
+Ring rates
+----------
+
+Bench ring (``benches/ring.sp``) runs the routed rings ring5 and ring5_kit side by side on the netlists that signoff extracts from their merged GDS, at every corner. Both start from y = 11000, so two transitions travel forward through the ring, and each is timed by the rises of its y0 at VDD/2. The transient runs 80 ns with a 5 ps step, and each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles gives no figure. A 2 ps step changed ring5's rate at tt by 0.06 %. The figures below are from ``signoff run signoff/sicle.toml`` on commit 40a4660.
+
+======  =============  =================  =========
+Corner  ring5 (MHz)    ring5_kit (MHz)    Ratio
+======  =============  =================  =========
+tt      1533.7         804.5              1.906
+ss      960.6          501.2              1.916
+ff      2373.7         1218.2             1.949
+======  =============  =================  =========
+
+ring5 meets the 500 MHz of ring_rate at every corner. ring5_kit runs at about half its rate, so the ratio falls just short of the stretch goal of 2 (ring_against_kit). A start with four transitions and one bubble (y = 10100) was tried first. There the ring fires one stage at a time, each through its successor's inverter, and it ran at 456 MHz at ss.
+
+The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF, with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A (forward delay t_f, the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0) and for stage k + 1 through its inverter and input B (backward delay t_b). Half a period is at least the largest of three loop bounds: the forward loop over its two transitions, the backward loop over its three bubbles, and the slowest pair t_f(k + 1) + t_b(k).
+
+======  ==============  =====================  ========================  ====================  ================  ==============
+Corner  t_f (ps)        t_f stage 0 (ps)       t_b (ps)                  Bound (ps)            Estimate          Bench
+======  ==============  =====================  ========================  ====================  ================  ==============
+tt      100.2 to 101.0  91.1 + 81.8 = 172.9    129.7 to 131.2            pair 0 and 4, 304.0   608 ps, 1644 MHz  652 ps, 1534 MHz
+ss      160.3 to 161.6  144.4 + 132.0 = 276.4  209.1 to 211.6            pair 0 and 4, 488.0   976 ps, 1024 MHz  1041 ps, 961 MHz
+ff      64.3 to 64.8    59.3 + 52.8 = 112.0    84.4 to 85.2              pair 0 and 4, 197.2   394 ps, 2535 MHz  421 ps, 2374 MHz
+======  ==============  =====================  ========================  ====================  ================  ==============
+
+At every corner the slowest pair is stage 0, which carries the C2PX1, with stage 4, and the estimate lies 7 % above the bench's rate. The bound counts each arc at its mean delay and leaves out that a stage's delay from one input grows when its other input has only just settled.
 
 Characterisation time
 ---------------------

@@ -71,7 +71,7 @@ The database and DEF are written before OpenRCX runs, because its extraction reo
 Blocks of kit cells
 -------------------
 
-The same script places and routes a block of sg13g2_stdcell cells for comparisons, with ``library kit``, ``site CoreSite``, ``tap {}`` (the kit's cells tie their own wells) and the kit's fillers, as ``tests/cases/block_kit.tcl`` does. Such a block routes with no violation in ``tests/flow.test`` (test flow-kit). Its merge into GDS and its DRC and LVS are not run yet.
+The same script places and routes a block of sg13g2_stdcell cells for comparisons, with ``library kit``, ``site CoreSite``, ``tap {}`` (the kit's cells tie their own wells) and the kit's fillers, as ``blocks/ring5_kit.tcl`` does. Such a block is merged from the kit's LEF and ``sg13g2_stdcell.gds``, and its CDL is written from the kit's ``sg13g2_stdcell.cdl`` subcircuits (``tclsh generator/cdl.tcl -block build/cdl blocks/ring5_kit.v -library ...``).
 
 GDS merge
 ---------
@@ -81,7 +81,7 @@ GDS merge
 The handshake block
 -------------------
 
-``blocks/handshake.v`` is a four-phase pipeline of four C-element stages. Stage k is a C2X1 whose inputs are the output of stage k - 1 and the inverted output of stage k + 1 (INVX1), so a stage fills when its predecessor is full and its successor empty. A TIE cell holds the inputs of a spare C2X1 and a spare INVX1. Every row cell of the library is in the block, so the routed check covers each one as now drawn, and each later cell joins it.
+``blocks/handshake.v`` is a four-phase pipeline of four C-element stages. Stage k is a C2X1 whose inputs are the output of stage k - 1 and the inverted output of stage k + 1 (INVX1), so a stage fills when its predecessor is full and its successor empty. A TIE cell holds the inputs of a spare C2X1, a spare C2PX1 and a spare INVX1. Every row cell of the library is in the block, so the routed check covers each one as now drawn, and each later cell joins it.
 
 =====  =========  =================================================
 Port   Direction  Function
@@ -94,17 +94,24 @@ VDD    inout      supply, Metal4 straps
 VSS    inout      ground, Metal4 straps
 =====  =========  =================================================
 
-The figures below are from ``make blocks`` in ``bash .ci/run`` on a clean clone of commit 7cc43c0 (``build/blocks/handshake/pnr.log`` and the DEF), and the routed check's verdict from ``signoff run signoff/sicle.toml`` in the same run.
+The rings
+---------
 
-=============================  ==============================================================
-Figure                         Value
-=============================  ==============================================================
-die                            19.20 um by 28.56 um, core 15.36 um by 20.16 um (4 rows)
-instances                      5 C2X1, 5 INVX1, 1 TIE, 4 TAP, 61 FILL1
-utilisation                    52.3 % of the rows, taps included
-wire length                    74.7 um (Metal2 50.6 um, Metal3 24.0 um)
-router violations              0
-routed check                   the kit's DRC finds no violation, LVS matches 69 devices
-=============================  ==============================================================
+``blocks/ring5.v`` is a five-stage Muller ring for the cycle-rate study. Stage k is a C2X1 whose inputs are the output of stage k - 1 and the output of stage k + 1 inverted by an INVX1. The output of stage 4 reaches stage 0 through a C2PX1 whose P input is held high by a TIE, so the C2PX1 passes it on. With P and A exchanged, that cell would latch high at the first rise of y4 and stop the ring. The ring has no reset, and its benches start it from y = 11000 (stage 0 first), with the inverters and the C2PX1 consistent with that state. Only y0 is a port. ``blocks/ring5_kit.v`` is the same ring with every C-element built from sg13g2_stdcell gates as Y = NAND(NAND(A, B), O21AI(A, B, Y)), the C2PX1 as Y = NAND(NAND(A, P), NAND(A, Y)), sg13g2_inv_1 inverters and a sg13g2_tiehi. Its ring nets have the same names as ring5's.
 
-A calculation from the cell areas gives the same utilisation: 5 × 19.354 + 5 × 7.258 + 9.677 + 4 × 4.838 = 162.09 um2 of cells and taps in four rows of 15.36 um by 5.04 um (309.66 um2) is 52.3 %. The wire length is the router's report, and the segments of the DEF's routed nets add up to 50.64 um on Metal2 and 24.42 um on Metal3, within 2 % of it (``tests/flow.test``, test flow-wire-length, which allows 5 %).
+Both rings are signed off as blocks of their own (``[[cell]]`` entries with ``row = false`` in ``signoff/sicle.toml``). Each has its merged GDS as layout, a CDL written by ``generator/cdl.tcl`` from its Verilog as schematic, and the LEF abstract that the flow writes (``write_abstract_lef``). signoff's drc, lvs, pex and lef checks run on them, and bench ring stands in for logic and arcs.
+
+Block figures
+-------------
+
+The figures below are from ``make blocks`` in the work tree at commit 40a4660 (``build/blocks/BLOCK/pnr.log`` and the DEF).
+
+===========  ================  =================================================================================  =============  ==========================
+Block        Die (um)          Instances                                                                          Utilisation    Wire (um)
+===========  ================  =================================================================================  =============  ==========================
+handshake    19.20 by 28.56    5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                   58.6 %         Metal2 42.3, Metal3 27.9
+ring5        19.20 by 28.56    5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                   58.6 %         Metal2 61.1, Metal3 14.3
+ring5_kit    26.88 by 22.68    13 sg13g2_nand2_1, 5 sg13g2_o21ai_1, 5 sg13g2_inv_1, 1 sg13g2_tiehi, 52 fillers    50.0 %         Metal2 91.7, Metal3 78.7
+===========  ================  =================================================================================  =============  ==========================
+
+Each block has four rows (ring5_kit four CoreSite rows of 3.78 um), and the router left no violation in any of them. A calculation from the cell areas gives the handshake block's utilisation: 5 × 19.354 + 19.354 + 5 × 7.258 + 9.677 + 4 × 4.838 = 181.44 um2 of cells and taps in four rows of 15.36 um by 5.04 um (309.66 um2) is 58.6 %. The router's wire length is compared with the sum of the DEF's routed segments in ``tests/flow.test`` (test flow-wire-length, which allows 5 %).

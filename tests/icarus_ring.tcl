@@ -4,7 +4,7 @@ namespace eval icarus_ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable generator tests/icarus_ring.tcl
     variable events 40
-    # ns for each setup phase, some forty times the slowest cell delay in build/verilog
+    # ns for each setup phase, about forty times the largest delay in the models' specify blocks
     variable settle 20
     # simulated ns allowed per transition before the ring counts as stopped
     variable allowance 50
@@ -99,50 +99,84 @@ proc icarus_ring::read_netlist {path} {
             error "$where: cannot read '$statement'"
         }
     }
-    return [dict create name $name instances $instances]
+    return [dict create name $name ports $ports instances $instances]
 }
 
-# the deck's one .ic statement, each node at 0 or {vdd}
-proc icarus_ring::read_start {path} {
+# the block's start from the deck's .ic statements, each node at 0 or {vdd}; nodes of other
+# instances are passed over, and a top-level node counts when it is on a signal port of the block
+proc icarus_ring::read_start {path module ports} {
     set where [shown $path]
     set statements {}
-    set current ""
+    set number 0
     foreach line [split [slurp $path deck] \n] {
+        incr number
         set line [string trim $line]
-        if {[regexp -nocase {^\.ic\s+(.*)$} $line -> text]} {
-            if {$current ne ""} {lappend statements $current}
-            set current $text
-        } elseif {$current ne "" && [string index $line 0] eq "+"} {
-            append current " " [string range $line 1 end]
-        } elseif {$current ne "" && [string index $line 0] ne "*"} {
-            lappend statements $current
-            set current ""
+        if {$number == 1 || $line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                error "$where:$number: a continuation with no line before it"
+            }
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } else {
+            lappend statements $line
         }
     }
-    if {$current ne ""} {lappend statements $current}
-    if {[llength $statements] != 1} {
-        error "$where: one .ic statement expected, found [llength $statements]"
+
+    set instances {}
+    set settings {}
+    set depth 0
+    foreach statement $statements {
+        set fields [regexp -all -inline {\S+} $statement]
+        set key [string tolower [lindex $fields 0]]
+        if {$key in {.subckt .control}} {incr depth}
+        if {$key in {.ends .endc}} {incr depth -1}
+        if {$depth > 0} continue
+        if {[string index $key 0] eq "x"} {
+            set nodes [lsearch -all -inline -not [lrange $fields 1 end] *=*]
+            if {[string equal -nocase [lindex $nodes end] $module]} {
+                lappend instances [list $key [lrange $nodes 0 end-1]]
+            }
+        } elseif {$key eq ".ic"} {
+            append settings " " [string range $statement 3 end]
+        }
+    }
+    if {[llength $instances] != 1} {
+        error "$where: one instance of $module expected, found [llength $instances]"
+    }
+    lassign [lindex $instances 0] instance nodes
+    set outside {}
+    set signals [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
+    foreach node $nodes port $signals {
+        if {$port ne ""} {dict set outside [string tolower $node] $port}
     }
 
     set setting {v\(\s*([^()\s]+)\s*\)\s*=\s*(\S+)}
-    set text [lindex $statements 0]
-    set rest [string trim [regsub -all $setting $text ""]]
+    set rest [string trim [regsub -all $setting $settings ""]]
     if {$rest ne ""} {
-        error "$where: cannot read '$rest' in the .ic statement"
+        error "$where: cannot read '$rest' in .ic"
     }
     set start {}
-    foreach {- node value} [regexp -all -inline $setting $text] {
-        # a node inside the ring's instance goes by its net's name
-        set net [lindex [split $node .] end]
+    foreach {- node value} [regexp -all -inline $setting $settings] {
+        set lower [string tolower $node]
+        if {[string first $instance. $lower] == 0} {
+            set net [string range $node [string length $instance.] end]
+        } elseif {[dict exists $outside $lower]} {
+            set net [dict get $outside $lower]
+        } else {
+            continue
+        }
         switch -exact -- $value {
             0 {set level 0}
             "{vdd}" {set level 1}
             default {error "$where: v($node) is '$value', and the start takes 0 or {vdd}"}
         }
         if {[dict exists $start $net]} {
-            error "$where: the .ic statement sets $net twice"
+            error "$where: .ic sets $net of $instance twice"
         }
         dict set start $net $level
+    }
+    if {[dict size $start] == 0} {
+        error "$where: no .ic statement sets a node of $instance"
     }
     return $start
 }
@@ -275,6 +309,8 @@ proc icarus_ring::build {netlist_path deck_path {stages stage*}} {
             error "$where: the output of $instance is not connected"
         }
         lappend stateful $instance
+
+        # only the stages are followed, because in ring5 the pass cell's output moves alongside stage 3's
         if {[string match $stages $instance]} {lappend watch [dict get $gate pins Y]}
     }
     if {[llength $watch] == 0} {
@@ -287,17 +323,17 @@ proc icarus_ring::build {netlist_path deck_path {stages stage*}} {
     # C-element outputs from the deck, the other nets from their drivers where the deck is silent
     set where [shown $deck_path]
     set state [string repeat - [llength $nets]]
-    dict for {node level} [read_start $deck_path] {
+    dict for {node level} [read_start $deck_path [dict get $netlist name] [dict get $netlist ports]] {
         set found [lsearch -inline -nocase -exact $nets $node]
         if {$found eq ""} {
-            error "$where: the .ic statement sets $node, which no cell of [dict get $ring name] drives"
+            error "$where: .ic sets $node, which no cell of [dict get $ring name] drives"
         }
         set state [move $ring $state $found $level]
     }
     foreach instance $stateful {
         set net [dict get $gates $instance pins Y]
         if {[level $ring $state $net] eq "-"} {
-            error "$where: the .ic statement does not set $net, the output of $instance"
+            error "$where: .ic does not set $net, the output of $instance"
         }
     }
     set grown 1
@@ -461,7 +497,7 @@ proc icarus_ring::bench {ring count} {
         "    integer count = 0;" "    reg armed = 0;" "    real released = 0;"]
 
     foreach net [dict get $ring watch] {
-        lappend lines "" "    always @(dut.$net) if (armed) begin" \
+        lappend lines "" "    always @(dut.$net) if (armed && count < $count) begin" \
             "        \$display(\"transition %.3f $net %b\", \$realtime - released, dut.$net);" \
             "        count = count + 1;" \
             "        if (count == $count) begin" \
@@ -515,16 +551,18 @@ proc icarus_ring::simulate {ring count models folder} {
 
     # the netlist has no timescale of its own, so it follows the bench
     set status [catch {exec iverilog -g2005 -gspecify -o $compiled $bench [dict get $ring netlist] {*}$paths 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output "" output
     put [file join $folder iverilog.log] "# iverilog output, from $generator\n$output\n"
     set remarks [lsearch -all -inline -not -glob [split [string trim $output] \n] {*: warning: Choosing typ expression.}]
     if {$status || ![file isfile $compiled]} {
-        error "iverilog failed: [join [lrange $remarks 0 2] { / }]"
+        error "iverilog failed: [expr {[llength $remarks] > 0 ? [join [lrange $remarks 0 2] { / }] : $output}]"
     }
     if {[llength $remarks] > 0} {
         error "iverilog: [join [lrange $remarks 0 2] { / }]"
     }
 
     set status [catch {exec vvp -n $compiled 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output "" output
     put [file join $folder vvp.log] "# vvp output, from $generator\n$output\n"
     if {$status} {
         error "vvp failed: [lindex [split [string trim $output] \n] end]"

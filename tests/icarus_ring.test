@@ -63,7 +63,7 @@ proc ring_test {args} {
     if {[catch {exec {*}$command 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
-    return [list $status $output]
+    return [list $status [regsub {\nchild process exited abnormally$} $output ""]]
 }
 
 proc bubble {} {
@@ -96,8 +96,8 @@ test icarus_ring-reference-race {a race that can end before the next stage is re
 } -returnCodes error -result {after 0 transitions the ring can stop short of y0 rise}
 
 test icarus_ring-reference-stops {a ring that stops by its intended functions is refused} -body {
-    list [order [file join $cases ring3_stuck.v] [file join $cases ring3.sp] 2] \
-        [catch {order [file join $cases ring3_stuck.v] [file join $cases ring3.sp] 3} problem] $problem
+    list [order [file join $cases ring3_stuck.v] [file join $cases ring3_stuck.sp] 2] \
+        [catch {order [file join $cases ring3_stuck.v] [file join $cases ring3_stuck.sp] 3} problem] $problem
 } -result {{{y1 rise} {y0 fall}} 1 {the intended ring stops after 2 transitions}}
 
 # netlist and start
@@ -106,31 +106,52 @@ test icarus_ring-start-followed {nets the deck leaves out follow their drivers} 
     list [dict get $ring nets] [dict get $ring start] [dict get $ring watch]
 } -result {{free0 free1 free2 y0 y1 y2} 110100 {y0 y1 y2}}
 
+test icarus_ring-stages {the stages are picked by instance name, and a name that matches none is refused} -body {
+    set ring [icarus_ring::build [file join $root blocks ring5.v] [bubble] pass]
+    list [dict get $ring watch] [catch {icarus_ring::build [file join $root blocks ring5.v] [bubble] step*} problem] $problem
+} -result {back 1 {blocks/ring5.v: no C-element named step* to follow}}
+
 test icarus_ring-start-disagrees {a start that an inverter contradicts is refused} -body {
-    set deck [put [file join $work disagrees.sp] "* ring3\n.ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0\n+ v(xring.free0)=0\n"]
+    set deck [put [file join $work disagrees.sp] "* ring3\nxring y0 vdd 0 ring3\n.ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0\n+ v(xring.free0)=0\n"]
     icarus_ring::build [file join $cases ring3.v] $deck
 } -returnCodes error -match glob -result {*disagrees.sp: the start sets free0 to 0, but empty0 (INVX1) drives 1 from its inputs}
 
 test icarus_ring-start-missing {a start without every C-element output is refused} -body {
-    set deck [put [file join $work missing.sp] "* ring3\n.ic v(y0)={vdd} v(xring.y1)=0\n"]
+    set deck [put [file join $work missing.sp] "* ring3\nxring y0 vdd 0 ring3\n.ic v(y0)={vdd} v(xring.y1)=0\n"]
     icarus_ring::build [file join $cases ring3.v] $deck
-} -returnCodes error -match glob -result {*missing.sp: the .ic statement does not set y2, the output of stage2}
+} -returnCodes error -match glob -result {*missing.sp: .ic does not set y2, the output of stage2}
 
-test icarus_ring-start-garbled {a level other than 0 or {vdd}, a stray word or a second .ic is refused} -body {
+test icarus_ring-start-other-instance {another instance's nodes are passed over and a port's outside node is taken} -body {
+    set deck [put [file join $work other.sp] [join {
+        "* ring3 beside a second ring"
+        "xring out vdd 0 ring3"
+        "xkit kit_y0 vdd 0 ring5_kit"
+        ".ic v(out)={vdd} v(xring.y1)=0 v(xring.y2)=0"
+        ".ic v(kit_y0)=0 v(xkit.y1)={vdd} v(xkit.y2)=0.6"
+    } \n]]
+    icarus_ring::read_start $deck ring3 {y0 VSS VDD}
+} -result {y0 1 y1 0 y2 0}
+
+test icarus_ring-start-bench {the ring deck gives a level to every C-element output of ring5} -body {
+    lsort [dict keys [icarus_ring::read_start [file join $root benches ring.sp] ring5 {y0 VSS VDD}]]
+} -match glob -result {back * y0 y1 y2 y3 y4}
+
+test icarus_ring-start-garbled {a level other than 0 or {vdd}, a stray word, a net set twice or no start is refused} -body {
     set results {}
-    foreach {name line} {
-        half ".ic v(y0)=0.6 v(xring.y1)=0 v(xring.y2)=0\n"
-        stray ".ic v(y0)={vdd} y1=0 v(xring.y2)=0\n"
-        twice ".ic v(y0)={vdd}\n.ic v(xring.y1)=0 v(xring.y2)=0\n"
-        none ".tran 5p 60n\n"
-        unknown ".ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0 v(xring.y9)=0\n"
+    foreach {name lines} {
+        half ".ic v(y0)=0.6 v(xring.y1)=0 v(xring.y2)=0"
+        stray ".ic v(y0)={vdd} y1=0 v(xring.y2)=0"
+        twice ".ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0\n.ic v(xring.y1)={vdd}"
+        none ".tran 5p 60n"
+        unknown ".ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0 v(xring.y9)=0"
+        placed ".ic v(y0)={vdd} v(xring.y1)=0 v(xring.y2)=0\nxagain a vdd 0 ring3"
     } {
-        set deck [put [file join $work $name.sp] "* ring3\n$line"]
+        set deck [put [file join $work $name.sp] "* ring3\nxring y0 vdd 0 ring3\n[subst -nocommands -novariables $lines]\n"]
         catch {icarus_ring::build [file join $cases ring3.v] $deck} problem
-        lappend results [lindex [split $problem :] end]
+        lappend results [regsub {^\S+: } $problem ""]
     }
     set results
-} -result {{ v(y0) is '0.6', and the start takes 0 or {vdd}} { cannot read 'y1=0' in the .ic statement} { one .ic statement expected, found 2} { one .ic statement expected, found 0} { the .ic statement sets y9, which no cell of ring3 drives}}
+} -result {{v(y0) is '0.6', and the start takes 0 or {vdd}} {cannot read 'y1=0' in .ic} {.ic sets y1 of xring twice} {no .ic statement sets a node of xring} {.ic sets y9, which no cell of ring3 drives} {one instance of ring3 expected, found 2}}
 
 test icarus_ring-netlist-garbled {positional connections, an undeclared net and a floating input are refused} -body {
     set results {}
@@ -141,10 +162,10 @@ test icarus_ring-netlist-garbled {positional connections, an undeclared net and 
     } {
         set netlist [altered [file join $cases ring3.v] [file join $work $name.v] $from $to]
         catch {icarus_ring::build $netlist [file join $cases ring3.sp]} problem
-        lappend results [lindex [split $problem :] end]
+        lappend results [regsub {^\S+: } $problem ""]
     }
     set results
-} -result {{ cannot read the connections of stage1: 'y0, free1, y1'} { stage1 connects B to free9, which is not declared} { input B of stage1 is not connected}}
+} -result {{cannot read the connections of stage1: 'y0, free1, y1'} {stage1 connects B to free9, which is not declared} {input B of stage1 is not connected}}
 
 test icarus_ring-unknown-cell {an instance of a cell the library does not have fails} -body {
     set netlist [altered [file join $cases ring3.v] [file join $work unknown.v] {INVX1 empty1} {NAND9 empty1}]
@@ -159,7 +180,7 @@ test icarus_ring-missing-netlist {a missing netlist fails} -body {
 test icarus_ring-setting {each C-element's inputs are forced to its start level first} -body {
     set ring [icarus_ring::build [built build blocks ring5 ring5.v] [bubble]]
     list [dict get $ring nets] [dict get $ring start] [icarus_ring::setting $ring]
-} -result {{back free0 free1 free2 free3 free4 hi y0 y1 y2 y3 y4} 010110110100 110010001000}
+} -result {{back free0 free1 free2 free3 free4 hi y0 y1 y2 y3 y4} 010110110100 110100001000}
 
 test icarus_ring-setting-conflict {a net feeding C-elements of unlike start levels is refused} -body {
     set netlist [altered [file join $cases ring3.v] [file join $work conflict.v] {C2X1 stage0 (.A(y2)} {C2X1 stage0 (.A(y0)}]
@@ -209,11 +230,11 @@ test icarus_ring-compare-pass {the intended order passes} -body {
     icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y1 0}}]
 } -result {}
 
-test icarus_ring-compare-first-early {of two differences the earlier one is named, here the second transition} -body {
+test icarus_ring-compare-first {of two differences the earlier one is named} -body {
     icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 1} {1.3 y1 1}}]
 } -result {transition 2 is y0 rise at 0.6 ns where the intended order has y0 fall}
 
-test icarus_ring-compare-first-late {of two differences the earlier one is named, here the third transition} -body {
+test icarus_ring-compare-last {a difference at the last transition is named} -body {
     icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y0 1}}]
 } -result {transition 3 is y0 rise at 1.3 ns where the intended order has y1 fall}
 
@@ -236,8 +257,8 @@ test icarus_ring-options-events {a count of 1 is taken and 0 or a word is refuse
 } -result {1 1 {-events takes a count of 1 or more, not '0'} 1 {-events takes a count of 1 or more, not 'forty'}}
 
 test icarus_ring-options-unknown {an unknown option or one without a value fails} -body {
-    list [ring_test -netlist] [lindex [ring_test -corner tt] 0]
-} -result {{1 {icarus_ring: FAIL: options take a value each: '-run /tmp/sicle-icarus-ring-[pid]/run -netlist'}} 1} -match glob
+    list [ring_test -netlist] [ring_test -corner tt]
+} -match glob -result {{1 {icarus_ring: FAIL: options take a value each: '-run /tmp/sicle-icarus-ring-*/run -netlist'}} {1 {icarus_ring: FAIL: unknown option -corner (tclsh tests/icarus_ring.tcl *)}}}
 
 # Icarus runs
 test icarus_ring-pass {the routed ring5 on the built models passes from y = 10100} -body {
@@ -260,6 +281,11 @@ test icarus_ring-garbled-output {a model that prints a line of its own fails the
     ring_test -deck [bubble] -models $folder
 } -result {1 {icarus_ring: FAIL: unparsed vvp line 'tie ready'}}
 
+test icarus_ring-garbled-model {a model that does not compile fails} -body {
+    set folder [models broken INVX1 {    output Y;} {    output Y}]
+    ring_test -deck [bubble] -models $folder
+} -match glob -result {1 {icarus_ring: FAIL: iverilog failed: */broken/INVX1.v:*syntax error*}}
+
 test icarus_ring-missing-model {a models folder without INVX1 fails} -body {
     set folder [file join $work no_inverter]
     file mkdir $folder
@@ -274,7 +300,7 @@ test icarus_ring-missing-tool {a PATH without Icarus fails} -body {
     file mkdir $empty
     set status [catch {exec env PATH=$empty [info nameofexecutable] [file join $root tests icarus_ring.tcl] \
         -deck [bubble] -run [file join $work run] 2>@1} output]
-    list $status $output
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
 } -result {1 {icarus_ring: FAIL: iverilog not found on PATH, and the ring test needs Icarus Verilog}}
 
 file delete -force $work
