@@ -12,20 +12,6 @@ namespace eval ring {
     variable identifier {[A-Za-z_][A-Za-z0-9_$]*}
 }
 
-proc ring::number {text} {
-    return [ngspice::number $text]
-}
-
-# a SPICE value with an optional scale suffix and unit letters, in base units
-proc ring::value {text} {
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt]?)[a-z]*$} $text -> mantissa scale]} {
-        error "'$text' is not a SPICE number"
-    }
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    set scale [string tolower $scale]
-    return [expr {$scale eq "" ? double($mantissa) : $mantissa * [dict get $scales $scale]}]
-}
-
 proc ring::supply {name} {
     variable supplies
     return [expr {[string toupper $name] in $supplies}]
@@ -126,9 +112,6 @@ proc ring::verilog {path} {
             continue
         }
         if {[regexp "^$name\\s+$name\\s*\\((.*)\\)\$" $body -> cell instance connections]} {
-            if {$cell in {module input output inout wire assign}} {
-                error "$path:$line: cannot read '$body'"
-            }
             if {$instance in [dict get $design instances]} {
                 error "$path:$line: instance $instance appears twice"
             }
@@ -191,7 +174,7 @@ proc ring::connections {design} {
 
 proc ring::spef {path} {
     set text [charfiles::slurp $path SPEF]
-    set spef [dict create design "" delimiter : cunit "" runit "" names {} ports {} nets {} order {}]
+    set spef [dict create design "" delimiter : cunit "" runit "" names {} nets {} order {}]
     set section header
     set net ""
     set number 0
@@ -226,7 +209,7 @@ proc ring::spef {path} {
                 lassign $fields - scale unit
                 set unit [string toupper $unit]
                 set kind [expr {$key eq "*C_UNIT" ? "F" : "OHM"}]
-                if {[llength $fields] != 3 || ![number $scale] || ![dict exists $units $unit] || ![string match *$kind $unit]} {
+                if {[llength $fields] != 3 || ![ngspice::number $scale] || ![dict exists $units $unit] || ![string match *$kind $unit]} {
                     error "$where: cannot read '[string trim $line]'"
                 }
                 dict set spef [expr {$key eq "*C_UNIT" ? "cunit" : "runit"}] [expr {$scale * [dict get $units $unit]}]
@@ -240,7 +223,7 @@ proc ring::spef {path} {
                 if {$section ni {header name_map ports end}} {
                     error "$where: *D_NET inside another net"
                 }
-                if {[llength $fields] != 3 || ![number [lindex $fields 2]]} {
+                if {[llength $fields] != 3 || ![ngspice::number [lindex $fields 2]]} {
                     error "$where: cannot read '[string trim $line]'"
                 }
                 set net [unmap $spef [lindex $fields 1] $where]
@@ -279,7 +262,6 @@ proc ring::spef {path} {
                 if {[llength $fields] < 2 || [lindex $fields 1] ni {I O B}} {
                     error "$where: cannot read port '[string trim $line]'"
                 }
-                dict set spef ports [unmap $spef $key $where] [lindex $fields 1]
             }
             conn {
                 lassign $fields kind node direction
@@ -306,10 +288,10 @@ proc ring::spef {path} {
             cap - res {
                 set count [llength $fields]
                 set value [lindex $fields end]
-                if {![number $key] || $count < 3 || $count > 4 || ($section eq "res" && $count != 4)} {
+                if {![ngspice::number $key] || $count < 3 || $count > 4 || ($section eq "res" && $count != 4)} {
                     error "$where: cannot read [expr {$section eq "cap" ? "capacitance" : "resistance"}] '[string trim $line]'"
                 }
-                if {![number $value] || $value < 0} {
+                if {![ngspice::number $value] || $value < 0} {
                     error "$where: '$value' is not a value of zero or more"
                 }
                 set nodes [lmap node [lrange $fields 1 end-1] {unmap $spef $node $where}]
@@ -349,15 +331,14 @@ proc ring::unmap {spef name where} {
 
 # the routed block as a subcircuit
 
-# net and key of a SPEF node: an instance pin (inst:pin), a net's inner node (net:n) or a port
+# net, key and deck suffix of a SPEF node: an instance pin, an inner node of a net, or a port
 proc ring::place {design spef node where} {
-    set delimiter [dict get $spef delimiter]
-    set cut [string first $delimiter $node]
+    set cut [string first [dict get $spef delimiter] $node]
     if {$cut < 0} {
         if {$node ni [dict get $design ports]} {
             error "$where: node $node is no port of the routed Verilog"
         }
-        return [list $node $node]
+        return [list $node $node ""]
     }
     set head [string range $node 0 [expr {$cut - 1}]]
     set tail [string range $node [expr {$cut + 1}] end]
@@ -366,60 +347,47 @@ proc ring::place {design spef node where} {
         if {![dict exists $pins $tail] || [dict get $pins $tail] eq ""} {
             error "$where: pin $head:$tail has no net in the routed Verilog"
         }
-        return [list [dict get $pins $tail] $head:$tail]
+        return [list [dict get $pins $tail] $head:$tail ${head}_$tail]
     }
     if {$head in [dict get $design nets]} {
-        return [list $head $head:$tail]
+        return [list $head $head:$tail $tail]
     }
     error "$where: node $node names no instance or net of the routed Verilog"
 }
 
-proc ring::claim {registry name origin} {
-    upvar $registry names
-    set key [string tolower $name]
-    if {[dict exists $names $key] && [dict get $names $key] ne $origin} {
-        error "node name $name stands for both [dict get $names $key] and $origin"
+# extracted netlist and port order of every cell with signal pins
+proc ring::cells {design verilog_path extracted} {
+    set cells {}
+    foreach instance [dict get $design instances] {
+        set pins [dict get $design pins $instance]
+        if {[dict size $pins] == 0} continue
+        set cell [dict get $design cells $instance]
+        set where "$verilog_path:[dict get $design lines $instance]"
+        set netlist [file join $extracted $cell.spice]
+        if {![dict exists $cells $cell]} {
+            if {![file readable $netlist]} {
+                error "$where: cell $cell of $instance has no extracted netlist $netlist"
+            }
+            dict set cells $cell [dict create path $netlist ports [ngspice::ports $netlist $cell]]
+        }
+        set upper [lmap port [dict get $cells $cell ports] {string toupper $port}]
+        dict for {pin net} $pins {
+            if {[string toupper $pin] ni $upper} {
+                error "$where: pin $pin of $instance is no port of $cell in $netlist"
+            }
+            if {[supply $pin] && ![string equal -nocase $net $pin]} {
+                error "$where: supply pin $pin of $instance is on net $net"
+            }
+        }
     }
-    dict set names $key $origin
+    return $cells
 }
 
-# subcircuit lines of the routed block and the deck nodes that each net is split into
-proc ring::block {verilog_path spef_path extracted} {
-    set design [verilog $verilog_path]
-    set spef [spef $spef_path]
-    set top [dict get $design top]
-    if {[dict get $spef design] ne $top} {
-        error "$spef_path is for design '[dict get $spef design]', $verilog_path for $top"
-    }
+# for each SPEF net, the node that keeps the net's name (its port, or else its driver)
+# and whether it has resistors at all
+proc ring::homes {design spef spef_path} {
     set on_net [connections $design]
-
-    # cells with signal pins, and their port order
-    set used {}
-    set ports {}
-    foreach instance [dict get $design instances] {
-        if {[dict size [dict get $design pins $instance]] == 0} continue
-        set cell [dict get $design cells $instance]
-        if {![dict exists $ports $cell]} {
-            set netlist [file join $extracted $cell.spice]
-            if {![file readable $netlist]} {
-                error "$verilog_path:[dict get $design lines $instance]: cell $cell of $instance has no extracted netlist $netlist"
-            }
-            dict set ports $cell [ngspice::ports $netlist $cell]
-            lappend used $cell
-        }
-        set upper [lmap port [dict get $ports $cell] {string toupper $port}]
-        foreach pin [dict keys [dict get $design pins $instance]] {
-            if {[string toupper $pin] ni $upper} {
-                error "$verilog_path:[dict get $design lines $instance]: pin $pin of $instance is no port of $cell in [file join $extracted $cell.spice]"
-            }
-            if {[supply $pin] && [string toupper [dict get $design pins $instance $pin]] ne [string toupper $pin]} {
-                error "$verilog_path:[dict get $design lines $instance]: supply pin $pin of $instance is not on net $pin"
-            }
-        }
-    }
-
-    # every net with two or more pins gets its parasitics from the SPEF
-    set rc {}
+    set homes {}
     foreach net [dict get $spef order] {
         set entry [dict get $spef nets $net]
         set where "$spef_path:[dict get $entry line]"
@@ -432,25 +400,22 @@ proc ring::block {verilog_path spef_path extracted} {
         set listed {}
         set home ""
         foreach conn [dict get $entry conn] {
-            set where "$spef_path:[dict get $conn line]"
-            lassign [place $design $spef [dict get $conn node] $where] owner key
+            set at "$spef_path:[dict get $conn line]"
+            lassign [place $design $spef [dict get $conn node] $at] owner key
             if {$owner ne $net} {
-                error "$where: [dict get $conn node] is on net $owner in the routed Verilog, not on $net"
+                error "$at: [dict get $conn node] is on net $owner in the routed Verilog, not on $net"
             }
             if {[dict get $conn kind] eq "*I"} {
                 set instance [lindex [split $key :] 0]
                 set cell [dict get $design cells $instance]
-                if {[dict get $conn cell] ne "" && [dict get $conn cell] ne $cell} {
-                    error "$where: $instance is a [dict get $conn cell] in the SPEF and a $cell in the routed Verilog"
+                if {[dict get $conn cell] ni [list "" $cell]} {
+                    error "$at: $instance is a [dict get $conn cell] in the SPEF and a $cell in the routed Verilog"
                 }
             } elseif {$key ni [dict get $design ports]} {
-                error "$where: [dict get $conn node] is no port"
+                error "$at: [dict get $conn node] is no port"
             }
             lappend listed $key
-            # the port, or else the driver, keeps the net's own name
-            if {$key in [dict get $design ports]} {
-                set home $key
-            } elseif {$home eq "" && [dict get $conn direction] eq "O"} {
+            if {$key in [dict get $design ports] || ($home eq "" && [dict get $conn direction] eq "O")} {
                 set home $key
             }
         }
@@ -458,126 +423,108 @@ proc ring::block {verilog_path spef_path extracted} {
         if {$net in [dict get $design ports]} {lappend wanted $net}
         foreach key $wanted {
             if {$key ni $listed} {
-                error "$spef_path:[dict get $entry line]: $key is on net $net in the routed Verilog but not in its *CONN"
+                error "$where: $key is on net $net in the routed Verilog but not in its *CONN"
             }
         }
         if {$home eq ""} {set home [lindex $listed 0]}
-        dict set rc $net [dict create home $home lumped [expr {[llength [dict get $entry res]] == 0}]]
+        dict set homes $net [dict create home $home lumped [expr {[llength [dict get $entry res]] == 0}]]
     }
+
     foreach net [dict get $design nets] {
-        if {[supply $net] || [dict exists $rc $net]} continue
+        if {[supply $net] || [dict exists $homes $net]} continue
         set count [llength [dict get $on_net $net]]
         if {$net in [dict get $design ports]} {incr count}
         if {$count > 1} {
             error "$spef_path: net $net of the routed Verilog has no *D_NET"
         }
     }
+    return $homes
+}
 
-    # deck node of every SPEF node and instance pin
-    set registry {}
-    foreach supply {VDD VSS} {claim registry $supply supply}
-    foreach net [dict get $design nets] {
-        if {![supply $net]} {claim registry $net "net $net"}
+proc ring::claim {state name origin} {
+    upvar $state work
+    set key [string tolower $name]
+    if {[dict exists $work names $key] && [dict get $work names $key] ne $origin} {
+        error "node name $name stands for both [dict get $work names $key] and $origin"
     }
-    set pieces {}
-    foreach net [dict get $design nets] {
-        if {![supply $net]} {dict set pieces $net [list $net]}
-    }
-    set name_of [list apply {{rc net key} {
-        if {![dict exists $rc $net] || [dict get $rc $net lumped] || [dict get $rc $net home] eq $key} {
-            return $net
-        }
-        return ${net}__[string map {: _} $key]
-    }} $rc]
-    set node [list apply {{name_of registry_name pieces_name net key} {
-        upvar 1 $registry_name registry $pieces_name pieces
-        set name [{*}$name_of $net $key]
-        if {$name ne $net} {
-            ::ring::claim registry $name "$key on net $net"
-            if {$name ni [dict get $pieces $net]} {dict lappend pieces $net $name}
-        }
-        return $name
-    }} $name_of]
+    dict set work names $key $origin
+}
 
-    set lines [list ".subckt $top [join [signals [dict get $design ports]] { }] VDD VSS"]
-    foreach instance [dict get $design instances] {
-        set pins [dict get $design pins $instance]
-        if {[dict size $pins] == 0} continue
-        set cell [dict get $design cells $instance]
-        set nodes {}
-        foreach port [dict get $ports $cell] {
-            set pin ""
-            foreach candidate [dict keys $pins] {
-                if {[string equal -nocase $candidate $port]} {set pin $candidate}
-            }
-            if {[supply $port]} {
-                lappend nodes [string toupper $port]
-            } elseif {$pin eq "" || [dict get $pins $pin] eq ""} {
-                set open ${instance}_$port
-                claim registry $open "open pin $instance:$port"
-                lappend nodes $open
-            } else {
-                lappend nodes [{*}$node registry pieces [dict get $pins $pin] $instance:$pin]
-            }
-        }
-        lappend lines "X$instance [join $nodes { }] $cell"
+# the deck node of a SPEF node: the net's own name at its home, NET__SUFFIX elsewhere
+proc ring::piece {state net key suffix} {
+    upvar $state work
+    if {![dict exists $work homes $net] || [dict get $work homes $net lumped] || [dict get $work homes $net home] eq $key} {
+        return $net
     }
+    set name ${net}__$suffix
+    claim work $name "$key on net $net"
+    if {$name ni [dict get $work pieces $net]} {
+        dict set work pieces $net [concat [dict get $work pieces $net] [list $name]]
+    }
+    return $name
+}
 
-    set count(R) 0
-    set count(C) 0
+# resistors and capacitors of every SPEF net; a coupling capacitor is listed under
+# both of its nets and is written once
+proc ring::parasitics {design spef spef_path state} {
+    upvar $state work
+    set lines {}
+    set resistors 0
+    set capacitors 0
     set coupled {}
+    set links {}
     foreach net [dict get $spef order] {
         set entry [dict get $spef nets $net]
-        set links {}
         foreach resistor [dict get $entry res] {
             set where "$spef_path:[dict get $resistor line]"
             set ends {}
-            foreach end [dict get $resistor nodes] {
-                lassign [place $design $spef $end $where] owner key
+            foreach node [dict get $resistor nodes] {
+                lassign [place $design $spef $node $where] owner key suffix
                 if {$owner ne $net} {
-                    error "$where: resistor end $end is on net $owner, not on $net"
+                    error "$where: resistor end $node is on net $owner, not on $net"
                 }
-                lappend ends [{*}$node registry pieces $net $key]
+                lappend ends [piece work $net $key $suffix]
             }
-            dict lappend links [lindex $ends 0] [lindex $ends 1]
-            dict lappend links [lindex $ends 1] [lindex $ends 0]
+            lassign $ends one other
+            dict lappend links $one $other
+            dict lappend links $other $one
             set ohms [expr {[dict get $resistor value] * [dict get $spef runit]}]
-            lappend lines "R[incr count(R)] [join $ends { }] [format %.6g $ohms]"
+            lappend lines "R[incr resistors] [join $ends { }] [format %.6g $ohms]"
         }
 
         foreach capacitor [dict get $entry cap] {
             set where "$spef_path:[dict get $capacitor line]"
             set ends {}
             set owners {}
-            foreach end [dict get $capacitor nodes] {
-                lassign [place $design $spef $end $where] owner key
+            foreach node [dict get $capacitor nodes] {
+                lassign [place $design $spef $node $where] owner key suffix
                 lappend owners $owner
-                lappend ends [{*}$node registry pieces $owner $key]
+                lappend ends [piece work $owner $key $suffix]
             }
             if {$net ni $owners} {
                 error "$where: capacitor on [join [dict get $capacitor nodes] { and }] has no node on net $net"
             }
             set farads [expr {[dict get $capacitor value] * [dict get $spef cunit]}]
             if {[llength $ends] == 1} {
-                if {$farads > 0} {lappend lines "C[incr count(C)] [lindex $ends 0] VSS [format %.6g $farads]"}
+                if {$farads > 0} {lappend lines "C[incr capacitors] [lindex $ends 0] VSS [format %.6g $farads]"}
                 continue
             }
-
-            # a coupling capacitor is listed under both of its nets
             set pair [lsort $ends]
             if {[dict exists $coupled $pair]} {
                 set before [dict get $coupled $pair]
-                if {abs($before - $farads) > 1e-6 * max(abs($before), abs($farads))} {
-                    error "$where: coupling between [join [dict get $capacitor nodes] { and }] is [format %.6g $farads] F here and [format %.6g $before] F before"
+                if {abs($before - $farads) > 1e-6 * max($before, $farads)} {
+                    error "$where: coupling between [join [dict get $capacitor nodes] { and }] is [format %.7g $farads] F here and [format %.7g $before] F before"
                 }
                 continue
             }
             dict set coupled $pair $farads
-            if {$farads > 0} {lappend lines "C[incr count(C)] [join $ends { }] [format %.6g $farads]"}
+            if {$farads > 0} {lappend lines "C[incr capacitors] [join $ends { }] [format %.6g $farads]"}
         }
+    }
 
-        # every piece must hang on the net through its resistors
-        if {[dict get $rc $net lumped]} continue
+    # every piece must hang on its net through resistors, couplings of later nets included
+    foreach net [dict get $spef order] {
+        if {[dict get $work homes $net lumped]} continue
         set reached [list $net]
         set queue [list $net]
         while {[llength $queue] > 0} {
@@ -590,16 +537,57 @@ proc ring::block {verilog_path spef_path extracted} {
                 }
             }
         }
-        foreach piece [dict get $pieces $net] {
-            if {$piece ni $reached} {
-                error "$spef_path:[dict get $entry line]: node $piece of net $net is not reached through its *RES"
+        foreach name [dict get $work pieces $net] {
+            if {$name ni $reached} {
+                error "$spef_path:[dict get $spef nets $net line]: node $name of net $net is not reached through its *RES"
             }
         }
     }
-    lappend lines ".ends $top"
+    return $lines
+}
 
-    set includes [lmap cell $used {file join $extracted $cell.spice}]
-    return [dict create top $top ports [dict get $design ports] lines $lines pieces $pieces includes $includes]
+# subcircuit lines of the routed block and the deck nodes that each net is split into;
+# its ports are the Verilog's signal ports in order, then VDD and VSS, as in the CDL
+proc ring::block {verilog_path spef_path extracted} {
+    set design [verilog $verilog_path]
+    set spef [spef $spef_path]
+    set top [dict get $design top]
+    if {[dict get $spef design] ne $top} {
+        error "$spef_path is for design '[dict get $spef design]', $verilog_path for $top"
+    }
+    set cells [cells $design $verilog_path $extracted]
+
+    set work [dict create homes [homes $design $spef $spef_path] names {} pieces {}]
+    foreach supply {VDD VSS} {claim work $supply supply}
+    foreach net [dict get $design nets] {
+        if {[supply $net]} continue
+        claim work $net "net $net"
+        dict set work pieces $net [list $net]
+    }
+
+    set lines [list ".subckt $top [join [signals [dict get $design ports]] { }] VDD VSS"]
+    foreach instance [dict get $design instances] {
+        if {![dict exists $cells [dict get $design cells $instance]]} continue
+        set cell [dict get $design cells $instance]
+        set pins [dict get $design pins $instance]
+        set nodes {}
+        foreach port [dict get $cells $cell ports] {
+            set pin [lsearch -inline -exact -nocase [dict keys $pins] $port]
+            if {[supply $port]} {
+                lappend nodes [string toupper $port]
+            } elseif {$pin eq "" || [dict get $pins $pin] eq ""} {
+                claim work ${instance}_$port "open pin $instance:$port"
+                lappend nodes ${instance}_$port
+            } else {
+                lappend nodes [piece work [dict get $pins $pin] $instance:$pin ${instance}_$pin]
+            }
+        }
+        lappend lines "X$instance [join $nodes { }] $cell"
+    }
+    lappend lines {*}[parasitics $design $spef $spef_path work] ".ends $top"
+
+    set includes [lmap cell [dict keys $cells] {dict get $cells $cell path}]
+    return [dict create top $top ports [dict get $design ports] lines $lines pieces [dict get $work pieces] includes $includes]
 }
 
 # the bench deck
@@ -649,7 +637,7 @@ proc ring::bench {path blocks} {
             dict lappend bench body [list ic $items]
         } elseif {$key eq ".tran"} {
             if {[dict get $bench tran] ne ""} {error "$where: a second .tran"}
-            if {[llength $fields] < 3 || [catch {value [lindex $fields 2]}]} {error "$where: cannot read '$line'"}
+            if {[llength $fields] < 3} {error "$where: cannot read '$line'"}
             dict set bench tran $fields
             dict lappend bench body [list text $line]
         } elseif {[string match .meas* $key]} {
@@ -741,8 +729,10 @@ proc ring::start {items bench blocks} {
             dict set pieces [string tolower $net] [lmap name $names {string cat $prefix [string tolower $name]}]
         }
         dict set inside $prefix $pieces
-        foreach node $nodes port $signals {
-            if {$port ne ""} {dict set outside [string tolower $node] [lrange [dict get $pieces [string tolower $port]] 1 end]}
+        foreach node [lrange $nodes 0 end-2] port $signals {
+            set node [string tolower $node]
+            set names [lrange [dict get $pieces [string tolower $port]] 1 end]
+            dict set outside $node [concat [expr {[dict exists $outside $node] ? [dict get $outside $node] : ""}] $names]
         }
     }
 
@@ -831,7 +821,7 @@ proc ring::rate {log path rises probes figure} {
                 error "$path: the ring never oscillates, $signal never crosses [lindex [split $condition =] 1]"
             }
             set time [expr {[dict exists $found [dict get $probe last]] ? [dict get $found [dict get $probe last]] : ""}]
-            if {[number $time]} {set last ", and its last rise is at [format %.4g [expr {$time * 1e9}]] ns"}
+            if {[ngspice::number $time]} {set last ", and its last rise is at [format %.4g [expr {$time * 1e9}]] ns"}
         }
         if {$name in $failed} {
             if {$index == $count} {
@@ -842,7 +832,7 @@ proc ring::rate {log path rises probes figure} {
         if {![dict exists $found $name]} {
             error "$path: no $name line, so the log is cut short or not ngspice's"
         }
-        if {![number [dict get $found $name]]} {
+        if {![ngspice::number [dict get $found $name]]} {
             error "$path: $name reads '[dict get $found $name]', not a number"
         }
     }
@@ -853,14 +843,17 @@ proc ring::rate {log path rises probes figure} {
         error "$path: no $figure line, so the log is cut short or not ngspice's"
     }
     set rate [dict get $found $figure]
-    if {![number $rate] || $rate <= 0} {
-        error "$path: $figure reads '$rate', not a rate above zero"
+    if {![ngspice::number $rate]} {
+        error "$path: $figure reads '$rate', not a number"
+    }
+    if {$rate <= 0} {
+        error "$path: $figure is $rate, not above zero"
     }
     return $rate
 }
 
 proc ring::match {first second} {
-    if {![number $first] || ![number $second] || $first <= 0 || $second <= 0} {
+    if {![ngspice::number $first] || ![ngspice::number $second] || $first <= 0 || $second <= 0} {
         error "rates '$first' and '$second' must both be above zero"
     }
     return [expr {100.0 * abs($first - $second) / min($first, $second)}]
@@ -879,7 +872,7 @@ proc ring::corner {} {
     foreach key {vdd temp} {
         set name SIGNOFF_[string toupper $key]
         if {![info exists ::env($name)]} continue
-        if {![number $::env($name)]} {error "$name is '$::env($name)', not a number"}
+        if {![ngspice::number $::env($name)]} {error "$name is '$::env($name)', not a number"}
         dict set corner $key $::env($name)
     }
 
@@ -890,10 +883,8 @@ proc ring::corner {} {
     return $corner
 }
 
-# the bench with every block replaced by its routed netlist, run once
-proc ring::second {bench folder corner figures} {
-    variable builds
-    variable extracted
+# the routed netlist of every block that the bench instantiates
+proc ring::routed {bench builds extracted} {
     set blocks {}
     foreach instance [dict get $bench instances] {
         set name [lindex $instance end]
@@ -905,6 +896,11 @@ proc ring::second {bench folder corner figures} {
         }
         dict set blocks $name [block $verilog $spef $extracted]
     }
+    return $blocks
+}
+
+# one run of the bench with its blocks' routed netlists, and the figures that it measured
+proc ring::simulate {bench blocks folder corner figures} {
     set probes [probes $bench $figures]
     set log [ngspice::run $folder [deck $bench $blocks $probes $corner]]
     set path [file join $folder ngspice.log]
@@ -914,6 +910,8 @@ proc ring::second {bench folder corner figures} {
 proc ring::main {} {
     variable deck
     variable blocks
+    variable builds
+    variable extracted
     variable figure
     variable kit_figure
     set corner [corner]
@@ -928,7 +926,8 @@ proc ring::main {} {
 
     set path [file join $folder run.log]
     set first [rate [charfiles::slurp $path "ngspice log"] $path [rises $bench $figure] {} $figure]
-    lassign [second $bench [file join $folder second] $corner [list $figure $kit_figure]] second kit
+    set routed [routed $bench $builds $extracted]
+    lassign [simulate $bench $routed [file join $folder second] $corner [list $figure $kit_figure]] second kit
 
     puts "second_rate_mhz = [format %.6g $second]"
     puts "match_pct = [format %.4g [match $first $second]]"

@@ -290,7 +290,7 @@ proc icarus_ring::level {ring state net} {
     return [string index $state [dict get $ring index $net]]
 }
 
-proc icarus_ring::build {netlist_path deck_path {stages stage*}} {
+proc icarus_ring::build {netlist_path deck_path {stages *}} {
     set where [shown $netlist_path]
     set netlist [read_netlist $netlist_path]
     lassign [load_gates $netlist $where] gates drivers
@@ -310,7 +310,6 @@ proc icarus_ring::build {netlist_path deck_path {stages stage*}} {
         }
         lappend stateful $instance
 
-        # only the stages are followed, because in ring5 the pass cell's output moves alongside stage 3's
         if {[string match $stages $instance]} {lappend watch [dict get $gate pins Y]}
     }
     if {[llength $watch] == 0} {
@@ -376,7 +375,7 @@ proc icarus_ring::build {netlist_path deck_path {stages stage*}} {
     return $ring
 }
 
-# reference order
+# the intended ring
 
 proc icarus_ring::named {net level} {
     return [expr {$level in {0 1} ? "$net [dict get {0 fall 1 rise} $level]" : "$net to $level"}]
@@ -406,62 +405,55 @@ proc icarus_ring::closure {ring states} {
     return $edges
 }
 
-proc icarus_ring::reference {ring count} {
-    set watch [dict get $ring watch]
-    set states [list [dict get $ring start]]
-    set order {}
-    while {[llength $order] < $count} {
-        set done [llength $order]
-        set edges [closure $ring $states]
-        set found {}
-        dict for {state next} $edges {
-            foreach move [excited $ring $state] {
-                lassign $move instance net level
-                if {$net in $watch} {dict lappend found [list $net $level] $state}
-            }
+# every state the intended ring reaches from its start, under every firing order: none may
+# leave the ring stopped, and no gate's firing may withdraw another gate's enabled transition
+proc icarus_ring::explore {ring} {
+    set start [dict get $ring start]
+    set seen [dict create $start {}]
+    set queue [list $start]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue state]
+        set moves [excited $ring $state]
+        if {[llength $moves] == 0} {
+            error "the intended ring stops in state [describe $ring $state]"
         }
-        if {[dict size $found] == 0} {
-            error "the intended ring stops after $done transitions"
-        }
-        if {[dict size $found] > 1} {
-            set names [lmap event [dict keys $found] {named {*}$event}]
-            error "the order is not unique after $done transitions: [join $names { or }] can come next"
-        }
-        lassign [dict keys $found] event
-        set enabled [dict create {*}[concat {*}[lmap state [dict get $found $event] {list $state {}}]]]
-        set label [named {*}$event]
-
-        # once enabled the stage must stay so, and no order of the other gates may stop short of it
-        dict for {state -} $enabled {
-            foreach after [dict get $edges $state] {
-                if {![dict exists $enabled $after]} {
-                    error "after $done transitions another gate can withdraw $label"
+        foreach first $moves {
+            lassign $first instance net level
+            set after [move $ring $state $net $level]
+            foreach second $moves {
+                if {$second eq $first} continue
+                lassign $second other other_net other_level
+                if {[lsearch -exact [excited $ring $after] $second] < 0} {
+                    error "in state [describe $ring $state] of the intended ring, [named $net $level] ($instance)\
+                        withdraws [named $other_net $other_level] ($other)"
                 }
             }
-        }
-        set reach $enabled
-        set grown 1
-        while {$grown} {
-            set grown 0
-            dict for {state next} $edges {
-                if {[dict exists $reach $state]} continue
-                foreach after $next {
-                    if {[dict exists $reach $after]} {
-                        dict set reach $state {}
-                        set grown 1
-                        break
-                    }
-                }
+            if {![dict exists $seen $after]} {
+                dict set seen $after {}
+                lappend queue $after
             }
         }
-        if {[dict size $reach] != [dict size $edges]} {
-            error "after $done transitions the ring can stop short of $label"
-        }
-
-        set states [lsort -unique [lmap state [dict keys $enabled] {move $ring $state {*}$event}]]
-        lappend order $event
     }
-    return $order
+    return [dict size $seen]
+}
+
+proc icarus_ring::describe {ring state} {
+    return [join [lmap net [dict get $ring watch] {string cat $net = [level $ring $state $net]}] " "]
+}
+
+# the followed transitions that the intended functions allow next, each with the states it leaves
+proc icarus_ring::allowed {ring states} {
+    set watch [dict get $ring watch]
+    set found {}
+    dict for {state next} [closure $ring $states] {
+        foreach move [excited $ring $state] {
+            lassign $move instance net level
+            if {$net in $watch} {
+                dict lappend found [list $net $level] [move $ring $state $net $level]
+            }
+        }
+    }
+    return $found
 }
 
 # Icarus run
@@ -603,43 +595,43 @@ proc icarus_ring::parse {output watch count} {
     return [dict create transitions $transitions end $end]
 }
 
-# an empty result is a pass
-proc icarus_ring::compare {order run} {
-    set count [llength $order]
+# each transition of the run must be one that the intended functions allow after the ones
+# before it, whatever the order of concurrent transitions; an empty result is a pass
+proc icarus_ring::follow {ring run count} {
+    set states [list [dict get $ring start]]
     set position 0
     foreach transition [dict get $run transitions] {
         lassign $transition time net level
-        if {$position >= $count} {
-            return "transition [incr position] ([named $net $level] at $time ns) is past the $count asked for"
-        }
-        set wanted [lindex $order $position]
         incr position
-        if {[list $net $level] ne $wanted} {
-            return "transition $position is [named $net $level] at $time ns where the intended order has\
-                [named {*}$wanted]"
+        if {$position > $count} {
+            return "transition $position ([named $net $level] at $time ns) is past the $count asked for"
         }
+        set allowed [allowed $ring $states]
+        set event [list $net $level]
+        if {![dict exists $allowed $event]} {
+            return "transition $position is [named $net $level] at $time ns where the intended functions\
+                allow [choices $allowed]"
+        }
+        set states [lsort -unique [dict get $allowed $event]]
     }
     if {$position < $count} {
         set time [lindex [dict get $run end] 1]
         return "the ring stopped after $position of $count transitions and made no other by the cap at\
-            $time ns, where the intended order goes on with [named {*}[lindex $order $position]]"
+            $time ns, where the intended functions allow [choices [allowed $ring $states]]"
     }
     return ""
 }
 
+proc icarus_ring::choices {allowed} {
+    return [join [lmap event [lsort [dict keys $allowed]] {named {*}$event}] " or "]
+}
+
 proc icarus_ring::check {options} {
-    variable generator
     set ring [build [dict get $options -netlist] [dict get $options -deck] [dict get $options -stages]]
     set count [dict get $options -events]
-    set order [reference $ring $count]
-    set folder [dict get $options -run]
-    set lines [list "# generated by $generator from [shown [dict get $ring netlist]] and [shown [dict get $ring deck]]"]
-    set position 0
-    foreach event $order {lappend lines "[incr position] [named {*}$event]"}
-    put [file join $folder reference.txt] "[join $lines \n]\n"
-
-    set output [simulate $ring $count [dict get $options -models] $folder]
-    return [compare $order [parse $output [dict get $ring watch] $count]]
+    explore $ring
+    set output [simulate $ring $count [dict get $options -models] [dict get $options -run]]
+    return [follow $ring [parse $output [dict get $ring watch] $count] $count]
 }
 
 proc icarus_ring::options {arguments} {
@@ -647,7 +639,7 @@ proc icarus_ring::options {arguments} {
     variable events
     set options [dict create -netlist [file join $root build blocks ring5 ring5.v] \
         -models [file join $root build verilog] -deck [file join $root benches ring.sp] \
-        -stages stage* -run [file join $root build test icarus_ring] -events $events]
+        -stages * -run [file join $root build test icarus_ring] -events $events]
     if {[llength $arguments] % 2} {
         error "options take a value each: '[join $arguments { }]'"
     }
@@ -680,7 +672,7 @@ proc icarus_ring::main {arguments} {
         puts "icarus_ring: FAIL: $problem"
         return 1
     }
-    puts "icarus_ring: PASS, [dict get $options -events] transitions in the intended order"
+    puts "icarus_ring: PASS, [dict get $options -events] transitions, each one that the intended functions allow"
     return 0
 }
 

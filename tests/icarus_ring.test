@@ -31,9 +31,12 @@ proc built {args} {
     return $path
 }
 
-proc order {netlist deck count} {
-    set ring [icarus_ring::build $netlist $deck]
-    return [lmap event [icarus_ring::reference $ring $count] {icarus_ring::named {*}$event}]
+proc explored {netlist deck} {
+    return [icarus_ring::explore [icarus_ring::build $netlist $deck]]
+}
+
+proc tokens {} {
+    return [file join $::cases ring5_tokens.sp]
 }
 
 # a scratch copy of a file with one piece of text replaced, and the piece must be there
@@ -70,35 +73,30 @@ proc bubble {} {
     return [file join $::cases ring5_bubble.sp]
 }
 
-# reference order
-test icarus_ring-reference-routed {the routed ring5 from y = 10100 moves one stage at a time} -body {
-    order [built build blocks ring5 ring5.v] [bubble] 12
-} -result {{y3 rise} {y2 fall} {y1 rise} {y0 fall} {y4 rise} {y3 fall} {y2 rise} {y1 fall} {y0 rise} {y4 fall} {y3 rise} {y2 fall}}
+# the intended ring
+test icarus_ring-explore-routed {the routed ring5 from both starts reaches only states that run on} -body {
+    list [explored [built build blocks ring5 ring5.v] [tokens]] [explored [built build blocks ring5 ring5.v] [bubble]]
+} -result {224 36}
 
-test icarus_ring-reference-source {the block's source Verilog gives the routed netlist's order} -body {
-    expr {[order [file join $root blocks ring5.v] [bubble] 40] eq [order [built build blocks ring5 ring5.v] [bubble] 40]}
+test icarus_ring-explore-source {the block's source Verilog gives the routed netlist's states} -body {
+    expr {[explored [file join $root blocks ring5.v] [tokens]] == [explored [built build blocks ring5 ring5.v] [tokens]]}
 } -result 1
 
-test icarus_ring-reference-ring3 {the hand-written three-stage ring} -body {
-    order [file join $cases ring3.v] [file join $cases ring3.sp] 7
-} -result {{y1 rise} {y0 fall} {y2 rise} {y1 fall} {y0 rise} {y2 fall} {y1 rise}}
+test icarus_ring-explore-ring3 {the hand-written three-stage ring} -body {
+    explored [file join $cases ring3.v] [file join $cases ring3.sp]
+} -result 12
 
-test icarus_ring-reference-two-enabled {y = 11000 enables stages 0 and 2 at once and is refused} -body {
-    order [file join $root blocks ring5.v] [file join $cases ring5_tokens.sp] 40
-} -returnCodes error -result {the order is not unique after 0 transitions: y0 fall or y2 rise can come next}
+test icarus_ring-explore-withdraw {a gate that can withdraw another's transition is refused} -body {
+    explored [file join $cases withdraw.v] [file join $cases withdraw.sp]
+} -returnCodes error -result {in state q=1 y0=0 of the intended ring, a fall (flip) withdraws y0 rise (stage0)}
 
-test icarus_ring-reference-withdraw {a gate that can withdraw the next stage is refused} -body {
-    order [file join $cases withdraw.v] [file join $cases withdraw.sp] 1
-} -returnCodes error -result {after 0 transitions another gate can withdraw y0 rise}
+test icarus_ring-explore-race {a race between two gates is refused} -body {
+    explored [file join $cases race.v] [file join $cases race.sp]
+} -returnCodes error -result {in state q1=1 q2=0 y0=0 of the intended ring, nq1 fall (flip1) withdraws q2 rise (second)}
 
-test icarus_ring-reference-race {a race that can end before the next stage is refused} -body {
-    order [file join $cases race.v] [file join $cases race.sp] 1
-} -returnCodes error -result {after 0 transitions the ring can stop short of y0 rise}
-
-test icarus_ring-reference-stops {a ring that stops by its intended functions is refused} -body {
-    list [order [file join $cases ring3_stuck.v] [file join $cases ring3_stuck.sp] 2] \
-        [catch {order [file join $cases ring3_stuck.v] [file join $cases ring3_stuck.sp] 3} problem] $problem
-} -result {{{y1 rise} {y0 fall}} 1 {the intended ring stops after 2 transitions}}
+test icarus_ring-explore-stops {a ring that stops by its intended functions is refused} -body {
+    explored [file join $cases ring3_stuck.v] [file join $cases ring3_stuck.sp]
+} -returnCodes error -match glob -result {the intended ring stops in state y0=* y1=* y2=*}
 
 # netlist and start
 test icarus_ring-start-followed {nets the deck leaves out follow their drivers} -body {
@@ -219,36 +217,46 @@ test icarus_ring-parse-empty {empty vvp output is refused} -body {
     icarus_ring::parse "" $watch 1
 } -returnCodes error -result {vvp output ends after 0 transitions without the end of the run}
 
-# comparison
-set intended {{y1 1} {y0 0} {y1 0}}
+# conformance of a run
+set tokens_ring [icarus_ring::build [file join $root blocks ring5.v] [tokens]]
+set ring3 [icarus_ring::build [file join $cases ring3.v] [file join $cases ring3.sp]]
 
 proc run_of {transitions {end reached}} {
     return [dict create transitions $transitions end $end]
 }
 
-test icarus_ring-compare-pass {the intended order passes} -body {
-    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y1 0}}]
+test icarus_ring-follow-pass {the intended order of the three-stage ring passes} -body {
+    icarus_ring::follow $ring3 [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y2 1}}] 3
 } -result {}
 
-test icarus_ring-compare-first {of two differences the earlier one is named} -body {
-    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 1} {1.3 y1 1}}]
-} -result {transition 2 is y0 rise at 0.6 ns where the intended order has y0 fall}
+test icarus_ring-follow-both-orders {two concurrent transitions pass in either order} -body {
+    list [icarus_ring::follow $tokens_ring [run_of {{0.1 y0 0} {0.2 y2 1} {0.3 y3 1}}] 3] \
+        [icarus_ring::follow $tokens_ring [run_of {{0.1 y2 1} {0.2 y0 0} {0.3 y3 1}}] 3]
+} -result {{} {}}
 
-test icarus_ring-compare-last {a difference at the last transition is named} -body {
-    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y0 1}}]
-} -result {transition 3 is y0 rise at 1.3 ns where the intended order has y1 fall}
+test icarus_ring-follow-first {of two differences the earlier one is named} -body {
+    icarus_ring::follow $ring3 [run_of {{0.0 y1 1} {0.6 y0 1} {1.3 y1 1}}] 3
+} -result {transition 2 is y0 rise at 0.6 ns where the intended functions allow y0 fall}
 
-test icarus_ring-compare-unknown {a stage output going to x fails} -body {
-    icarus_ring::compare $intended [run_of {{0.0 y1 x} {0.6 y0 0} {1.3 y1 0}}]
-} -result {transition 1 is y1 to x at 0.0 ns where the intended order has y1 rise}
+test icarus_ring-follow-last {a difference at the last transition is named} -body {
+    icarus_ring::follow $ring3 [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y0 1}}] 3
+} -result {transition 3 is y0 rise at 1.3 ns where the intended functions allow y2 rise}
 
-test icarus_ring-compare-stopped {a ring one transition short of the count fails} -body {
-    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0}} {stopped 150.000}]
-} -result {the ring stopped after 2 of 3 transitions and made no other by the cap at 150.000 ns, where the intended order goes on with y1 fall}
+test icarus_ring-follow-early {a transition that needs another first fails, with every choice named} -body {
+    icarus_ring::follow $tokens_ring [run_of {{0.1 y3 1}}] 1
+} -result {transition 1 is y3 rise at 0.1 ns where the intended functions allow y0 fall or y2 rise}
 
-test icarus_ring-compare-extra {a transition past the count fails} -body {
-    icarus_ring::compare $intended [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y1 0} {1.9 y0 1}}]
-} -result {transition 4 (y0 rise at 1.9 ns) is past the 3 asked for}
+test icarus_ring-follow-unknown {a stage output going to x fails} -body {
+    icarus_ring::follow $ring3 [run_of {{0.0 y1 x} {0.6 y0 0} {1.3 y2 1}}] 3
+} -result {transition 1 is y1 to x at 0.0 ns where the intended functions allow y1 rise}
+
+test icarus_ring-follow-stopped {a ring one transition short of the count fails} -body {
+    icarus_ring::follow $ring3 [run_of {{0.0 y1 1} {0.6 y0 0}} {stopped 150.000}] 3
+} -result {the ring stopped after 2 of 3 transitions and made no other by the cap at 150.000 ns, where the intended functions allow y2 rise}
+
+test icarus_ring-follow-extra {a transition past the count fails} -body {
+    icarus_ring::follow $ring3 [run_of {{0.0 y1 1} {0.6 y0 0} {1.3 y2 1} {1.9 y1 0}}] 3
+} -result {transition 4 (y1 fall at 1.9 ns) is past the 3 asked for}
 
 # options
 test icarus_ring-options-events {a count of 1 is taken and 0 or a word is refused} -body {
@@ -261,20 +269,20 @@ test icarus_ring-options-unknown {an unknown option or one without a value fails
 } -match glob -result {{1 {icarus_ring: FAIL: options take a value each: '-run /tmp/sicle-icarus-ring-*/run -netlist'}} {1 {icarus_ring: FAIL: unknown option -corner (tclsh tests/icarus_ring.tcl *)}}}
 
 # Icarus runs
-test icarus_ring-pass {the routed ring5 on the built models passes from y = 10100} -body {
+test icarus_ring-pass {the routed ring5 on the built models passes from the ring deck's start} -body {
     built build blocks ring5 ring5.v
-    ring_test -deck [bubble]
-} -result {0 {icarus_ring: PASS, 40 transitions in the intended order}}
+    list [ring_test] [ring_test -deck [bubble]]
+} -result {{0 {icarus_ring: PASS, 40 transitions, each one that the intended functions allow}} {0 {icarus_ring: PASS, 40 transitions, each one that the intended functions allow}}}
 
 test icarus_ring-pass-ring3 {the hand-written three-stage ring passes} -body {
     built build verilog
     ring_test -netlist [file join $cases ring3.v] -deck [file join $cases ring3.sp] -events 12
-} -result {0 {icarus_ring: PASS, 12 transitions in the intended order}}
+} -result {0 {icarus_ring: PASS, 12 transitions, each one that the intended functions allow}}
 
 test icarus_ring-swapped-pass-cell {with C2PX1's A and P exchanged the pass cell latches high and the ring stops} -body {
     set folder [models swapped C2PX1 {C2PX1_Y core_Y (Y, A, P);} {C2PX1_Y core_Y (Y, P, A);}]
-    ring_test -deck [bubble] -models $folder
-} -result {1 {icarus_ring: FAIL: the ring stopped after 13 of 40 transitions and made no other by the cap at 2000.000 ns, where the intended order goes on with y0 fall}}
+    ring_test -models $folder
+} -result {1 {icarus_ring: FAIL: the ring stopped after 13 of 40 transitions and made no other by the cap at 2000.000 ns, where the intended functions allow back fall}}
 
 test icarus_ring-garbled-output {a model that prints a line of its own fails the run} -body {
     set folder [models chatty TIE {assign LO = 1'b0;} "assign LO = 1'b0;\n    initial \$display(\"tie ready\");"]

@@ -1,0 +1,283 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches ring_post.tcl]
+set cases [file join $root tests cases ring]
+set work [file normalize [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sicle-ring-post-[pid]]]
+file mkdir $work
+
+# signoff's rate_mhz for ring5 at tt on the current build, from the 11000 start of benches/ring.sp
+set signoff_tt 1533.74
+
+testConstraint ring5 [file exists [file join $root build blocks ring5 ring5.spef]]
+
+proc text {path} {
+    set handle [open $path]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+proc save {name data} {
+    set path [file join $::work $name]
+    set handle [open $path w]
+    puts -nonewline $handle $data
+    close $handle
+    return $path
+}
+
+# a copy of a case with one edit; a missing match stops the test so that no test runs on an unchanged file
+proc variant {name from to} {
+    set data [text [file join $::cases $name]]
+    set start [string first $from $data]
+    if {$start < 0} {error "test setup: '$from' is not in $name"}
+    return [save $name [string replace $data $start [expr {$start + [string length $from] - 1}] $to]]
+}
+
+proc pair {{verilog pair.v} {spef pair.spef}} {
+    foreach name {verilog spef} {
+        set path [set $name]
+        if {[file pathtype $path] eq "relative"} {set $name [file join $::cases $path]}
+    }
+    return [ring::block $verilog $spef [file join $::cases extracted]]
+}
+
+# the rate in a log of the ring5 case deck, with the probes of the second run unless told
+proc rate {name {probes 1}} {
+    set bench [ring::bench [file join $::cases ring5_tt.sp] ring5]
+    set path [file join $::cases logs $name]
+    set found [expr {$probes ? [ring::probes $bench rate_mhz] : {}}]
+    return [ring::rate [text $path] $path [ring::rises $bench rate_mhz] $found rate_mhz]
+}
+
+# runs the post script with its environment, and returns its exit status and output
+proc post {changes} {
+    set names {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED}
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    foreach {name value} $changes {set ::env($name) $value}
+    set status [catch {exec tclsh [file join $::root benches ring_post.tcl] 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    foreach name $names {
+        if {[info exists ::env($name)]} {unset ::env($name)}
+        if {[dict exists $saved $name]} {set ::env($name) [dict get $saved $name]}
+    }
+    return [list $status $output]
+}
+
+# logs
+test ring_post-rate-good {the rate is read from a log} -body {
+    rate good.log
+} -result 1.55718e+03
+
+test ring_post-rate-missing {a missing log stops the script and names the file} -body {
+    file mkdir [file join $work empty]
+    post [list SIGNOFF_DIR [file join $work empty] SIGNOFF_CORNER tt]
+} -result [list 1 "ring_post: [file join $work empty run.log]: ngspice log not found"]
+
+test ring_post-rate-garbled {a garbled rate is refused} -body {
+    rate garbled.log
+} -returnCodes error -result "[file join $cases logs garbled.log]: rate_mhz reads '1.55718e+0x', not a number"
+
+test ring_post-rate-zero {a rate of zero is refused and one just above it is read} -body {
+    set zero [save zero.log [string map {1.55718e+03 0.0} [text [file join $cases logs good.log]]]]
+    set small [save small.log [string map {1.55718e+03 1e-9} [text [file join $cases logs good.log]]]]
+    set bench [ring::bench [file join $cases ring5_tt.sp] ring5]
+    set rises [ring::rises $bench rate_mhz]
+    list [catch {ring::rate [text $zero] $zero $rises {} rate_mhz} problem] $problem \
+        [ring::rate [text $small] $small $rises {} rate_mhz]
+} -result [list 1 "[file join $work zero.log]: rate_mhz is 0.0, not above zero" 1e-9]
+
+test ring_post-rate-failed {a failed measurement of the rate is refused} -body {
+    rate failed.log
+} -returnCodes error -result "[file join $cases logs failed.log]: measurement rate_mhz failed"
+
+test ring_post-rate-fewer {a run that ends before the last rise is refused} -body {
+    rate fewer.log
+} -returnCodes error -result "[file join $cases logs fewer.log]: fewer cycles than the count, rise 24 of v(y0) is missing, and its last rise is at 11.96 ns"
+
+test ring_post-rate-stopped {a ring that stops before the first counted rise is refused} -body {
+    rate stopped.log
+} -returnCodes error -result "[file join $cases logs stopped.log]: the ring stopped before rise 8 of v(y0), and its last rise is at 2.966 ns"
+
+test ring_post-rate-never {a ring with no crossing at all is refused} -body {
+    rate never.log
+} -returnCodes error -result "[file join $cases logs never.log]: the ring never oscillates, v(y0) never crosses {vdd/2}"
+
+test ring_post-rate-first-run {signoff's own log, without probes, still names the missing rise} -body {
+    rate first_stopped.log 0
+} -returnCodes error -result "[file join $cases logs first_stopped.log]: the ring stopped before rise 8 of v(y0)"
+
+test ring_post-rate-error {an ngspice error is refused even with a rate in the log} -body {
+    rate error.log
+} -returnCodes error -match glob -result "*error.log: ngspice: Error on line 41*"
+
+test ring_post-rate-cut {a log cut short is refused} -body {
+    rate cut.log
+} -returnCodes error -result "[file join $cases logs cut.log]: no ring_start line, so the log is cut short or not ngspice's"
+
+# figures
+test ring_post-match-orders {the difference is the same with the runs in either order} -body {
+    list [ring::match 100 110] [ring::match 110 100]
+} -result {10.0 10.0}
+
+test ring_post-match-zero {a rate of zero is refused in either place} -body {
+    list [catch {ring::match 0 100}] [catch {ring::match 100 0}] [catch {ring::match 100 abc}]
+} -result {1 1 1}
+
+# corners
+test ring_post-corner-environment {supply and temperature come from signoff's environment} -body {
+    lassign [post [list SIGNOFF_DIR $work SIGNOFF_CORNER ss SIGNOFF_PROCESS ss SIGNOFF_VDD 1.0x]] status output
+    list $status $output
+} -result {1 {ring_post: SIGNOFF_VDD is '1.0x', not a number}}
+
+test ring_post-corner-process {a process that is not the corner's is refused} -body {
+    post [list SIGNOFF_DIR $work SIGNOFF_CORNER tt SIGNOFF_PROCESS ff]
+} -result {1 {ring_post: SIGNOFF_PROCESS is 'ff', corner tt has process tt}}
+
+test ring_post-corner-seed {a mismatch sample is refused} -body {
+    post [list SIGNOFF_DIR $work SIGNOFF_CORNER tt SIGNOFF_SEED 3]
+} -result {1 {ring_post: SIGNOFF_SEED is 3: the second run has no mismatch samples}}
+
+test ring_post-corner-unset {a run without a corner is refused} -body {
+    post [list SIGNOFF_DIR $work]
+} -result {1 {ring_post: SIGNOFF_CORNER is not set}}
+
+# routed Verilog
+test ring_post-verilog-pair {instances, pins and ports are read, fill cells included} -body {
+    set design [ring::verilog [file join $cases pair.v]]
+    list [dict get $design top] [dict get $design ports] [dict get $design nets] [dict get $design instances] \
+        [dict get $design pins second] [dict get $design pins FILLER_0_0]
+} -result {pair {a y VSS VDD} {a y VSS VDD mid} {FILLER_0_0 first second} {A mid Y y} {}}
+
+test ring_post-verilog-unknown-cell {a cell with no extracted netlist is refused} -body {
+    pair pair_unknown_cell.v
+} -returnCodes error -result "[file join $cases pair_unknown_cell.v]:15: cell NAND9X1 of second has no extracted netlist [file join $cases extracted NAND9X1.spice]"
+
+test ring_post-verilog-unparsed {a statement that is not read is refused with its line} -body {
+    pair [variant pair.v " INVX1 second" " assign y = mid;\n INVX1 second"]
+} -returnCodes error -result "[file join $work pair.v]:15: cannot read 'assign y = mid'"
+
+test ring_post-verilog-undeclared {a connection to an undeclared net is refused} -body {
+    pair [variant pair.v ".A(mid)" ".A(middle)"]
+} -returnCodes error -result "[file join $work pair.v]:15: second.A connects to middle, which is not declared"
+
+test ring_post-verilog-pin {a pin that the cell's netlist lacks is refused} -body {
+    pair [variant pair.v ".A(mid)" ".B(mid)"]
+} -returnCodes error -match glob -result "*pair.v:15: pin B of second is no port of INVX1 in *extracted/INVX1.spice"
+
+# SPEF
+test ring_post-spef-unknown-net {a net that the routed Verilog lacks is refused} -body {
+    pair pair.v pair_unknown_net.spef
+} -returnCodes error -result "[file join $cases pair_unknown_net.spef]:57: the SPEF names net ghost, which the routed Verilog lacks"
+
+test ring_post-spef-unparsed {a line that is not read is refused with its line} -body {
+    pair pair.v [variant pair.spef "1 *4:A 0.5" "1 *4:A 0.5 0.7 1"]
+} -returnCodes error -result "[file join $work pair.spef]:28: cannot read capacitance '1 *4:A 0.5 0.7 1'"
+
+test ring_post-spef-keyword {an unknown keyword is refused} -body {
+    pair pair.v [variant pair.spef "*D_NET *3 0.6" "*R_NET *3 0.6"]
+} -returnCodes error -result "[file join $work pair.spef]:45: cannot read '*R_NET *3 0.6'"
+
+test ring_post-spef-garbled {a garbled value is refused} -body {
+    pair pair.v [variant pair.spef "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 0.0x3"]
+} -returnCodes error -result "[file join $work pair.spef]:41: '0.0x3' is not a value of zero or more"
+
+test ring_post-spef-no-unit {a SPEF without its capacitance unit is refused} -body {
+    pair pair.v [variant pair.spef "*C_UNIT 1 FF\n" ""]
+} -returnCodes error -result "[file join $work pair.spef]: no *C_UNIT line"
+
+test ring_post-spef-design {a SPEF of another design is refused} -body {
+    pair pair.v [variant pair.spef {*DESIGN "pair"} {*DESIGN "ring5"}]
+} -returnCodes error -result "[file join $work pair.spef] is for design 'ring5', [file join $cases pair.v] for pair"
+
+test ring_post-spef-no-net {a routed net with no *D_NET is refused} -body {
+    set data [text [file join $cases pair.spef]]
+    pair pair.v [save pair.spef [string range $data 0 [string first "*D_NET *3" $data]-1]]
+} -returnCodes error -result "[file join $work pair.spef]: net y of the routed Verilog has no *D_NET"
+
+test ring_post-spef-conn {a pin of the net missing from its *CONN is refused} -body {
+    pair pair.v [variant pair.spef "*I *5:A I *D INVX1\n" ""]
+} -returnCodes error -result "[file join $work pair.spef]:31: second:A is on net mid in the routed Verilog but not in its *CONN"
+
+test ring_post-spef-unreached {a piece that no resistor reaches is refused} -body {
+    pair pair.v [variant pair.spef "2 *2:1 *5:A 0.012\n" ""]
+} -returnCodes error -result "[file join $work pair.spef]:31: node mid__second_A of net mid is not reached through its *RES"
+
+# a coupling capacitor is written under both of its nets, so its second listing is compared with the first
+proc coupling {first second} {
+    set data [text [file join $::cases pair.spef]]
+    set data [string replace $data [string first "4 *2:1 *5:Y 0.2" $data] [string first "4 *2:1 *5:Y 0.2" $data]+14 "4 *2:1 *5:Y $first"]
+    set data [string replace $data [string last "2 *2:1 *5:Y 0.2" $data] [string last "2 *2:1 *5:Y 0.2" $data]+14 "2 *2:1 *5:Y $second"]
+    return [lsearch -all -inline [dict get [pair pair.v [save pair.spef $data]] lines] {C* mid__1 y__second_Y *}]
+}
+
+test ring_post-spef-coupling-within {two listings within a millionth of each other give one capacitor} -body {
+    list [coupling 0.2 0.2000001] [coupling 0.2000001 0.2]
+} -result {{{C5 mid__1 y__second_Y 2e-16}} {{C5 mid__1 y__second_Y 2e-16}}}
+
+test ring_post-spef-coupling-second-larger {a second listing just over a millionth larger is refused} -body {
+    coupling 0.2 0.2000003
+} -returnCodes error -result "[file join $work pair.spef]:51: coupling between mid:1 and second:Y is 2.000003e-16 F here and 2e-16 F before"
+
+test ring_post-spef-coupling-first-larger {a first listing just over a millionth larger is refused} -body {
+    coupling 0.2000003 0.2
+} -returnCodes error -result "[file join $work pair.spef]:51: coupling between mid:1 and second:Y is 2e-16 F here and 2.000003e-16 F before"
+
+# netlists
+test ring_post-netlist-pair {the pair's netlist: a net without resistors keeps one node, the port or else the driver keeps the net's name, a coupling is written once} -body {
+    dict get [pair] lines
+} -result {{.subckt pair a y VDD VSS} {Xfirst mid a VDD VSS INVX1} {Xsecond y__second_Y mid__second_A VDD VSS INVX1} {C1 a VSS 5e-16} {R1 mid mid__1 30} {R2 mid__1 mid__second_A 12} {C2 mid VSS 4e-16} {C3 mid__1 VSS 6e-16} {C4 mid__second_A VSS 5e-16} {C5 mid__1 y__second_Y 2e-16} {R3 y__second_Y y 10} {C6 y VSS 4e-16} {.ends pair}}
+
+test ring_post-netlist-start {the start reaches every piece of each named net} -body {
+    set bench [ring::bench [file join $cases pair.sp] pair]
+    ring::start [lindex [dict get $bench body] 3 1] $bench [dict create pair [pair]]
+} -result ".ic\n+ v(in)=0\n+ v(xpair.mid)={vdd} v(xpair.mid__second_a)={vdd} v(xpair.mid__1)={vdd}\n+ v(out)=0 v(xpair.y__second_y)=0"
+
+test ring_post-netlist-start-unknown {a start on a net that the block lacks is refused} -body {
+    set bench [ring::bench [variant pair.sp "v(xpair.mid)" "v(xpair.middle)"] pair]
+    ring::start [lindex [dict get $bench body] 3 1] $bench [dict create pair [pair]]
+} -returnCodes error -result {.ic names xpair.middle, which is no net of the routed block}
+
+test ring_post-bench-unknown {a deck instance with no routed netlist is refused} -body {
+    ring::bench [variant pair.sp "xpair in out vdd 0 pair" "xpair in out vdd 0 pair\nxother in out2 vdd 0 other"] pair
+} -returnCodes error -result "[file join $work pair.sp]:3: the second run has no netlist for other, only for pair"
+
+test ring_post-bench-rises {every rise that a figure rests on is found through its parameters} -body {
+    ring::rises [ring::bench [file join $root benches ring.sp] {ring5 ring5_kit}] kit_ratio
+} -result {{8 ring_start v(y0)={vdd/2}} {8 kit_start v(kit_y0)={vdd/2}} {24 ring_end v(y0)={vdd/2}} {24 kit_end v(kit_y0)={vdd/2}}}
+
+test ring_post-bench-rises-order {the rises are ordered by their count whatever the deck's order} -body {
+    set start ".meas tran ring_start when v(y0)=\{vdd/2\} rise=8\n"
+    set end ".meas tran ring_end when v(y0)=\{vdd/2\} rise=24\n"
+    ring::rises [ring::bench [variant ring5_tt.sp $start$end $end$start] ring5] rate_mhz
+} -result {{8 ring_start v(y0)={vdd/2}} {24 ring_end v(y0)={vdd/2}}}
+
+test ring_post-netlist-run {the pair runs in ngspice at the rate of its source} -body {
+    set bench [ring::bench [file join $cases pair.sp] pair]
+    set corner [dict merge [ngspice::corner tt] {name tt}]
+    set rate [ring::simulate $bench [dict create pair [pair]] [file join $work pair] $corner rate_mhz]
+    expr {abs($rate - 1000) < 1}
+} -result 1
+
+test ring_post-ring5-tt {the second run of ring5 at tt is within 5 % of signoff's rate} -constraints ring5 -body {
+    set bench [ring::bench [file join $cases ring5_tt.sp] ring5]
+    set blocks [ring::routed $bench [file join $root build blocks] [file join $root build extracted]]
+    set corner [dict merge [ngspice::corner tt] {name tt}]
+    set rate [ring::simulate $bench $blocks [file join $work ring5] $corner rate_mhz]
+    set difference [ring::match $signoff_tt $rate]
+    if {$difference > 5} {error "ring5 at tt: $rate MHz, [format %.3g $difference] % from signoff's $signoff_tt MHz"}
+    expr {$difference <= 5}
+} -result 1
+
+file delete -force $work
+cleanupTests

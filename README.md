@@ -25,7 +25,8 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
 
     make            # builds the library: CDL, GDS, LEF and extracted netlists, function tables,
                     # Liberty at tt, ss and ff in build/lib/, Verilog models in build/verilog/,
-                    # the keeper-off study in build/study/, and the routed handshake block in build/blocks/
+                    # the keeper-off study in build/study/, and the routed blocks in build/blocks/
+                    # (handshake, and the rings ring5 and ring5_kit with their CDL in build/cdl/)
     make check      # every cell and block built again, unit tests, cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
                     # signoff run signoff/sicle.toml, then signoff/pending printed
@@ -42,7 +43,7 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 | generator/ | template constants, topology, placement and routing, CDL writer, Magic layout script, reader of the limits file |
 | char/ | function tables, arcs, Liberty and Verilog writers, the keeper-off comparison |
 | benches/ | ngspice benches and their drivers |
-| blocks/ | block Verilog and each block's flow settings |
+| blocks/ | block Verilog and each block's flow settings: the handshake pipeline, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
 | flow/ | OpenROAD place and route, KLayout GDS merge |
 | lef/, cdl/, lib/, verilog/ | committed views, each naming its generator in its first line |
 | signoff/ | sicle.toml, the locked sicle.limits.toml, pending, and keeper_off.toml for the study cell's extraction |
