@@ -168,9 +168,10 @@ views: all
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
 
-# the keeper fight test simulates the extracted C2X1, the function table test reads the tables,
+# the keeper fight test simulates the extracted C2X1, the function table test reads the tables, the ring tests
+# run the routed ring in Icarus on the models and in ngspice on the routed parasitics,
 # the keeper-off test compares the study's arcs with a second simulation, and OpenSTA times the block
-test: layout tables study liberty blocks
+test: layout tables study liberty models blocks
 	tclsh tests/all.tcl
 
 variants:

@@ -27,8 +27,9 @@ proc ring::signals {ports} {
 
 # routed Verilog
 
-# statements with the line on which each one starts; comments become blanks so that lines still count
+# statements with their line numbers
 proc ring::statements {path text} {
+    # comments are blanked, not cut, so that line numbers hold
     regsub -all {//[^\n]*} $text {} text
     while {[set start [string first /* $text]] >= 0} {
         set end [string first */ $text [expr {$start + 2}]]
@@ -158,7 +159,7 @@ proc ring::verilog {path} {
     return $design
 }
 
-# instance pins on each net, as inst:pin
+# instance pins by net
 proc ring::connections {design} {
     set found {}
     foreach net [dict get $design nets] {dict set found $net {}}
@@ -314,7 +315,7 @@ proc ring::spef {path} {
     return $spef
 }
 
-# a SPEF name with its *N index, or the *N part before the delimiter, written out
+# name map lookup
 proc ring::unmap {spef name where} {
     set delimiter [dict get $spef delimiter]
     set cut [string first $delimiter $name]
@@ -331,7 +332,7 @@ proc ring::unmap {spef name where} {
 
 # the routed block as a subcircuit
 
-# net, key and deck suffix of a SPEF node: an instance pin, an inner node of a net, or a port
+# net, key and suffix of a SPEF node
 proc ring::place {design spef node where} {
     set cut [string first [dict get $spef delimiter] $node]
     if {$cut < 0} {
@@ -355,7 +356,7 @@ proc ring::place {design spef node where} {
     error "$where: node $node names no instance or net of the routed Verilog"
 }
 
-# extracted netlist and port order of every cell with signal pins
+# extracted cells in use
 proc ring::cells {design verilog_path extracted} {
     set cells {}
     foreach instance [dict get $design instances] {
@@ -383,8 +384,9 @@ proc ring::cells {design verilog_path extracted} {
     return $cells
 }
 
-# for each SPEF net, the node that keeps the net's name (its port, or else its driver)
-# and whether it has resistors at all
+# home node of each SPEF net
+# The port, or else the driver, keeps the net's own name, so that the deck's probes and
+# .ic lines on a named net still reach a node.
 proc ring::homes {design spef spef_path} {
     set on_net [connections $design]
     set homes {}
@@ -450,7 +452,8 @@ proc ring::claim {state name origin} {
     dict set work names $key $origin
 }
 
-# the deck node of a SPEF node: the net's own name at its home, NET__SUFFIX elsewhere
+# deck node of a SPEF node
+# Pieces away from the home are named NET__SUFFIX, as signoff names the pieces of an RC net.
 proc ring::piece {state net key suffix} {
     upvar $state work
     if {![dict exists $work homes $net] || [dict get $work homes $net lumped] || [dict get $work homes $net home] eq $key} {
@@ -464,8 +467,7 @@ proc ring::piece {state net key suffix} {
     return $name
 }
 
-# resistors and capacitors of every SPEF net; a coupling capacitor is listed under
-# both of its nets and is written once
+# RC elements of the SPEF nets
 proc ring::parasitics {design spef spef_path state} {
     upvar $state work
     set lines {}
@@ -509,6 +511,7 @@ proc ring::parasitics {design spef spef_path state} {
                 if {$farads > 0} {lappend lines "C[incr capacitors] [lindex $ends 0] VSS [format %.6g $farads]"}
                 continue
             }
+            # OpenRCX lists a coupling under both of its nets, so a second listing is only compared
             set pair [lsort $ends]
             if {[dict exists $coupled $pair]} {
                 set before [dict get $coupled $pair]
@@ -522,7 +525,7 @@ proc ring::parasitics {design spef spef_path state} {
         }
     }
 
-    # every piece must hang on its net through resistors, couplings of later nets included
+    # checked once every net is read, because a later net's coupling can add a piece
     foreach net [dict get $spef order] {
         if {[dict get $work homes $net lumped]} continue
         set reached [list $net]
@@ -546,8 +549,9 @@ proc ring::parasitics {design spef spef_path state} {
     return $lines
 }
 
-# subcircuit lines of the routed block and the deck nodes that each net is split into;
-# its ports are the Verilog's signal ports in order, then VDD and VSS, as in the CDL
+# routed block subcircuit
+# Its ports are the Verilog's signal ports in order, then VDD and VSS, which is the order
+# of the CDL that the bench's instance lines follow.
 proc ring::block {verilog_path spef_path extracted} {
     set design [verilog $verilog_path]
     set spef [spef $spef_path]
@@ -592,7 +596,7 @@ proc ring::block {verilog_path spef_path extracted} {
 
 # the bench deck
 
-# instances, start, run and measurements, as the deck states them
+# deck lines by kind
 proc ring::bench {path blocks} {
     set text [charfiles::slurp $path "bench deck"]
     set joined {}
@@ -663,7 +667,7 @@ proc ring::bench {path blocks} {
     return $bench
 }
 
-# the rise measurements that a figure rests on, in order of their count
+# rises behind a figure
 proc ring::rises {bench figure} {
     set measures [dict get $bench measures]
     set todo [list $figure]
@@ -692,8 +696,9 @@ proc ring::rises {bench figure} {
     return [lsort -integer -index 0 $rises]
 }
 
-# measurement names for the first crossing and the last rise of each condition, which
-# tell a ring that never started from one that stopped
+# probe measurements
+# The first crossing and the last rise of each signal tell a ring that never started
+# from one that stopped.
 proc ring::probes {bench figures} {
     set probes {}
     foreach figure $figures {
@@ -712,7 +717,7 @@ proc ring::probes {bench figures} {
     return $probes
 }
 
-# .ic entries for every piece of each named net of the blocks
+# start on every piece
 proc ring::start {items bench blocks} {
     set outside {}
     set inside {}
@@ -755,8 +760,8 @@ proc ring::start {items bench blocks} {
 }
 
 proc ring::deck {bench blocks probes corner} {
-    set title [join [lmap instance [dict get $bench instances] {lindex $instance end}] { and }]
-    set lines [list "* $title, second run at [dict get $corner name] from the routed Verilog, SPEF and extracted cells"]
+    set names [join [dict keys $blocks] { and }]
+    set lines [list "* generated by benches/ring_post.tcl from the routed Verilog and SPEF of $names, at [dict get $corner name]"]
     lappend lines [ngspice::models $corner] ".option seed=1" ".temp [dict get $corner temp]" ""
     set included {}
     dict for {name block} $blocks {
@@ -787,7 +792,7 @@ proc ring::deck {bench blocks probes corner} {
     return [join [concat $lines [ngspice::control run]] \n]\n
 }
 
-# the figure in a log, where every rise that it rests on must be there
+# figure from a log
 proc ring::rate {log path rises probes figure} {
     set found {}
     set failed {}
@@ -801,7 +806,7 @@ proc ring::rate {log path rises probes figure} {
         }
     }
 
-    # a failed measurement leaves lines about its name behind, and those alone are allowed
+    # a failed measurement leaves lines about its name behind, and only those are allowed
     foreach line [split $log \n] {
         if {![regexp -nocase {^\s*(error|fatal)|undefined parameter|expression err|cannot compute|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted} $line]} continue
         if {[regexp -nocase {^\s*error: measure\s} $line]} continue
@@ -859,7 +864,7 @@ proc ring::match {first second} {
     return [expr {100.0 * abs($first - $second) / min($first, $second)}]
 }
 
-# the corner that signoff names, with the supply and temperature that it ran
+# corner from the environment
 proc ring::corner {} {
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {error "$name is not set"}
@@ -883,7 +888,7 @@ proc ring::corner {} {
     return $corner
 }
 
-# the routed netlist of every block that the bench instantiates
+# routed netlists of the blocks
 proc ring::routed {bench builds extracted} {
     set blocks {}
     foreach instance [dict get $bench instances] {
@@ -899,7 +904,7 @@ proc ring::routed {bench builds extracted} {
     return $blocks
 }
 
-# one run of the bench with its blocks' routed netlists, and the figures that it measured
+# one ngspice run
 proc ring::simulate {bench blocks folder corner figures} {
     set probes [probes $bench $figures]
     set log [ngspice::run $folder [deck $bench $blocks $probes $corner]]
@@ -924,15 +929,21 @@ proc ring::main {} {
         }
     }
 
+    # first run, from signoff's log
     set path [file join $folder run.log]
-    set first [rate [charfiles::slurp $path "ngspice log"] $path [rises $bench $figure] {} $figure]
+    set log [charfiles::slurp $path "ngspice log"]
+    set first [rate $log $path [rises $bench $figure] {} $figure]
+    set kit_first [rate $log $path [rises $bench $kit_figure] {} $kit_figure]
+
+    # second run of both rings; the deck's own kit_ratio stays the compared figure, and
+    # the kit ring's second run is printed under names of its own
     set routed [routed $bench $builds $extracted]
     lassign [simulate $bench $routed [file join $folder second] $corner [list $figure $kit_figure]] second kit
 
     puts "second_rate_mhz = [format %.6g $second]"
     puts "match_pct = [format %.4g [match $first $second]]"
-    puts "kit_rate_mhz = [format %.6g $kit]"
-    puts "kit_ratio = [format %.4g [expr {$second / $kit}]]"
+    puts "kit_second_rate_mhz = [format %.6g $kit]"
+    puts "kit_match_pct = [format %.4g [match $kit_first $kit]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -10,6 +10,9 @@ file mkdir $work
 # signoff's rate_mhz for ring5 at tt on the current build, from the 11000 start of benches/ring.sp
 set signoff_tt 1533.74
 
+# ngspice::run sets PDK for ngspice, and it is put back before cleanupTests compares the environment
+set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
+
 testConstraint ring5 [file exists [file join $root build blocks ring5 ring5.spef]]
 
 proc text {path} {
@@ -27,7 +30,8 @@ proc save {name data} {
     return $path
 }
 
-# a copy of a case with one edit; a missing match stops the test so that no test runs on an unchanged file
+# a case copied with one edit
+# A missing match stops the test, so that no test runs on an unchanged file.
 proc variant {name from to} {
     set data [text [file join $::cases $name]]
     set start [string first $from $data]
@@ -35,7 +39,7 @@ proc variant {name from to} {
     return [save $name [string replace $data $start [expr {$start + [string length $from] - 1}] $to]]
 }
 
-proc pair {{verilog pair.v} {spef pair.spef}} {
+proc pair {{verilog pair.v} {spef pair.spef.txt}} {
     foreach name {verilog spef} {
         set path [set $name]
         if {[file pathtype $path] eq "relative"} {set $name [file join $::cases $path]}
@@ -76,7 +80,7 @@ proc post {changes} {
 
 # logs
 test ring_post-rate-good {the rate is read from a log} -body {
-    rate good.log
+    rate good.log.txt
 } -result 1.55718e+03
 
 test ring_post-rate-missing {a missing log stops the script and names the file} -body {
@@ -85,12 +89,12 @@ test ring_post-rate-missing {a missing log stops the script and names the file} 
 } -result [list 1 "ring_post: [file join $work empty run.log]: ngspice log not found"]
 
 test ring_post-rate-garbled {a garbled rate is refused} -body {
-    rate garbled.log
-} -returnCodes error -result "[file join $cases logs garbled.log]: rate_mhz reads '1.55718e+0x', not a number"
+    rate garbled.log.txt
+} -returnCodes error -result "[file join $cases logs garbled.log.txt]: rate_mhz reads '1.55718e+0x', not a number"
 
 test ring_post-rate-zero {a rate of zero is refused and one just above it is read} -body {
-    set zero [save zero.log [string map {1.55718e+03 0.0} [text [file join $cases logs good.log]]]]
-    set small [save small.log [string map {1.55718e+03 1e-9} [text [file join $cases logs good.log]]]]
+    set zero [save zero.log [string map {1.55718e+03 0.0} [text [file join $cases logs good.log.txt]]]]
+    set small [save small.log [string map {1.55718e+03 1e-9} [text [file join $cases logs good.log.txt]]]]
     set bench [ring::bench [file join $cases ring5_tt.sp] ring5]
     set rises [ring::rises $bench rate_mhz]
     list [catch {ring::rate [text $zero] $zero $rises {} rate_mhz} problem] $problem \
@@ -98,32 +102,32 @@ test ring_post-rate-zero {a rate of zero is refused and one just above it is rea
 } -result [list 1 "[file join $work zero.log]: rate_mhz is 0.0, not above zero" 1e-9]
 
 test ring_post-rate-failed {a failed measurement of the rate is refused} -body {
-    rate failed.log
-} -returnCodes error -result "[file join $cases logs failed.log]: measurement rate_mhz failed"
+    rate failed.log.txt
+} -returnCodes error -result "[file join $cases logs failed.log.txt]: measurement rate_mhz failed"
 
 test ring_post-rate-fewer {a run that ends before the last rise is refused} -body {
-    rate fewer.log
-} -returnCodes error -result "[file join $cases logs fewer.log]: fewer cycles than the count, rise 24 of v(y0) is missing, and its last rise is at 11.96 ns"
+    rate fewer.log.txt
+} -returnCodes error -result "[file join $cases logs fewer.log.txt]: fewer cycles than the count, rise 24 of v(y0) is missing, and its last rise is at 11.96 ns"
 
 test ring_post-rate-stopped {a ring that stops before the first counted rise is refused} -body {
-    rate stopped.log
-} -returnCodes error -result "[file join $cases logs stopped.log]: the ring stopped before rise 8 of v(y0), and its last rise is at 2.966 ns"
+    rate stopped.log.txt
+} -returnCodes error -result "[file join $cases logs stopped.log.txt]: the ring stopped before rise 8 of v(y0), and its last rise is at 2.966 ns"
 
 test ring_post-rate-never {a ring with no crossing at all is refused} -body {
-    rate never.log
-} -returnCodes error -result "[file join $cases logs never.log]: the ring never oscillates, v(y0) never crosses {vdd/2}"
+    rate never.log.txt
+} -returnCodes error -result "[file join $cases logs never.log.txt]: the ring never oscillates, v(y0) never crosses {vdd/2}"
 
 test ring_post-rate-first-run {signoff's own log, without probes, still names the missing rise} -body {
-    rate first_stopped.log 0
-} -returnCodes error -result "[file join $cases logs first_stopped.log]: the ring stopped before rise 8 of v(y0)"
+    rate first_stopped.log.txt 0
+} -returnCodes error -result "[file join $cases logs first_stopped.log.txt]: the ring stopped before rise 8 of v(y0)"
 
 test ring_post-rate-error {an ngspice error is refused even with a rate in the log} -body {
-    rate error.log
-} -returnCodes error -match glob -result "*error.log: ngspice: Error on line 41*"
+    rate error.log.txt
+} -returnCodes error -match glob -result "*error.log.txt: ngspice: Error on line 41*"
 
 test ring_post-rate-cut {a log cut short is refused} -body {
-    rate cut.log
-} -returnCodes error -result "[file join $cases logs cut.log]: no ring_start line, so the log is cut short or not ngspice's"
+    rate cut.log.txt
+} -returnCodes error -result "[file join $cases logs cut.log.txt]: no ring_start line, so the log is cut short or not ngspice's"
 
 # figures
 test ring_post-match-orders {the difference is the same with the runs in either order} -body {
@@ -177,48 +181,48 @@ test ring_post-verilog-pin {a pin that the cell's netlist lacks is refused} -bod
 
 # SPEF
 test ring_post-spef-unknown-net {a net that the routed Verilog lacks is refused} -body {
-    pair pair.v pair_unknown_net.spef
-} -returnCodes error -result "[file join $cases pair_unknown_net.spef]:57: the SPEF names net ghost, which the routed Verilog lacks"
+    pair pair.v pair_unknown_net.spef.txt
+} -returnCodes error -result "[file join $cases pair_unknown_net.spef.txt]:57: the SPEF names net ghost, which the routed Verilog lacks"
 
 test ring_post-spef-unparsed {a line that is not read is refused with its line} -body {
-    pair pair.v [variant pair.spef "1 *4:A 0.5" "1 *4:A 0.5 0.7 1"]
-} -returnCodes error -result "[file join $work pair.spef]:28: cannot read capacitance '1 *4:A 0.5 0.7 1'"
+    pair pair.v [variant pair.spef.txt "1 *4:A 0.5" "1 *4:A 0.5 0.7 1"]
+} -returnCodes error -result "[file join $work pair.spef.txt]:28: cannot read capacitance '1 *4:A 0.5 0.7 1'"
 
 test ring_post-spef-keyword {an unknown keyword is refused} -body {
-    pair pair.v [variant pair.spef "*D_NET *3 0.6" "*R_NET *3 0.6"]
-} -returnCodes error -result "[file join $work pair.spef]:45: cannot read '*R_NET *3 0.6'"
+    pair pair.v [variant pair.spef.txt "*D_NET *3 0.6" "*R_NET *3 0.6"]
+} -returnCodes error -result "[file join $work pair.spef.txt]:45: cannot read '*R_NET *3 0.6'"
 
 test ring_post-spef-garbled {a garbled value is refused} -body {
-    pair pair.v [variant pair.spef "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 0.0x3"]
-} -returnCodes error -result "[file join $work pair.spef]:41: '0.0x3' is not a value of zero or more"
+    pair pair.v [variant pair.spef.txt "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 0.0x3"]
+} -returnCodes error -result "[file join $work pair.spef.txt]:41: '0.0x3' is not a value of zero or more"
 
 test ring_post-spef-no-unit {a SPEF without its capacitance unit is refused} -body {
-    pair pair.v [variant pair.spef "*C_UNIT 1 FF\n" ""]
-} -returnCodes error -result "[file join $work pair.spef]: no *C_UNIT line"
+    pair pair.v [variant pair.spef.txt "*C_UNIT 1 FF\n" ""]
+} -returnCodes error -result "[file join $work pair.spef.txt]: no *C_UNIT line"
 
 test ring_post-spef-design {a SPEF of another design is refused} -body {
-    pair pair.v [variant pair.spef {*DESIGN "pair"} {*DESIGN "ring5"}]
-} -returnCodes error -result "[file join $work pair.spef] is for design 'ring5', [file join $cases pair.v] for pair"
+    pair pair.v [variant pair.spef.txt {*DESIGN "pair"} {*DESIGN "ring5"}]
+} -returnCodes error -result "[file join $work pair.spef.txt] is for design 'ring5', [file join $cases pair.v] for pair"
 
 test ring_post-spef-no-net {a routed net with no *D_NET is refused} -body {
-    set data [text [file join $cases pair.spef]]
-    pair pair.v [save pair.spef [string range $data 0 [string first "*D_NET *3" $data]-1]]
-} -returnCodes error -result "[file join $work pair.spef]: net y of the routed Verilog has no *D_NET"
+    set data [text [file join $cases pair.spef.txt]]
+    pair pair.v [save pair.spef.txt [string range $data 0 [string first "*D_NET *3" $data]-1]]
+} -returnCodes error -result "[file join $work pair.spef.txt]: net y of the routed Verilog has no *D_NET"
 
 test ring_post-spef-conn {a pin of the net missing from its *CONN is refused} -body {
-    pair pair.v [variant pair.spef "*I *5:A I *D INVX1\n" ""]
-} -returnCodes error -result "[file join $work pair.spef]:31: second:A is on net mid in the routed Verilog but not in its *CONN"
+    pair pair.v [variant pair.spef.txt "*I *5:A I *D INVX1\n" ""]
+} -returnCodes error -result "[file join $work pair.spef.txt]:31: second:A is on net mid in the routed Verilog but not in its *CONN"
 
 test ring_post-spef-unreached {a piece that no resistor reaches is refused} -body {
-    pair pair.v [variant pair.spef "2 *2:1 *5:A 0.012\n" ""]
-} -returnCodes error -result "[file join $work pair.spef]:31: node mid__second_A of net mid is not reached through its *RES"
+    pair pair.v [variant pair.spef.txt "2 *2:1 *5:A 0.012\n" ""]
+} -returnCodes error -result "[file join $work pair.spef.txt]:31: node mid__second_A of net mid is not reached through its *RES"
 
 # a coupling capacitor is written under both of its nets, so its second listing is compared with the first
 proc coupling {first second} {
-    set data [text [file join $::cases pair.spef]]
+    set data [text [file join $::cases pair.spef.txt]]
     set data [string replace $data [string first "4 *2:1 *5:Y 0.2" $data] [string first "4 *2:1 *5:Y 0.2" $data]+14 "4 *2:1 *5:Y $first"]
     set data [string replace $data [string last "2 *2:1 *5:Y 0.2" $data] [string last "2 *2:1 *5:Y 0.2" $data]+14 "2 *2:1 *5:Y $second"]
-    return [lsearch -all -inline [dict get [pair pair.v [save pair.spef $data]] lines] {C* mid__1 y__second_Y *}]
+    return [lsearch -all -inline [dict get [pair pair.v [save pair.spef.txt $data]] lines] {C* mid__1 y__second_Y *}]
 }
 
 test ring_post-spef-coupling-within {two listings within a millionth of each other give one capacitor} -body {
@@ -227,11 +231,11 @@ test ring_post-spef-coupling-within {two listings within a millionth of each oth
 
 test ring_post-spef-coupling-second-larger {a second listing just over a millionth larger is refused} -body {
     coupling 0.2 0.2000003
-} -returnCodes error -result "[file join $work pair.spef]:51: coupling between mid:1 and second:Y is 2.000003e-16 F here and 2e-16 F before"
+} -returnCodes error -result "[file join $work pair.spef.txt]:51: coupling between mid:1 and second:Y is 2.000003e-16 F here and 2e-16 F before"
 
 test ring_post-spef-coupling-first-larger {a first listing just over a millionth larger is refused} -body {
     coupling 0.2000003 0.2
-} -returnCodes error -result "[file join $work pair.spef]:51: coupling between mid:1 and second:Y is 2e-16 F here and 2.000003e-16 F before"
+} -returnCodes error -result "[file join $work pair.spef.txt]:51: coupling between mid:1 and second:Y is 2e-16 F here and 2.000003e-16 F before"
 
 # netlists
 test ring_post-netlist-pair {the pair's netlist: a net without resistors keeps one node, the port or else the driver keeps the net's name, a coupling is written once} -body {
@@ -279,5 +283,6 @@ test ring_post-ring5-tt {the second run of ring5 at tt is within 5 % of signoff'
     expr {$difference <= 5}
 } -result 1
 
+if {$pdk eq ""} {unset -nocomplain env(PDK)} else {set env(PDK) [lindex $pdk 0]}
 file delete -force $work
 cleanupTests
