@@ -13,8 +13,6 @@ set signoff_tt 1533.74
 # ngspice::run sets PDK for ngspice, and it is put back before cleanupTests compares the environment
 set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
 
-testConstraint ring5 [file exists [file join $root build blocks ring5 ring5.spef]]
-
 proc text {path} {
     set handle [open $path]
     set data [read $handle]
@@ -273,7 +271,7 @@ test ring_post-netlist-run {the pair runs in ngspice at the rate of its source} 
     expr {abs($rate - 1000) < 1}
 } -result 1
 
-test ring_post-ring5-tt {the second run of ring5 at tt is within 5 % of signoff's rate} -constraints ring5 -body {
+test ring_post-ring5-tt {the second run of ring5 at tt is within 5 % of signoff's rate} -body {
     set bench [ring::bench [file join $cases ring5_tt.sp] ring5]
     set blocks [ring::routed $bench [file join $root build blocks] [file join $root build extracted]]
     set corner [dict merge [ngspice::corner tt] {name tt}]
