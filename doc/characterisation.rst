@@ -109,6 +109,8 @@ Timing and power
 
 ``char/arcs.tcl`` writes ``build/char/CORNER/CELL.arcs`` for each cell with an output. It reads the cell's function table and ``build/extracted/CELL.spice`` from ``signoff extract``. Every make target is one cell at one corner with its own run folder under ``build/char/run/``. Each arc is one ngspice process with ``num_threads=1``, which sweeps the whole table in a control loop with ``alterparam`` and ``reset``.
 
+An input that moves an output one way only, as C2PX1's P raises Y but never lowers it, has that edge's tables alone. char/liberty.tcl refuses an edge that no move of the function table gives.
+
 The conventions are the kit's. Delays run from 50 % of the input to 50 % of the output, and transitions from 20 % to 80 %. The input is a straight ramp, whose full length is the table's slew divided by 0.6. An arc is an input that moves alone from a state that the table keeps and changes an output. Its side states are all such states, and at each table point the arc takes the delay, transition and energy of the side state with the greatest delay. The cell is brought into a side state by single input moves, 2 ns apart, from an input vector that sets the outputs. The transient runs with ``method=gear``, ``reltol=1e-3``, ``chgtol=1e-16`` and ``trtol=0.15``. Before the last option was set, C2X1's transitions at fast input ramps read up to 6 % longer than signoff's own run at the same point. The output must end within 5 % of VDD from its new rail, and a point that does not is an error that names the arc, the slew and the load.
 
 ====================  ====================================================================================================
@@ -226,6 +228,30 @@ ff      64.3 to 64.8    59.3 + 52.8 = 112.0    84.4 to 85.2              pair 0 
 ======  ==============  =====================  ========================  ====================  ================  ==============
 
 At every corner the slowest pair is stage 0, which carries the C2PX1, with stage 4, and the estimate lies 7 % above the bench's rate. The bound counts each arc at its mean delay and leaves out that a stage's delay from one input grows when its other input has only just settled.
+
+Second run
+~~~~~~~~~~
+
+The post script ``benches/ring_post.tcl`` makes the second run after each run of the deck. It rebuilds each ring from its routed Verilog, the cells' netlists from ``signoff extract`` (``build/extracted/``, the kit cells' among them) and the block's SPEF from OpenRCX, with every resistor and capacitor of each net, grounded and coupling. The deck's own start, transient and measurements then run on both rings in one ngspice process, and the start is put on every piece of each named net. The script prints ``second_rate_mhz``, ``match_pct``, the difference of the two rates of ring5 in percent of the smaller one, ``kit_second_rate_mhz`` and ``kit_match_pct``. ``kit_ratio`` stays the deck's, so both of its rates come from signoff's extraction. The script stops with a message when a log is missing or garbled, when a ring never oscillates or stops short of the 24th rise, and when the SPEF names a net that the routed Verilog lacks or the Verilog names a cell with no extracted netlist (``tests/ring_post.test``).
+
+The figures are from the ring bench and its post script in ``bash .ci/run`` on a clean clone of commit 6487e01.
+
+========  =============  ==================  ===========  =================  ==================  ===============
+Corner    ring5 (MHz)    Second run (MHz)    match_pct    ring5_kit (MHz)    Second run (MHz)    kit_match_pct
+========  =============  ==================  ===========  =================  ==================  ===============
+tt        1533.7         1557.2              1.53         804.5              851.3               5.81
+ss        960.6          976.0               1.60         501.2              532.0               6.13
+ff        2373.7         2402.2              1.20         1218.2             1284.7              5.46
+========  =============  ==================  ===========  =================  ==================  ===============
+
+The two extractions of ring5's wiring agree within 2 % at every corner, so ring_match holds with room. Those of ring5_kit, which has more than twice the wire, differ by about 6 %. No row bounds that difference, and its cause was not looked for.
+
+Gate-level ring test
+~~~~~~~~~~~~~~~~~~~~
+
+``tclsh tests/icarus_ring.tcl`` runs the routed ring5 in Icarus Verilog with the cells' models from ``build/verilog/`` and their typical specify delays, from the start that the deck's ``.ic`` states. The testbench first forces each C-element's inputs to its start level, because a UDP keeps its state apart from its output net. It then forces every net to its start for 20 ns and releases them all together. The test follows every C-element output, stages and C2PX1 alike, over 40 transitions.
+
+With two transitions in flight, the order of the stages' transitions depends on the delays, so the test does not compare with one fixed order. It first explores every firing order of the cells' intended functions (from their topologies) from the start. A start from which the intended ring can stop, or in which one gate's firing can withdraw another's enabled transition, is refused. Each transition of the Icarus run must then be one that the intended functions allow after the transitions before it, and the run must make 40 of them before a cap of 50 ns a transition. The command prints ``icarus_ring: PASS`` or ``icarus_ring: FAIL`` with the first transition that differs, and it is the gate-level half of the c2px1_swap fault. With C2PX1's A and P exchanged, its measured UDP latches high, and the ring stops after 13 transitions.
 
 Characterisation time
 ---------------------

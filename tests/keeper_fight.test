@@ -111,15 +111,17 @@ test keeper_fight-no-keeper {a cell without a keeper fails the bench} -body {
     list [catch {exec tclsh [file join $root benches keeper_fight.tcl] INVX1 ss} output] $output
 } -result {1 {keeper_fight: INVX1 ss: INVX1 has no keeper}}
 
-test keeper_fight-C2X1-ss {C2X1 passes at ss on its extracted netlist} -body {
-    if {![file exists [file join $root build ext C2X1.spice]]} {
-        error "build/ext/C2X1.spice is missing, run make layout first"
-    }
-    if {[catch {exec tclsh [file join $root benches keeper_fight.tcl] C2X1 ss} output]} {
-        error "the bench failed:\n$output"
-    }
-    set figures [figures $output]
-    list [dict get $figures flip_fall] [dict get $figures flip_rise] [expr {[dict get $figures ratio_max] <= 0.25}]
-} -result {1 1 1}
+foreach cell {C2X1 C2PX1} {
+    test keeper_fight-$cell-ss "$cell passes at ss on its extracted netlist" -body {
+        if {![file exists [file join $root build ext $cell.spice]]} {
+            error "build/ext/$cell.spice is missing, run make layout first"
+        }
+        if {[catch {exec tclsh [file join $root benches keeper_fight.tcl] $cell ss} output]} {
+            error "the bench failed:\n$output"
+        }
+        set figures [figures $output]
+        list [dict get $figures flip_fall] [dict get $figures flip_rise] [expr {[dict get $figures ratio_max] <= 0.25}]
+    } -result {1 1 1}
+}
 
 cleanupTests
