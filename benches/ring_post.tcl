@@ -806,6 +806,13 @@ proc ring::rate {log path rises probes figure} {
         }
     }
 
+    # ngspice passes over a start on a node it lacks, and the ring would then run from another state
+    foreach line [split $log \n] {
+        if {[regexp -nocase {ic on non-existent node\s*-?\s*([^\s,]+)} $line -> node]} {
+            error "$path: the start names $node, which is no node of the netlist, so the ring ran from another state"
+        }
+    }
+
     # a failed measurement leaves lines about its name behind, and only those are allowed
     foreach line [split $log \n] {
         if {![regexp -nocase {^\s*(error|fatal)|undefined parameter|expression err|cannot compute|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted} $line]} continue

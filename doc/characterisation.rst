@@ -256,32 +256,31 @@ With two transitions in flight, the order of the stages' transitions depends on 
 Characterisation time
 ---------------------
 
-The times below are single-job ``make`` runs on the tree of commit f958934, after ``build/char``, ``build/extracted`` and ``build/study/char`` were removed. The budget for characterising every cell at three corners is 20 CPU-minutes.
+The times below are the user CPU time of single-job ``make`` runs in the work tree at commit 193b09d, after ``build/char``, ``build/extracted`` and ``build/study/char`` were removed. The budget for characterising every cell at three corners is 20 CPU-minutes.
 
-===================  ========  ===============================================================
+===================  ========  ================================================================================
 Step                 CPU time  Work
-===================  ========  ===============================================================
-``make tables``      7.2 s     function tables and UDPs of five cells at tt
-``make extracted``   2.0 s     ``signoff extract`` of INVX1, C2X1 and TIE
-``make arcs``        41.1 s    INVX1, C2X1 and TIE at tt, ss and ff, 6 arcs and 882 transients
-``make study``       17.5 s    C2X1NK's table, extraction and arcs at tt and ss
-===================  ========  ===============================================================
+===================  ========  ================================================================================
+``make tables``      10.5 s    function tables and UDPs of six cells at tt
+``make extracted``   1.5 s     ``signoff extract`` of INVX1, C2X1, C2PX1 and TIE
+``make arcs``        52.2 s    INVX1, C2X1, C2PX1 and TIE at tt, ss and ff, 9 arcs and 1,323 transients
+``make study``       13.9 s    C2X1NK's table, extraction and arcs at tt and ss
+===================  ========  ================================================================================
 
-In all, characterisation took 68 CPU-seconds, 6 % of the budget.
-
+In all, characterisation took 78 CPU-seconds, 7 % of the budget.
 
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 6f7e0ce beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 64 s in all.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 6487e01 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 209 s in all.
 
 ==================  ======  ==========================================================================================================================
 Step                Time    Work
 ==================  ======  ==========================================================================================================================
-``make all``        27 s    CDL and Magic layout of five cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
-                            the handshake block routed and merged
-``make test``       8 s     317 unit tests, among them the keeper fight bench on C2X1 at ss, the keeper-off second run, OpenSTA on the routed block,
-                            the OpenROAD flow runs and the characteriser's own ngspice runs
+``make all``        41 s    CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
+                            the handshake block and both rings routed and merged, the kit cells of ring5_kit extracted
+``make test``       15 s    414 unit tests, among them the keeper fight bench at ss, the keeper-off second run, OpenSTA on the routed block,
+                            the OpenROAD flow runs, the Icarus ring test, the second run of ring5 at tt and the characteriser's own ngspice runs
 ``make variants``   14 s    eleven cell variants through signoff's drc, lvs, lef and abutment
-``make signoff``    15 s    ``signoff run signoff/sicle.toml``, whole, with logic, liberty and arcs at three corners and the routed check
+``make signoff``    139 s   ``signoff run signoff/sicle.toml``, whole, with bench ring and its second run at three corners and both c2px1_swap faults
 ==================  ======  ==========================================================================================================================

@@ -132,3 +132,45 @@ A second reading of the plan, with nothing simulated, gave two cases. Each was t
 **Mutex rows measured around zero skew.** A drawn arbiter has a balance skew s0 of a few picoseconds, so a sweep from 100 ps down to 1 fs around zero never comes near the metastable point, and the binding rows pass a filter that would fail there. Grant levels read at one instant also miss a losing grant that pulses and falls back. The rule for bench mutex is therefore that every run, each mismatch sample included, finds its own s0, counts grant errors over the sweep around s0 as well as around zero, and takes the loser's peak as the highest level of the losing grant over the whole transient. The arbiter is not built yet, so the case stays open as ``brief:case:mutex_balance`` until step 6.
 
 **C2GX1 loses a held level.** With the cell enabled, A = B = 1 drives Y to 0, and after B falls both stacks are off and Y is stored charge alone. ``benches/c2gx1_hold_drift.sp`` simulates the gated topology as a schematic with 2 fF on Y at ss (mos_ss, 1.08 V, 125 C). Y crosses 10% of the supply 1.06 us after B falls, half the supply after 7.3 us, and stands at 1.04 V after 1 ms, so the held 0 becomes a 1 with no input event. The case holds for the plan. The rule for C2GX1 is that bench hold measures its hold time for both levels at every corner, the least goes to the datasheet as a usage limit, and the Verilog model gives X on Y when a hold outlasts it. The cell is not built yet, so the case stays open as ``brief:case:c2gx1_hold`` until step 8.
+
+The rings
+---------
+
+Three decisions of step 4 were given to a reader with no part in them, together with the client's issue, the plan, the plan's review and the locked specification. The reader saw no code of the project. It checked some findings with ngspice rings and Icarus models of its own (schematic cells of guessed sizes, hand-written UDPs), and the others by reading.
+
+The decisions were these. The rings start from y = 11000, with two transitions in flight, because the start y = 10100 fires one stage at a time and ran at 456 MHz at ss against the 500 MHz of ring_rate. With two stages able to fire at once, the Icarus test checks that every transition is one the intended functions allow after those before it, and refuses a netlist in which a gate can withdraw another's transition or the ring can stop. The C2PX1 sits in the wire from stage 4 to stage 0 with P held high, not as a stage. ring5_kit is timed in the same deck as ring5, on signoff's extraction of both, and is signed off as a block of its own.
+
+The reader's exploration of every firing order agreed with the test's own, 224 states from y = 11000 and 36 from y = 10100, with no withdrawal and no stop. With P and A exchanged its ring stopped after at most 13 transitions. C2PX1 used as a stage, or a buffer used as a stage, withdrew enabled transitions and could stop the ring. Its findings and what was done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 30 30 31
+
+   * - Severity
+     - Failing case
+     - Done
+     - Covered by
+   * - serious
+     - ngspice passes over an ``.ic`` on a node it lacks with a warning and exit status 0, so a ring can run from another start. A kit ring started wrong ran at about half its rate in the reader's runs, which would lift kit_ratio past 2.
+     - The post script refuses a log that holds the warning, for signoff's run and for its own second run. The logs of the CI run at 6487e01 hold none.
+     - ``tests/ring_post.test`` (ring_post-rate-start-lost)
+   * - moderate
+     - One deck holds both rings, so a kit ring that fails to extract, converge or reach its count voids ring5's figures too.
+     - Kept. The failure is loud (the bench and the rows fail), never a wrong pass, and ring5_kit's own drc, lvs and pex judge its netlist first. A run of its own would double the bench's time.
+     - signoff's lvs and pex items of ring5_kit
+   * - moderate
+     - Forcing and releasing nets leaves a UDP's state unset, and a build without ``-gspecify`` runs at zero delay, where a time cap never fires.
+     - The testbench forces each C-element's inputs to its start level first, then every net, and releases them together. It always builds with ``-gspecify``, and it ends on a count of transitions as well as on the time cap. A transition to x fails.
+     - ``tests/icarus_ring.test`` (icarus_ring-pass, icarus_ring-follow-unknown)
+   * - moderate
+     - A SPEF reader that lost the wiring, for example by a unit mistake, could still pass ring_match if the nets carry little wire.
+     - A SPEF in pF and ohms must give exactly the netlist of the same SPEF in fF and kOhm. ring5's wiring is 28.3 fF over its nets (signoff's pex figure), and the two runs agree within 1.6 %.
+     - ``tests/ring_post.test`` (ring_post-spef-units)
+   * - moderate
+     - The corners of the second run were not stated.
+     - The post script runs after the deck at every corner (tt, ss and ff) and prints match_pct at each.
+     - ``signoff run signoff/sicle.toml``, ring_match at three corners
+   * - minor
+     - The figures depend on the start, and the word "equals" of the issue needs a reading once transitions are concurrent.
+     - doc/characterisation.rst gives the start and the transitions in flight beside the rates, the estimate takes the largest of the forward loop, the bubble loop and the slowest stage pair, and the test's rule is stated as "allowed after the transitions before it". A netlist with C2PX1 as a stage is refused.
+     - ``tests/icarus_ring.test`` (icarus_ring-explore-plus-stage)

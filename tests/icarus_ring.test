@@ -94,6 +94,10 @@ test icarus_ring-explore-race {a race between two gates is refused} -body {
     explored [file join $cases race.v] [file join $cases race.sp]
 } -returnCodes error -result {in state q1=1 q2=0 y0=0 of the intended ring, nq1 fall (flip1) withdraws q2 rise (second)}
 
+test icarus_ring-explore-plus-stage {a C2PX1 used as a stage, which falls without waiting for its successor, is refused} -body {
+    explored [file join $cases plus_stage.v] [tokens]
+} -returnCodes error -result {in state back=0 y0=0 y1=0 y2=1 y3=0 y4=0 of the intended ring, y2 fall (stage2) withdraws y3 rise (stage3)}
+
 test icarus_ring-explore-stops {a ring that stops by its intended functions is refused} -body {
     explored [file join $cases ring3_stuck.v] [file join $cases ring3_stuck.sp]
 } -returnCodes error -match glob -result {the intended ring stops in state y0=* y1=* y2=*}

@@ -123,6 +123,10 @@ test ring_post-rate-error {an ngspice error is refused even with a rate in the l
     rate error.log.txt
 } -returnCodes error -match glob -result "*error.log.txt: ngspice: Error on line 41*"
 
+test ring_post-rate-start-lost {a start that ngspice passed over is refused} -body {
+    rate ic_missing.log.txt
+} -returnCodes error -match glob -result {*ic_missing.log.txt: the start names xring.y9, which is no node of the netlist, so the ring ran from another state}
+
 test ring_post-rate-cut {a log cut short is refused} -body {
     rate cut.log.txt
 } -returnCodes error -result "[file join $cases logs cut.log.txt]: no ring_start line, so the log is cut short or not ngspice's"
@@ -239,6 +243,28 @@ test ring_post-spef-coupling-first-larger {a first listing just over a millionth
 test ring_post-netlist-pair {the pair's netlist: a net without resistors keeps one node, the port or else the driver keeps the net's name, a coupling is written once} -body {
     dict get [pair] lines
 } -result {{.subckt pair a y VDD VSS} {Xfirst mid a VDD VSS INVX1} {Xsecond y__second_Y mid__second_A VDD VSS INVX1} {C1 a VSS 5e-16} {R1 mid mid__1 30} {R2 mid__1 mid__second_A 12} {C2 mid VSS 4e-16} {C3 mid__1 VSS 6e-16} {C4 mid__second_A VSS 5e-16} {C5 mid__1 y__second_Y 2e-16} {R3 y__second_Y y 10} {C6 y VSS 4e-16} {.ends pair}}
+
+test ring_post-spef-units {a SPEF in pF and ohms gives the netlist of the one in fF and kOhm} -body {
+    set data [text [file join $cases pair.spef.txt]]
+    set data [string map {"*C_UNIT 1 FF" "*C_UNIT 1 PF" "*R_UNIT 1 KOHM" "*R_UNIT 1 OHM"} $data]
+    set converted {}
+    set section ""
+    foreach line [split $data \n] {
+        if {[regexp {^\*(CAP|RES|CONN|END)} $line -> section]} {
+        } elseif {$section eq "CAP" && [regexp {^(\d+ .* )(\S+)$} $line -> head value]} {
+            set line "$head[expr {$value / 1000.0}]"
+        } elseif {$section eq "RES" && [regexp {^(\d+ .* )(\S+)$} $line -> head value]} {
+            set line "$head[expr {$value * 1000.0}]"
+        } elseif {[regexp {^(\*D_NET \S+ )(\S+)$} $line -> head value]} {
+            set line "$head[expr {$value / 1000.0}]"
+        }
+        lappend converted $line
+    }
+    set path [save pair_pf.spef.txt [join $converted \n]]
+    set lines [dict get [pair pair.v $path] lines]
+    set same [expr {$lines eq [dict get [pair] lines]}]
+    list $same [lsearch -inline $lines {C2 *}] [lsearch -inline $lines {R1 *}]
+} -result {1 {C2 mid VSS 4e-16} {R1 mid mid__1 30}}
 
 test ring_post-netlist-start {the start reaches every piece of each named net} -body {
     set bench [ring::bench [file join $cases pair.sp] pair]
