@@ -95,7 +95,9 @@ test icarus_ring-explore-race {a race between two gates is refused} -body {
 } -returnCodes error -result {in state q1=1 q2=0 y0=0 of the intended ring, nq1 fall (flip1) withdraws q2 rise (second)}
 
 test icarus_ring-explore-plus-stage {a C2PX1 used as a stage, which falls without waiting for its successor, is refused} -body {
-    explored [file join $cases plus_stage.v] [tokens]
+    set netlist [altered [file join $root blocks ring5.v] [file join $work plus_stage.v] \
+        {C2X1 stage2 (.A(y1), .B(free2), .Y(y2));} {C2PX1 stage2 (.A(y1), .P(free2), .Y(y2));}]
+    explored $netlist [tokens]
 } -returnCodes error -result {in state back=0 y0=0 y1=0 y2=1 y3=0 y4=0 of the intended ring, y2 fall (stage2) withdraws y3 rise (stage3)}
 
 test icarus_ring-explore-stops {a ring that stops by its intended functions is refused} -body {

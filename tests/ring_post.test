@@ -166,8 +166,8 @@ test ring_post-verilog-pair {instances, pins and ports are read, fill cells incl
 } -result {pair {a y VSS VDD} {a y VSS VDD mid} {FILLER_0_0 first second} {A mid Y y} {}}
 
 test ring_post-verilog-unknown-cell {a cell with no extracted netlist is refused} -body {
-    pair pair_unknown_cell.v
-} -returnCodes error -result "[file join $cases pair_unknown_cell.v]:15: cell NAND9X1 of second has no extracted netlist [file join $cases extracted NAND9X1.spice]"
+    pair [variant pair.v "INVX1 second" "NAND9X1 second"]
+} -returnCodes error -result "[file join $work pair.v]:15: cell NAND9X1 of second has no extracted netlist [file join $cases extracted NAND9X1.spice]"
 
 test ring_post-verilog-unparsed {a statement that is not read is refused with its line} -body {
     pair [variant pair.v " INVX1 second" " assign y = mid;\n INVX1 second"]

@@ -27,9 +27,11 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
                     # Liberty at tt, ss and ff in build/lib/, Verilog models in build/verilog/,
                     # the keeper-off study in build/study/, and the routed blocks in build/blocks/
                     # (handshake, and the rings ring5 and ring5_kit with their CDL in build/cdl/)
-    make check      # every cell and block built again, unit tests, cell variants (4-input among them)
+    make check      # every cell and block built again, unit tests (the Icarus ring test and the
+                    # second run of ring5 among them), cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
-                    # signoff run signoff/sicle.toml, then signoff/pending printed
+                    # signoff run signoff/sicle.toml with bench ring and the c2px1_swap fault,
+                    # then signoff/pending printed
 
 `make check` fails when signoff ends in FAIL or ERROR. `make views` copies the LEF, CDL, Liberty and Verilog just built into `lef/`, `cdl/`, `lib/` and `verilog/`, which signoff compares with the next build.
 
