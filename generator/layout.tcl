@@ -1,5 +1,8 @@
 set generator [file dirname [file normalize [info script]]]
-source [file join $generator place.tcl]
+if {[catch {source [file join $generator place.tcl]} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
+}
 
 proc um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
@@ -109,9 +112,13 @@ proc draw_cell {path build} {
         error "$name: Magic's rule check finds [lindex $errors 0 1] errors: [drc listall why]"
     }
 
-    file mkdir [file join $build gds] [file join $build lef] [file join $build ext]
-    gds write [file join $build gds $name.gds]
-    set lef [file join $build lef $name.lef]
+    # views are written aside and moved in only when all three are complete, GDS last
+    # because make judges the cell by it
+    set stage [file normalize [file join $build stage $name.[pid]]]
+    file delete -force $stage
+    file mkdir $stage
+    gds write [file join $stage $name.gds]
+    set lef [file join $stage $name.lef]
     lef write $lef -pinonly
     set handle [open $lef]
     set text [read $handle]
@@ -128,8 +135,18 @@ proc draw_cell {path build} {
     cd $work
     extract all
     ext2spice lvs
-    ext2spice -o [file join $here $build ext $name.spice]
+    ext2spice -o [file join $stage $name.spice]
     cd $here
+    foreach {file folder} [list $name.gds gds $name.lef lef $name.spice ext] {
+        if {![file isfile [file join $stage $file]] || [file size [file join $stage $file]] == 0} {
+            error "$name: Magic wrote no $file"
+        }
+    }
+    foreach {file folder} [list $name.spice ext $name.lef lef $name.gds gds] {
+        file mkdir [file join $build $folder]
+        file rename -force [file join $stage $file] [file join $build $folder $file]
+    }
+    file delete -force $stage
     puts "drew $name: [expr {$width / 1000.0}] um by [expr {$::template::height / 1000.0}] um"
     return $name
 }
@@ -152,10 +169,19 @@ proc write_site {build} {
     file rename -force $aside $target
 }
 
-::template::check_kit [expr {[info exists ::env(SICLE_KIT)] ? $::env(SICLE_KIT) : $::template::kit}]
-set build [expr {[info exists ::env(SICLE_BUILD)] ? $::env(SICLE_BUILD) : "build"}]
+# Magic exits 0 after an error in this script, so every error is caught here
+if {[catch {
+    ::template::check_kit [expr {[info exists ::env(SICLE_KIT)] ? $::env(SICLE_KIT) : $::template::kit}]
+    if {![info exists ::env(SICLE_CELLS)] || [string trim $::env(SICLE_CELLS)] eq ""} {
+        error "SICLE_CELLS names no cell description"
+    }
+    set build [expr {[info exists ::env(SICLE_BUILD)] ? $::env(SICLE_BUILD) : "build"}]
+    write_site $build
+} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
+}
 set status 0
-write_site $build
 foreach path $::env(SICLE_CELLS) {
     if {[catch {draw_cell $path $build} problem]} {
         puts stderr "layout: $problem"

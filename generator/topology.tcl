@@ -56,7 +56,12 @@ proc topology::parameters {name kind settings {where ""}} {
     }
     set params [dict get $defaults $kind]
     dict set params np_gap [expr {$::template::gap_min / 1000.0}]
+    set given {}
     foreach {key value} $settings {
+        if {$key in $given} {
+            error "$where: parameter '$key' is given twice"
+        }
+        lappend given $key
         if {![dict exists $params $key]} {
             error "$where: parameter '$key' does not apply to a $kind (takes [join [dict keys $params] {, }])"
         }

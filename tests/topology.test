@@ -238,6 +238,14 @@ test topology-parameter {} -body {
     refusal celement {width 2}
 } -match glob -result {*parameter 'width' does not apply to a celement*}
 
+test topology-parameter-twice {the last of two values would otherwise win} -body {
+    refusal celement {inputs 2 inputs 3}
+} -match glob -result {*parameter 'inputs' is given twice}
+
+test topology-parameter-once {} -body {
+    dict get [topology::parameters CTEST celement {inputs 3 drive 2}] params inputs
+} -result 3
+
 test topology-kind {} -body {
     refusal nand {}
 } -match glob -result {*unknown cell kind 'nand'*}
