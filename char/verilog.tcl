@@ -569,9 +569,10 @@ proc verilog::model_text {root cell libraries} {
 
 proc verilog::write_file {path text} {
     file mkdir [file dirname $path]
-    set handle [open $path w]
+    set handle [open $path.part w]
     puts -nonewline $handle $text
     close $handle
+    file rename -force $path.part $path
     return $path
 }
 

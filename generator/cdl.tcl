@@ -29,13 +29,18 @@ proc cdl::text {circuit source} {
     return "[join $lines \n]\n"
 }
 
+proc cdl::write_aside {target text} {
+    set handle [open $target.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $target.part $target
+}
+
 proc cdl::write {path outdir} {
     set circuit [topology::load $path]
     file mkdir $outdir
     set target [file join $outdir [dict get $circuit name].cdl]
-    set handle [open $target w]
-    puts -nonewline $handle [text $circuit $path]
-    close $handle
+    write_aside $target [text $circuit $path]
     return $target
 }
 
@@ -173,9 +178,7 @@ proc cdl::write_block {verilog outdir cells_dir {library ""}} {
     lassign [block_text $verilog $cells_dir $library] name text
     file mkdir $outdir
     set target [file join $outdir $name.cdl]
-    set handle [open $target w]
-    puts -nonewline $handle $text
-    close $handle
+    write_aside $target $text
     return $target
 }
 
