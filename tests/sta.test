@@ -17,15 +17,127 @@ proc sta_run {commands} {
     return $output
 }
 
-proc load_block {} {
+# the direction's constraints, when given, follow the parasitics
+proc load_block {{constraints {}}} {
     global root block
-    return [list "cd $root" \
+    set commands [list "cd $root" \
         "read_liberty build/lib/sicle_tt_1p20V_25C.lib" \
         "read_verilog [file join $block handshake.v]" \
         "link_design handshake" \
         "read_spef [file join $block handshake.spef]" \
         "set_input_transition 0.1 \[all_inputs\]" \
         "set_load 0.01 \[all_outputs\]"]
+    if {$constraints ne ""} {
+        lappend commands "read_sdc $constraints"
+    }
+    return $commands
+}
+
+# pins, edges and arrival of the one path that report_checks prints
+proc timed_path {output} {
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    if {[llength $complaints] > 0} {
+        error "sta: [join $complaints { / }]"
+    }
+    if {[string match "*No paths found*" $output]} {
+        error "no path: [string trim $output]"
+    }
+    set pins {}
+    set edges {}
+    set arrival ""
+    set inside 0
+    foreach line [split $output \n] {
+        if {[regexp {^-+$} $line]} {
+            if {$inside || $arrival ne ""} break
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^\s+([0-9.]+)\s+data arrival time$} $line -> arrival]} continue
+        if {$arrival ne ""} {
+            if {[string trim $line] ne ""} {error "line after the arrival: '$line'"}
+            continue
+        }
+        if {[regexp {^\s+[0-9.]+\s+[0-9.]+ [\^v] input external delay$} $line]} continue
+        if {![regexp {^\s+[0-9.]+\s+[0-9.]+ ([\^v]) (\S+) \((\S+)\)$} $line -> edge pin -]} {
+            error "unparsed path line '$line'"
+        }
+        lappend pins $pin
+        lappend edges $edge
+    }
+    if {$arrival eq "" || [llength $pins] < 2} {
+        error "no arrival in '[string trim $output]'"
+    }
+    return [dict create pins $pins edges $edges arrival $arrival]
+}
+
+proc report_path {from to {constraints {}}} {
+    set command "report_checks -unconstrained -from \[get_ports $from\] -to \[get_ports $to\] -fields input_pins -digits 4"
+    return [timed_path [sta_run [concat [load_block $constraints] [list $command]]]]
+}
+
+proc stages {path} {
+    return [lsearch -all -inline -regexp [dict get $path pins] {/Y$}]
+}
+
+# a delay from the 2 by 2 corner of the table that report_dcalc prints, interpolated here
+proc table_delay {report} {
+    set lines [split $report \n]
+    set start [lsearch -regexp $lines {^-+ \S+ = [0-9.]+$}]
+    if {$start < 0} {error "no table in '$report'"}
+    set rows {}
+    set values {}
+    foreach line [lrange $lines $start [expr {$start + 5}]] {
+        if {[regexp {^-+ \S+ = ([0-9.]+)$} $line -> x]} continue
+        if {[regexp {^\|\s+\S+ = ([0-9.]+)$} $line -> y]} continue
+        if {[regexp {^\|\s+([0-9.]+)\s+([0-9.]+)$} $line -> column1 column2]} continue
+        if {[regexp {^v\s+-+$} $line]} continue
+        if {[regexp {^([0-9.]+) \|\s+([0-9.]+)\s+([0-9.]+)$} $line -> row first second]} {
+            lappend rows $row
+            lappend values $first $second
+            continue
+        }
+        error "unparsed table line '$line'"
+    }
+    if {![regexp {PVT scale factor = ([0-9.]+)} $report -> scale]} {error "no scale factor in '$report'"}
+    if {[llength $rows] != 2 || ![info exists y] || ![info exists column1]} {error "no 2 by 2 table in '$report'"}
+
+    lassign $rows row1 row2
+    lassign $values v11 v12 v21 v22
+    set t [expr {($x - $row1) / ($row2 - $row1)}]
+    set u [expr {($y - $column1) / ($column2 - $column1)}]
+    return [expr {$scale * ((1 - $t) * (1 - $u) * $v11 + (1 - $t) * $u * $v12 + $t * (1 - $u) * $v21 + $t * $u * $v22)}]
+}
+
+# the path's cell delays summed, each read against the Liberty table at its own slew and load
+proc derived_arrival {path {constraints {}}} {
+    set arcs {}
+    set commands [load_block $constraints]
+    foreach from [lrange [dict get $path pins] 0 end-1] to [lrange [dict get $path pins] 1 end] \
+        from_edge [lrange [dict get $path edges] 0 end-1] to_edge [lrange [dict get $path edges] 1 end] {
+        if {[file dirname $from] ne [file dirname $to] || [file dirname $from] eq "."} continue
+        lappend arcs "[file tail $from] $from_edge -> [file tail $to] $to_edge"
+        lappend commands "puts \"arc [llength $arcs]\"" "report_dcalc -from $from -to $to -digits 4"
+    }
+    set output [sta_run $commands]
+
+    set sum 0
+    set number 0
+    foreach arc $arcs {
+        incr number
+        set begin [string first "arc $number\n" $output]
+        set end [string first "arc [expr {$number + 1}]\n" $output]
+        set report [string range $output $begin [expr {$end < 0 ? "end" : $end - 1}]]
+        set at [string first "\n$arc\n" $report]
+        if {$begin < 0 || $at < 0} {error "report_dcalc gives no '$arc'"}
+        set sum [expr {$sum + [table_delay [string range $report $at end]]}]
+    }
+    return $sum
+}
+
+# the arrival may exceed the cells' sum by its wire delays, each well under 1 ps
+proc agrees {arrival derived} {
+    return [expr {abs($arrival - $derived) <= 0.02 * $derived}]
 }
 
 # the supplies and the spare cells' open outputs are the only drivers without parasitics
@@ -39,17 +151,84 @@ test sta-clean {the Liberty, routed Verilog and SPEF load with no warning and an
     list $complaints [lsort $unannotated]
 } -result {{} {VDD VSS spare_c2/Y spare_c2p/Y spare_inv/Y}}
 
-test sta-longest-path {the longest path runs from rack through every stage to lack} -body {
-    set output [sta_run [concat [load_block] {{report_checks -unconstrained -from [get_ports rack] -to [get_ports lack]}}]]
-    set stages [regexp -all -inline {stage[0-9]/Y} $output]
-    regexp {([0-9.]+)\s+data arrival time} $output -> arrival
-    list $stages [expr {$arrival > 0.3 && $arrival < 1.5}]
-} -result {{stage3/Y stage2/Y stage1/Y stage0/Y} 1}
+test sta-longest-path {with no constraints the path from rack runs through every stage to lack} -body {
+    set path [report_path rack lack]
+    list [stages $path] [agrees [dict get $path arrival] [derived_arrival $path]]
+} -result {{empty4/Y stage3/Y empty3/Y stage2/Y empty2/Y stage1/Y empty1/Y stage0/Y} 1}
+
+test sta-forward {lreq to rreq through the A input of every stage} -body {
+    set path [report_path lreq rreq blocks/handshake_forward.sdc]
+    list [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_forward.sdc]]
+} -result {{lreq stage0/A stage0/Y stage1/A stage1/Y stage2/A stage2/Y stage3/A stage3/Y rreq} 1}
+
+test sta-backward {rack to lack through every inverter and the B input of every stage} -body {
+    set path [report_path rack lack blocks/handshake_backward.sdc]
+    list [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_backward.sdc]]
+} -result [list {rack empty4/A empty4/Y stage3/B stage3/Y empty3/A empty3/Y stage2/B stage2/Y empty2/A empty2/Y\
+    stage1/B stage1/Y empty1/A empty1/Y stage0/B stage0/Y lack} 1]
+
+test sta-forward-unbroken {without the forward constraints lreq to rreq has no path} -body {
+    report_path lreq rreq
+} -returnCodes error -result {no path: No paths found.}
+
+# OpenSTA breaks the loops at the A inputs of stages 1 to 3 before it reads any constraint
+test sta-forward-disable-only {cutting the B arcs by set_disable_timing leaves lreq to rreq without a path} -setup {
+    set constraints [file join [temporaryDirectory] handshake_disable.sdc]
+    set handle [open $constraints w]
+    puts $handle "set_disable_timing -from B -to Y \[get_cells {stage0 stage1 stage2}\]"
+    close $handle
+} -body {
+    report_path lreq rreq $constraints
+} -cleanup {
+    file delete $constraints
+} -returnCodes error -result {no path: No paths found.}
+
+test sta-backward-one-way {the backward constraints leave lreq to rreq without a path} -body {
+    report_path lreq rreq blocks/handshake_backward.sdc
+} -returnCodes error -result {no path: No paths found.}
+
+test sta-forward-one-way {the forward constraints leave rack to lack without a path} -body {
+    report_path rack lack blocks/handshake_forward.sdc
+} -returnCodes error -result {no path: No paths found.}
+
+test sta-agrees {an arrival twice or half the derived figure, or 3 % off, fails} -body {
+    list [agrees 0.5 0.5] [agrees 0.509 0.5] [agrees 1.0 0.5] [agrees 0.5 1.0] [agrees 0.515 0.5] [agrees 0.485 0.5]
+} -result {1 1 0 0 0 0}
+
+test sta-table-delay {a delay interpolated inside and outside the table's corner} -body {
+    set corner "|        0.0010     0.0234\nv      --------------------\n0.0186 | 0.0600     0.1200\n0.0966 | 0.1000     0.1600"
+    set inside "------- input_net_transition = 0.0576\n|       total_output_net_capacitance = 0.0122\n$corner\nPVT scale factor = 1.0000"
+    set outside "------- input_net_transition = 0.0100\n|       total_output_net_capacitance = 0.0010\n$corner\nPVT scale factor = 2.0000"
+    list [format %.4f [table_delay $inside]] [format %.4f [table_delay $outside]]
+} -result {0.1100 0.1112}
+
+test sta-table-garbled {a table line that cannot be read} -body {
+    table_delay "------- input_net_transition = 0.05\n|       total_output_net_capacitance = 0.01\n|  0.001  0.0234\nv ----\n0.0186 | 0.06 n/a\n0.0966 | 0.1 0.16\nPVT scale factor = 1.0000"
+} -returnCodes error -result {unparsed table line '0.0186 | 0.06 n/a'}
+
+test sta-path-garbled {a path line that cannot be read} -body {
+    timed_path "----\n   0.0000    0.0000 v lreq (in)\n   0.1493    stage0/Y\n----"
+} -returnCodes error -result {unparsed path line '   0.1493    stage0/Y'}
 
 test sta-missing-spef {a missing parasitics file is an error} -body {
     set commands [load_block]
     lset commands 4 "read_spef [file join $block none.spef]"
     sta_run $commands
 } -returnCodes error -match glob -result {sta failed:*none.spef*}
+
+test sta-sdc-warning {a constraint that names no net} -setup {
+    set constraints [file join [temporaryDirectory] handshake_typo.sdc]
+    set handle [open $constraints w]
+    puts $handle "disconnect_pin {free\[7\]} stage0/B"
+    close $handle
+} -body {
+    report_path lreq rreq $constraints
+} -cleanup {
+    file delete $constraints
+} -returnCodes error -match glob -result {sta: Warning 143: *net 'free\[7\]' not found.}
+
+test sta-missing-sdc {a missing constraints file is an error} -body {
+    report_path lreq rreq blocks/none.sdc
+} -returnCodes error -match glob -result {sta failed:*none.sdc*}
 
 cleanupTests
