@@ -11,7 +11,11 @@ Each block has a settings file ``blocks/BLOCK.tcl``, a list of keys and values. 
     BLOCK=blocks/handshake.tcl OUT=build/blocks/handshake openroad -exit -no_init flow/pnr.tcl
     $PYTHON_EXE flow/merge.py --def build/blocks/handshake/handshake.def \
         --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --lef build/lef/SicleSite.lef \
-        --lef build/lef/C2X1.lef ... --gds build/gds/C2X1.gds ... --out build/blocks/handshake/handshake.gds
+        --lef build/lef/INVX1.lef --lef build/lef/C2X1.lef --lef build/lef/C2PX1.lef \
+        --lef build/lef/TIE.lef --lef build/lef/TAP.lef --lef build/lef/FILL1.lef \
+        --gds build/gds/INVX1.gds --gds build/gds/C2X1.gds --gds build/gds/C2PX1.gds \
+        --gds build/gds/TIE.gds --gds build/gds/TAP.gds --gds build/gds/FILL1.gds \
+        --out build/blocks/handshake/handshake.gds
 
 =================  ==================  ==========================================================
 Key                Default             Meaning
@@ -56,6 +60,8 @@ Taps
 
 Every SICLE cell carries a substrate tie strip under VSS and a well tie strip under VDD along its whole width. TAP cells are placed as well, so that a block meets the kit's latch-up rules (LU.a and LU.b of the SG13G2 layout rules, 20 um from any diffusion to a tie of its well) from taps alone. ``flow/pnr.tcl`` places a TAP at the start of every row and then every 39.84 um (the largest whole number of sites within twice the tap distance), and one more at the row's end when the last stretch is longer than 20 um. OpenROAD's ``tapcell`` command was not used, because on the handshake block's 15.36 um rows it left whole rows without a tap (with ``-distance`` 10) or placed none at all (with 20).
 
+The taps of a routed block are judged by the routed check of ``signoff run signoff/sicle.toml``, whose kit DRC runs LU.a and LU.b on the merged GDS, and by ``tests/flow.test`` (test flow-taps), which holds every row point within 20 um of a TAP. In a run of ``signoff run signoff/sicle.toml --only routed`` at commit a33c705, neither rule found a violation on the handshake block. signoff's ``--early`` option checks the constraints and taps of a block-kind configuration before routing (``signoff help early``). SICLE's configuration is of the cells kind and has no SDC, so signoff refuses ``--early`` on it by design.
+
 Supply grid
 -----------
 
@@ -94,12 +100,74 @@ VDD    inout      supply, Metal4 straps
 VSS    inout      ground, Metal4 straps
 =====  =========  =================================================
 
+Timing a self-timed block
+-------------------------
+
+A self-timed block has no clock, and each handshake between neighbouring stages is a combinational loop to OpenSTA. OpenSTA breaks every loop at an arc of its own choice when it levels the timing graph, and it makes that choice without regard to ``set_disable_timing``. In the handshake block it breaks the A to Y arcs of stages 1 to 3, so the acknowledge path from rack to lack is timed and lreq to rreq gives "No paths found". Each direction is therefore timed with a constraints file of its own beside the block, which cuts every loop at arcs that the other direction needs.
+
+=============================  ============  ===============================================================
+File                           Timed path    Cut
+=============================  ============  ===============================================================
+blocks/handshake_forward.sdc   lreq to rreq  B inputs of stages 0 to 2, disconnected from free[0] to free[2]
+blocks/handshake_backward.sdc  rack to lack  A to Y arcs of stages 1 to 3, disabled
+=============================  ============  ===============================================================
+
+Disabling the B to Y arcs would leave OpenSTA's own breaks in place and give "No paths found" again (``tests/sta.test``, test sta-forward-disable-only), so the forward file disconnects those inputs with ``disconnect_pin``. The free nets are off the forward path, so no load on that path changes. The nets into the A inputs are loads of the backward path, so the backward file disables the arcs rather than disconnecting the pins. It cuts the arcs that OpenSTA picks by itself in this block, and states them so that the timed path does not rest on the order in which OpenSTA visits the graph. The file is read after the parasitics, because a pin disconnected before ``read_spef`` no longer matches the SPEF::
+
+    read_liberty build/lib/sicle_tt_1p20V_25C.lib
+    read_verilog build/blocks/handshake/handshake.v
+    link_design handshake
+    read_spef build/blocks/handshake/handshake.spef
+    set_input_transition 0.1 [all_inputs]
+    set_load 0.01 [all_outputs]
+    read_sdc blocks/handshake_forward.sdc
+    report_checks -unconstrained -from [get_ports lreq] -to [get_ports rreq] -fields input_pins
+
+The same script with ``blocks/handshake_backward.sdc`` and ``-from [get_ports rack] -to [get_ports lack]`` times the backward direction. In a pipeline of a user's own, the forward cut is made at the inputs fed by a successor's inverted output, and the backward cut at the inputs fed by a predecessor.
+
+The figures below are at the typical corner, in the work tree at commit a33c705 after ``make all``. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
+
+=========  ==========================================================================  ========  ==================
+Direction  Path                                                                        Arrival   Sum of cell delays
+=========  ==========================================================================  ========  ==================
+forward    lreq, A to Y of stages 0 to 3, rreq                                         0.501 ns  0.499 ns
+backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, lack  0.591 ns  0.588 ns
+=========  ==========================================================================  ========  ==================
+
+``tests/sta.test`` times both directions, checks the pins that each path passes through and holds each arrival within 2 % of its sum of cell delays. A direction that gives "No paths found" fails.
+
+Simulating a block
+------------------
+
+A block is simulated at gate level in Icarus Verilog from its routed Verilog and the cells' models in ``build/verilog``. The testbench comes first, because the routed netlist has no timescale of its own::
+
+    iverilog -g2005 -gspecify -o bench.vvp bench.v build/blocks/handshake/handshake.v build/verilog/*.v
+    vvp -n bench.vvp
+
+The C-elements have no reset, so every stage stays at x until nets are forced. Each model holds its state in a UDP, apart from its output net, and a force on the output net alone does not set that state, so the x comes back at the release. A block is therefore started in two steps. Every net into a C-element is first forced to the level at which that C-element is to start, so that each one sets or resets. The forced nets are then forced to their own levels in the start state, so that every driver equals its net when the nets are released. For the handshake block with every stage empty and lreq and rack low, with ``dut`` the block's instance in the testbench::
+
+    initial begin
+        force dut.lack = 1'b0;
+        force dut.c1 = 1'b0;
+        force dut.c2 = 1'b0;
+        force dut.free = 4'b0000;
+        #5 force dut.free = 4'b1111;
+        #5 release dut.lack;
+        release dut.c1;
+        release dut.c2;
+        release dut.free;
+    end
+
+Each step lasts about ten times the largest delay in the models' specify blocks (0.51 ns). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only their outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+
 The rings
 ---------
 
 ``blocks/ring5.v`` is a five-stage Muller ring for the cycle-rate study. Stage k is a C2X1 whose inputs are the output of stage k - 1 and the output of stage k + 1 inverted by an INVX1. The output of stage 4 reaches stage 0 through a C2PX1 whose P input is held high by a TIE, so the C2PX1 passes it on. With P and A exchanged, that cell would latch high at the first rise of y4 and stop the ring. The ring has no reset, and its benches start it from y = 11000 (stage 0 first), with the inverters and the C2PX1 consistent with that state. Only y0 is a port. ``blocks/ring5_kit.v`` is the same ring with every C-element built from sg13g2_stdcell gates as Y = NAND(NAND(A, B), O21AI(A, B, Y)), the C2PX1 as Y = NAND(NAND(A, P), NAND(A, Y)), sg13g2_inv_1 inverters and a sg13g2_tiehi. Its ring nets have the same names as ring5's.
 
 Both rings are signed off as blocks of their own (``[[cell]]`` entries with ``row = false`` in ``signoff/sicle.toml``). Each has its merged GDS as layout, a CDL written by ``generator/cdl.tcl`` from its Verilog as schematic, and the LEF abstract that the flow writes (``write_abstract_lef``). signoff's drc, lvs, pex and lef checks run on them, and bench ring stands in for logic and arcs.
+
+A copy of ``signoff/sicle.toml``, for example to sign off a user's block as the rings are, must change the ``name`` key, or leave it out so that the file's name is taken. Every run writes to ``build/signoff/NAME`` and empties it first, so a copy that keeps ``name = "sicle"`` writes over the library's own results.
 
 Block figures
 -------------
