@@ -380,6 +380,9 @@ proc arcs::write {cell corner_name args} {
     foreach key [dict keys $options] {
         if {$key ni {-netlist -table -out -run -dynamic}} {error "unknown option $key"}
     }
+    if {[dict get $options -dynamic] ni {0 1}} {
+        error "-dynamic must be 0 or 1, got '[dict get $options -dynamic]'"
+    }
     set corner [ngspice::corner $corner_name]
     dict set corner name $corner_name
     check_index $slews slew

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char arcs.tcl]
+source [file join $root char verilog.tcl]
 
 set cases [file join $root tests cases char]
 set work [file normalize [file join /tmp sicle-arcs-[pid]]]
@@ -279,7 +280,10 @@ test arcs-where-past {a point past the table and a message without a point are l
     list [arcs::where "point 49"] [arcs::where "ngspice failed"]
 } -result {{point 49} {ngspice failed}}
 
-# bad input to arcs::write
+# bad input to arcs::write, each aimed at an output path that already holds a good arcs file
+set good_arcs [text [file join $cases tt INVX1.arcs]]
+put [file join $work bad INVX1.arcs] $good_arcs
+
 test arcs-write-unknown-corner {} -body {
     arcs::write INVX1 nocorner -out [file join $work bad INVX1.arcs] -run [file join $work bad run]
 } -returnCodes error -result {unknown corner 'nocorner' (signoff/sicle.limits.toml has tt, ss, ff)}
@@ -294,9 +298,28 @@ test arcs-write-other-table {a table of another cell is refused} -body {
         -out [file join $work bad INVX1.arcs] -run [file join $work bad run]
 } -returnCodes error -match glob -result {*/C2X1.table is the table of C2X1, not INVX1}
 
-test arcs-write-bad-nothing-left {the refused writes leave no arcs file} -body {
-    file exists [file join $work bad INVX1.arcs]
-} -result 0
+test arcs-write-dynamic-word {a -dynamic other than 0 or 1 is refused before anything runs} -body {
+    set messages {}
+    foreach value {abc yes 2 {} 01} {
+        catch {arcs::write INVX1 tt -dynamic $value -out [file join $work bad INVX1.arcs] \
+            -run [file join $work bad run]} message
+        lappend messages $message
+    }
+    list $messages [file exists [file join $work bad run]]
+} -result {{{-dynamic must be 0 or 1, got 'abc'} {-dynamic must be 0 or 1, got 'yes'} {-dynamic must be 0 or 1, got '2'} {-dynamic must be 0 or 1, got ''} {-dynamic must be 0 or 1, got '01'}} 0}
+
+test arcs-write-dynamic-script {the script refuses -dynamic abc and exits nonzero} -body {
+    list [catch {exec tclsh [file join $root char arcs.tcl] INVX1 tt -dynamic abc \
+        -out [file join $work bad INVX1.arcs] -run [file join $work bad run]} output] $output
+} -result {1 {arcs: INVX1 tt: -dynamic must be 0 or 1, got 'abc'}}
+
+# shown by a fault: arcs::write with "file delete -force [dict get $options -out]" after its option checks
+# passed the old check of a path that never held a file, and fails this one
+test arcs-write-bad-good-kept {the refused writes leave the good arcs file in place, unchanged} -body {
+    set path [file join $work bad INVX1.arcs]
+    list [file exists $path] [expr {[file exists $path] && [text $path] eq $good_arcs}] \
+        [glob -nocomplain -tails -directory [file join $work bad] *.part]
+} -result {1 1 {}}
 
 test arcs-models-default-root {without PDK_ROOT the models come from the root that ngspice::run takes} -setup {
     set saved_root [expr {[info exists env(PDK_ROOT)] ? [list $env(PDK_ROOT)] : {}}]
@@ -309,7 +332,9 @@ test arcs-models-default-root {without PDK_ROOT the models come from the root th
 
 # runs of ngspice. The stall device has no solution after 15 ns, and only point 48 runs that long
 # (to 15.68 ns), so the fall arc stops there.
-test arcs-write-stall {a transient that stops at one point names the arc, the point, its slew and load} -body {
+test arcs-write-stall {a transient that stops at one point names the arc, the point, its slew and load} -setup {
+    put [file join $work stall INVX1.arcs] $good_arcs
+} -body {
     set source [file join $root build extracted INVX1.spice]
     set netlist [text $source]
     set stall "bstall 0 nstall i = time > 15n ? (v(nstall) < 0.5 ? 1 : -1) : 0\nrstall nstall 0 1\n"
@@ -320,22 +345,32 @@ test arcs-write-stall {a transient that stops at one point names the arc, the po
         -out [file join $work stall INVX1.arcs] -run [file join $work stall run]
 } -returnCodes error -match glob -result {INVX1 A to Y fall from inputs 0 at tt: ngspice at point 48: doAnalyses: TRAN:  Timestep too small;* (slew 2.5074 ns, load 0.3 pF)}
 
-test arcs-write-stall-nothing-left {the stalled run leaves no arcs file} -body {
-    file exists [file join $work stall INVX1.arcs]
-} -result 0
+# shown by the same fault as arcs-write-bad-good-kept, which deleted the good file before the stall
+test arcs-write-stall-good-kept {the stalled run leaves the good arcs file that was there, unchanged} -body {
+    set path [file join $work stall INVX1.arcs]
+    list [file exists $path] [expr {[file exists $path] && [text $path] eq $good_arcs}] \
+        [glob -nocomplain -tails -directory [file join $work stall] *.part]
+} -result {1 1 {}}
 
-test arcs-write-INVX1-tt {INVX1 at tt reads back with a plausible middle delay and two leakage records} -body {
+# The middle delays come from the committed lib/sicle_tt_1p20V_25C.lib, read with the Verilog writer's
+# Liberty reader: rise 0.3199 ns and fall 0.2889 ns, 10 % apart, so 2 % tells a swapped edge or a
+# factor of 2. Shown by two faults that passed the old range of 0.01 to 1 ns and fail this: the deck's
+# load at 2e-12 instead of 1e-12 per pF (1.45 and 1.52 times), and the arc line of arcs::write naming
+# the other edge (0.90 and 1.11 times).
+test arcs-write-INVX1-tt {INVX1 at tt gives the committed Liberty's middle delay of each edge within 2 %} -body {
     set out [arcs::write INVX1 tt -out [file join $work real INVX1.arcs] -run [file join $work real run]]
     set arcs [charfiles::read_arcs $out]
-    set delay ""
+    set committed [file join $root lib sicle_tt_1p20V_25C.lib]
+    set expected [dict get [verilog::lib_delays $committed [verilog::read_liberty $committed] INVX1 Y] A]
+    set middle [expr {$arcs::middle * 7 + $arcs::middle}]
+    set found {}
     foreach arc [dict get $arcs arcs] {
-        if {[dict get $arc edge] eq "rise"} {
-            set delay [lindex [dict get $arc delay] [expr {$arcs::middle * 7 + $arcs::middle}]]
-        }
+        set edge [dict get $arc edge]
+        set ratio [expr {[lindex [dict get $arc delay] $middle] / [dict get $expected $edge]}]
+        dict set found $edge [expr {abs($ratio - 1) < 0.02 ? "within" : "off by a ratio of [format %.3f $ratio]"}]
     }
-    list [lindex [split [text $out] \n] 0] [llength [dict get $arcs arcs]] [expr {$delay > 0.01 && $delay < 1}] \
-        [llength [dict get $arcs leakage]]
-} -result {{# generated by char/arcs.tcl from build/extracted/INVX1.spice at tt} 2 1 2}
+    list [lindex [split [text $out] \n] 0] [lsort -stride 2 $found] [llength [dict get $arcs leakage]]
+} -result {{# generated by char/arcs.tcl from build/extracted/INVX1.spice at tt} {fall within rise within} 2}
 
 if {[llength $saved_pdk] > 0} {
     set env(PDK) [lindex $saved_pdk 0]
