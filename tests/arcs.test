@@ -298,6 +298,7 @@ test arcs-write-other-table {a table of another cell is refused} -body {
         -out [file join $work bad INVX1.arcs] -run [file join $work bad run]
 } -returnCodes error -match glob -result {*/C2X1.table is the table of C2X1, not INVX1}
 
+# before the check, -dynamic abc ran the whole characterisation and wrote over the good file
 test arcs-write-dynamic-word {a -dynamic other than 0 or 1 is refused before anything runs} -body {
     set messages {}
     foreach value {abc yes 2 {} 01} {
