@@ -14,7 +14,7 @@ TECH_LEF := $(KIT)/lef/sg13g2_tech.lef
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := $(CURDIR)/build
 
-CELLS := INVX1 C2X1 C2PX1 TIE TAP FILL1
+CELLS := $(or $(shell tclsh char/liberty.tcl -cells),$(error the cells of signoff/sicle.toml [library] could not be read))
 GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl
 
 BLOCKS := handshake ring5
@@ -85,7 +85,7 @@ build/char/$(1)/%.arcs: build/extracted/%.spice build/char/%.table char/arcs.tcl
 	tclsh char/arcs.tcl $$* $(1)
 
 build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl $$(CHAR)
-	tclsh char/liberty.tcl $(1) $$(CELLS)
+	tclsh char/liberty.tcl $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner),$(filter sicle_$(corner)_%,$(LIBRARY_NAMES)))))
 

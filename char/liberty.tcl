@@ -654,18 +654,53 @@ proc liberty::library {root corner_name cells} {
     return [dict create name $name text "[join $lines \n]\n"]
 }
 
-proc liberty::write {root corner_name cells} {
-    set library [library $root $corner_name $cells]
+# the library's cells: the one list in signoff/sicle.toml's [library] table
+proc liberty::cells {root} {
+    set path [file join $root signoff sicle.toml]
+    set library [limits::table $path library]
+    if {![dict exists $library cells]} {
+        error "$path: \[library\] has no cells"
+    }
+    set cells [limits::strings $path "cells of \[library\]" [dict get $library cells]]
+    if {[llength $cells] == 0} {
+        error "$path: cells of \[library\] is empty"
+    }
+    set seen {}
+    foreach cell $cells {
+        if {![regexp {^[A-Z][A-Z0-9_]*$} $cell]} {
+            error "$path: cells of \[library\] names '$cell', not a cell name"
+        }
+        if {$cell in $seen} {
+            error "$path: cells of \[library\] names $cell twice"
+        }
+        lappend seen $cell
+    }
+    return $cells
+}
+
+# the whole library, written aside and put in place only when complete, so that a run that
+# fails leaves the last good file as it was
+proc liberty::write {root corner_name} {
+    set library [library $root $corner_name [cells $root]]
     set folder [file join $root build lib]
     file mkdir $folder
     set path [file join $folder [dict get $library name].lib]
-    set handle [open $path w]
-    fconfigure $handle -translation lf -encoding utf-8
-    puts -nonewline $handle [dict get $library text]
-    close $handle
+    set part $path.part
+    if {[catch {
+        set handle [open $part w]
+        fconfigure $handle -translation lf -encoding utf-8
+        puts -nonewline $handle [dict get $library text]
+        close $handle
+    } problem]} {
+        catch {close $handle}
+        file delete -force $part
+        error "$part: $problem"
+    }
+    file rename -force $part $path
     return $path
 }
 
+# cells may be named only as the whole list of signoff/sicle.toml, in its order; -cells prints that list
 proc liberty::main {arguments} {
     variable root
     set folder $root
@@ -673,12 +708,29 @@ proc liberty::main {arguments} {
         set folder [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
-    if {$folder eq "" || [llength $arguments] < 2} {
-        puts stderr "usage: tclsh char/liberty.tcl \[-root DIR\] CORNER CELL ..."
+    if {$folder eq "" || [llength $arguments] < 1} {
+        puts stderr "usage: tclsh char/liberty.tcl \[-root DIR\] CORNER \[CELL ...\]\n       tclsh char/liberty.tcl \[-root DIR\] -cells"
         return 2
     }
-    set cells [lassign $arguments corner_name]
-    if {[catch {write [file normalize $folder] $corner_name $cells} result]} {
+    set named [lassign $arguments corner_name]
+    set folder [file normalize $folder]
+
+    # the list alone, for the Makefile's CELLS
+    if {$corner_name eq "-cells" && [llength $named] == 0} {
+        if {[catch {cells $folder} result]} {
+            puts stderr "liberty: $result"
+            return 1
+        }
+        puts [join $result { }]
+        return 0
+    }
+    if {[catch {
+        if {[llength $named] > 0 && $named ne [cells $folder]} {
+            error "cells '[join $named { }]' are not the library's '[join [cells $folder] { }]'\
+                from signoff/sicle.toml \[library\]; name all of them in that order, or none"
+        }
+        write $folder $corner_name
+    } result]} {
         puts stderr "liberty: $result"
         return 1
     }

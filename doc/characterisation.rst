@@ -111,6 +111,8 @@ Timing and power
 
 An input that moves an output one way only, as C2PX1's P raises Y but never lowers it, has that edge's tables alone. char/liberty.tcl refuses an edge that no move of the function table gives.
 
+``tclsh char/liberty.tcl CORNER`` writes the Liberty file of the cells that ``signoff/sicle.toml`` lists once under ``[library] cells``, and the Makefile's ``CELLS`` comes from the same list (``tclsh char/liberty.tcl -cells``). Cells named on its command line must be that whole list in its order, or it refuses them. The file is written aside and renamed over the last one only when complete.
+
 The conventions are the kit's. Delays run from 50 % of the input to 50 % of the output, and transitions from 20 % to 80 %. The input is a straight ramp, whose full length is the table's slew divided by 0.6. An arc is an input that moves alone from a state that the table keeps and changes an output. Its side states are all such states, and at each table point the arc takes the delay, transition and energy of the side state with the greatest delay. The cell is brought into a side state by single input moves, 2 ns apart, from an input vector that sets the outputs. The transient runs with ``method=gear``, ``reltol=1e-3``, ``chgtol=1e-16`` and ``trtol=0.15``. Before the last option was set, C2X1's transitions at fast input ramps read up to 6 % longer than signoff's own run at the same point. The output must end within 5 % of VDD from its new rail, and a point that does not is an error that names the arc, the slew and the load.
 
 ====================  ====================================================================================================

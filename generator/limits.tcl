@@ -2,6 +2,40 @@ namespace eval limits {}
 
 # the [[KIND]] tables of a TOML file, each as a dict of its plain key = value lines
 proc limits::tables {path kind} {
+    return [sections $path "\[\[$kind\]\]"]
+}
+
+# the one top-level [NAME] table of a TOML file, as a dict of its plain key = value lines
+proc limits::table {path name} {
+    set found [sections $path "\[$name\]"]
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] \[$name\] tables, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# a one-line TOML array of plain strings, such as ["INVX1", "C2X1"], as a list
+proc limits::strings {path what value} {
+    if {![regexp {^\[(.*)\]$} $value -> inner]} {
+        error "$path: $what is '$value', not an array of strings"
+    }
+    set items {}
+    set fields [split $inner ,]
+    # TOML allows one comma after the last item
+    if {[llength $fields] > 0 && [string trim [lindex $fields end]] eq ""} {
+        set fields [lrange $fields 0 end-1]
+    }
+    foreach field $fields {
+        if {![regexp {^\s*"([^"\\]*)"\s*$} $field -> item]} {
+            error "$path: $what holds '[string trim $field]', not a plain string"
+        }
+        lappend items $item
+    }
+    return $items
+}
+
+# the tables under every header line equal to HEADER, each as a dict of its plain key = value lines
+proc limits::sections {path header} {
     if {![file readable $path]} {
         error "$path: not found"
     }
@@ -17,7 +51,7 @@ proc limits::tables {path kind} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq "\[\[$kind\]\]"}]
+            set inside [expr {$line eq $header}]
             if {$inside} {lappend tables {}}
             continue
         }
