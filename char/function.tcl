@@ -22,11 +22,13 @@ proc function::pins {circuit direction} {
     return $pins
 }
 
+# 0 below 10 % of the supply, 1 above 90 % and Z from one to the other, both included; the limits
+# are rounded to the microvolt, as 0.1 * 1.08 is a hair above 0.108 and read 0.108 V as 0
 proc function::level {volts vdd} {
     variable low
     variable high
-    if {$volts < $low * $vdd} {return 0}
-    if {$volts > $high * $vdd} {return 1}
+    if {$volts < round($low * $vdd * 1e6) / 1e6} {return 0}
+    if {$volts > round($high * $vdd * 1e6) / 1e6} {return 1}
     return Z
 }
 

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char function.tcl]
+source [file join $root char liberty.tcl]
 
 set cases [file join $root tests cases char]
 set work [file normalize [file join /tmp sicle-function-[pid]]]
@@ -35,12 +36,9 @@ proc altered {cell from to} {
     return [put [file join $::work altered $cell.table] $data]
 }
 
+# the library's one list of cells, in signoff/sicle.toml, as char/liberty.tcl reads it
 proc library_cells {} {
-    set path [file join $::root Makefile]
-    if {![regexp -line {^CELLS\s*:=\s*(.*)$} [text $path] -> cells] || [llength $cells] == 0} {
-        error "$path has no CELLS line"
-    }
-    return $cells
+    return [liberty::cells $::root]
 }
 
 # next rows of a measured table that differ from the function its topology intends
@@ -159,7 +157,32 @@ test function-level-high {just above 90 % is 1, just below is Z} -body {
     list [function::level 1.0801 1.2] [function::level 1.0799 1.2]
 } -result {1 Z}
 
-# bad input to function::write
+# Exactly at the limits, in the form ngspice prints, at each corner's supply: 10 % and 90 % are Z, a tenth
+# of a millivolt outside them 0 and 1. Shown by a fault: level with <= for its low limit read the 10 % point
+# as 0 and passed the two tests above. Before the limits were rounded to the microvolt, 0.108 V at ss read 0.
+foreach {corner vdd low high} {tt 1.2 1.200000e-01 1.080000e+00 ss 1.08 1.080000e-01 9.720000e-01 ff 1.32 1.320000e-01 1.188000e+00} {
+    test function-level-limits-$corner "10 % and 90 % of $vdd V read Z, and just outside them 0 and 1" -body {
+        set supply [dict get [ngspice::corner $corner] vdd]
+        set levels {}
+        foreach volts [list [expr {$low - 1e-4}] $low [expr {$low + 1e-4}] [expr {$high - 1e-4}] $high [expr {$high + 1e-4}]] {
+            lappend levels [function::level $volts $supply]
+        }
+        list $supply $levels
+    } -result [list $vdd {0 Z Z Z Z 1}]
+}
+
+# a settle reading at the 10 % limit and one just below it disagree, in either order
+test function-derive-at-limit {a reading at 10 % and one just below give X whichever comes first} -body {
+    set at [function::level 1.200000e-01 1.2]
+    set below [function::level 1.199000e-01 1.2]
+    list $at $below [derived [list [run - 0 $at - $at] [run - 0 $below - $below]] {} Y] \
+        [derived [list [run - 0 $below - $below] [run - 0 $at - $at]] {} Y]
+} -result {Z 0 {{- 0} X} {{- 0} X}}
+
+# bad input to function::write, each aimed at an output path that already holds a good table
+set good_table [text [file join $cases INVX1.table]]
+put [file join $work out INVX1.table] $good_table
+
 test function-write-no-netlist {a missing netlist is named} -body {
     function::write INVX1 tt -netlist [file join $work none.spice] \
         -out [file join $work out INVX1.table] -run [file join $work run]
@@ -179,9 +202,13 @@ test function-write-missing-port {a subcircuit without the output port is refuse
         -out [file join $work out INVX1.table] -run [file join $work run]
 } -returnCodes error -match glob -result {*/INVX1_no_y.spice: INVX1 has no port Y}
 
-test function-write-nothing-left {the refused writes leave no table} -body {
-    file exists [file join $work out INVX1.table]
-} -result 0
+# shown by a fault: function::write with "file delete -force $out" after "set out ${-out}" passed the old
+# check of a path that never held a file, and fails this one
+test function-write-good-kept {the refused writes leave the good table in place, unchanged} -body {
+    set path [file join $work out INVX1.table]
+    list [file exists $path] [expr {[file exists $path] && [text $path] eq $good_table}] \
+        [glob -nocomplain -tails -directory [file join $work out] *.part]
+} -result {1 1 {}}
 
 file delete -force $work
 cleanupTests
