@@ -5,6 +5,49 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches keeper_fight.tcl]
 
 set flipped {fall 1 rise 1}
+set work [file normalize [file join /tmp sicle-keeper-fight-[pid]]]
+file mkdir $work
+
+proc text {path} {
+    set handle [open $path]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+proc put {path data} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $data
+    close $handle
+    return $path
+}
+
+# the bench run from a tree of its own: C2X1's description, and its extracted netlist with each
+# pattern replaced, each of which must be there
+proc altered_bench {name args} {
+    set top [file join $::work $name]
+    put [file join $top cells C2X1.tcl] [text [file join $::root cells C2X1.tcl]]
+    set source [file join $::root build ext C2X1.spice]
+    if {![file exists $source]} {
+        error "build/ext/C2X1.spice is missing, run make layout first"
+    }
+    set netlist [text $source]
+    foreach {pattern replacement} $args {
+        if {![regsub -all -line $pattern $netlist $replacement netlist]} {
+            error "build/ext/C2X1.spice holds no '$pattern'"
+        }
+    }
+    put [file join $top build ext C2X1.spice] $netlist
+    set driver [put [file join $top driver.tcl] [join [list \
+        [list source [file join $::root benches keeper_fight.tcl]] \
+        [list set keeper_fight::root $top] \
+        {exit [keeper_fight::main {C2X1 ss}]}] \n]]
+    set status [catch {exec tclsh $driver} output]
+    set figures [figures $output]
+    return [list $status [dict get $figures flip_fall] [dict get $figures flip_rise] \
+        [expr {[dict get $figures ratio_max] <= 0.25}] [lsearch -all -inline [split $output \n] {keeper_fight: *}]]
+}
 
 proc verdict {ratios flips} {
     set verdict [keeper_fight::judge $ratios $flips]
@@ -39,6 +82,12 @@ test keeper_fight-judge-largest-first {the larger ratio is judged when it comes 
 test keeper_fight-judge-no-flip {a cell that does not flip fails} -body {
     list [verdict {fall 0.1 rise 0.2} {fall 1 rise 0}] [verdict {fall 0.1 rise 0.2} {fall 0 rise 1}]
 } -result {{0 0.2} {0 0.2}}
+
+# shown by a fault: judge without "|| $ratio < 0" passed a negative ratio, and every other test here
+test keeper_fight-judge-negative {a negative ratio is no keeper ratio, on either edge} -body {
+    list [verdict {fall -0.1 rise 0.1} $flipped] [verdict {fall 0.1 rise -0.1} $flipped] \
+        [dict get [keeper_fight::judge {fall -0.1 rise 0.1} $flipped] problems]
+} -result {{0 {}} {0 {}} {{X falling: no keeper ratio (read '-0.1')}}}
 
 test keeper_fight-judge-flip-missing {a missing or garbled flip reading fails} -body {
     list [verdict {fall 0.1 rise 0.2} {fall 1}] [verdict {fall 0.1 rise 0.2} {fall 1 rise yes}] \
@@ -124,4 +173,22 @@ foreach cell {C2X1 C2PX1} {
     } -result {1 1 1}
 }
 
+# Cells that fail to flip, on C2X1's extracted netlist at ss. The DC fight comes from the topology, so its
+# ratios still pass; the transient must fail the cell.
+# Keepers 10 um wide instead of 0.15 um hold X against the stacks. Shown by a fault: main with
+# "if {0}" for "if {![dict get $verdict pass]}" printed passes, exited 0 and passed every older test.
+test keeper_fight-keeper-too-strong {a cell whose keeper wins fails the bench on both edges} -body {
+    altered_bench strong { w=0\.15u } { w=10u }
+} -result {1 0 0 1 {{keeper_fight: C2X1 ss fails: X falling: the cell does not flip} {keeper_fight: C2X1 ss fails: X rising: the cell does not flip}}}
+
+# The output inverter's pMOS on VSS instead of VDD: X flips both ways and Y never rises. Shown by a fault:
+# run with "set fall [expr {$reset && $core_fall ne "failed"}]", judging the flip by X alone, read
+# flip_fall 1 and passed every older test.
+test keeper_fight-output-stuck {a cell whose Y does not follow X fails the bench} -body {
+    altered_bench stuck {^(X\S+ Y \S+) VDD VDD sg13_lv_pmos} {\1 VSS VDD sg13_lv_pmos}
+} -result {1 0 0 1 {{keeper_fight: C2X1 ss fails: X falling: the cell does not flip} {keeper_fight: C2X1 ss fails: X rising: the cell does not flip}}}
+
+if {[string match /tmp/sicle-keeper-fight-* $work]} {
+    file delete -force $work
+}
 cleanupTests
