@@ -3,8 +3,10 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator cdl.tcl]
+source [file join $root char liberty.tcl]
 
-set cells {INVX1 C2X1 C2PX1 TIE TAP FILL1}
+# the library's cells, from signoff/sicle.toml
+set cells [liberty::cells $root]
 
 proc netlist {name} {
     set path [file join $::root cells $name.tcl]
@@ -31,7 +33,43 @@ proc normal {lines} {
     return [lsort $kept]
 }
 
-test cdl-C2X1 {matches the netlist written from the circuit} -body {
+# a device as the topology gives it: name, drain, gate, source, bulk, model, width and length in nm
+proc device_fields {device} {
+    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} [dict get $device type]]
+    return [list [dict get $device name] [dict get $device d] [dict get $device g] [dict get $device s] \
+        [dict get $device b] $model [dict get $device w] [dict get $device l]]
+}
+
+# the same fields read from a written M line, its sizes from um back to nm
+proc line_fields {line} {
+    lassign $line name drain gate source bulk model
+    set sizes {}
+    foreach field [lrange $line 6 end] {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {error "cannot read '$field' in '$line'"}
+        dict set sizes $key $value
+    }
+    foreach key {w l} {
+        if {![dict exists $sizes $key] || ![regexp {^([0-9.]+)u$} [dict get $sizes $key] -> um]} {
+            error "no $key in um in '$line'"
+        }
+        dict set sizes $key [expr {round($um * 1000)}]
+    }
+    if {[dict get $sizes m] ne "1" || [dict get $sizes ng] ne "1"} {
+        error "m and ng must be 1 in '$line'"
+    }
+    return [list $name $drain $gate $source $bulk $model [dict get $sizes w] [dict get $sizes l]]
+}
+
+# devices written otherwise than wanted, each with what was wanted
+proc differences {written wanted} {
+    set found {}
+    foreach line $written device $wanted {
+        if {$line ne $device} {lappend found [list written $line wanted $device]}
+    }
+    return $found
+}
+
+test cdl-C2X1 {matches the netlist written by hand from the topology's description} -body {
     set handle [open [file join $root tests cases C2X1.cdl]]
     set expected [split [read $handle] \n]
     close $handle
@@ -55,14 +93,17 @@ foreach name $cells {
         list [lindex $line 1] [expr {[lrange $line 2 end] eq [ordered_ports $circuit]}] [lrange $line end-1 end]
     } -result [list $name 1 {VDD VSS}]
 
-    test cdl-devices-$name {one M line per device} -body {
+    # shown by a fault: cdl::text with drain and gate swapped passed the old check of device names
+    # here, failing cdl-C2X1 alone, and fails this test for every cell that has devices
+    test cdl-devices-$name {one M line per device, with the topology's terminals, model and sizes} -body {
         set circuit [topology::load [file join $root cells $name.tcl]]
-        set names {}
-        foreach device [dict get $circuit devices] {lappend names [dict get $device name]}
-        set lines {}
-        foreach line [lsearch -all -inline [netlist $name] M*] {lappend lines [lindex $line 0]}
-        expr {$lines eq $names}
-    } -result 1
+        set wanted {}
+        foreach device [dict get $circuit devices] {
+            lappend wanted [device_fields $device]
+        }
+        set written [lmap line [lsearch -all -inline [netlist $name] M*] {line_fields $line}]
+        list [expr {[llength $written] == [llength $wanted]}] [differences $written $wanted]
+    } -result {1 {}}
 }
 
 test cdl-write-missing {} -body {
