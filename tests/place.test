@@ -3,8 +3,10 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator place.tcl]
+source [file join $root char liberty.tcl]
 
-set cells {INVX1 C2X1 TIE TAP FILL1}
+# the library's cells, from signoff/sicle.toml
+set cells [liberty::cells $root]
 
 proc drawing {name} {
     return [place::cell [topology::load [file join $::root cells $name.tcl]]]
@@ -29,24 +31,59 @@ proc signal_ports {name} {
     return $ports
 }
 
+# width and height in nm of the committed LEF's SIZE of a cell
+proc lef_size {name} {
+    set path [file join $::root lef $name.lef]
+    set handle [open $path]
+    set data [read $handle]
+    close $handle
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $data -> width height]} {
+        error "$path has no SIZE"
+    }
+    return [list [expr {round($width * 1000)}] [expr {round($height * 1000)}]]
+}
+
 # least distance from the top of the n row to the bottom of the p row
 proc row_gap {np_gap} {
-    set drawing [place::cell [topology::build [topology::parameters C2X1 celement [list np_gap $np_gap]]]]
+    return [gap_of [place::cell [topology::build [topology::parameters C2X1 celement [list np_gap $np_gap]]]]]
+}
+
+# the same for any drawing, or none when it has no device rows
+proc gap_of {drawing} {
     set ntop {}
     set pbottom {}
     foreach shape [dict get $drawing shapes] {
         if {[lindex $shape 0] eq "ndiff"} {lappend ntop [lindex $shape 4]}
         if {[lindex $shape 0] eq "pdiff"} {lappend pbottom [lindex $shape 2]}
     }
+    if {[llength $ntop] == 0 && [llength $pbottom] == 0} {return none}
     return [expr {[tcl::mathfunc::min {*}$pbottom] - [tcl::mathfunc::max {*}$ntop]}]
 }
 
 # library cells
 
 foreach name $cells {
-    test place-cell-$name {} -body {
-        catch {drawing $name}
-    } -result 0
+    # shown by a fault: positions with one site more than its right edge needs passed the old check,
+    # which asked only that the drawing made no error, and fails this one for every cell with devices
+    test place-cell-$name {the committed LEF's size, a pin for every signal port and no other, rows np_gap apart} -body {
+        set circuit [topology::load [file join $root cells $name.tcl]]
+        set drawing [place::cell $circuit]
+        set problems {}
+        lassign [lef_size $name] width height
+        set drawn [expr {[dict get $drawing sites] * $template::site}]
+        if {$drawn != $width || $height != $template::height} {
+            lappend problems "drawn $drawn by $template::height nm, LEF SIZE $width by $height nm"
+        }
+        set pins [lsort [dict keys [dict get $drawing pins]]]
+        if {$pins ne [lsort [signal_ports $name]]} {
+            lappend problems "pins '$pins', signal ports '[lsort [signal_ports $name]]'"
+        }
+        set wanted [expr {[llength [dict get $circuit devices]] ? round([dict get $circuit params np_gap] * 1000) : "none"}]
+        if {[gap_of $drawing] ne $wanted} {
+            lappend problems "rows [gap_of $drawing] nm apart, np_gap $wanted"
+        }
+        set problems
+    } -result {}
 
     test place-pins-$name {every pin shape holds a grid point} -body {
         set missing {}
