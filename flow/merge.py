@@ -8,6 +8,10 @@ import klayout.db as db
 LAYER_MAP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map")
 
 
+# orientations whose placed box swaps the macro's width and height
+ORIENTATIONS = {"N": False, "S": False, "FN": False, "FS": False, "E": True, "W": True, "FE": True, "FW": True}
+
+
 def fail(message):
     sys.exit(f"merge.py: {message}")
 
@@ -31,7 +35,27 @@ def read_def(path):
         sections[name] = statements
     if "COMPONENTS" not in sections or any(len(words) < 3 for words in sections["COMPONENTS"]):
         fail(f"{path}: no complete COMPONENTS section")
-    return design.group(1), [(words[1], words[2]) for words in sections["COMPONENTS"]]
+
+    # the die and each component's place, in DEF units
+    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    die = re.search(r"^\s*DIEAREA((?:\s*\(\s*-?\d+\s+-?\d+\s*\))+)\s*;", text, re.M)
+    if not units or not die:
+        fail(f"{path}: no UNITS DISTANCE MICRONS or DIEAREA line")
+    corners = [(int(x), int(y)) for x, y in re.findall(r"\(\s*(-?\d+)\s+(-?\d+)\s*\)", die.group(1))]
+    components = []
+    for words in sections["COMPONENTS"]:
+        place = None
+        for index, word in enumerate(words):
+            if word in ("PLACED", "FIXED", "COVER") and words[index - 1] == "+" and len(words) > index + 5 \
+                    and words[index + 1] == "(" and words[index + 4] == ")":
+                try:
+                    place = (int(words[index + 2]), int(words[index + 3]), words[index + 5])
+                except ValueError:
+                    pass
+        if place is None or place[2] not in ORIENTATIONS:
+            fail(f"{path}: component {words[1]} is not placed")
+        components.append((words[1], words[2], place))
+    return design.group(1), int(units.group(1)), corners, components
 
 
 arguments = argparse.ArgumentParser(description="GDS of a placed and routed block from its DEF and the cells' GDS")
@@ -45,7 +69,7 @@ for path in [options.def_file, LAYER_MAP] + options.lef + options.gds:
     if not os.path.isfile(path):
         fail(f"{path}: not found")
 
-design, components = read_def(options.def_file)
+design, units, corners, components = read_def(options.def_file)
 
 # a cell name found in two files is refused, because KLayout would keep both and rename one with a $1 suffix
 cell_layouts = []
@@ -65,17 +89,34 @@ for path in options.gds:
         owner[cell.name] = path
     cell_layouts.append(layout)
 
-macros = set()
+# each macro's size in um, None when its LEF gives none
+macros = {}
 for path in options.lef:
     with open(path, errors="replace") as handle:
-        macros.update(re.findall(r"^\s*MACRO\s+(\S+)", handle.read(), re.M))
+        for name, body in re.findall(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", handle.read(), re.M | re.S):
+            size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+            macros[name] = (float(size.group(1)), float(size.group(2))) if size else None
 
-# components against the GDS and LEF
-for instance, cell in components:
+# components against the GDS and LEF, and each inside the die, because KLayout draws a cell
+# wherever the DEF puts it
+die = db.Region(db.Polygon([db.Point(x, y) for x, y in corners]) if len(corners) > 2
+                else db.Box(*corners[0], *corners[1]) if len(corners) == 2 else db.Box())
+if die.is_empty():
+    fail(f"{options.def_file}: the DIEAREA encloses nothing")
+for instance, cell, (x, y, orientation) in components:
     if cell not in owner:
         fail(f"component {instance}: cell {cell} has no GDS among the --gds files")
     if cell not in macros:
         fail(f"component {instance}: cell {cell} has no LEF macro among the --lef files")
+    if macros[cell] is None:
+        fail(f"component {instance}: the LEF macro of {cell} gives no SIZE")
+    width, height = (round(size * units) for size in macros[cell])
+    if ORIENTATIONS[orientation]:
+        width, height = height, width
+    if not (db.Region(db.Box(x, y, x + width, y + height)) - die).is_empty():
+        box = die.bbox()
+        fail(f"component {instance}: {cell} at ({x / units:g}, {y / units:g}) {orientation} reaches outside the die "
+             f"({box.left / units:g}, {box.bottom / units:g}) to ({box.right / units:g}, {box.top / units:g}) um")
 
 # the DEF read with the cells' GDS
 load = db.LoadLayoutOptions()

@@ -101,26 +101,58 @@ test merge-repeat {a second run writes the same bytes} -body {
     expr {[contents $out] eq [contents $again]}
 } -result 1
 
+# a refused merge leaves the GDS of an earlier run as it was: the result is the refusal, whether the
+# earlier GDS is unchanged, whether a partial file is left beside it, and the message; catches
+# `if os.path.exists(options.out): os.remove(options.out)` put after merge.py's parse_args
+proc refused {def name {gds_files {}}} {
+    set gds [file join $::work $name]
+    file copy -force $::out $gds
+    set status [catch {merge $def $gds $gds_files} message]
+    list $status [expr {[contents $gds] eq [contents $::out]}] [file exists $gds.part] $message
+}
+
 test merge-no-gds {a cell without GDS is refused} -body {
     set gds [list [file join $root build gds INVX1.gds] [file join $root build gds C2X1.gds]]
-    merge [edited tie.def [string map {"u1 INVX1" "u1 TIE"} [contents $good]]] [file join $work tie.gds] $gds
-} -returnCodes error -match glob -result {*cell TIE has no GDS among the --gds files*}
+    refused [edited tie.def [string map {"u1 INVX1" "u1 TIE"} [contents $good]]] tie.gds $gds
+} -match glob -result {1 1 0 {*cell TIE has no GDS among the --gds files*}}
 
-test merge-truncated {a DEF cut off in COMPONENTS is refused and writes nothing} -body {
+test merge-truncated {a DEF cut off in COMPONENTS is refused} -body {
     set text [contents $good]
-    set def [edited cut.def [string range $text 0 [string first "- u2" $text]-1]]
-    set gds [file join $work cut.gds]
-    list [catch {merge $def $gds} message] [string match {*cut.def: *} $message] [file exists $gds]
-} -result {1 1 0}
+    refused [edited cut.def [string range $text 0 [string first "- u2" $text]-1]] cut.gds
+} -match glob -result {1 1 0 {*cut.def: *}}
 
 test merge-missing-def {} -body {
-    merge [file join $work none.def] [file join $work none.gds]
-} -returnCodes error -match glob -result {*none.def: not found*}
+    refused [file join $work none.def] nodef.gds
+} -match glob -result {1 1 0 {*none.def: not found*}}
 
 test merge-missing-gds {} -body {
     set gds [list [file join $root build gds INVX1.gds] [file join $root build gds C2X1.gds] [file join $work none.gds]]
-    merge $good [file join $work missing.gds] $gds
-} -returnCodes error -match glob -result {*none.gds: not found*}
+    refused $good missing.gds $gds
+} -match glob -result {1 1 0 {*none.gds: not found*}}
+
+# the INVX1 is 1.44 um wide in a die 5.76 um wide
+test merge-outside-die {a cell placed across the die's right edge is refused} -body {
+    refused [edited right.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 4800 0 ) N"} [contents $good]]] right.gds
+} -match glob -result {1 1 0 {*component u1: INVX1 at (4.8, 0) N reaches outside the die (0, 0) to (5.76, 10.08) um*}}
+
+test merge-outside-die-below {a cell placed below the die is refused} -body {
+    refused [edited below.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 960 -5040 ) N"} [contents $good]]] below.gds
+} -match glob -result {1 1 0 {*component u1: INVX1 at (0.96, -5.04) N reaches outside the die*}}
+
+# turned east, the 5.04 um height lies along x: from 1.44 um it ends at 6.48 um
+test merge-outside-die-turned {a turned cell is measured turned} -body {
+    refused [edited east.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 1440 0 ) E"} [contents $good]]] east.gds
+} -match glob -result {1 1 0 {*component u1: INVX1 at (1.44, 0) E reaches outside the die*}}
+
+test merge-inside-die-edge {a cell that ends on the die's edge is merged} -body {
+    set def [edited edge.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 4320 0 ) N"} [contents $good]]]
+    merge $def [file join $work edge.gds]
+    file exists [file join $work edge.gds]
+} -result 1
+
+test merge-unplaced {a component without a place is refused} -body {
+    refused [edited unplaced.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + UNPLACED"} [contents $good]]] unplaced.gds
+} -match glob -result {1 1 0 {*unplaced.def: component u1 is not placed*}}
 
 file delete -force $work
 cleanupTests
