@@ -17,7 +17,8 @@ BUILD := $(CURDIR)/build
 CELLS := INVX1 C2X1 C2PX1 TIE TAP FILL1
 GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl
 
-BLOCKS := handshake ring5
+# every blocks/NAME.tcl is a block
+BLOCKS := $(patsubst blocks/%.tcl,%,$(wildcard blocks/*.tcl))
 
 # cells with an output are timed; the others are physical only
 TIMED := INVX1 C2X1 C2PX1 TIE
@@ -127,38 +128,59 @@ models: $(MODELS)
 build/verilog/%.v: build/verilog/udp/%.v build/char/%.table $(LIBS) char/verilog.tcl char/files.tcl
 	tclsh char/verilog.tcl model $*
 
-# place, route and merge each block in its own run folder
+# place, route and merge each block in a scratch folder BLOCK_OUT/NAME.part, which replaces
+# BLOCK_OUT/NAME only once pnr and merge have both succeeded, so that a failed run keeps the last
+# good block; a block of library kit (ring5_kit) is merged from the kit's LEF and GDS, the others
+# from SICLE's
+BLOCK_OUT ?= build/blocks
+BLOCK_RUNS := $(or $(BLOCK_OUT),build/blocks)
+MERGE_sicle := --lef $(TECH_LEF) $(LEF:%=--lef %) $(GDS:%=--gds %)
+MERGE_kit := --lef $(TECH_LEF) --lef $(KIT)/lef/sg13g2_stdcell.lef --gds $(KIT)/gds/sg13g2_stdcell.gds
+BLOCK_NEEDS_sicle := $(LEF) $(GDS) build/lib/sicle_tt_1p20V_25C.lib
+
+# $(1) the block's name, $(2) its block file, $(3) its library
 define BLOCK_RULES
-build/blocks/$(1)/$(1).def: blocks/$(1).tcl $$(shell sed -n 's/^verilog //p' blocks/$(1).tcl) flow/pnr.tcl $(LEF) build/lib/sicle_tt_1p20V_25C.lib
-	rm -rf build/blocks/$(1)
-	mkdir -p build/blocks/$(1)
-	BLOCK=blocks/$(1).tcl OUT=build/blocks/$(1) openroad -exit -no_init flow/pnr.tcl > build/blocks/$(1)/pnr.log 2>&1 \
-		|| { tail -n 30 build/blocks/$(1)/pnr.log; exit 1; }
-	@grep '^pnr: die' build/blocks/$(1)/pnr.log
-
-build/blocks/$(1)/$(1).gds: build/blocks/$(1)/$(1).def flow/merge.py $(GDS)
-	$(PYTHON_EXE) flow/merge.py --def $$< --lef $(TECH_LEF) $(LEF:%=--lef %) $(GDS:%=--gds %) --out $$@
+$(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds &: $(2) $$(wildcard $$(shell sed -n 's/^verilog[[:space:]]\{1,\}//p' $(2))) \
+		flow/pnr.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
+	rm -rf $(BLOCK_RUNS)/$(1).part
+	mkdir -p $(BLOCK_RUNS)/$(1).part
+	BLOCK=$(2) OUT=$(BLOCK_RUNS)/$(1).part openroad -exit -no_init flow/pnr.tcl > $(BLOCK_RUNS)/$(1).part/pnr.log 2>&1 \
+		|| { tail -n 30 $(BLOCK_RUNS)/$(1).part/pnr.log; echo "make: pnr failed, $(BLOCK_RUNS)/$(1) kept"; exit 1; }
+	@test -f $(BLOCK_RUNS)/$(1).part/$(1).def \
+		|| { echo "make: $(2) must name top $(1), as its file is named; $(BLOCK_RUNS)/$(1) kept"; exit 1; }
+	$(PYTHON_EXE) flow/merge.py --def $(BLOCK_RUNS)/$(1).part/$(1).def $(MERGE_$(3)) --out $(BLOCK_RUNS)/$(1).part/$(1).gds \
+		|| { echo "make: merge failed, $(BLOCK_RUNS)/$(1) kept"; exit 1; }
+	rm -rf $(BLOCK_RUNS)/$(1).old
+	if test -d $(BLOCK_RUNS)/$(1); then mv $(BLOCK_RUNS)/$(1) $(BLOCK_RUNS)/$(1).old; fi
+	mv $(BLOCK_RUNS)/$(1).part $(BLOCK_RUNS)/$(1)
+	rm -rf $(BLOCK_RUNS)/$(1).old
+	@grep '^pnr: die' $(BLOCK_RUNS)/$(1)/pnr.log
 endef
-$(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block))))
+block_library = $(if $(filter kit,$(shell sed -n 's/^library[[:space:]]\{1,\}//p' $(1))),kit,sicle)
+$(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block),blocks/$(block).tcl,$(call block_library,blocks/$(block).tcl))))
 
-# ring5_kit is the comparison ring of sg13g2_stdcell gates, on the kit's own LEF and GDS
-
-build/blocks/ring5_kit/ring5_kit.def: blocks/ring5_kit.tcl blocks/ring5_kit.v flow/pnr.tcl
-	rm -rf build/blocks/ring5_kit
-	mkdir -p build/blocks/ring5_kit
-	BLOCK=blocks/ring5_kit.tcl OUT=build/blocks/ring5_kit openroad -exit -no_init flow/pnr.tcl > build/blocks/ring5_kit/pnr.log 2>&1 \
-		|| { tail -n 30 build/blocks/ring5_kit/pnr.log; exit 1; }
-	@grep '^pnr: die' build/blocks/ring5_kit/pnr.log
-
-build/blocks/ring5_kit/ring5_kit.gds: build/blocks/ring5_kit/ring5_kit.def flow/merge.py
-	$(PYTHON_EXE) flow/merge.py --def $< --lef $(TECH_LEF) --lef $(KIT)/lef/sg13g2_stdcell.lef --gds $(KIT)/gds/sg13g2_stdcell.gds --out $@
+# make block BLOCK=blocks/NAME.tcl builds one block; a block file elsewhere builds into BLOCK_OUT/NAME as well,
+# unless blocks/ has a block of that name
+.PHONY: block
+ifneq ($(filter block,$(MAKECMDGOALS)),)
+BLOCK_NAME := $(basename $(notdir $(BLOCK)))
+ifeq ($(and $(filter .tcl,$(suffix $(BLOCK))),$(wildcard $(BLOCK))),)
+$(error make block needs BLOCK=blocks/NAME.tcl naming a block file, not "$(BLOCK)")
+endif
+ifneq ($(abspath $(BLOCK)),$(abspath blocks/$(BLOCK_NAME).tcl))
+ifneq ($(filter $(BLOCK_NAME),$(BLOCKS)),)
+$(error BLOCK=$(BLOCK) has the name of blocks/$(BLOCK_NAME).tcl)
+endif
+$(eval $(call BLOCK_RULES,$(BLOCK_NAME),$(BLOCK),$(call block_library,$(BLOCK))))
+endif
+endif
+block: $(BLOCK_RUNS)/$(BLOCK_NAME)/$(BLOCK_NAME).gds
 
 # the kit cells of ring5_kit, extracted as SICLE's own cells are for the ring's second run
 $(KIT_CELLS:%=build/extracted/%.spice) &: signoff/sicle.toml
 	signoff extract signoff/sicle.toml $(KIT_CELLS)
 
-blocks: $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds) build/blocks/ring5_kit/ring5_kit.gds \
-	$(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
+blocks: $(foreach block,$(BLOCKS),$(BLOCK_RUNS)/$(block)/$(block).gds) $(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
 
 # the committed views, refreshed from a build
 views: all

@@ -42,22 +42,58 @@ if {[catch {dict size $text}]} {
     fail "$block_file is not a list of keys and values"
 }
 foreach {key value} $text {
-    if {$key ni [dict keys $settings] && $key ni {verilog top site die core}} {
+    if {$key ni [dict keys $settings] && $key ni {verilog top site die core utilisation}} {
         fail "$block_file: unknown key $key"
     }
     dict set settings $key $value
 }
-foreach key {verilog top site die core} {
+foreach key {verilog top site} {
     if {![dict exists $settings $key]} {
         fail "$block_file: no $key"
+    }
+}
+
+# a block gives its die and core, or a utilisation from which the flow sizes them
+if {[dict exists $settings utilisation]} {
+    foreach key {die core} {
+        if {[dict exists $settings $key]} {
+            fail "$block_file: gives both $key and utilisation, give a die and core or a utilisation"
+        }
+    }
+} else {
+    if {![dict exists $settings die] && ![dict exists $settings core]} {
+        fail "$block_file: gives neither a die and core nor a utilisation"
+    }
+    foreach key {die core} {
+        if {![dict exists $settings $key]} {
+            fail "$block_file: no $key"
+        }
     }
 }
 dict with settings {}
 set verilog [file join $root $verilog]
 foreach box {die core} {
+    if {![info exists $box]} continue
     set numbers [set $box]
     if {[llength $numbers] != 4 || [catch {foreach number $numbers {expr {double($number)}}}]} {
         fail "$block_file: $box must be four numbers in um"
+    }
+}
+
+# numbers within their range, refused before any work; a tap distance of 0 would never advance the tap loop
+proc check_number {key value low high what} {
+    if {[catch {expr {double($value)}} number] || $number <= $low || $number > $high || $number == Inf} {
+        fail "$::block_file: $key must be $what, not $value"
+    }
+}
+check_number tap_distance $tap_distance 0 Inf "a distance above 0 um"
+check_number density $density 0 1 "in (0, 1]"
+check_number strap_pitch $strap_pitch 0 Inf "a pitch above 0 um"
+check_number strap_offset $strap_offset -Inf Inf "a number in um"
+if {[info exists utilisation]} {
+    check_number utilisation $utilisation 0 1 "in (0, 1]"
+    if {$utilisation > $density} {
+        fail "$block_file: utilisation $utilisation is more than the placement density $density"
     }
 }
 
@@ -127,6 +163,117 @@ foreach cell [concat $tap $fill] {
     }
 }
 
+# every cell input on a net that something drives: an input or inout port of the block,
+# or a cell's output (a TIE among them); a floating gate is a defect in silicon, an open output is not
+set floating {}
+foreach inst [$block getInsts] {
+    foreach iterm [$inst getITerms] {
+        set mterm [$iterm getMTerm]
+        if {[$mterm getSigType] in {POWER GROUND} || [$mterm getIoType] ne "INPUT"} continue
+        set pin "instance [$inst getName] pin [$mterm getName]"
+        set net [$iterm getNet]
+        if {$net eq "NULL"} {
+            lappend floating "$pin is not connected"
+            continue
+        }
+        set driven 0
+        foreach bterm [$net getBTerms] {
+            if {[$bterm getIoType] in {INPUT INOUT}} {set driven 1}
+        }
+        foreach other [$net getITerms] {
+            if {[[$other getMTerm] getIoType] in {OUTPUT INOUT}} {set driven 1}
+        }
+        if {!$driven} {
+            lappend floating "$pin is on net [$net getName], which no port or cell output drives"
+        }
+    }
+}
+if {[llength $floating] > 0} {
+    fail "$verilog: [join [lsort $floating] {; }]"
+}
+
+# site and tap pitch, the largest whole number of sites within twice the tap distance
+set site_master ""
+foreach lib [[ord::get_db] getLibs] {
+    set found [$lib findSite $site]
+    if {$found ne "NULL"} {set site_master $found}
+}
+if {$site_master eq ""} {
+    fail "$block_file: the library has no site $site"
+}
+set site_width [$site_master getWidth]
+set row_height [$site_master getHeight]
+if {$tap ne ""} {
+    set tap_master [[ord::get_db] findMaster $tap]
+    set tap_width [$tap_master getWidth]
+    set pitch [expr {2 * [um $tap_distance] / $site_width * $site_width}]
+    if {$pitch < $tap_width} {
+        fail [format "%s: tap_distance %s um is less than half the width of %s, %.2f um" \
+            $block_file $tap_distance $tap [expr {$tap_width / double([um 1])}]]
+    }
+}
+
+# taps of a row from left to right: at the row's start and then every pitch, so that no
+# point of a row lies farther than tap_distance from a tap (LU.a, LU.b), and one more at
+# the row's end when the last stretch is longer than that; a block of the kit's cells,
+# which tie their own wells, names no tap
+proc tap_places {left right} {
+    if {$::tap eq ""} {return {}}
+    set places {}
+    for {set x $left} {$x + $::tap_width <= $right} {incr x $::pitch} {
+        lappend places $x
+    }
+    if {[llength $places] > 0 && $right - ([lindex $places end] + $::tap_width) > [um $::tap_distance]} {
+        lappend places [expr {$right - $::tap_width}]
+    }
+    return $places
+}
+
+# a die sized for the utilisation: rows of whole sites, the core's corner on the pin grid
+# (4 sites in, one row up, since OpenROAD starts the core a whole number of rows above the die's
+# origin), one row's height above the core; of the row counts whose rows are wide enough for the
+# widest cell beside a tap and for two supply straps, the one with the squarest core, each row
+# as short as the cells and their taps at the utilisation allow
+if {[info exists utilisation]} {
+    set cell_area 0.0
+    set widest 0
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight]}]
+        set widest [expr {max($widest, [$master getWidth])}]
+    }
+    set tap_area [expr {$tap eq "" ? 0.0 : double($tap_width) * [$tap_master getHeight]}]
+    set narrowest [expr {max($widest + ($tap eq "" ? 0 : $tap_width), [um $strap_offset] + [um $strap_pitch])}]
+    set narrowest [expr {($narrowest + $site_width - 1) / $site_width}]
+    set best ""
+    for {set row_count 1} {1} {incr row_count} {
+        set sites [expr {max($narrowest, int(ceil($cell_area / ($utilisation * $row_count * $row_height * $site_width))))}]
+        while {1} {
+            set width [expr {$sites * $site_width}]
+            set taken [expr {$cell_area + $row_count * [llength [tap_places 0 $width]] * $tap_area}]
+            if {$taken <= $utilisation * $row_count * $row_height * $width} break
+            if {[incr sites] > 20000} {
+                fail "$block_file: utilisation $utilisation is too low, the taps alone take more than that of a row"
+            }
+        }
+        set height [expr {$row_count * $row_height}]
+        set aspect [expr {max($width, $height) / double(min($width, $height))}]
+        if {$best eq "" || $aspect < [lindex $best 0]} {
+            set best [list $aspect $row_count $width $taken]
+        }
+        if {$height >= $width} break
+    }
+    lassign $best - row_count width taken
+    set left [expr {4 * $site_width}]
+    set bottom $row_height
+    set core_box [list $left $bottom [expr {$left + $width}] [expr {$bottom + $row_count * $row_height}]]
+    set die_box [list 0 0 [expr {2 * $left + $width}] [expr {2 * $bottom + $row_count * $row_height}]]
+    set core [lmap value $core_box {format %g [expr {$value / double([um 1])}]}]
+    set die [lmap value $die_box {format %g [expr {$value / double([um 1])}]}]
+    puts [format "pnr: sized for utilisation %s: %d rows of %d sites, cells and taps %.1f %%, die {%s}" \
+        $utilisation $row_count [expr {$width / $site_width}] [expr {100.0 * $taken / ($row_count * $row_height * $width)}] $die]
+}
+
 # floorplan
 initialize_floorplan -site $site -die_area $die -core_area $core
 set rows [$block getRows]
@@ -139,34 +286,20 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 }
 
-# taps at each row's start and then every twice the latch-up distance, so that no
-# point of a row lies farther than tap_distance from a tap (LU.a, LU.b); a block of
-# the kit's cells, which tie their own wells, names no tap
+# taps where tap_places puts them in each row
 set count 0
-if {$tap ne ""} {
-    set tap_master [[ord::get_db] findMaster $tap]
-    set tap_width [$tap_master getWidth]
-    set site_width [[[lindex $rows 0] getSite] getWidth]
-    set pitch [expr {2 * [um $tap_distance] / $site_width * $site_width}]
-    foreach row $rows {
-        set box [$row getBBox]
-        set places {}
-        for {set x [$box xMin]} {$x + $tap_width <= [$box xMax]} {incr x $pitch} {
-            lappend places $x
-        }
-        if {[llength $places] == 0} {
-            fail "die of $block_file too small: a row is narrower than $tap"
-        }
-        if {[$box xMax] - ([lindex $places end] + $tap_width) > [um $tap_distance]} {
-            lappend places [expr {[$box xMax] - $tap_width}]
-        }
-        foreach x $places {
-            set inst [odb::dbInst_create $block $tap_master TAP_$count]
-            $inst setOrient [$row getOrient]
-            $inst setLocation $x [$box yMin]
-            $inst setPlacementStatus FIRM
-            incr count
-        }
+foreach row $rows {
+    set box [$row getBBox]
+    set places [tap_places [$box xMin] [$box xMax]]
+    if {$tap ne "" && [llength $places] == 0} {
+        fail "die of $block_file too small: a row is narrower than $tap"
+    }
+    foreach x $places {
+        set inst [odb::dbInst_create $block $tap_master TAP_$count]
+        $inst setOrient [$row getOrient]
+        $inst setLocation $x [$box yMin]
+        $inst setPlacementStatus FIRM
+        incr count
     }
 }
 puts "pnr: placed $count taps"

@@ -5,7 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file normalize [file join [temporaryDirectory] pnr-runs]]
 file mkdir $work
 
-# runs flow/pnr.tcl on a block file; stderr joins the result, so that only the exit status makes an error
+# runs flow/pnr.tcl on a block file; stderr joins the result, so that only the exit status makes an error,
+# and a run that never ends fails after 10 minutes
 proc pnr {block out args} {
     set changes [concat [list BLOCK $block OUT $out] $args]
     set saved [dict create]
@@ -13,7 +14,7 @@ proc pnr {block out args} {
         if {[info exists ::env($name)]} {dict set saved $name $::env($name)}
         set ::env($name) $value
     }
-    set status [catch {exec openroad -exit -no_init [file join $::root flow pnr.tcl] 2>@1} log]
+    set status [catch {exec timeout 600 openroad -exit -no_init [file join $::root flow pnr.tcl] 2>@1} log]
 
     # element by element, because unsetting the whole array cuts it from the environment
     foreach {name value} $changes {
@@ -112,11 +113,101 @@ test flow-repeat {two runs from one build write the same DEF} -body {
     expr {[text [file join $work first handshake.def]] eq [text [file join $work second handshake.def]]}
 } -result 1
 
-test flow-outputs {database, DEF, routed Verilog and SPEF} -body {
-    lmap name {handshake.odb handshake.def handshake.v handshake.spef} {
-        expr {[file size [file join $work first $name]] > 0}
+# facts of a database read back in OpenROAD: its top, instances, supply pins left off their
+# nets, and signal nets with a routed wire
+proc odb_facts {path} {
+    set body {
+        set block [ord::get_db_block]
+        set open 0
+        foreach inst [$block getInsts] {
+            foreach iterm [$inst getITerms] {
+                if {[[$iterm getMTerm] getSigType] in {POWER GROUND} && [$iterm getNet] eq "NULL"} {incr open}
+            }
+        }
+        set wired 0
+        foreach net [$block getNets] {
+            if {[$net getSigType] eq "SIGNAL" && [$net getWire] ne "NULL"} {incr wired}
+        }
+        puts "odb: top [$block getName] instances [llength [$block getInsts]] open $open wired $wired"
     }
+    set script [case odb.tcl "[list read_db $path]\n$body"]
+    set line [lsearch -inline [split [exec openroad -exit -no_init $script 2>@1] \n] {odb: *}]
+    return [lrange $line 1 end]
+}
+
+# instance names and masters of a structural Verilog, sorted; read here only to count
+proc verilog_instances {path} {
+    set text [text $path]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {//[^\n]*} $text " " text
+    set instances {}
+    foreach {- master name} [regexp -all -inline {\m([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(\s*\.} $text] {
+        lappend instances [list $name $master]
+    }
+    return [lsort $instances]
+}
+
+# the DEF's components, as name, master and x, and the signal nets of its NETS section
+proc def_components {def} {
+    set section [string range $def [string first "\nCOMPONENTS " $def] [string first "\nEND COMPONENTS" $def]]
+    return [regexp -all -inline -line {^\s*- (\S+) (\S+) .*(?:PLACED|FIXED) \( (\d+) \d+ \)} $section]
+}
+
+proc def_nets {def} {
+    set section [string range $def [string first "\nNETS " $def] [string first "\nEND NETS" $def]]
+    return [lsort [regexp -all -inline -line {(?:^\s*- )\S+} $section]]
+}
+
+# catches filler_placement dropped from pnr.tcl: the cells and taps then leave sites empty
+test flow-outputs-components {the DEF holds the Verilog's instances, the log's taps, and fillers in every other site} -body {
+    set def [text [file join $work first handshake.def]]
+    set cells {}
+    set taps 0
+    set width 0
+    set widths [dict create TAP 960 FILL1 480 INVX1 1440 C2X1 3840 C2PX1 3840 TIE 1920]
+    foreach {- name master x} [def_components $def] {
+        switch $master {
+            TAP {incr taps}
+            FILL1 {}
+            default {lappend cells [list $name $master]}
+        }
+        incr width [dict get $widths $master]
+    }
+    regexp {placed (\d+) taps} $first_log - logged
+    set rows 0
+    foreach row [def_rows $def] {
+        lassign $row left y right
+        incr rows [expr {$right - $left}]
+    }
+    regexp {COMPONENTS (\d+) ;} $def - count
+    list [expr {[lsort $cells] eq [verilog_instances [file join $root blocks handshake.v]]}] \
+        [expr {$taps == $logged && $taps > 0}] [expr {$width == $rows}] [expr {$count == [llength [def_components $def]] / 4}]
 } -result {1 1 1 1}
+
+# catches extract_parasitics dropped from pnr.tcl: the SPEF then holds no net
+test flow-outputs-spef {the SPEF gives a capacitance for every signal net of the DEF, under the top's name} -body {
+    set spef [text [file join $work first handshake.spef]]
+    set names [dict create]
+    foreach {- number name} [regexp -all -inline -line {^\*(\d+) (\S+)$} $spef] {
+        dict set names $number $name
+    }
+    set nets {}
+    foreach {- number total} [regexp -all -inline -line {^\*D_NET \*(\d+) ([\d.eE+-]+)$} $spef] {
+        if {$total > 0} {lappend nets [string map {\\ {}} [dict get $names $number]]}
+    }
+    set def_nets [lmap net [def_nets [text [file join $work first handshake.def]]] {string range $net [string first - $net]+2 end}]
+    list [regexp {\*DESIGN "handshake"} $spef] [expr {[lsort $nets] eq $def_nets}] [llength $def_nets]
+} -result {1 1 12}
+
+# catches the second global_connect dropped from pnr.tcl: the fillers' supply pins are then on no net
+test flow-outputs-odb {the database and routed Verilog are the routed block under the top's name} -body {
+    set def [text [file join $work first handshake.def]]
+    set verilog [text [file join $work first handshake.v]]
+    set routed [lsort [lmap {- name} [regexp -all -inline -line {^\s*[A-Z]\w* (\w+) \(} $verilog] {set name}]]
+    set placed [lsort [lmap {- name - -} [def_components $def] {set name}]]
+    list {*}[odb_facts [file join $work first handshake.odb]] [regexp {DESIGN handshake ;} $def] \
+        [regexp {^module handshake \(} $verilog] [expr {$routed eq $placed}] [llength $placed]
+} -result {top handshake instances 69 open 0 wired 12 1 1 1 69}
 
 # the router's report against the DEF's own segments, to 5 %
 test flow-wire-length {wire length by layer as pnr reports it} -body {
@@ -230,6 +321,146 @@ test flow-short-die {a die of three numbers} -body {
 test flow-wrong-library {a library other than sicle or kit} -body {
     pnr [case library.tcl "[text $handshake]library nokit\n"] [file join $work library]
 } -returnCodes error -match glob -result {*library must be sicle or kit, not nokit}
+
+# a refused block leaves the outputs of an earlier run in its OUT as they were; the result is the
+# refusal, whether every earlier file is unchanged, and the message; catches
+# `file delete -force $out` put before pnr.tcl's `file mkdir $out`
+proc files {folder} {
+    set files [dict create]
+    foreach path [lsort [glob -nocomplain -directory $folder *]] {
+        set handle [open $path rb]
+        dict set files [file tail $path] [read $handle]
+        close $handle
+    }
+    return $files
+}
+
+proc refused {block args} {
+    set out [file join $::work kept]
+    file delete -force $out
+    file copy [file join $::work first] $out
+    set before [files $out]
+    set status [catch {pnr $block $out {*}$args} message]
+    list $status [expr {[dict size $before] >= 6 && [files $out] eq $before}] $message
+}
+
+test flow-tap-distance-zero {a tap distance of 0 is refused at once, not looped on} -body {
+    refused [case tap0.tcl "[text $handshake]tap_distance 0\n"]
+} -match glob -result {1 1 {pnr: *tap0.tcl: tap_distance must be a distance above 0 um, not 0}}
+
+test flow-tap-distance-negative {} -body {
+    refused [case tapneg.tcl "[text $handshake]tap_distance -5\n"]
+} -match glob -result {1 1 {pnr: *tapneg.tcl: tap_distance must be a distance above 0 um, not -5}}
+
+test flow-tap-distance-short {a tap distance whose pitch is no whole site is refused, not looped on} -body {
+    refused [case tapshort.tcl "[text $handshake]tap_distance 0.2\n"]
+} -match glob -result {1 1 {pnr: *tapshort.tcl: tap_distance 0.2 um is less than half the width of TAP, 0.96 um}}
+
+test flow-tap-distance-word {} -body {
+    refused [case tapword.tcl "[text $handshake]tap_distance far\n"]
+} -match glob -result {1 1 {pnr: *tapword.tcl: tap_distance must be a distance above 0 um, not far}}
+
+test flow-density-high {} -body {
+    refused [case dense.tcl "[text $handshake]density 1.5\n"]
+} -match glob -result {1 1 {pnr: *dense.tcl: density must be in (0, 1], not 1.5}}
+
+test flow-density-zero {} -body {
+    refused [case sparse.tcl "[text $handshake]density 0\n"]
+} -match glob -result {1 1 {pnr: *sparse.tcl: density must be in (0, 1], not 0}}
+
+# floating gates, each named: an input with no net, one with no pin given, and inputs on nets that
+# nothing drives or only an output port names; the open output of the fourth cell is allowed
+test flow-floating-input {cell inputs without a driver are refused} -body {
+    refused [file join $root tests cases block_float.tcl]
+} -match glob -result {1 1 {pnr: *block_float.v: instance first pin B is not connected; instance fourth pin A is on net z, which no port or cell output drives; instance second pin A is on net loose, which no port or cell output drives; instance third pin P is not connected}}
+
+test flow-floating-input-kit {a kit cell's input left open is refused the same way} -body {
+    set verilog [case kitfloat.v [string map {"sg13g2_inv_1 second (.A(middle)" "sg13g2_nand2_1 second (.A(middle), .B()"} [text [file join $root tests cases block_kit.v]]]]
+    refused [case kitfloat.tcl [string map [list tests/cases/block_kit.v $verilog] [text [file join $root tests cases block_kit.tcl]]]]
+} -match glob -result {1 1 {pnr: *kitfloat.v: instance second pin B is not connected}}
+
+# the sized core: 8 C2X1 and 8 INVX1 take 88 sites, a 48-site row two taps (its start and, 22.08 um
+# on, its end), so 4 rows of 48 sites hold 104 of 192 sites; 47 sites would hold 104 of 188, 55.3 %
+test flow-utilisation {a block giving a utilisation in place of a die is sized, and its log counts the taps as the sizing did} -body {
+    set log [pnr [file join $root tests cases block_pipe.tcl] [file join $work pipe]]
+    regexp {sized for utilisation 0.55: (\d+) rows of (\d+) sites, cells and taps ([\d.]+) %, die \{([^\}]*)\}} $log - rows sites sized die
+    regexp {pnr: die ([\d.]+) um by ([\d.]+) um, utilisation ([\d.]+) %, router violations 0} $log - width height logged
+    list $rows $sites $sized $logged $die $width $height [regexp {placed 8 taps} $log] \
+        [regexp {DIEAREA \( 0 0 \) \( 26880 30240 \)} [text [file join $work pipe block_pipe.def]]]
+} -result {4 48 54.2 54.2 {0 0 26.88 30.24} 26.88 30.24 1 1}
+
+test flow-utilisation-and-die {a block giving both a die and a utilisation is refused} -body {
+    refused [case both.tcl "[text $handshake]utilisation 0.6\n"]
+} -match glob -result {1 1 {pnr: *both.tcl: gives both die and utilisation, give a die and core or a utilisation}}
+
+test flow-utilisation-and-core {} -body {
+    refused [case bothcore.tcl "[text [file join $root tests cases block_pipe.tcl]]core {1.92 5.04 17.28 25.20}\n"]
+} -match glob -result {1 1 {pnr: *bothcore.tcl: gives both core and utilisation, give a die and core or a utilisation}}
+
+test flow-no-die-no-utilisation {a block giving neither a die nor a utilisation is refused} -body {
+    refused [case neither.tcl "verilog blocks/handshake.v\ntop handshake\nsite SicleSite\n"]
+} -match glob -result {1 1 {pnr: *neither.tcl: gives neither a die and core nor a utilisation}}
+
+test flow-utilisation-high {} -body {
+    refused [case full.tcl [string map {0.55 1.5} [text [file join $root tests cases block_pipe.tcl]]]]
+} -match glob -result {1 1 {pnr: *full.tcl: utilisation must be in (0, 1], not 1.5}}
+
+test flow-utilisation-zero {} -body {
+    refused [case empty.tcl [string map {0.55 0} [text [file join $root tests cases block_pipe.tcl]]]]
+} -match glob -result {1 1 {pnr: *empty.tcl: utilisation must be in (0, 1], not 0}}
+
+test flow-utilisation-density {a utilisation above the placement density is refused} -body {
+    refused [case over.tcl [string map {0.55 0.8} [text [file join $root tests cases block_pipe.tcl]]]]
+} -match glob -result {1 1 {pnr: *over.tcl: utilisation 0.8 is more than the placement density 0.7}}
+
+# make block into a folder of the test's own; the library's prerequisites are dropped, so that a stale
+# build is not remade here; the result is the exit status and the output's last line other than make's own error.
+# The three failures catch `rm -rf $(BLOCK_RUNS)/$(1)` put back at the start of the block recipe
+set blocks [file join $work made]
+set block_one [case block_one.tcl [text [file join $root tests cases block_fit.tcl]]]
+proc make_block {args} {
+    set status [catch {exec make --no-print-directory -C $::root block BLOCK=$::block_one BLOCK_OUT=$::blocks BLOCK_NEEDS_sicle= {*}$args 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $status [lindex [lsearch -all -inline -not [split [string trimright $output \n] \n] {make: \*\*\* *}] end]]
+}
+
+test flow-make-block {make block builds a block of any file into BLOCK_OUT/NAME, and nothing else is left} -body {
+    case block_one.tcl [text [file join $root tests cases block_fit.tcl]]
+    list [make_block] [lsort [glob -tails -directory $blocks *]] [dict keys [files [file join $blocks block_one]]]
+} -result {{0 {pnr: die 7.68 um by 15.12 um, utilisation 62.5 %, router violations 0}} block_one {block_one.def block_one.gds block_one.lef block_one.odb block_one.spef block_one.v pnr.log route_drc.rpt}}
+
+set good_block [files [file join $blocks block_one]]
+
+test flow-make-garbled-die {a failed pnr leaves the last good block in place} -body {
+    case block_one.tcl [string map {"die {0 0 7.68 15.12}" "die {0 0 7.68}"} [text [file join $root tests cases block_fit.tcl]]]
+    list {*}[make_block] [expr {[files [file join $blocks block_one]] eq $good_block}]
+} -match glob -result {2 {make: *block_one kept} 1}
+
+test flow-make-unknown-cell {} -body {
+    set verilog [case unknown.v [string map {"INVX1 inverter" "NAND9X1 inverter"} [text [file join $root tests cases block_one.v]]]]
+    case block_one.tcl [string map [list tests/cases/block_one.v $verilog] [text [file join $root tests cases block_fit.tcl]]]
+    list {*}[make_block] [expr {[files [file join $blocks block_one]] eq $good_block}] \
+        [regexp {instance inverter is of NAND9X1} [text [file join $blocks block_one.part pnr.log]]]
+} -match glob -result {2 {make: *block_one kept} 1 1}
+
+test flow-make-merge-fails {a failed merge after a good pnr leaves the last good block in place} -body {
+    case block_one.tcl [text [file join $root tests cases block_fit.tcl]]
+    list {*}[make_block PYTHON_EXE=false] [expr {[files [file join $blocks block_one]] eq $good_block}]
+} -match glob -result {2 {make: merge failed, *block_one kept} 1}
+
+test flow-make-no-block {} -body {
+    make_block BLOCK=[file join $work none.tcl]
+} -match glob -result {2 {Makefile:*: \*\*\* make block needs BLOCK=blocks/NAME.tcl naming a block file, not "*none.tcl".  Stop.}}
+
+test flow-make-blocks {make blocks builds every blocks/NAME.tcl, ring5_kit merged from the kit's LEF and GDS} -body {
+    set plan [exec make --no-print-directory -C $root -n blocks BLOCK_OUT=[file join $work planned] BLOCK_NEEDS_sicle=]
+    set built [lsort [lmap {- name} [regexp -all -inline -line {^BLOCK=blocks/(\w+)\.tcl } $plan] {set name}]]
+    set kit [regexp -line {merge\.py --def \S+/ring5_kit\.part/ring5_kit\.def --lef \S+ --lef \S+/sg13g2_stdcell\.lef --gds \S+/sg13g2_stdcell\.gds --out} $plan]
+    expr {$built eq [lsort [lmap path [glob -directory [file join $root blocks] *.tcl] {file rootname [file tail $path]}]] && $kit}
+} -result 1
 
 file delete -force $work
 cleanupTests
