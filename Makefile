@@ -21,7 +21,7 @@ GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl
 BLOCKS := $(patsubst blocks/%.tcl,%,$(wildcard blocks/*.tcl))
 
 # cells with an output are timed; the others are physical only
-TIMED := INVX1 C2X1 C2PX1 TIE
+TIMED := $(or $(shell tclsh char/liberty.tcl -timed),$(error the timed cells of signoff/sicle.toml [library] could not be read))
 CORNERS := tt ss ff
 LIBRARY_NAMES := sicle_tt_1p20V_25C sicle_ss_1p08V_125C sicle_ff_1p32V_m40C
 CHAR := char/ngspice.tcl char/files.tcl generator/template.tcl generator/limits.tcl signoff/sicle.limits.toml
@@ -85,7 +85,7 @@ define CORNER_RULES
 build/char/$(1)/%.arcs: build/extracted/%.spice build/char/%.table char/arcs.tcl $$(CHAR)
 	tclsh char/arcs.tcl $$* $(1)
 
-build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl $$(CHAR)
+build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl $$(CHAR) signoff/sicle.toml
 	tclsh char/liberty.tcl $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner),$(filter sicle_$(corner)_%,$(LIBRARY_NAMES)))))

@@ -678,6 +678,17 @@ proc liberty::cells {root} {
     return $cells
 }
 
+# the cells with an output, which are characterised; taps and fills are physical only
+proc liberty::timed_cells {root} {
+    set timed {}
+    foreach cell [cells $root] {
+        if {[dict get [topology::load [file join $root cells $cell.tcl]] kind] ni {tap fill}} {
+            lappend timed $cell
+        }
+    }
+    return $timed
+}
+
 # the whole library, written aside and put in place only when complete, so that a run that
 # fails leaves the last good file as it was
 proc liberty::write {root corner_name} {
@@ -700,7 +711,8 @@ proc liberty::write {root corner_name} {
     return $path
 }
 
-# cells may be named only as the whole list of signoff/sicle.toml, in its order; -cells prints that list
+# cells may be named only as the whole list of signoff/sicle.toml, in its order; -cells prints that
+# list and -timed the cells of it that have an output
 proc liberty::main {arguments} {
     variable root
     set folder $root
@@ -709,15 +721,16 @@ proc liberty::main {arguments} {
         set arguments [lrange $arguments 2 end]
     }
     if {$folder eq "" || [llength $arguments] < 1} {
-        puts stderr "usage: tclsh char/liberty.tcl \[-root DIR\] CORNER \[CELL ...\]\n       tclsh char/liberty.tcl \[-root DIR\] -cells"
+        puts stderr "usage: tclsh char/liberty.tcl \[-root DIR\] CORNER \[CELL ...\]\n       tclsh char/liberty.tcl \[-root DIR\] -cells|-timed"
         return 2
     }
     set named [lassign $arguments corner_name]
     set folder [file normalize $folder]
 
-    # the list alone, for the Makefile's CELLS
-    if {$corner_name eq "-cells" && [llength $named] == 0} {
-        if {[catch {cells $folder} result]} {
+    # the lists alone, for the Makefile's CELLS and TIMED
+    if {$corner_name in {-cells -timed} && [llength $named] == 0} {
+        set command [dict get {-cells cells -timed timed_cells} $corner_name]
+        if {[catch {$command $folder} result]} {
             puts stderr "liberty: $result"
             return 1
         }

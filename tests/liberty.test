@@ -417,6 +417,17 @@ test liberty-cells-makefile {the Makefile's CELLS is that list, as the script pr
         [exec make --no-print-directory -s -C $root --eval {sicle-cells: ; @echo $(CELLS)} sicle-cells]
 } -result {{INVX1 C2X1 C2PX1 TIE TAP FILL1} {INVX1 C2X1 C2PX1 TIE TAP FILL1}}
 
+test liberty-timed-makefile {the Makefile's TIMED is the list's cells with an output} -body {
+    list [exec tclsh [file join $root char liberty.tcl] -timed] \
+        [exec make --no-print-directory -s -C $root --eval {sicle-timed: ; @echo $(TIMED)} sicle-timed]
+} -result {{INVX1 C2X1 C2PX1 TIE} {INVX1 C2X1 C2PX1 TIE}}
+
+test liberty-timed-edited {a tree's own list gives its own timed cells, taps and fills left out in either order} -body {
+    set top [tree timedlist]
+    edit $top signoff/sicle.toml {^cells = .*$} {cells = ["TAP", "C2X1", "FILL1", "INVX1"]}
+    liberty::timed_cells $top
+} -result {C2X1 INVX1}
+
 test liberty-cells-edited {a tree's own list is read, and the library written from it} -body {
     set top [tree shortlist]
     edit $top signoff/sicle.toml {^cells = .*$} {cells = ["INVX1", "TAP",]}
@@ -449,7 +460,7 @@ test liberty-cells-two-tables {two [library] tables are refused} -body {
 test liberty-usage {the script without a corner prints its usage} -body {
     list [catch {exec tclsh [file join $root char liberty.tcl]} output] $output
 } -result {1 {usage: tclsh char/liberty.tcl [-root DIR] CORNER [CELL ...]
-       tclsh char/liberty.tcl [-root DIR] -cells}}
+       tclsh char/liberty.tcl [-root DIR] -cells|-timed}}
 
 test liberty-script-error {the script names the problem and exits nonzero} -body {
     list [catch {exec tclsh [file join $root char liberty.tcl] -root $good xx} output] $output
@@ -494,8 +505,7 @@ test liberty-failed-library-kept {a library that fails leaves the last good file
 # A write cut short (here by a full disk: the file written aside is a link to /dev/full) must leave the
 # last good library and no part file. Shown by a fault: write with "set part $path", writing in place,
 # passed the old tests and fails this one.
-testConstraint devfull [expr {[file writable /dev/full] && $tcl_platform(platform) eq "unix"}]
-test liberty-cut-write-kept {a write cut short leaves the last good library in place} -constraints devfull -body {
+test liberty-cut-write-kept {a write cut short leaves the last good library in place} -body {
     set top [tree cutwrite]
     set path [put [file join $top build lib sicle_tt_1p20V_25C.lib] "/* the last good library */\n"]
     file link -symbolic $path.part /dev/full

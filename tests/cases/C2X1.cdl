@@ -1,4 +1,4 @@
-* written by hand from the topology's description of C2X1 (cells/C2X1.tcl, build_celement in generator/topology.tcl), not by the CDL writer
+* written from the topology's description of C2X1 by reading each device in it (cells/C2X1.tcl, build_celement in generator/topology.tcl), not by the CDL writer
 * C2X1: celement, inputs A and B both on both stacks, keeper on, not gated, drive 1
 * sizes from generator/template.tcl: stack_n(2) 1 um, stack_p(2) 1.5 um, keeper 0.15 um, inverter 0.8 and 1.2 um, length 0.13 um
 * ports: inputs, then Y, then the supplies; n bulks on VSS, p bulks on VDD
