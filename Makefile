@@ -140,8 +140,8 @@ BLOCK_NEEDS_sicle := $(LEF) $(GDS) build/lib/sicle_tt_1p20V_25C.lib
 
 # $(1) the block's name, $(2) its block file, $(3) its library
 define BLOCK_RULES
-$(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds &: $(2) $$(wildcard $$(shell sed -n 's/^verilog[[:space:]]\{1,\}//p' $(2))) \
-		flow/pnr.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
+$(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds &: $(2) $$(wildcard $$(shell tclsh flow/settings.tcl $(2) verilog)) \
+		flow/pnr.tcl flow/settings.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
 	rm -rf $(BLOCK_RUNS)/$(1).part
 	mkdir -p $(BLOCK_RUNS)/$(1).part
 	BLOCK=$(2) OUT=$(BLOCK_RUNS)/$(1).part openroad -exit -no_init flow/pnr.tcl > $(BLOCK_RUNS)/$(1).part/pnr.log 2>&1 \
@@ -156,7 +156,7 @@ $(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds &: $(2) $$(wildcard $$(s
 	rm -rf $(BLOCK_RUNS)/$(1).old
 	@grep '^pnr: die' $(BLOCK_RUNS)/$(1)/pnr.log
 endef
-block_library = $(if $(filter kit,$(shell sed -n 's/^library[[:space:]]\{1,\}//p' $(1))),kit,sicle)
+block_library = $(if $(filter kit,$(shell tclsh flow/settings.tcl $(1) library)),kit,sicle)
 $(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block),blocks/$(block).tcl,$(call block_library,blocks/$(block).tcl))))
 
 # make block BLOCK=blocks/NAME.tcl builds one block; a block file elsewhere builds into BLOCK_OUT/NAME as well,

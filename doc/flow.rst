@@ -6,7 +6,7 @@ SICLE cells are placed and routed by OpenROAD from their LEF views alone, and th
 Running the flow
 ----------------
 
-Each block has a settings file ``blocks/BLOCK.tcl``, a list of keys and values. ``make blocks`` runs both scripts for every block, each in its own run folder ``build/blocks/BLOCK/``::
+Each block has a settings file ``blocks/BLOCK.tcl``, a list of keys and values, and its top module must be named as the file. Every ``blocks/BLOCK.tcl`` is a block: ``make blocks`` builds them all, and ``make block BLOCK=blocks/BLOCK.tcl`` builds one, so a new block needs no edit of the Makefile. A block file kept elsewhere is built the same way into ``build/blocks/BLOCK``, unless blocks/ holds a block of that name, and ``BLOCK_OUT`` moves the output folder. Each block is placed, routed and merged in a scratch folder ``build/blocks/BLOCK.part``, which replaces ``build/blocks/BLOCK`` only once both scripts have succeeded. After a failure the last good block stays, and the failed run's ``pnr.log`` is left in the scratch folder. The two scripts, as ``make block`` runs them for the handshake block::
 
     BLOCK=blocks/handshake.tcl OUT=build/blocks/handshake openroad -exit -no_init flow/pnr.tcl
     $PYTHON_EXE flow/merge.py --def build/blocks/handshake/handshake.def \
@@ -23,11 +23,12 @@ Key                Default             Meaning
 verilog            (required)          structural Verilog of the block, from the project's root
 top                (required)          top module
 site               (required)          SicleSite, or CoreSite for a block of kit cells
-die, core          (required)          boxes in um, x1 y1 x2 y2
+die, core          (see utilisation)   boxes in um, x1 y1 x2 y2
+utilisation        (none)              in place of die and core: the share of the rows that cells and taps take, in (0, 1] and at most density
 library            sicle               sicle reads build/lef and build/lib, kit reads the sg13g2_stdcell LEF and Liberty
 tap, fill          TAP, FILL1          tap cell (none when empty) and filler cells
-tap_distance       20                  largest distance from a row point to a tap, in um
-density            0.7                 placement density, and the most the cells and taps may fill
+tap_distance       20                  largest distance from a row point to a tap, in um, above 0
+density            0.7                 placement density, and the most the cells and taps may fill, in (0, 1]
 strap_pitch        9.6                 pitch of the Metal4 supply straps, in um
 strap_offset       2.4                 offset of the first strap from the core's edge, in um
 hor_layers         Metal3              layers of the horizontal I/O pins
@@ -37,7 +38,11 @@ signal_layers      Metal2-Metal5       routing layers
 
 The flow writes ``BLOCK.odb``, ``BLOCK.def``, the routed Verilog ``BLOCK.v`` and ``BLOCK.spef`` into ``OUT``, and ``pnr.log`` holds its report. Placement and routing use no timing, but the flow reads the typical Liberty file (``build/lib/sicle_tt_1p20V_25C.lib``, or the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``) and ends the log with the longest unconstrained path on the extracted parasitics. The block has no clock, so that path is a report, not a check. ``tests/sta.test`` times the routed handshake block again in OpenSTA from the same Liberty, the routed Verilog and the SPEF. ``THREADS`` sets the router's threads (default 1). Every seed and setting is fixed, so two runs from one build write the same DEF (``tests/flow.test``, test flow-repeat).
 
-The flow stops with a message and a non-zero status when the block file is missing or garbled, when a LEF, the Liberty file, the Verilog or the OpenRCX rules are missing, when the Verilog names a cell that is not in the library, when the cells and taps fill more than ``density`` of the rows, and when the router leaves a violation. ``flow/merge.py`` stops when the DEF is cut off or garbled, when a component's cell has no GDS or no LEF macro, and when an input file is missing, and it writes no GDS then.
+A block file gives either a die and a core or a utilisation, never both. With ``utilisation``, pnr.tcl sizes the die itself. The core is made of whole sites, 1.92 um (4 sites) in from the die's left and right edges and one row height above the die's origin and below its top, so its corner lies on the pin grid. Each row is at least as wide as the widest cell beside a tap, and as ``strap_offset`` plus ``strap_pitch``. Of the row counts, the flow takes the one with the squarest core, with the shortest rows in which the cells, plus the taps that the flow would place there, take no more than the utilisation. The log line ``pnr: sized for utilisation`` gives the rows and that share, and the final utilisation line counts the taps in the same way. ``tests/cases/block_pipe.tcl``, an eight-stage pipeline at 0.55, comes out at 4 rows of 48 sites with two taps a row, 26.88 um by 30.24 um and 54.2 % (``tests/flow.test``). Nothing checks yet that the I/O pins fit around the sized die's edge.
+
+After ``link_design`` the flow reads OpenROAD's database. Every cell input must be on a net driven by an input or inout port of the block or by a cell's output (TIE's HI and LO among them). A floating gate would pass the merge and LVS, because the CDL is written from the same Verilog, so the flow refuses it and names each instance and pin. An output left open, like those of the handshake block's spare cells, is allowed. Kit cells are checked in the same way, from their LEF pin directions.
+
+The flow stops with a message and a non-zero status when the block file is missing or garbled, when ``tap_distance`` is not above 0 or gives a tap pitch narrower than the tap, when ``density`` or ``utilisation`` lies outside (0, 1], when a LEF, the Liberty file, the Verilog or the OpenRCX rules are missing, when the Verilog names a cell that is not in the library, when a cell input floats, when the cells and taps fill more than ``density`` of the rows, and when the router leaves a violation. ``flow/merge.py`` stops when the DEF is cut off or garbled, when a component is unplaced or reaches outside the die, when a component's cell has no GDS or no LEF macro, and when an input file is missing. In every refusal it leaves the GDS of an earlier run in place.
 
 Site and rows
 -------------

@@ -24,6 +24,7 @@ proc um {value} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow settings.tcl]
 
 # block settings
 set block_file [need_file [need BLOCK] "block file"]
@@ -33,69 +34,11 @@ set pdk_root [need PDK_ROOT]
 set flow_home [need FLOW_HOME]
 set threads [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 1}]
 
-set settings [dict create library sicle tap TAP fill FILL1 tap_distance 20 \
-    hor_layers Metal3 ver_layers Metal2 signal_layers Metal2-Metal5 strap_pitch 9.6 strap_offset 2.4 density 0.7]
-set handle [open $block_file]
-set text [read $handle]
-close $handle
-if {[catch {dict size $text}]} {
-    fail "$block_file is not a list of keys and values"
-}
-foreach {key value} $text {
-    if {$key ni [dict keys $settings] && $key ni {verilog top site die core utilisation}} {
-        fail "$block_file: unknown key $key"
-    }
-    dict set settings $key $value
-}
-foreach key {verilog top site} {
-    if {![dict exists $settings $key]} {
-        fail "$block_file: no $key"
-    }
-}
-
-# a block gives its die and core, or a utilisation from which the flow sizes them
-if {[dict exists $settings utilisation]} {
-    foreach key {die core} {
-        if {[dict exists $settings $key]} {
-            fail "$block_file: gives both $key and utilisation, give a die and core or a utilisation"
-        }
-    }
-} else {
-    if {![dict exists $settings die] && ![dict exists $settings core]} {
-        fail "$block_file: gives neither a die and core nor a utilisation"
-    }
-    foreach key {die core} {
-        if {![dict exists $settings $key]} {
-            fail "$block_file: no $key"
-        }
-    }
+if {[catch {block::settings $block_file} settings]} {
+    fail $settings
 }
 dict with settings {}
 set verilog [file join $root $verilog]
-foreach box {die core} {
-    if {![info exists $box]} continue
-    set numbers [set $box]
-    if {[llength $numbers] != 4 || [catch {foreach number $numbers {expr {double($number)}}}]} {
-        fail "$block_file: $box must be four numbers in um"
-    }
-}
-
-# numbers within their range, refused before any work; a tap distance of 0 would never advance the tap loop
-proc check_number {key value low high what} {
-    if {[catch {expr {double($value)}} number] || $number <= $low || $number > $high || $number == Inf} {
-        fail "$::block_file: $key must be $what, not $value"
-    }
-}
-check_number tap_distance $tap_distance 0 Inf "a distance above 0 um"
-check_number density $density 0 1 "in (0, 1]"
-check_number strap_pitch $strap_pitch 0 Inf "a pitch above 0 um"
-check_number strap_offset $strap_offset -Inf Inf "a number in um"
-if {[info exists utilisation]} {
-    check_number utilisation $utilisation 0 1 "in (0, 1]"
-    if {$utilisation > $density} {
-        fail "$block_file: utilisation $utilisation is more than the placement density $density"
-    }
-}
 
 # libraries
 set tech_lef [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
