@@ -27,11 +27,15 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
                     # Liberty at tt, ss and ff in build/lib/, Verilog models in build/verilog/,
                     # the keeper-off study in build/study/, and the routed blocks in build/blocks/
                     # (handshake, and the rings ring5 and ring5_kit with their CDL in build/cdl/)
+    make block BLOCK=blocks/NAME.tcl
+                    # places, routes and merges one block into build/blocks/NAME/
     make check      # every cell and block built again, unit tests (the Icarus ring test and the
                     # second run of ring5 among them), cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
                     # signoff run signoff/sicle.toml with bench ring and the c2px1_swap fault,
                     # then signoff/pending printed
+
+Every `blocks/NAME.tcl` (top module NAME) is a block that `make blocks` builds, so a new block needs no edit of the Makefile. A block file gives `die` and `core`, or `utilisation 0.6`, from which the flow sizes them. The flow refuses a cell input that no net drives. A failed build leaves the last good block in `build/blocks/NAME` and its log in `build/blocks/NAME.part/pnr.log` (doc/flow.rst). The library's cells are listed once, in the `[library]` table of signoff/sicle.toml, which the Makefile and the Liberty writer read.
 
 `make check` fails when signoff ends in FAIL or ERROR. `make views` copies the LEF, CDL, Liberty and Verilog just built into `lef/`, `cdl/`, `lib/` and `verilog/`, which signoff compares with the next build.
 
@@ -45,9 +49,9 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 | generator/ | template constants, topology, placement and routing, CDL writer, Magic layout script, reader of the limits file |
 | char/ | function tables, arcs, Liberty and Verilog writers, the keeper-off comparison |
 | benches/ | ngspice benches and their drivers |
-| blocks/ | block Verilog and each block's flow settings: the handshake pipeline, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
-| flow/ | OpenROAD place and route, KLayout GDS merge |
+| blocks/ | block Verilog and each block's flow settings: the handshake pipeline with its two timing constraint files, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
+| flow/ | block file reader, OpenROAD place and route, KLayout GDS merge |
 | lef/, cdl/, lib/, verilog/ | committed views, each naming its generator in its first line |
 | signoff/ | sicle.toml, the locked sicle.limits.toml, pending, and keeper_off.toml for the study cell's extraction |
-| tests/ | tcltest files run by tests/all.tcl, and cases/ with the inputs the project writes (cell variants, the C2X1 CDL case, block settings and a two-cell DEF) |
+| tests/ | tcltest files run by tests/all.tcl, cases/ with the inputs the project writes (cell variants, the C2X1 CDL case, block settings and Verilog, a two-cell DEF and the handshake start testbench), and faults/ with the planted faults |
 | doc/ | template, block flow, characterisation and design review notes |
