@@ -69,7 +69,7 @@ proc differences {written wanted} {
     return $found
 }
 
-test cdl-C2X1 {matches the netlist written by hand from the topology's description} -body {
+test cdl-C2X1 {matches the netlist written from the topology's description by reading each device} -body {
     set handle [open [file join $root tests cases C2X1.cdl]]
     set expected [split [read $handle] \n]
     close $handle
