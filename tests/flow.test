@@ -419,12 +419,13 @@ test flow-utilisation-density {a utilisation above the placement density is refu
 set blocks [file join $work made]
 set block_one [case block_one.tcl [text [file join $root tests cases block_fit.tcl]]]
 proc make_block {args} {
-    set status [catch {exec make --no-print-directory -C $::root block BLOCK=$::block_one BLOCK_OUT=$::blocks BLOCK_NEEDS_sicle= {*}$args 2>@1} output options]
+    # run as a make of its own, so that make check's level and job flags do not reach it
+    set status [catch {exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make --no-print-directory -C $::root block BLOCK=$::block_one BLOCK_OUT=$::blocks BLOCK_NEEDS_sicle= {*}$args 2>@1} output options]
     if {$status} {
         set status [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $output "" output
     }
-    return [list $status [lindex [lsearch -all -inline -not [split [string trimright $output \n] \n] {make: \*\*\* *}] end]]
+    return [list $status [lindex [lsearch -all -inline -not -regexp [split [string trimright $output \n] \n] {^make(\[[0-9]+\])?: \*\*\* }] end]]
 }
 
 test flow-make-block {make block builds a block of any file into BLOCK_OUT/NAME, and nothing else is left} -body {
@@ -456,7 +457,7 @@ test flow-make-no-block {} -body {
 } -match glob -result {2 {Makefile:*: \*\*\* make block needs BLOCK=blocks/NAME.tcl naming a block file, not "*none.tcl".  Stop.}}
 
 test flow-make-blocks {make blocks builds every blocks/NAME.tcl, ring5_kit merged from the kit's LEF and GDS} -body {
-    set plan [exec make --no-print-directory -C $root -n blocks BLOCK_OUT=[file join $work planned] BLOCK_NEEDS_sicle=]
+    set plan [exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make --no-print-directory -C $root -n blocks BLOCK_OUT=[file join $work planned] BLOCK_NEEDS_sicle=]
     set built [lsort [lmap {- name} [regexp -all -inline -line {^BLOCK=blocks/(\w+)\.tcl } $plan] {set name}]]
     set kit [regexp -line {merge\.py --def \S+/ring5_kit\.part/ring5_kit\.def --lef \S+ --lef \S+/sg13g2_stdcell\.lef --gds \S+/sg13g2_stdcell\.gds --out} $plan]
     expr {$built eq [lsort [lmap path [glob -directory [file join $root blocks] *.tcl] {file rootname [file tail $path]}]] && $kit}
