@@ -10,6 +10,11 @@ namespace eval ring {
     variable kit_figure kit_rate_mhz
     variable supplies {VDD VSS}
     variable identifier {[A-Za-z_][A-Za-z0-9_$]*}
+    # the supply and temperature that the second run takes, each above its low bound and at most its high one
+    variable bounds {
+        vdd {0 1.5 {a supply above 0 V and at most 1.5 V, the largest drain-source voltage that the kit's models state for its 1.2 V thin-oxide devices}}
+        temp {-273.15 200 {a temperature above absolute zero, -273.15 C, and at most 200 C, well past the hottest corner's 125 C}}
+    }
 }
 
 proc ring::supply {name} {
@@ -597,6 +602,8 @@ proc ring::block {verilog_path spef_path extracted} {
 # the bench deck
 
 # deck lines by kind
+# A subcircuit of the deck's own, such as the copies of the rings in their other mode, is
+# kept as written, and its instances are told apart from the routed blocks'.
 proc ring::bench {path blocks} {
     set text [charfiles::slurp $path "bench deck"]
     set joined {}
@@ -612,18 +619,56 @@ proc ring::bench {path blocks} {
         lappend joined [list $number $line]
     }
 
-    set bench [dict create path $path instances {} body {} tran "" measures {}]
+    # the deck's own subcircuits, wherever they stand
+    set own {}
+    set inside ""
+    foreach entry $joined {
+        lassign $entry number line
+        set fields [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $fields 0]]
+        set where "$path:$number"
+        if {$key eq ".end"} break
+        if {$key eq ".subckt"} {
+            if {$inside ne ""} {error "$where: a subcircuit inside subcircuit $inside"}
+            set inside [string tolower [lindex $fields 1]]
+            if {$inside eq ""} {error "$where: cannot read '[string trim $line]'"}
+            if {$inside in $blocks} {error "$where: the deck's subcircuit $inside would hide the routed block $inside"}
+            if {[dict exists $own $inside]} {error "$where: subcircuit $inside is defined twice"}
+            dict set own $inside [list $line]
+        } elseif {$inside ne ""} {
+            dict set own $inside [concat [dict get $own $inside] [list $line]]
+            if {$key eq ".ends"} {set inside ""}
+        }
+    }
+    if {$inside ne ""} {error "$path: subcircuit $inside has no .ends"}
+
+    set bench [dict create path $path instances {} others {} body {} tran "" measures {}]
+    set inside ""
     foreach entry $joined {
         lassign $entry number line
         set line [string trim $line]
         set fields [regexp -all -inline {\S+} $line]
         set key [string tolower [lindex $fields 0]]
         set where "$path:$number"
+        if {$key eq ".subckt"} {
+            set inside [string tolower [lindex $fields 1]]
+            dict lappend bench body [list subckt $inside [dict get $own $inside]]
+            continue
+        }
+        if {$inside ne ""} {
+            if {$key eq ".ends"} {set inside ""}
+            continue
+        }
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {$key eq ".end"} break
 
         if {[string index $key 0] eq "x"} {
             set cell [lindex $fields end]
+            if {[dict exists $own [string tolower $cell]]} {
+                dict lappend bench others $fields
+                dict lappend bench body [list other $fields]
+                continue
+            }
             if {$cell ni $blocks} {
                 error "$where: the second run has no netlist for $cell, only for [join $blocks {, }]"
             }
@@ -655,7 +700,7 @@ proc ring::bench {path blocks} {
             }
             if {[dict exists $bench measures $name]} {error "$where: a second measurement $name"}
             dict set bench measures $name $measure
-            dict lappend bench body [list text $line]
+            dict lappend bench body [list measure $name $line]
         } elseif {[string index $key 0] in {v i r c} || $key eq ".param"} {
             dict lappend bench body [list text $line]
         } else {
@@ -667,12 +712,11 @@ proc ring::bench {path blocks} {
     return $bench
 }
 
-# rises behind a figure
-proc ring::rises {bench figure} {
+# measurements behind figures
+proc ring::behind {bench figures} {
     set measures [dict get $bench measures]
-    set todo [list $figure]
+    set todo $figures
     set seen {}
-    set rises {}
     while {[llength $todo] > 0} {
         set todo [lassign $todo name]
         if {$name in $seen} continue
@@ -681,13 +725,93 @@ proc ring::rises {bench figure} {
             error "[dict get $bench path]: no measurement $name"
         }
         set measure [dict get $measures $name]
-        switch -- [dict get $measure kind] {
-            rise {lappend rises [list [dict get $measure rise] $name [dict get $measure condition]]}
-            param {
-                foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $measure expression]] {
-                    if {[dict exists $measures [string tolower $word]]} {lappend todo [string tolower $word]}
-                }
+        if {[dict get $measure kind] eq "param"} {
+            foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $measure expression]] {
+                if {[dict exists $measures [string tolower $word]]} {lappend todo [string tolower $word]}
             }
+        }
+    }
+    return $seen
+}
+
+# the deck cut down to what the figures measure
+# An instance stays when a rise behind a figure probes one of its nodes; the others, the
+# deck's own subcircuits, their starts and the measurements that no figure rests on go.
+proc ring::focus {bench figures} {
+    set measured [concat {*}[lmap figure $figures {behind $bench $figure}]]
+    set probed {}
+    foreach rise [concat {*}[lmap figure $figures {rises $bench $figure}]] {
+        foreach {- node} [regexp -all -inline -nocase {v\(([^()]+)\)} [lindex $rise 2]] {
+            lappend probed [string tolower [string trim $node]]
+        }
+    }
+
+    # each instance's outside nodes and its prefix
+    set kept {}
+    set left {}
+    foreach {kind instance} [concat {*}[lmap instance [dict get $bench instances] {list block $instance}] \
+            {*}[lmap instance [dict get $bench others] {list other $instance}]] {
+        set prefix [string tolower [lindex $instance 0]].
+        set nodes [lmap node [lrange $instance 1 end-1] {string tolower $node}]
+        set used 0
+        foreach node $probed {
+            if {$node in $nodes || [string first $prefix $node] == 0} {set used 1}
+        }
+        if {$used && $kind eq "block"} {
+            lappend kept [string tolower [lindex $instance 0]]
+        } else {
+            lappend left $prefix $nodes
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "[dict get $bench path]: [join $figures { and }] probe no instance of a routed block"
+    }
+    set supplies [concat {*}[lmap instance [dict get $bench instances] {
+        if {[string tolower [lindex $instance 0]] ni $kept} continue
+        lmap node [lrange $instance end-2 end-1] {string tolower $node}
+    }]]
+
+    set body {}
+    foreach entry [dict get $bench body] {
+        switch -- [lindex $entry 0] {
+            instance {
+                if {[string tolower [lindex $entry 1 0]] in $kept} {lappend body $entry}
+            }
+            subckt - other {}
+            measure {
+                if {[lindex $entry 1] in $measured} {lappend body $entry}
+            }
+            ic {
+                set items {}
+                foreach item [lindex $entry 1] {
+                    set node [string tolower [lindex $item 0]]
+                    set elsewhere 0
+                    foreach {prefix nodes} $left {
+                        if {($node in $nodes && $node ni $supplies) || [string first $prefix $node] == 0} {set elsewhere 1}
+                    }
+                    if {!$elsewhere} {lappend items $item}
+                }
+                if {[llength $items] > 0} {lappend body [list ic $items]}
+            }
+            default {lappend body $entry}
+        }
+    }
+    dict set bench body $body
+    dict set bench instances [lmap instance [dict get $bench instances] {
+        if {[string tolower [lindex $instance 0]] ni $kept} continue
+        set instance
+    }]
+    dict set bench others {}
+    return $bench
+}
+
+# rises behind a figure
+proc ring::rises {bench figure} {
+    set rises {}
+    foreach name [behind $bench $figure] {
+        set measure [dict get $bench measures $name]
+        if {[dict get $measure kind] eq "rise"} {
+            lappend rises [list [dict get $measure rise] $name [dict get $measure condition]]
         }
     }
     if {[llength $rises] == 0} {
@@ -782,6 +906,9 @@ proc ring::deck {bench blocks probes corner} {
             instance {lappend lines [join $content { }]}
             ic {lappend lines [start $content $bench $blocks]}
             text {lappend lines $content}
+            measure {lappend lines [lindex $entry 2]}
+            subckt {lappend lines {*}[lindex $entry 2]}
+            other {lappend lines [join $content { }]}
         }
     }
     dict for {condition names} $probes {
@@ -881,11 +1008,19 @@ proc ring::corner {} {
     if {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) ne [dict get $corner process]} {
         error "SIGNOFF_PROCESS is '$::env(SIGNOFF_PROCESS)', corner $::env(SIGNOFF_CORNER) has process [dict get $corner process]"
     }
+    # signoff sets both for every run; a value outside its bounds is refused here rather than
+    # after minutes of a ring that cannot run
+    variable bounds
     foreach key {vdd temp} {
         set name SIGNOFF_[string toupper $key]
-        if {![info exists ::env($name)]} continue
-        if {![ngspice::number $::env($name)]} {error "$name is '$::env($name)', not a number"}
-        dict set corner $key $::env($name)
+        if {![info exists ::env($name)]} {error "$name is not set"}
+        set value $::env($name)
+        if {![ngspice::number $value]} {error "$name is '$value', not a number"}
+        lassign [dict get $bounds $key] low high takes
+        if {$value <= $low || $value > $high} {
+            error "$name is '$value': the second run takes $takes"
+        }
+        dict set corner $key $value
     }
 
     # mismatch samples need the kit's mismatch models, which ngspice::models does not load
@@ -913,6 +1048,7 @@ proc ring::routed {bench builds extracted} {
 
 # one ngspice run
 proc ring::simulate {bench blocks folder corner figures} {
+    set bench [focus $bench $figures]
     set probes [probes $bench $figures]
     set log [ngspice::run $folder [deck $bench $blocks $probes $corner]]
     set path [file join $folder ngspice.log]
@@ -943,7 +1079,9 @@ proc ring::main {} {
     set kit_first [rate $log $path [rises $bench $kit_figure] {} $kit_figure]
 
     # second run of both rings; the deck's own kit_ratio stays the compared figure, and
-    # the kit ring's second run is printed under names of its own
+    # the kit ring's second run is printed under names of its own. The copies in the
+    # four-token mode are left out: ring_match judges the stated start, and they would
+    # double the second run's time for figures that no row compares.
     set routed [routed $bench $builds $extracted]
     lassign [simulate $bench $routed [file join $folder second] $corner [list $figure $kit_figure]] second kit
 

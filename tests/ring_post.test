@@ -83,7 +83,7 @@ test ring_post-rate-good {the rate is read from a log} -body {
 
 test ring_post-rate-missing {a missing log stops the script and names the file} -body {
     file mkdir [file join $work empty]
-    post [list SIGNOFF_DIR [file join $work empty] SIGNOFF_CORNER tt]
+    post [list SIGNOFF_DIR [file join $work empty] SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 25]
 } -result [list 1 "ring_post: [file join $work empty run.log]: ngspice log not found"]
 
 test ring_post-rate-garbled {a garbled rate is refused} -body {
@@ -151,7 +151,7 @@ test ring_post-corner-process {a process that is not the corner's is refused} -b
 } -result {1 {ring_post: SIGNOFF_PROCESS is 'ff', corner tt has process tt}}
 
 test ring_post-corner-seed {a mismatch sample is refused} -body {
-    post [list SIGNOFF_DIR $work SIGNOFF_CORNER tt SIGNOFF_SEED 3]
+    post [list SIGNOFF_DIR $work SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 25 SIGNOFF_SEED 3]
 } -result {1 {ring_post: SIGNOFF_SEED is 3: the second run has no mismatch samples}}
 
 test ring_post-corner-unset {a run without a corner is refused} -body {
