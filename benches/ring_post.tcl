@@ -1085,10 +1085,17 @@ proc ring::main {} {
     set routed [routed $bench $builds $extracted]
     lassign [simulate $bench $routed [file join $folder second] $corner [list $figure $kit_figure]] second kit
 
-    puts "second_rate_mhz = [format %.6g $second]"
-    puts "match_pct = [format %.4g [match $first $second]]"
-    puts "kit_second_rate_mhz = [format %.6g $kit]"
-    puts "kit_match_pct = [format %.4g [match $kit_first $kit]]"
+    puts [report $first $second $kit_first $kit]
+}
+
+# the printed figures
+# A difference is printed to six digits, as ngspice prints the rates, so that one just past
+# ring_match's 5 % never reads as 5.
+proc ring::report {first second kit_first kit} {
+    return [join [list "second_rate_mhz = [format %.6g $second]" \
+        "match_pct = [format %.6g [match $first $second]]" \
+        "kit_second_rate_mhz = [format %.6g $kit]" \
+        "kit_match_pct = [format %.6g [match $kit_first $kit]]"] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

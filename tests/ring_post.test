@@ -7,9 +7,6 @@ set cases [file join $root tests cases ring]
 set work [file normalize [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sicle-ring-post-[pid]]]
 file mkdir $work
 
-# signoff's rate_mhz for ring5 at tt on the current build, from the 11000 start of benches/ring.sp
-set signoff_tt 1533.74
-
 # ngspice::run sets PDK for ngspice, and it is put back before cleanupTests compares the environment
 set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
 
@@ -136,15 +133,72 @@ test ring_post-match-orders {the difference is the same with the runs in either 
     list [ring::match 100 110] [ring::match 110 100]
 } -result {10.0 10.0}
 
+# rates as ngspice prints them, 76.69 MHz apart on 1533.74, which is 5.0002 %
+# the product fault: match_pct printed with '%.4g', which reads 5 and meets ring_match
+test ring_post-match-past {a difference just past 5 % is printed past 5 % with the runs in either order} -body {
+    list [lindex [split [ring::report 1533.74 1610.43 800 800] \n] 1] [lindex [split [ring::report 1610.43 1533.74 800 800] \n] 1]
+} -result {{match_pct = 5.0002} {match_pct = 5.0002}}
+
 test ring_post-match-zero {a rate of zero is refused in either place} -body {
     list [catch {ring::match 0 100}] [catch {ring::match 100 0}] [catch {ring::match 100 abc}]
 } -result {1 1 1}
 
 # corners
 test ring_post-corner-environment {supply and temperature come from signoff's environment} -body {
-    lassign [post [list SIGNOFF_DIR $work SIGNOFF_CORNER ss SIGNOFF_PROCESS ss SIGNOFF_VDD 1.0x]] status output
+    lassign [post [list SIGNOFF_DIR $work SIGNOFF_CORNER ss SIGNOFF_PROCESS ss SIGNOFF_VDD 1.0x SIGNOFF_TEMP 125]] status output
     list $status $output
 } -result {1 {ring_post: SIGNOFF_VDD is '1.0x', not a number}}
+
+# ring::corner with signoff's variables set as given, and the others unset
+proc corner_with {changes} {
+    set names {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED}
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    foreach {name value} [concat [list SIGNOFF_DIR $::work] $changes] {set ::env($name) $value}
+    set status [catch {ring::corner} result]
+    foreach name $names {
+        if {[info exists ::env($name)]} {unset ::env($name)}
+        if {[dict exists $saved $name]} {set ::env($name) [dict get $saved $name]}
+    }
+    if {$status} {return $result}
+    return [list [dict get $result vdd] [dict get $result temp]]
+}
+
+set takes_vdd "the second run takes a supply above 0 V and at most 1.5 V, the largest drain-source voltage that the kit's models state for its 1.2 V thin-oxide devices"
+set takes_temp "the second run takes a temperature above absolute zero, -273.15 C, and at most 200 C, well past the hottest corner's 125 C"
+
+# the product fault: the low bound tested with '$value < $low' in place of '<=', which takes a supply of 0 V
+test ring_post-corner-vdd-bounds {a supply just past either bound is refused, one at or just inside it is taken} -body {
+    lmap vdd {-0.001 0 0.001 1.5 1.501} {corner_with [list SIGNOFF_CORNER tt SIGNOFF_VDD $vdd SIGNOFF_TEMP 25]}
+} -result [list "SIGNOFF_VDD is '-0.001': $takes_vdd" "SIGNOFF_VDD is '0': $takes_vdd" {0.001 25} {1.5 25} "SIGNOFF_VDD is '1.501': $takes_vdd"]
+
+# the product fault: the temperature's low bound written as -300 in place of -273.15
+test ring_post-corner-temp-bounds {a temperature just past either bound is refused, one at or just inside it is taken} -body {
+    lmap temp {-273.16 -273.15 -273.14 200 200.01} {corner_with [list SIGNOFF_CORNER ss SIGNOFF_VDD 1.08 SIGNOFF_TEMP $temp]}
+} -result [list "SIGNOFF_TEMP is '-273.16': $takes_temp" "SIGNOFF_TEMP is '-273.15': $takes_temp" {1.08 -273.14} {1.08 200} "SIGNOFF_TEMP is '200.01': $takes_temp"]
+
+test ring_post-corner-missing {a supply or temperature that signoff did not set is refused, not taken from the corner} -body {
+    list [corner_with {SIGNOFF_CORNER tt SIGNOFF_TEMP 25}] [corner_with {SIGNOFF_CORNER tt SIGNOFF_VDD 1.2}]
+} -result {{SIGNOFF_VDD is not set} {SIGNOFF_TEMP is not set}}
+
+test ring_post-corner-garbled-temp {a garbled temperature is refused} -body {
+    corner_with {SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 25C}
+} -result {SIGNOFF_TEMP is '25C', not a number}
+
+# the issue's cases run the script, and each is refused before the first run's log is read
+test ring_post-corner-refused-first {a supply of -1.2 or 12 V or a temperature of -300 C stops the script before anything runs} -body {
+    set results {}
+    foreach {vdd temp} {-1.2 25 12 25 1.2 -300} {
+        lappend results [post [list SIGNOFF_DIR [file join $work empty] SIGNOFF_CORNER tt SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]]
+    }
+    lappend results [file exists [file join $work empty second]]
+} -result [list [list 1 "ring_post: SIGNOFF_VDD is '-1.2': $takes_vdd"] [list 1 "ring_post: SIGNOFF_VDD is '12': $takes_vdd"] \
+    [list 1 "ring_post: SIGNOFF_TEMP is '-300': $takes_temp"] 0]
 
 test ring_post-corner-process {a process that is not the corner's is refused} -body {
     post [list SIGNOFF_DIR $work SIGNOFF_CORNER tt SIGNOFF_PROCESS ff]
@@ -197,6 +251,17 @@ test ring_post-spef-keyword {an unknown keyword is refused} -body {
 test ring_post-spef-garbled {a garbled value is refused} -body {
     pair pair.v [variant pair.spef.txt "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 0.0x3"]
 } -returnCodes error -result "[file join $work pair.spef.txt]:41: '0.0x3' is not a value of zero or more"
+
+# the product fault: the SPEF value check written as '$value < -1', which lets a negative value through
+test ring_post-spef-negative {a capacitance or resistance just below zero is refused, and one of zero is taken} -body {
+    set results {}
+    foreach {from to} {"2 *2:1 0.6" "2 *2:1 -0.001" "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 -0.001"} {
+        lappend results [catch {pair pair.v [variant pair.spef.txt $from $to]} problem] $problem
+    }
+    set lines [dict get [pair pair.v [variant pair.spef.txt "2 *2:1 0.6" "2 *2:1 0"]] lines]
+    lappend results [lsearch -all -inline $lines {C* mid__1 VSS *}]
+} -result [list 1 "[file join $work pair.spef.txt]:37: '-0.001' is not a value of zero or more" \
+    1 "[file join $work pair.spef.txt]:41: '-0.001' is not a value of zero or more" {}]
 
 test ring_post-spef-no-unit {a SPEF without its capacitance unit is refused} -body {
     pair pair.v [variant pair.spef.txt "*C_UNIT 1 FF\n" ""]
@@ -284,6 +349,46 @@ test ring_post-bench-rises {every rise that a figure rests on is found through i
     ring::rises [ring::bench [file join $root benches ring.sp] {ring5 ring5_kit}] kit_ratio
 } -result {{8 ring_start v(y0)={vdd/2}} {8 kit_start v(kit_y0)={vdd/2}} {24 ring_end v(y0)={vdd/2}} {24 kit_end v(kit_y0)={vdd/2}}}
 
+test ring_post-bench-four-token {the four-token copies sit in the deck's own subcircuit, and their ratio rests on rises of both copies} -body {
+    set bench [ring::bench [file join $root benches ring.sp] {ring5 ring5_kit}]
+    list [lmap instance [dict get $bench instances] {lindex $instance 0}] [dict get $bench others] \
+        [ring::rises $bench four_kit_ratio]
+} -result {{xring xkit} {{xfour four_y0 four_kit_y0 vdd four_token}} {{4 four_start v(four_y0)={vdd/2}} {4 four_kit_start v(four_kit_y0)={vdd/2}} {12 four_end v(four_y0)={vdd/2}} {12 four_kit_end v(four_kit_y0)={vdd/2}}}}
+
+# the deck of the second run for the ring deck, with stand-ins for the routed blocks
+proc second_deck {figures} {
+    set bench [ring::focus [ring::bench [file join $::root benches ring.sp] {ring5 ring5_kit}] $figures]
+    set blocks {}
+    foreach block {ring5 ring5_kit} {
+        set pieces {}
+        foreach net {y0 y1 y2 y3 y4 free0 free1 free2 free3 free4 back} {dict set pieces $net [list $net]}
+        dict set blocks $block [dict create top $block ports {y0 VSS VDD} pieces $pieces includes {} \
+            lines [list ".subckt $block y0 VDD VSS" ".ends $block"]]
+    }
+    set corner [dict merge [ngspice::corner tt] {name tt}]
+    return [ring::deck $bench $blocks [ring::probes $bench $figures] $corner]
+}
+
+# the product fault: the .ic items of the copies kept in ring::focus, so that ngspice is given
+# a start on xfour.xring.y1, a node of no instance in the second run
+test ring_post-focus-two-token {the second run of rate_mhz and kit_rate_mhz takes neither the four-token copies nor their starts and measurements} -body {
+    set deck [second_deck {rate_mhz kit_rate_mhz}]
+    set measures [lmap {- name} [regexp -all -inline -line {^\.meas tran (\S+)} $deck] {set name}]
+    list [regexp -nocase {four} $deck] [regexp -all -inline -line {^x\S+} $deck] [regexp -all -line {^\.ic} $deck] $measures
+} -result {0 {xring xkit} 2 {ring_start ring_end rate_mhz kit_start kit_end kit_rate_mhz probe_cross1 probe_last1 probe_cross2 probe_last2}}
+
+test ring_post-focus-none {figures that probe no instance of a routed block are refused} -body {
+    second_deck {four_rate_mhz}
+} -returnCodes error -result "[file join $root benches ring.sp]: four_rate_mhz probe no instance of a routed block"
+
+test ring_post-bench-subckt-hides {a subcircuit of the deck named as a routed block is refused} -body {
+    ring::bench [variant pair.sp "xpair in out vdd 0 pair" ".subckt pair a b c\n.ends pair\nxpair in out vdd 0 pair"] pair
+} -returnCodes error -result "[file join $work pair.sp]:2: the deck's subcircuit pair would hide the routed block pair"
+
+test ring_post-bench-subckt-open {a subcircuit of the deck with no .ends is refused} -body {
+    ring::bench [variant pair.sp "xpair in out vdd 0 pair" "xpair in out vdd 0 pair\n.subckt other a b"] pair
+} -returnCodes error -result "[file join $work pair.sp]: subcircuit other has no .ends"
+
 test ring_post-bench-rises-order {the rises are ordered by their count whatever the deck's order} -body {
     set start ".meas tran ring_start when v(y0)=\{vdd/2\} rise=8\n"
     set end ".meas tran ring_end when v(y0)=\{vdd/2\} rise=24\n"
@@ -297,15 +402,48 @@ test ring_post-netlist-run {the pair runs in ngspice at the rate of its source} 
     expr {abs($rate - 1000) < 1}
 } -result 1
 
-test ring_post-ring5-tt {the second run of ring5 at tt is within 5 % of signoff's rate} -body {
+# signoff's own extraction of ring5 from its merged GDS, as signoff sim makes it for the first run
+proc signoff_extraction {} {
+    set folder [file join $::work signoff_extracted]
+    set here [pwd]
+    cd $::root
+    try {
+        exec signoff extract signoff/sicle.toml ring5 --to $folder --out [file join $::work signoff_extract] 2>@1
+    } finally {
+        cd $here
+    }
+    return [file join $folder ring5.spice]
+}
+
+# the rate of the ring5 case deck on a netlist, with the corner's models, temperature and supply
+# written here rather than by ring::deck
+proc first_run {netlist corner} {
+    set lines [list "* ring5_tt.sp on [file tail $netlist]" [ngspice::models $corner] \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ".include $netlist"]
+    foreach line [lrange [split [text [file join $::cases ring5_tt.sp]] \n] 1 end] {
+        if {[string tolower [string trim $line]] ne ".end"} {lappend lines $line}
+    }
+    set folder [file join $::work first]
+    set log [ngspice::run $folder [join [concat $lines [ngspice::control run]] \n]\n]
+    set bench [ring::bench [file join $::cases ring5_tt.sp] ring5]
+    return [ring::rate $log [file join $folder ngspice.log] [ring::rises $bench rate_mhz] {} rate_mhz]
+}
+
+# The two runs differ only in their extraction: the second run reads 1.53 % above the first at tt,
+# and it reads 0.63 % above at 65 C, so the window is 1 to 2 %.
+# the product fault: ring::deck's .temp line written as the corner's temperature plus 40, so 65 C at tt
+test ring_post-ring5-tt {the second run of ring5 at tt reads 1 to 2 % above the same deck on signoff's extraction} -body {
+    set corner [dict merge [ngspice::corner tt] {name tt}]
+    set first [first_run [signoff_extraction] $corner]
     set bench [ring::bench [file join $cases ring5_tt.sp] ring5]
     set blocks [ring::routed $bench [file join $root build blocks] [file join $root build extracted]]
-    set corner [dict merge [ngspice::corner tt] {name tt}]
-    set rate [ring::simulate $bench $blocks [file join $work ring5] $corner rate_mhz]
-    set difference [ring::match $signoff_tt $rate]
-    if {$difference > 5} {error "ring5 at tt: $rate MHz, [format %.3g $difference] % from signoff's $signoff_tt MHz"}
-    expr {$difference <= 5}
-} -result 1
+    set second [ring::simulate $bench $blocks [file join $work ring5] $corner rate_mhz]
+    set above [expr {100.0 * ($second - $first) / $first}]
+    if {$above < 1 || $above > 2} {
+        error "ring5 at tt: the second run reads $second MHz, [format %.2f $above] % above $first MHz on signoff's extraction"
+    }
+    return within
+} -result within
 
 if {$pdk eq ""} {unset -nocomplain env(PDK)} else {set env(PDK) [lindex $pdk 0]}
 file delete -force $work

@@ -1,4 +1,4 @@
-* ring5 alone, started as benches/ring.sp starts it, with a run just long enough at tt
+* ring5 alone, started as benches/ring.sp starts it, with a run long enough for 24 rises at tt and a sixth more
 xring y0 vdd 0 ring5
 vdd vdd 0 {vdd}
 
@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 + v(xring.free0)=0 v(xring.free1)={vdd} v(xring.free2)={vdd} v(xring.free3)={vdd} v(xring.free4)=0
 + v(xring.back)=0
 
-.tran 5p 30n
+.tran 5p 18n
 
 .meas tran ring_start when v(y0)={vdd/2} rise=8
 .meas tran ring_end when v(y0)={vdd/2} rise=24
