@@ -27,7 +27,9 @@ xfour four_y0 four_kit_y0 vdd four_token
 + v(xfour.xkit.free0)={vdd} v(xfour.xkit.free1)=0 v(xfour.xkit.free2)={vdd} v(xfour.xkit.free3)={vdd} v(xfour.xkit.free4)=0
 + v(xfour.xkit.back)=0
 
-.tran 5p 80n
+* 55 ns holds ring5_kit's 24th rise at ss (46.7 ns) with a sixth to spare; four rings cost twice two,
+* so the run is no longer than that
+.tran 5p 55n
 
 * 24 cycles of each ring's y0; the rates are taken over the last 16
 .meas tran ring_start when v(y0)={vdd/2} rise=8
@@ -39,7 +41,7 @@ xfour four_y0 four_kit_y0 vdd four_token
 .meas tran kit_ratio param='rate_mhz/kit_rate_mhz'
 
 * the four-token mode settles within two cycles and is slower, so its rates are 8 cycles
-* from the 4th rise, which ring5_kit reaches within 80 ns at ss
+* from the 4th rise; ring5_kit's 12th rise at ss is at 42.9 ns
 .meas tran four_start when v(four_y0)={vdd/2} rise=4
 .meas tran four_end when v(four_y0)={vdd/2} rise=12
 .meas tran four_rate_mhz param='8/(four_end-four_start)/1e6'
