@@ -205,46 +205,90 @@ The second method is ``benches/keeper_cost.sp``, a hand-written deck that drives
 Ring rates
 ----------
 
-Bench ring (``benches/ring.sp``) runs the routed rings ring5 and ring5_kit side by side on the netlists that signoff extracts from their merged GDS, at every corner. Both start from y = 11000, so two transitions travel forward through the ring, and each is timed by the rises of its y0 at VDD/2. The transient runs 80 ns with a 5 ps step, and each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles gives no figure. A 2 ps step changed ring5's rate at tt by 0.06 %. The figures below are from ``signoff run signoff/sicle.toml`` on commit 40a4660.
+Bench ring (``benches/ring.sp``) runs the routed rings ring5 and ring5_kit on the netlists that signoff extracts from their merged GDS, at every corner, in both modes that a start can put them in. A survey of every five-bit start at tt found two, and each start puts both rings in the same one: two transitions in flight, as from y = 11000, or four transitions and one bubble, as from 10100 or 00101. The deck holds each ring twice. ``xring`` and ``xkit`` start from 11000, and a copy of each, in the deck's own subcircuit ``four_token`` (instance ``xfour``), starts from 10100. The copies sit in a subcircuit so that ``xring`` stays the deck's one ring5 at the top, from which the gate-level ring test reads its start.
 
-======  =============  =================  =========
-Corner  ring5 (MHz)    ring5_kit (MHz)    Ratio
-======  =============  =================  =========
-tt      1533.7         804.5              1.906
-ss      960.6          501.2              1.916
-ff      2373.7         1218.2             1.949
-======  =============  =================  =========
+Each ring is timed by the rises of its y0 at VDD/2, and the transient runs 55 ns with a 5 ps step. In the two-token mode each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles in 55 ns gives no figure. ring5_kit's 24th rise at ss comes at 46.7 ns. The four-token mode settles within two cycles, and 8 cycles from the 4th rise read the same rate as 16 from the 8th to within a millionth. Because that mode is slower, its rates are 8 cycles from the 4th to the 12th rise. ring5_kit's 12th rise at ss comes at 42.9 ns. A 2 ps step changed ring5's rate at tt by 0.06 %, and the deck's former 80 ns transient gave every figure below to the last printed digit.
 
-ring5 meets the 500 MHz of ring_rate at every corner. ring5_kit runs at about half its rate, so the ratio falls just short of the stretch goal of 2 (ring_against_kit). A start with four transitions and one bubble (y = 10100) was tried first. There the ring fires one stage at a time, each through its successor's inverter, and it ran at 456 MHz at ss.
+``rate_mhz``, ``kit_rate_mhz`` and ``kit_ratio`` are the two-token start's, and ring_rate and ring_against_kit judge them. ``four_rate_mhz``, ``four_kit_rate_mhz`` and ``four_kit_ratio`` are printed beside them, and no row judges them. The figures below are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 3`` at commit d84d8a2.
 
-The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF, with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A (forward delay t_f, the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0) and for stage k + 1 through its inverter and input B (backward delay t_b). Half a period is at least the largest of three loop bounds: the forward loop over its two transitions, the backward loop over its three bubbles, and the slowest pair t_f(k + 1) + t_b(k).
+======  =============  =================  =========  ===================  =======================  =================
+Corner  ring5 (MHz)    ring5_kit (MHz)    Ratio      ring5, four (MHz)    ring5_kit, four (MHz)    Ratio, four
+======  =============  =================  =========  ===================  =======================  =================
+tt      1533.7         804.5              1.906      727.7                442.3                    1.645
+ss      960.6          501.2              1.916      456.2                275.8                    1.654
+ff      2373.7         1218.2             1.949      1118.5               672.7                    1.663
+======  =============  =================  =========  ===================  =======================  =================
 
-======  ==============  =====================  ========================  ====================  ================  ==============
-Corner  t_f (ps)        t_f stage 0 (ps)       t_b (ps)                  Bound (ps)            Estimate          Bench
-======  ==============  =====================  ========================  ====================  ================  ==============
-tt      100.2 to 101.0  91.1 + 81.8 = 172.9    129.7 to 131.2            pair 0 and 4, 304.0   608 ps, 1644 MHz  652 ps, 1534 MHz
-ss      160.3 to 161.6  144.4 + 132.0 = 276.4  209.1 to 211.6            pair 0 and 4, 488.0   976 ps, 1024 MHz  1041 ps, 961 MHz
-ff      64.3 to 64.8    59.3 + 52.8 = 112.0    84.4 to 85.2              pair 0 and 4, 197.2   394 ps, 2535 MHz  421 ps, 2374 MHz
-======  ==============  =====================  ========================  ====================  ================  ==============
+In the two-token mode ring5 meets the 500 MHz of ring_rate at every corner. ring5_kit runs at about half its rate, so the ratio falls just short of the stretch goal of 2 (ring_against_kit). In the four-token mode ring5 runs at 456.2 MHz at ss, 8.8 % short of ring_rate's 500 MHz, so a user who starts the ring with four tokens meets a ring that misses the row at ss. The ratio in that mode is 1.65 to 1.66. Both are listed in ``signoff/pending`` as the project's own unmet figures.
 
-At every corner the slowest pair is stage 0, which carries the C2PX1, with stage 4, and the estimate lies 7 % above the bench's rate. The bound counts each arc at its mean delay and leaves out that a stage's delay from one input grows when its other input has only just settled.
+The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF (``build/blocks/ring5/ring5.v`` and ``ring5.spef`` with ``build/lib/sicle_*.lib``), with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A: the forward delay t_f is the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0. Stage k also waits for stage k + 1 through its acknowledge inverter and input B: the backward delay t_b is the inverter's delay plus B to Y, for the rise (inverter output rising, then B rising to Y rising) and the fall, averaged. Half a period is at least the largest of three loop bounds:
+
+- the forward loop, the sum of t_f over its transitions, two or four;
+- the backward loop, the sum of t_b over its bubbles, three or one;
+- the slowest pair, t_f(k + 1) + t_b(k), whose loop holds one token whatever the start.
+
+======  ==============  =====================  ========================
+Corner  t_f (ps)        t_f stage 0 (ps)       t_b (ps)
+======  ==============  =====================  ========================
+tt      100.2 to 101.0  91.0 + 81.9 = 172.9    129.7 to 131.2
+ss      160.3 to 161.6  144.4 + 132.0 = 276.4  209.1 to 211.6
+ff      64.3 to 64.8    59.3 + 52.7 = 112.0    84.3 to 85.2
+======  ==============  =====================  ========================
+
+======  ========  =========  ============  ==============  ==================  ====================
+Mode    Corner    Forward    Backward      Slowest pair    Estimate            Bench
+======  ========  =========  ============  ==============  ==================  ====================
+two     tt        287.5      217.2         **304.1**       608 ps, 1644 MHz    652 ps, 1533.7 MHz
+two     ss        460.0      350.2         **488.0**       976 ps, 1025 MHz    1041 ps, 960.6 MHz
+two     ff        185.0      141.2         **197.2**       394 ps, 2535 MHz    421 ps, 2373.7 MHz
+four    tt        143.8      **651.5**     304.1           1303 ps, 767 MHz    1374 ps, 727.7 MHz
+four    ss        230.0      **1050.5**    488.0           2101 ps, 476 MHz    2192 ps, 456.2 MHz
+four    ff        92.5       **423.6**     197.2           847 ps, 1180 MHz    894 ps, 1118.5 MHz
+======  ========  =========  ============  ==============  ==================  ====================
+
+The three bounds are in ps of half a period, and the largest is in bold. The slowest pair is stage 0 after stage 4 at every corner, and in the two-token mode it sets the period. Stage 0 fires through its forward path, y4 through C2PX1 A to Y and then C2X1 A to Y, right after stage 4 fires through its backward path, y0 through INVX1 ``empty4`` and then C2X1 B to Y. The estimate lies 7 % above the bench's rate.
+
+In the four-token mode the one bubble travels backward around the ring, and each firing waits for the stage after it through that stage's acknowledge inverter and input B. The backward loop then sets the period: ten backward delays, each stage's once rising and once falling. The C2PX1, which is on the forward path only, plays no part. The estimate lies 5.4 % above the bench's rate at tt, 4.3 % at ss and 5.5 % at ff. Of each backward delay at tt, C2X1's B to Y takes 86.3 ps when Y rises and 105.2 ps when it falls, and INVX1 takes 33 to 35 ps. Y falling from B is the slowest edge of the loop. The estimate at ss, 476 MHz, misses ring_rate's 500 MHz as well, so the miss does not rest on the transistor-level runs alone.
+
+The same count for ring5_kit uses the kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C``, ``slow_1p08V_125C`` and ``fast_1p32V_m40C``) on its own SPEF. There a C-element is two NAND2 gates and an O21AI: rising through a NAND2 and the output NAND2, falling through the O21AI and the output NAND2. In the four-token mode the backward loop again sets the period, and the estimate reads 433, 276 and 643 MHz against the bench's 442.3, 275.8 and 672.7 MHz. In the two-token mode the pair of stages 0 and 4 again sets it, and the estimate reads 930, 592 and 1376 MHz against the bench's 804.5, 501.2 and 1218.2 MHz. That is 13 to 18 % above the bench, against 7 % for ring5. The kit ring's forward loop over two tokens lies within 4 % of that pair, and the bound takes no account of two loops that nearly tie. The gap was not studied further.
 
 Second run
 ~~~~~~~~~~
 
-The post script ``benches/ring_post.tcl`` makes the second run after each run of the deck. It rebuilds each ring from its routed Verilog, the cells' netlists from ``signoff extract`` (``build/extracted/``, the kit cells' among them) and the block's SPEF from OpenRCX, with every resistor and capacitor of each net, grounded and coupling. The deck's own start, transient and measurements then run on both rings in one ngspice process, and the start is put on every piece of each named net. The script prints ``second_rate_mhz``, ``match_pct``, the difference of the two rates of ring5 in percent of the smaller one, ``kit_second_rate_mhz`` and ``kit_match_pct``. ``kit_ratio`` stays the deck's, so both of its rates come from signoff's extraction. The script stops with a message when a log is missing or garbled, when a ring never oscillates or stops short of the 24th rise, and when the SPEF names a net that the routed Verilog lacks or the Verilog names a cell with no extracted netlist (``tests/ring_post.test``).
+The post script ``benches/ring_post.tcl`` makes the second run after each run of the deck. It rebuilds each ring from its routed Verilog, the cells' netlists from ``signoff extract`` (``build/extracted/``, the kit cells' among them) and the block's SPEF from OpenRCX, with every resistor and capacitor of each net, grounded and coupling. The deck's start, transient and measurements then run in one ngspice process, and the start is put on every piece of each named net.
 
-The figures are from the ring bench and its post script in ``bash .ci/run`` on a clean clone of commit 6487e01.
+The second run keeps only the instances whose nodes the rises behind its figures probe, with their starts and the measurements those figures rest on. So it runs ``xring`` and ``xkit`` from 11000, and it leaves out the four-token copies in ``four_token``. The four-token mode gets no second run, for three reasons:
+
+- ring_match judges the stated start's ``match_pct``.
+- A second run of the copies would add as much time again as the second run takes now, for figures that no row compares.
+- The two extractions of ring5 differ by 1.2 to 1.6 %, while the four-token miss at ss is 8.8 %, so a second run could not change it.
+
+This leaves one gap. The four-token rate rests on the acknowledge inverter and input B of every stage, while the two-token rate that the second run compares rests mainly on stage 4's.
+
+The script prints ``second_rate_mhz``, ``match_pct``, ``kit_second_rate_mhz`` and ``kit_match_pct``. ``match_pct`` is the difference of the two rates of ring5 in percent of the smaller one. Both differences are printed to six digits, as ngspice prints the rates, so that one just past ring_match's 5 % (5.0002 % from rates of 1533.74 and 1610.43 MHz) never reads as 5. ``kit_ratio`` stays the deck's, so both of its rates come from signoff's extraction.
+
+The script takes SIGNOFF_VDD and SIGNOFF_TEMP, which signoff sets for every run. Before anything runs, it refuses either one when it is missing or garbled, or when it falls outside its bounds. A supply must be above 0 V and at most 1.5 V, the largest drain-source voltage that the kit's model files state for its 1.2 V thin-oxide devices. A temperature must be above absolute zero, -273.15 C, and at most 200 C, well past the hottest corner's 125 C. A supply of -1.2 or 12 V or a temperature of -300 C therefore stops the script with the variable's name, where it used to simulate for minutes and then report a ring that never oscillates.
+
+The script also stops with a message in these cases:
+
+- a log is missing or garbled;
+- a ring never oscillates or stops short of the 24th rise;
+- a SPEF value is negative, or the SPEF names a net that the routed Verilog lacks;
+- the Verilog names a cell with no extracted netlist.
+
+``tests/ring_post.test`` covers these. It also compares ring5's second run at tt with the same deck (``tests/cases/ring/ring5_tt.sp``) run on signoff's extraction of ring5, which the test makes with ``signoff extract`` at test time. The second run must read 1 to 2 % above it. It reads 1.53 % above, and 0.63 % above when the second run is made at 65 C.
+
+The figures are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 3`` at commit d84d8a2, the run of the table above.
 
 ========  =============  ==================  ===========  =================  ==================  ===============
 Corner    ring5 (MHz)    Second run (MHz)    match_pct    ring5_kit (MHz)    Second run (MHz)    kit_match_pct
 ========  =============  ==================  ===========  =================  ==================  ===============
-tt        1533.7         1557.2              1.53         804.5              851.3               5.81
-ss        960.6          976.0               1.60         501.2              532.0               6.13
-ff        2373.7         2402.2              1.20         1218.2             1284.7              5.46
+tt        1533.7         1557.2              1.528        804.5              851.3               5.811
+ss        960.6          976.0               1.604        501.2              532.0               6.134
+ff        2373.7         2402.2              1.202        1218.2             1284.7              5.456
 ========  =============  ==================  ===========  =================  ==================  ===============
 
-The two extractions of ring5's wiring agree within 2 % at every corner, so ring_match holds with room. Those of ring5_kit, which has more than twice the wire, differ by about 6 %. No row bounds that difference, and its cause was not looked for.
+The two extractions of ring5's wiring agree within 2 % at every corner, so ring_match holds with room. Those of ring5_kit, which has more than twice the wire, differ by about 6 %. No row bounds that difference, and its cause was not looked for. Every figure here agrees, to the digits printed there, with the CI run of commit 6487e01, where the deck held the two-token rings alone.
 
 Gate-level ring test
 ~~~~~~~~~~~~~~~~~~~~
