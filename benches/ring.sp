@@ -27,8 +27,8 @@ xfour four_y0 four_kit_y0 vdd four_token
 + v(xfour.xkit.free0)={vdd} v(xfour.xkit.free1)=0 v(xfour.xkit.free2)={vdd} v(xfour.xkit.free3)={vdd} v(xfour.xkit.free4)=0
 + v(xfour.xkit.back)=0
 
-* 55 ns holds ring5_kit's 24th rise at ss (46.7 ns) with a sixth to spare; four rings cost twice two,
-* so the run is no longer than that
+* 55 ns holds ring5_kit's 24th rise at ss (46.7 ns) with a sixth to spare, and the four rings
+* together run no longer than that
 .tran 5p 55n
 
 * 24 cycles of each ring's y0; the rates are taken over the last 16
