@@ -174,3 +174,5 @@ The reader's exploration of every firing order agreed with the test's own, 224 s
      - The figures depend on the start, and the word "equals" of the issue needs a reading once transitions are concurrent.
      - doc/characterisation.rst gives the start and the transitions in flight beside the rates, the estimate takes the largest of the forward loop, the bubble loop and the slowest stage pair, and the test's rule is stated as "allowed after the transitions before it". A netlist with C2PX1 as a stage is refused.
      - ``tests/icarus_ring.test`` (icarus_ring-explore-plus-stage)
+
+A later reading of main found that a user who starts the ring with four tokens meets the slower mode, which the bench did not judge. Bench ring now runs the four-token start y = 10100 beside the two-token one at every corner and prints four_rate_mhz and four_kit_ratio. The locked figures stay those of y = 11000. At ss the four-token rate is 456.2 MHz against ring_rate's 500 MHz, set by the backward loop through each stage's INVX1 and C2X1 input B, and that miss and the mode's kit ratio are rows of signoff/pending (doc/characterisation.rst gives the run).

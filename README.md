@@ -32,7 +32,7 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
     make check      # every cell and block built again, unit tests (the Icarus ring test and the
                     # second run of ring5 among them), cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
-                    # signoff run signoff/sicle.toml with bench ring and the c2px1_swap fault,
+                    # signoff run signoff/sicle.toml with bench ring in both of the ring's modes and the c2px1_swap fault,
                     # then signoff/pending printed
 
 Every `blocks/NAME.tcl` (top module NAME) is a block that `make blocks` builds, so a new block needs no edit of the Makefile. A block file gives `die` and `core`, or `utilisation 0.6`, from which the flow sizes them. The flow refuses a cell input that no net drives. A failed build leaves the last good block in `build/blocks/NAME` and its log in `build/blocks/NAME.part/pnr.log` (doc/flow.rst). The library's cells are listed once, in the `[library]` table of signoff/sicle.toml, which the Makefile and the Liberty writer read.
