@@ -318,15 +318,17 @@ In all, characterisation took 78 CPU-seconds, 7 % of the budget.
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 6487e01 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 209 s in all.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 7db5856 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 907 s in all. The machine of that run is slower than the one of the earlier figures: ``make -j2 all`` of commit ad66431 under ``taskset -c 2,3`` took 158 s on it, against 41 s on the earlier machine.
 
 ==================  ======  ==========================================================================================================================
 Step                Time    Work
 ==================  ======  ==========================================================================================================================
-``make all``        41 s    CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
+``make all``        154 s   CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
                             the handshake block and both rings routed and merged, the kit cells of ring5_kit extracted
-``make test``       15 s    414 unit tests, among them the keeper fight bench at ss, the keeper-off second run, OpenSTA on the routed block,
-                            the OpenROAD flow runs, the Icarus ring test, the second run of ring5 at tt and the characteriser's own ngspice runs
-``make variants``   14 s    eleven cell variants through signoff's drc, lvs, lef and abutment
-``make signoff``    139 s   ``signoff run signoff/sicle.toml``, whole, with bench ring and its second run at three corners and both c2px1_swap faults
+``make test``       84 s    524 unit tests, among them the keeper fight bench at ss, the keeper-off second run, OpenSTA on the routed block in both
+                            directions, the OpenROAD flow runs and their refusals, the Icarus ring and start tests, the second run of ring5 at tt
+                            and the characteriser's own ngspice runs
+``make variants``   51 s    eleven cell variants through signoff's drc, lvs, lef and abutment
+``make signoff``    618 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners and both
+                            c2px1_swap faults
 ==================  ======  ==========================================================================================================================
