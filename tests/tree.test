@@ -46,13 +46,17 @@ proc case {name count} {
     return $path
 }
 
+proc tails {found} {
+    lmap entry $found {list [file tail [lindex $entry 0]] [lindex $entry 1]}
+}
+
 test tree-limit {a file at the limit passes and one line more does not} -body {
-    long_files [list [case at 500] [case past 501]] 500
+    tails [long_files [list [case at 500] [case past 501]] 500]
 } -result {{past 501}}
 
 test tree-order {every long file is named, whichever comes first} -body {
-    list [long_files [list [case first 600] [case second 501]] 500] \
-        [long_files [list [case second 501] [case first 600]] 500]
+    list [tails [long_files [list [case first 600] [case second 501]] 500]] \
+        [tails [long_files [list [case second 501] [case first 600]] 500]]
 } -result {{{first 600} {second 501}} {{second 501} {first 600}}}
 
 test tree-missing {a file that cannot be read fails} -body {
