@@ -1,5 +1,5 @@
 set generator [file dirname [file normalize [info script]]]
-if {[catch {source [file join $generator place.tcl]} problem]} {
+if {[catch {source [file join $generator draw.tcl]} problem]} {
     puts stderr "layout: $problem"
     exit 1
 }
@@ -83,7 +83,7 @@ proc label_ports {circuit drawing} {
 proc draw_cell {path build} {
     set circuit [topology::load $path]
     set name [dict get $circuit name]
-    set drawing [place::cell $circuit]
+    set drawing [draw::cell $circuit]
     set width [expr {[dict get $drawing sites] * $::template::site}]
 
     drc off

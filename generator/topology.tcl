@@ -318,8 +318,8 @@ proc topology::build_celement {circuit params} {
     }
 
     # devices are sized by the height of their own stack
-    set wn [dict get $::template::stack_n [llength $down]]
-    set wp [dict get $::template::stack_p [llength $up]]
+    set width(n) [dict get $::template::stack_n [llength $down]]
+    set width(p) [dict get $::template::stack_p [llength $up]]
 
     set core [expr {$gated ? "Y" : "X"}]
     set ports {}
@@ -336,62 +336,50 @@ proc topology::build_celement {circuit params} {
         set circuit [diff $circuit VSS 1 VDD 1]
     }
 
-    # stacks
-    set nnet VSS
-    set pnet VDD
-    set ncount 0
-    set pcount 0
+    # stacks, from the rails up to the core node
+    array set stack [list n $down p $up]
+    array set net {n VSS p VDD}
+    array set placed {n 0 p 0}
     set last [expr {[llength $columns] - 1}]
     set index -1
     foreach input $columns {
         incr index
-        set ndevice ""
-        set pdevice ""
-        if {$input in $down} {
-            incr ncount
-            set next [expr {$ncount == [llength $down] ? $core : "SN$ncount"}]
-            set ndevice MN$input
-            set circuit [device $circuit $ndevice n $next $input $nnet $wn]
-            set nnet $next
+        foreach type {n p} {
+            set transistor($type) ""
+            if {$input ni $stack($type)} continue
+            incr placed($type)
+            set letter [string toupper $type]
+            set next [expr {$placed($type) == [llength $stack($type)] ? $core : "S$letter$placed($type)"}]
+            set transistor($type) M$letter$input
+            set circuit [device $circuit $transistor($type) $type $next $input $net($type) $width($type)]
+            set net($type) $next
         }
-        if {$input in $up} {
-            incr pcount
-            set next [expr {$pcount == [llength $up] ? $core : "SP$pcount"}]
-            set pdevice MP$input
-            set circuit [device $circuit $pdevice p $next $input $pnet $wp]
-            set pnet $next
-        }
-        set circuit [gate $circuit $input $ndevice $wn $pdevice $wp]
+        set circuit [gate $circuit $input $transistor(n) $width(n) $transistor(p) $width(p)]
         set contact [expr {$index == $last}]
-        set circuit [diff $circuit $nnet $contact $pnet $contact]
+        set circuit [diff $circuit $net(n) $contact $net(p) $contact]
     }
 
-    # keeper: series minimum devices gated by Y
+    # keeper, series minimum devices gated by Y
     if {$keeper} {
-        set nk [dict get $::template::keeper_n $inputs]
-        set pk [dict get $::template::keeper_p $inputs]
-        set count [expr {max($nk, $pk)}]
-        set kw $::template::keeper_width
-        set nnet X
-        set pnet X
+        set keepers(n) [dict get $::template::keeper_n $inputs]
+        set keepers(p) [dict get $::template::keeper_p $inputs]
+        set count [expr {max($keepers(n), $keepers(p))}]
+        set keeper_width $::template::keeper_width
+        array set net {n X p X}
+        array set rail {n VSS p VDD}
         for {set index 0} {$index < $count} {incr index} {
-            set ndevice ""
-            set pdevice ""
-            if {$index < $nk} {
-                set next [expr {$index == $nk - 1 ? "VSS" : "KN[expr {$index + 1}]"}]
-                set ndevice MKN[expr {$index + 1}]
-                set circuit [device $circuit $ndevice n $nnet Y $next $kw]
-                set nnet $next
+            foreach type {n p} {
+                set transistor($type) ""
+                if {$index >= $keepers($type)} continue
+                set letter [string toupper $type]
+                set next [expr {$index == $keepers($type) - 1 ? $rail($type) : "K$letter[expr {$index + 1}]"}]
+                set transistor($type) MK$letter[expr {$index + 1}]
+                set circuit [device $circuit $transistor($type) $type $net($type) Y $next $keeper_width]
+                set net($type) $next
             }
-            if {$index < $pk} {
-                set next [expr {$index == $pk - 1 ? "VDD" : "KP[expr {$index + 1}]"}]
-                set pdevice MKP[expr {$index + 1}]
-                set circuit [device $circuit $pdevice p $pnet Y $next $kw]
-                set pnet $next
-            }
-            set circuit [gate $circuit Y $ndevice $kw $pdevice $kw]
+            set circuit [gate $circuit Y $transistor(n) $keeper_width $transistor(p) $keeper_width]
             set contact [expr {$index == $count - 1}]
-            set circuit [diff $circuit $nnet $contact $pnet $contact]
+            set circuit [diff $circuit $net(n) $contact $net(p) $contact]
         }
         set circuit [fingers $circuit X Y $drive 1 I $::template::inverter_n $::template::inverter_p]
     }

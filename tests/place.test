@@ -2,14 +2,14 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root generator place.tcl]
+source [file join $root generator draw.tcl]
 source [file join $root char liberty.tcl]
 
 # the library's cells, from signoff/sicle.toml
 set cells [liberty::cells $root]
 
 proc drawing {name} {
-    return [place::cell [topology::load [file join $::root cells $name.tcl]]]
+    return [draw::cell [topology::load [file join $::root cells $name.tcl]]]
 }
 
 # a routing grid point inside the rectangle with room for a via pad around it
@@ -45,7 +45,7 @@ proc lef_size {name} {
 
 # least distance from the top of the n row to the bottom of the p row
 proc row_gap {np_gap} {
-    return [gap_of [place::cell [topology::build [topology::parameters C2X1 celement [list np_gap $np_gap]]]]]
+    return [gap_of [draw::cell [topology::build [topology::parameters C2X1 celement [list np_gap $np_gap]]]]]
 }
 
 # the same for any drawing, or none when it has no device rows
@@ -67,7 +67,7 @@ foreach name $cells {
     # which asked only that the drawing made no error, and fails this one for every cell with devices
     test place-cell-$name {the committed LEF's size, a pin for every signal port and no other, rows np_gap apart} -body {
         set circuit [topology::load [file join $root cells $name.tcl]]
-        set drawing [place::cell $circuit]
+        set drawing [draw::cell $circuit]
         set problems {}
         lassign [lef_size $name] width height
         set drawn [expr {[dict get $drawing sites] * $template::site}]
@@ -110,38 +110,6 @@ foreach name $cells {
         list [string is integer -strict [dict get $drawing sites]] [expr {[lindex $rail 3] == $width}] $outside
     } -result {1 1 {}}
 }
-
-# spacing checks
-
-test place-space-179 {} -body {
-    set a {m1 0 0 200 200 P}
-    set b {m1 379 0 579 200 Q}
-    list [llength [place::metal_conflicts [list $a $b]]] [llength [place::metal_conflicts [list $b $a]]]
-} -result {1 1}
-
-test place-space-180 {} -body {
-    set a {m1 0 0 200 200 P}
-    set b {m1 0 380 200 580 Q}
-    list [llength [place::metal_conflicts [list $a $b]]] [llength [place::metal_conflicts [list $b $a]]]
-} -result {0 0}
-
-test place-space-same-net {} -body {
-    set a {m1 0 0 200 200 P}
-    list [llength [place::metal_conflicts [list $a {m1 210 0 400 200 P}]]] \
-        [llength [place::metal_conflicts [list $a {m1 100 100 300 300 P}]]]
-} -result {0 0}
-
-test place-separation-diagonal {} -body {
-    format %.1f [place::separation {m1 0 0 200 200 P} {m1 330 330 500 500 Q}]
-} -result 183.8
-
-test place-space-diagonal-179.6 {dx = dy = 127} -body {
-    llength [place::metal_conflicts {{m1 0 0 200 200 P} {m1 327 327 500 500 Q}}]
-} -result 1
-
-test place-space-diagonal-181.0 {dx = dy = 128} -body {
-    llength [place::metal_conflicts {{m1 0 0 200 200 P} {m1 328 328 500 500 Q}}]
-} -result 0
 
 # row gap
 

@@ -1,0 +1,208 @@
+source [file join [file dirname [info script]] route.tcl]
+
+namespace eval draw {
+    namespace import ::tcl::mathfunc::* ::place::frame ::place::row_span ::place::rect ::place::stack \
+        ::place::port_nets ::place::positions ::place::bridges
+}
+
+# the narrower of the two column orders
+proc draw::cell {circuit} {
+    set kind [dict get $circuit kind]
+    if {$kind in {tap fill}} {
+        return [empty_cell $circuit]
+    }
+    set columns [dict get $circuit columns]
+    set best ""
+    foreach order {forward backward} {
+        set trial [expr {$order eq "forward" ? $columns : [lreverse $columns]}]
+        if {[catch {draw $circuit $trial} result]} {
+            set problem($order) $result
+            continue
+        }
+        if {$best eq "" || [dict get $result sites] < [dict get $best sites]} {
+            set best $result
+        }
+    }
+    if {$best eq ""} {
+        error "[dict get $circuit name]: no layout: forward: $problem(forward); backward: $problem(backward)"
+    }
+    return $best
+}
+
+# rails, tie strips and nwell
+proc draw::frame_shapes {circuit sites} {
+    set width [expr {$sites * $::template::site}]
+    set height $::template::height
+    set half_rail [expr {$::template::rail / 2}]
+    set half_strip [expr {$::template::strip / 2}]
+    set frame [frame $circuit]
+    set shapes {}
+    lappend shapes [rect nwell [expr {-$::template::nwell_tie_enclosure}] [dict get $frame middle] \
+        [expr {$width + $::template::nwell_tie_enclosure}] [expr {$height + $half_strip + $::template::nwell_tie_enclosure}]]
+    lappend shapes [rect psd 0 [expr {-$half_strip}] $width $half_strip VSS]
+    lappend shapes [rect nsd 0 [expr {$height - $half_strip}] $width [expr {$height + $half_strip}] VDD]
+    lappend shapes [rect m1 0 [expr {-$half_rail}] $width $half_rail VSS]
+    lappend shapes [rect m1 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}] VDD]
+    set half_cut [expr {$::template::cont / 2}]
+    for {set k 0} {$k < $sites} {incr k} {
+        set x [::template::site_centre $k]
+        lappend shapes [rect psc [expr {$x - $half_cut}] [expr {-$half_cut}] [expr {$x + $half_cut}] $half_cut VSS]
+        lappend shapes [rect nsc [expr {$x - $half_cut}] [expr {$height - $half_cut}] [expr {$x + $half_cut}] [expr {$height + $half_cut}] VDD]
+    }
+    return $shapes
+}
+
+# one pSD band over the p row, so that neighbours' implants merge or keep their space
+proc draw::psd_band {circuit sites} {
+    set frame [frame $circuit]
+    set width [expr {$sites * $::template::site}]
+    set reach [expr {$::template::psd_over_pdiff - $::template::activ_space / 2}]
+    return [rect psdhint [expr {-$reach}] [expr {[dict get $frame pbottom] - $::template::psd_over_pgate}] \
+        [expr {$width + $reach}] [expr {$::template::height - $::template::strip / 2 - $::template::psd_to_ntie}]]
+}
+
+proc draw::empty_cell {circuit} {
+    set sites [dict get $circuit sites]
+    set shapes [frame_shapes $circuit $sites]
+    if {[dict get $circuit kind] eq "fill"} {
+        lappend shapes [psd_band $circuit $sites]
+    }
+    if {[dict get $circuit kind] eq "tap"} {
+        # tie regions over both device rows, clear of the neighbours by half a spacing
+        set frame [frame $circuit]
+        set width [expr {$sites * $::template::site}]
+        # pSD grows 30 nm over the tie, and keeps half its spacing to the edge
+        set edge [expr {$::template::implant_space / 2 + $::template::implant_over_tie}]
+        set half_strip [expr {$::template::strip / 2}]
+        set height $::template::height
+        set x [expr {$width / 2}]
+        set half_cut [expr {$::template::cont / 2}]
+        set top [dict get $frame ntop]
+        set bottom [dict get $frame pbottom]
+        lappend shapes [rect psd $edge 0 [expr {$width - $edge}] $top VSS]
+        lappend shapes [rect nsd $edge $bottom [expr {$width - $edge}] $height VDD]
+        set cuts [stack [expr {$half_strip + $::template::cont_space}] [expr {$top - $::template::cont_in_activ}] 0 100]
+        foreach y $cuts {
+            lappend shapes [rect psc [expr {$x - $half_cut}] $y [expr {$x + $half_cut}] [expr {$y + $::template::cont}] VSS]
+        }
+        lappend shapes [rect m1 [expr {$x - $half_cut}] 0 [expr {$x + $half_cut}] [expr {[lindex $cuts end] + $::template::cont + $::template::metal_endcap}] VSS]
+        set cuts [stack [expr {$bottom + $::template::cont_in_activ}] [expr {$height - $half_strip - $::template::cont_space}] 1 100]
+        foreach y $cuts {
+            lappend shapes [rect nsc [expr {$x - $half_cut}] $y [expr {$x + $half_cut}] [expr {$y + $::template::cont}] VDD]
+        }
+        lappend shapes [rect m1 [expr {$x - $half_cut}] [expr {[lindex $cuts end] - $::template::metal_endcap}] [expr {$x + $half_cut}] $height VDD]
+    }
+    return [dict create sites $sites shapes $shapes pins {} columns {} xs {}]
+}
+
+# one column order, or an error when Metal1 cannot be routed
+proc draw::draw {circuit columns} {
+    set frame [frame $circuit]
+    set middle [dict get $frame middle]
+    set placement [positions $circuit $columns]
+    set xs [dict get $placement xs]
+    set centres [dict get $placement centres]
+    set sites [dict get $placement sites]
+    set heights(n) [dict get $placement nheights]
+    set heights(p) [dict get $placement pheights]
+    set name [dict get $circuit name]
+
+    # devices must fit between the tap strips
+    foreach row {n p} {
+        foreach height $heights($row) {
+            lassign [row_span $frame $row $height] y1 y2
+            if {$y1 < $::template::row_edge || $y2 > $::template::height - $::template::row_edge} {
+                error "$name: a device of [expr {$height / 1000.0}] um does not fit at np_gap [dict get $circuit params np_gap] um"
+            }
+        }
+    }
+
+    set shapes [frame_shapes $circuit $sites]
+    lappend shapes [psd_band $circuit $sites]
+    set count [llength $columns]
+    set half [expr {$::template::length / 2}]
+    set enclosure [expr {$::template::cont / 2 + $::template::cont_in_activ}]
+
+    # diffusion
+    foreach row {n p} layer {ndiff pdiff} {
+        for {set i 0} {$i < $count} {incr i} {
+            set column [lindex $columns $i]
+            set x [lindex $xs $i]
+            set height [lindex $heights($row) $i]
+            if {$height == 0} continue
+            lassign [row_span $frame $row $height] y1 y2
+            if {[dict get $column kind] eq "gate"} {
+                lappend shapes [rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
+                continue
+            }
+            if {[dict get $column $row] eq ""} continue
+            set left [expr {$i > 0 ? [lindex $xs [expr {$i - 1}]] + $half : $x - $enclosure}]
+            set right [expr {$i < $count - 1 ? [lindex $xs [expr {$i + 1}]] - $half : $x + $enclosure}]
+            if {$i == 0} {set left [expr {$x - $enclosure}]}
+            if {$i == $count - 1} {set right [expr {$x + $enclosure}]}
+
+            # steps beside narrower gates
+            set inner_left $left
+            set inner_right $right
+            foreach side {-1 1} {
+                set j [expr {$i + $side}]
+                if {$j < 0 || $j >= $count} continue
+                set neighbour_height [lindex $heights($row) $j]
+                if {$neighbour_height < $height} {
+                    lassign [row_span $frame $row $neighbour_height] ny1 ny2
+                    if {$side < 0} {
+                        set inner_left [expr {$left + $::template::poly_to_activ}]
+                        if {$neighbour_height > 0} {lappend shapes [rect $layer $left $ny1 $inner_left $ny2]}
+                    } else {
+                        set inner_right [expr {$right - $::template::poly_to_activ}]
+                        if {$neighbour_height > 0} {lappend shapes [rect $layer $inner_right $ny1 $right $ny2]}
+                    }
+                }
+            }
+            lappend shapes [rect $layer $inner_left $y1 $inner_right $y2]
+        }
+    }
+
+    # gates, pads and poly bridges
+    set pad [expr {$::template::cont / 2 + $::template::cont_in_poly}]
+    set half_cut [expr {$::template::cont / 2}]
+    set terminals [dict create]
+    set leader [bridges $columns]
+    for {set i 0} {$i < $count} {incr i} {
+        set column [lindex $columns $i]
+        if {[dict get $column kind] ne "gate"} continue
+        set x [lindex $xs $i]
+        set net [dict get $column net]
+        set bottom [expr {$middle - $pad}]
+        set top [expr {$middle + $pad}]
+        if {[dict get $column n] ne ""} {
+            set bottom [expr {[lindex [row_span $frame n [dict get $column n w]] 0] - $::template::gate_endcap}]
+        }
+        if {[dict get $column p] ne ""} {
+            set top [expr {[lindex [row_span $frame p [dict get $column p w]] 1] + $::template::gate_endcap}]
+        }
+        lappend shapes [rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top $net]
+        set first [dict get $leader $i]
+        if {$first != $i} {
+            lappend shapes [rect poly [expr {[lindex $xs $first] - $pad}] [expr {$middle - $pad}] [expr {$x + $pad}] [expr {$middle + $pad}] $net]
+            continue
+        }
+        lappend shapes [rect poly [expr {$x - $pad}] [expr {$middle - $pad}] [expr {$x + $pad}] [expr {$middle + $pad}] $net]
+        lappend shapes [rect pc [expr {$x - $half_cut}] [expr {$middle - $half_cut}] [expr {$x + $half_cut}] [expr {$middle + $half_cut}] $net]
+        dict lappend terminals $net [list gate $i $x]
+    }
+
+    # contacted diffusion terminals
+    for {set i 0} {$i < $count} {incr i} {
+        set column [lindex $columns $i]
+        if {[dict get $column kind] ne "diff"} continue
+        foreach row {n p} {
+            if {[dict get $column $row] eq "" || ![dict get $column $row contact]} continue
+            dict lappend terminals [dict get $column $row net] [list $row $i [lindex $xs $i]]
+        }
+    }
+
+    set routed [route::route $circuit $frame $terminals [port_nets $circuit] $heights(n) $heights(p) $centres]
+    foreach shape [dict get $routed shapes] {lappend shapes $shape}
+    return [dict create sites $sites shapes $shapes pins [dict get $routed pins] columns $columns xs $xs]
+}
