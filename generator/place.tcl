@@ -27,7 +27,7 @@ proc place::rect {layer x1 y1 x2 y2 {net ""}} {
     return [list $layer [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2] $net]
 }
 
-# bottom y of each cut in a contact stack, filled from the outer end
+# bottom y of each cut in a contact stack, filled from one end
 proc place::stack {y1 y2 from_top limit} {
     set cut $::template::cont
     set pitch [expr {$cut + $::template::cont_space}]

@@ -172,7 +172,7 @@ proc topology::load {path} {
     return [build [read $path]]
 }
 
-# room for a device between its tap strip and the gap; a wider gap narrows the widest devices
+# room for a device between its tap strip and the gap, which a wider gap narrows
 proc topology::room {circuit} {
     set half [expr {[dict get $circuit params np_gap_nm] / 2}]
     return [expr {$::template::middle - $half - $::template::row_edge}]
@@ -407,7 +407,7 @@ proc topology::port_names {circuit} {
     return $names
 }
 
-# summary used by the tests: device counts by type
+# device count of one type
 proc topology::count {circuit type} {
     set count 0
     foreach device [dict get $circuit devices] {
