@@ -1,7 +1,7 @@
 Template
 ========
 
-Every SICLE cell is drawn on one template, 5.04 um high and a whole number of 0.48 um sites wide. The constants live in ``generator/template.tcl`` the placement of the columns in ``generator/place.tcl``, the Metal1 routing in ``generator/route.tcl`` and the drawing in ``generator/draw.tcl``. The figures below are those of the drawing at the minimum gap of 0.96 um, as built by ``make`` and measured on ``build/gds``.
+Every SICLE cell is drawn on one template, 5.04 um high and a whole number of 0.48 um sites wide. The constants live in ``generator/template.tcl``, the placement of the columns in ``generator/place.tcl``, the Metal1 routing in ``generator/route.tcl`` and the drawing in ``generator/draw.tcl``. The figures below are those of the drawing at the minimum gap of 0.96 um, as built by ``make`` and measured on ``build/gds``.
 
 Frame
 -----
