@@ -1,22 +1,9 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char files.tcl]
+
 namespace eval spef {}
 
-proc spef::numeric {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-# Tcl's own read is called by its full name, because spef::read hides it in this namespace.
-proc spef::contents {path} {
-    if {![file readable $path]} {
-        error "$path: SPEF not found"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    return $text
-}
-
 proc spef::read {path} {
-    set text [contents $path]
+    set text [charfiles::slurp $path SPEF]
     set spef [dict create design "" delimiter : capacitance_unit "" resistance_unit "" names {} nets {} order {}]
     set section header
     set net ""
@@ -52,7 +39,7 @@ proc spef::read {path} {
                 lassign $fields - scale unit
                 set unit [string toupper $unit]
                 set kind [expr {$key eq "*C_UNIT" ? "F" : "OHM"}]
-                if {[llength $fields] != 3 || ![numeric $scale] || ![dict exists $units $unit] || ![string match *$kind $unit]} {
+                if {[llength $fields] != 3 || ![charfiles::number $scale] || ![dict exists $units $unit] || ![string match *$kind $unit]} {
                     error "$where: cannot read '[string trim $line]'"
                 }
                 dict set spef [expr {$key eq "*C_UNIT" ? "capacitance_unit" : "resistance_unit"}] [expr {$scale * [dict get $units $unit]}]
@@ -66,7 +53,7 @@ proc spef::read {path} {
                 if {$section ni {header name_map ports end}} {
                     error "$where: *D_NET inside another net"
                 }
-                if {[llength $fields] != 3 || ![numeric [lindex $fields 2]]} {
+                if {[llength $fields] != 3 || ![charfiles::number [lindex $fields 2]]} {
                     error "$where: cannot read '[string trim $line]'"
                 }
                 set net [unmap $spef [lindex $fields 1] $where]
@@ -131,10 +118,10 @@ proc spef::read {path} {
             cap - res {
                 set count [llength $fields]
                 set value [lindex $fields end]
-                if {![numeric $key] || $count < 3 || $count > 4 || ($section eq "res" && $count != 4)} {
+                if {![charfiles::number $key] || $count < 3 || $count > 4 || ($section eq "res" && $count != 4)} {
                     error "$where: cannot read [expr {$section eq "cap" ? "capacitance" : "resistance"}] '[string trim $line]'"
                 }
-                if {![numeric $value] || $value < 0} {
+                if {![charfiles::number $value] || $value < 0} {
                     error "$where: '$value' is not a value of zero or more"
                 }
                 set nodes [lmap node [lrange $fields 1 end-1] {unmap $spef $node $where}]

@@ -3,44 +3,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches ring_post.tcl]
+source [file join $root tests helpers.tcl]
 set cases [file join $root tests cases ring]
 set work [file normalize [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sicle-ring-post-[pid]]]
 file mkdir $work
 
 # ngspice::run sets PDK for ngspice, and it is put back before cleanupTests compares the environment
 set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
-
-proc text {path} {
-    set handle [open $path]
-    set data [read $handle]
-    close $handle
-    return $data
-}
-
-proc save {name data} {
-    set path [file join $::work $name]
-    set handle [open $path w]
-    puts -nonewline $handle $data
-    close $handle
-    return $path
-}
-
-# a case copied with one edit
-# A missing match stops the test, so that no test runs on an unchanged file.
-proc variant {name from to} {
-    set data [text [file join $::cases $name]]
-    set start [string first $from $data]
-    if {$start < 0} {error "test setup: '$from' is not in $name"}
-    return [save $name [string replace $data $start [expr {$start + [string length $from] - 1}] $to]]
-}
-
-proc pair {{verilog pair.v} {spef pair.spef.txt}} {
-    foreach name {verilog spef} {
-        set path [set $name]
-        if {[file pathtype $path] eq "relative"} {set $name [file join $::cases $path]}
-    }
-    return [ring::block $verilog $spef [file join $::cases extracted]]
-}
 
 # the rate in a log of the ring5 case deck, with the probes of the second run unless told
 proc rate {name {probes 1}} {
@@ -234,166 +203,6 @@ test ring_post-verilog-undeclared {a connection to an undeclared net is refused}
 test ring_post-verilog-pin {a pin that the cell's netlist lacks is refused} -body {
     pair [variant pair.v ".A(mid)" ".B(mid)"]
 } -returnCodes error -match glob -result "*pair.v:15: pin B of second is no port of INVX1 in *extracted/INVX1.spice"
-
-# SPEF
-test ring_post-spef-unknown-net {a net that the routed Verilog lacks is refused} -body {
-    pair pair.v pair_unknown_net.spef.txt
-} -returnCodes error -result "[file join $cases pair_unknown_net.spef.txt]:57: the SPEF names net ghost, which the routed Verilog lacks"
-
-test ring_post-spef-unparsed {a line that is not read is refused with its line} -body {
-    pair pair.v [variant pair.spef.txt "1 *4:A 0.5" "1 *4:A 0.5 0.7 1"]
-} -returnCodes error -result "[file join $work pair.spef.txt]:28: cannot read capacitance '1 *4:A 0.5 0.7 1'"
-
-test ring_post-spef-keyword {an unknown keyword is refused} -body {
-    pair pair.v [variant pair.spef.txt "*D_NET *3 0.6" "*R_NET *3 0.6"]
-} -returnCodes error -result "[file join $work pair.spef.txt]:45: cannot read '*R_NET *3 0.6'"
-
-test ring_post-spef-garbled {a garbled value is refused} -body {
-    pair pair.v [variant pair.spef.txt "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 0.0x3"]
-} -returnCodes error -result "[file join $work pair.spef.txt]:41: '0.0x3' is not a value of zero or more"
-
-# the product fault: the SPEF value check written as '$value < -1', which lets a negative value through
-test ring_post-spef-negative {a capacitance or resistance just below zero is refused, and one of zero is taken} -body {
-    set results {}
-    foreach {from to} {"2 *2:1 0.6" "2 *2:1 -0.001" "1 *4:Y *2:1 0.03" "1 *4:Y *2:1 -0.001"} {
-        lappend results [catch {pair pair.v [variant pair.spef.txt $from $to]} problem] $problem
-    }
-    set lines [dict get [pair pair.v [variant pair.spef.txt "2 *2:1 0.6" "2 *2:1 0"]] lines]
-    lappend results [lsearch -all -inline $lines {C* mid__1 VSS *}]
-} -result [list 1 "[file join $work pair.spef.txt]:37: '-0.001' is not a value of zero or more" \
-    1 "[file join $work pair.spef.txt]:41: '-0.001' is not a value of zero or more" {}]
-
-test ring_post-spef-no-unit {a SPEF without its capacitance unit is refused} -body {
-    pair pair.v [variant pair.spef.txt "*C_UNIT 1 FF\n" ""]
-} -returnCodes error -result "[file join $work pair.spef.txt]: no *C_UNIT line"
-
-test ring_post-spef-design {a SPEF of another design is refused} -body {
-    pair pair.v [variant pair.spef.txt {*DESIGN "pair"} {*DESIGN "ring5"}]
-} -returnCodes error -result "[file join $work pair.spef.txt] is for design 'ring5', [file join $cases pair.v] for pair"
-
-test ring_post-spef-no-net {a routed net with no *D_NET is refused} -body {
-    set data [text [file join $cases pair.spef.txt]]
-    pair pair.v [save pair.spef.txt [string range $data 0 [string first "*D_NET *3" $data]-1]]
-} -returnCodes error -result "[file join $work pair.spef.txt]: net y of the routed Verilog has no *D_NET"
-
-test ring_post-spef-conn {a pin of the net missing from its *CONN is refused} -body {
-    pair pair.v [variant pair.spef.txt "*I *5:A I *D INVX1\n" ""]
-} -returnCodes error -result "[file join $work pair.spef.txt]:31: second:A is on net mid in the routed Verilog but not in its *CONN"
-
-test ring_post-spef-unreached {a piece that no resistor reaches is refused} -body {
-    pair pair.v [variant pair.spef.txt "2 *2:1 *5:A 0.012\n" ""]
-} -returnCodes error -result "[file join $work pair.spef.txt]:31: node mid__second_A of net mid is not reached through its *RES"
-
-# a coupling capacitor is written under both of its nets, so its second listing is compared with the first
-proc coupling {first second} {
-    set data [text [file join $::cases pair.spef.txt]]
-    set data [string replace $data [string first "4 *2:1 *5:Y 0.2" $data] [string first "4 *2:1 *5:Y 0.2" $data]+14 "4 *2:1 *5:Y $first"]
-    set data [string replace $data [string last "2 *2:1 *5:Y 0.2" $data] [string last "2 *2:1 *5:Y 0.2" $data]+14 "2 *2:1 *5:Y $second"]
-    return [lsearch -all -inline [dict get [pair pair.v [save pair.spef.txt $data]] lines] {C* mid__1 y__second_Y *}]
-}
-
-test ring_post-spef-coupling-within {two listings within a millionth of each other give one capacitor} -body {
-    list [coupling 0.2 0.2000001] [coupling 0.2000001 0.2]
-} -result {{{C5 mid__1 y__second_Y 2e-16}} {{C5 mid__1 y__second_Y 2e-16}}}
-
-test ring_post-spef-coupling-second-larger {a second listing just over a millionth larger is refused} -body {
-    coupling 0.2 0.2000003
-} -returnCodes error -result "[file join $work pair.spef.txt]:51: coupling between mid:1 and second:Y is 2.000003e-16 F here and 2e-16 F before"
-
-test ring_post-spef-coupling-first-larger {a first listing just over a millionth larger is refused} -body {
-    coupling 0.2000003 0.2
-} -returnCodes error -result "[file join $work pair.spef.txt]:51: coupling between mid:1 and second:Y is 2e-16 F here and 2.000003e-16 F before"
-
-# netlists
-test ring_post-netlist-pair {the pair's netlist: a net without resistors keeps one node, the port or else the driver keeps the net's name, a coupling is written once} -body {
-    dict get [pair] lines
-} -result {{.subckt pair a y VDD VSS} {Xfirst mid a VDD VSS INVX1} {Xsecond y__second_Y mid__second_A VDD VSS INVX1} {C1 a VSS 5e-16} {R1 mid mid__1 30} {R2 mid__1 mid__second_A 12} {C2 mid VSS 4e-16} {C3 mid__1 VSS 6e-16} {C4 mid__second_A VSS 5e-16} {C5 mid__1 y__second_Y 2e-16} {R3 y__second_Y y 10} {C6 y VSS 4e-16} {.ends pair}}
-
-test ring_post-spef-units {a SPEF in pF and ohms gives the netlist of the one in fF and kOhm} -body {
-    set data [text [file join $cases pair.spef.txt]]
-    set data [string map {"*C_UNIT 1 FF" "*C_UNIT 1 PF" "*R_UNIT 1 KOHM" "*R_UNIT 1 OHM"} $data]
-    set converted {}
-    set section ""
-    foreach line [split $data \n] {
-        if {[regexp {^\*(CAP|RES|CONN|END)} $line -> section]} {
-        } elseif {$section eq "CAP" && [regexp {^(\d+ .* )(\S+)$} $line -> head value]} {
-            set line "$head[expr {$value / 1000.0}]"
-        } elseif {$section eq "RES" && [regexp {^(\d+ .* )(\S+)$} $line -> head value]} {
-            set line "$head[expr {$value * 1000.0}]"
-        } elseif {[regexp {^(\*D_NET \S+ )(\S+)$} $line -> head value]} {
-            set line "$head[expr {$value / 1000.0}]"
-        }
-        lappend converted $line
-    }
-    set path [save pair_pf.spef.txt [join $converted \n]]
-    set lines [dict get [pair pair.v $path] lines]
-    set same [expr {$lines eq [dict get [pair] lines]}]
-    list $same [lsearch -inline $lines {C2 *}] [lsearch -inline $lines {R1 *}]
-} -result {1 {C2 mid VSS 4e-16} {R1 mid mid__1 30}}
-
-test ring_post-netlist-start {the start reaches every piece of each named net} -body {
-    set bench [ring::bench [file join $cases pair.sp] pair]
-    ring::start [lindex [dict get $bench body] 3 1] $bench [dict create pair [pair]]
-} -result ".ic\n+ v(in)=0\n+ v(xpair.mid)={vdd} v(xpair.mid__second_a)={vdd} v(xpair.mid__1)={vdd}\n+ v(out)=0 v(xpair.y__second_y)=0"
-
-test ring_post-netlist-start-unknown {a start on a net that the block lacks is refused} -body {
-    set bench [ring::bench [variant pair.sp "v(xpair.mid)" "v(xpair.middle)"] pair]
-    ring::start [lindex [dict get $bench body] 3 1] $bench [dict create pair [pair]]
-} -returnCodes error -result {.ic names xpair.middle, which is no net of the routed block}
-
-test ring_post-bench-unknown {a deck instance with no routed netlist is refused} -body {
-    ring::bench [variant pair.sp "xpair in out vdd 0 pair" "xpair in out vdd 0 pair\nxother in out2 vdd 0 other"] pair
-} -returnCodes error -result "[file join $work pair.sp]:3: the second run has no netlist for other, only for pair"
-
-test ring_post-bench-rises {every rise that a figure rests on is found through its parameters} -body {
-    ring::rises [ring::bench [file join $root benches ring.sp] {ring5 ring5_kit}] kit_ratio
-} -result {{8 ring_start v(y0)={vdd/2}} {8 kit_start v(kit_y0)={vdd/2}} {24 ring_end v(y0)={vdd/2}} {24 kit_end v(kit_y0)={vdd/2}}}
-
-test ring_post-bench-four-token {the four-token copies sit in the deck's own subcircuit, and their ratio rests on rises of both copies} -body {
-    set bench [ring::bench [file join $root benches ring.sp] {ring5 ring5_kit}]
-    list [lmap instance [dict get $bench instances] {lindex $instance 0}] [dict get $bench others] \
-        [ring::rises $bench four_kit_ratio]
-} -result {{xring xkit} {{xfour four_y0 four_kit_y0 vdd four_token}} {{4 four_start v(four_y0)={vdd/2}} {4 four_kit_start v(four_kit_y0)={vdd/2}} {12 four_end v(four_y0)={vdd/2}} {12 four_kit_end v(four_kit_y0)={vdd/2}}}}
-
-# the deck of the second run for the ring deck, with stand-ins for the routed blocks
-proc second_deck {figures} {
-    set bench [ring::focus [ring::bench [file join $::root benches ring.sp] {ring5 ring5_kit}] $figures]
-    set blocks {}
-    foreach block {ring5 ring5_kit} {
-        set pieces {}
-        foreach net {y0 y1 y2 y3 y4 free0 free1 free2 free3 free4 back} {dict set pieces $net [list $net]}
-        dict set blocks $block [dict create top $block ports {y0 VSS VDD} pieces $pieces includes {} \
-            lines [list ".subckt $block y0 VDD VSS" ".ends $block"]]
-    }
-    set corner [dict merge [ngspice::corner tt] {name tt}]
-    return [ring::deck $bench $blocks [ring::probes $bench $figures] $corner]
-}
-
-# the product fault: the .ic items of the copies kept in ring::focus, so that ngspice is given
-# a start on xfour.xring.y1, a node of no instance in the second run
-test ring_post-focus-two-token {the second run of rate_mhz and kit_rate_mhz takes neither the four-token copies nor their starts and measurements} -body {
-    set deck [second_deck {rate_mhz kit_rate_mhz}]
-    set measures [lmap {- name} [regexp -all -inline -line {^\.meas tran (\S+)} $deck] {set name}]
-    list [regexp -nocase {four} $deck] [regexp -all -inline -line {^x\S+} $deck] [regexp -all -line {^\.ic} $deck] $measures
-} -result {0 {xring xkit} 2 {ring_start ring_end rate_mhz kit_start kit_end kit_rate_mhz probe_cross1 probe_last1 probe_cross2 probe_last2}}
-
-test ring_post-focus-none {figures that probe no instance of a routed block are refused} -body {
-    second_deck {four_rate_mhz}
-} -returnCodes error -result "[file join $root benches ring.sp]: four_rate_mhz probe no instance of a routed block"
-
-test ring_post-bench-subckt-hides {a subcircuit of the deck named as a routed block is refused} -body {
-    ring::bench [variant pair.sp "xpair in out vdd 0 pair" ".subckt pair a b c\n.ends pair\nxpair in out vdd 0 pair"] pair
-} -returnCodes error -result "[file join $work pair.sp]:2: the deck's subcircuit pair would hide the routed block pair"
-
-test ring_post-bench-subckt-open {a subcircuit of the deck with no .ends is refused} -body {
-    ring::bench [variant pair.sp "xpair in out vdd 0 pair" "xpair in out vdd 0 pair\n.subckt other a b"] pair
-} -returnCodes error -result "[file join $work pair.sp]: subcircuit other has no .ends"
-
-test ring_post-bench-rises-order {the rises are ordered by their count whatever the deck's order} -body {
-    set start ".meas tran ring_start when v(y0)=\{vdd/2\} rise=8\n"
-    set end ".meas tran ring_end when v(y0)=\{vdd/2\} rise=24\n"
-    ring::rises [ring::bench [variant ring5_tt.sp $start$end $end$start] ring5] rate_mhz
-} -result {{8 ring_start v(y0)={vdd/2}} {24 ring_end v(y0)={vdd/2}}}
 
 test ring_post-netlist-run {the pair runs in ngspice at the rate of its source} -body {
     set bench [ring::bench [file join $cases pair.sp] pair]
