@@ -165,7 +165,7 @@ The reader's exploration of every firing order agreed with the test's own, 224 s
    * - moderate
      - A SPEF reader that lost the wiring, for example by a unit mistake, could still pass ring_match if the nets carry little wire.
      - A SPEF in pF and ohms must give exactly the netlist of the same SPEF in fF and kOhm. ring5's wiring is 28.3 fF over its nets (signoff's pex figure), and the two runs agree within 1.6 %.
-     - ``tests/ring_post.test`` (ring_post-spef-units)
+     - ``tests/routed.test`` (routed-spef-units)
    * - moderate
      - The corners of the second run were not stated.
      - The post script runs after the deck at every corner (tt, ss and ff) and prints match_pct at each.
