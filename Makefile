@@ -48,10 +48,10 @@ build/cdl/%.cdl: cells/%.tcl generator/cdl.tcl $(GENERATOR)
 	tclsh generator/cdl.tcl build/cdl $<
 
 # blocks signed off as cells of their own
-build/cdl/ring5.cdl: blocks/ring5.v generator/cdl.tcl $(GENERATOR) $(CELLS:%=cells/%.tcl)
+build/cdl/ring5.cdl: blocks/ring5.v generator/cdl.tcl flow/netlist.tcl $(GENERATOR) $(CELLS:%=cells/%.tcl)
 	tclsh generator/cdl.tcl -block build/cdl $<
 
-build/cdl/ring5_kit.cdl: blocks/ring5_kit.v generator/cdl.tcl
+build/cdl/ring5_kit.cdl: blocks/ring5_kit.v generator/cdl.tcl flow/netlist.tcl
 	tclsh generator/cdl.tcl -block build/cdl $< -library $(KIT)/cdl/sg13g2_stdcell.cdl
 
 # one Magic run and run folder per cell, so that make -j keeps them apart
@@ -141,7 +141,7 @@ BLOCK_NEEDS_sicle := $(LEF) $(GDS) build/lib/sicle_tt_1p20V_25C.lib
 # $(1) the block's name, $(2) its block file, $(3) its library
 define BLOCK_RULES
 $(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds &: $(2) $$(wildcard $$(shell tclsh flow/settings.tcl $(2) verilog)) \
-		flow/pnr.tcl flow/settings.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
+		flow/pnr.tcl flow/netlist.tcl flow/settings.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
 	rm -rf $(BLOCK_RUNS)/$(1).part
 	mkdir -p $(BLOCK_RUNS)/$(1).part
 	BLOCK=$(2) OUT=$(BLOCK_RUNS)/$(1).part openroad -exit -no_init flow/pnr.tcl > $(BLOCK_RUNS)/$(1).part/pnr.log 2>&1 \

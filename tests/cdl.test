@@ -129,15 +129,23 @@ test cdl-block-ring5 {the ring's twelve instances and its one port} -body {
         [lsearch -inline $lines {Xpass *}] [lsearch -inline $lines {Xempty4 *}]
 } -result {{.SUBCKT ring5 y0 VDD VSS} 12 {Xpass y4 hi back VDD VSS C2PX1} {Xempty4 y0 free4 VDD VSS INVX1}}
 
+test cdl-block-bus {a bus is taken bit by bit} -body {
+    lrange [split [block bus] \n] 1 end
+} -result {{.SUBCKT bus a y VDD VSS} {*.PININFO a:I y:O VDD:B VSS:B} {Xfirst a middle[1] VDD VSS INVX1} {Xsecond middle[1] middle[0] VDD VSS INVX1} {Xthird middle[0] y VDD VSS INVX1} {.ENDS bus} {}}
+
+test cdl-block-assign {a net joined to a port by an assign takes the port's name, and an escaped name keeps its escapes} -body {
+    lrange [split [block joined] \n] 1 end
+} -result {{.SUBCKT joined a y VDD VSS} {*.PININFO a:I y:O VDD:B VSS:B} {Xfirst a middle\[0\] VDD VSS INVX1} {Xsecond middle\[0\] y VDD VSS INVX1} {.ENDS joined} {}}
+
 foreach {name message} {
-    bus {*bus.v: 'wire \[1:0\] middle' declares a bus, and only scalar nets are taken}
-    garbled {*garbled.v: cannot read 'assign y = ~a'}
-    no_direction {*no_direction.v: port y has no direction}
-    supply_pin {*supply_pin.v: first connects VDD, which is not a signal pin of INVX1}
-    two_modules {*two_modules.v: one module expected, found 2}
-    undeclared {*undeclared.v: first connects Y to middle, which is not declared}
-    unknown_cell {*unknown_cell.v: first is of NAND2X1, which has no cell file *NAND2X1.tcl}
-    unknown_pin {*unknown_pin.v: first connects Z, which is not a signal pin of INVX1}
+    feedthrough {*feedthrough.v:6: ports y and z are one net, which a subcircuit cannot show}
+    garbled {*garbled.v:4: cannot read 'assign y = ~a'}
+    no_direction {*no_direction.v:1: port y has no direction}
+    supply_pin {*supply_pin.v:4: first connects VDD, which is not a signal pin of INVX1}
+    two_modules {*two_modules.v:4: a second module, second, after first; a file holds one module}
+    undeclared {*undeclared.v:4: first.Y connects to middle, which is not declared}
+    unknown_cell {*unknown_cell.v:4: first is of NAND2X1, which has no cell file *NAND2X1.tcl}
+    unknown_pin {*unknown_pin.v:4: first connects Z, which is not a signal pin of INVX1}
 } {
     test cdl-block-$name "a refused block: $name" -body {
         block $name
@@ -146,15 +154,15 @@ foreach {name message} {
 
 test cdl-block-missing {a missing Verilog file is refused} -body {
     block none
-} -returnCodes error -match glob -result {*none.v*}
+} -returnCodes error -match glob -result {*none.v: Verilog netlist not found}
 
 test cdl-block-script {the script writes the block's CDL and names a refused file} -body {
     set out [file join [temporaryDirectory] cdl-block]
     exec tclsh [file join $root generator cdl.tcl] -block $out [file join $block_cases pair.v]
-    set status [catch {exec tclsh [file join $root generator cdl.tcl] -block $out [file join $block_cases bus.v]} message]
+    set status [catch {exec tclsh [file join $root generator cdl.tcl] -block $out [file join $block_cases garbled.v]} message]
     set written [file exists [file join $out pair.cdl]]
     file delete -force $out
-    list $written $status [string match {cdl: *bus.v: *} $message]
+    list $written $status [string match {cdl: *garbled.v:4: *} $message]
 } -result {1 1 1}
 
 cleanupTests

@@ -1,0 +1,7 @@
+module feedthrough (a, y, z);
+    input a;
+    output y;
+    output z;
+    INVX1 first (.A(a), .Y(y));
+    assign z = y;
+endmodule
