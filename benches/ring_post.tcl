@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow netlist.tcl]
 
 namespace eval ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,7 +10,6 @@ namespace eval ring {
     variable figure rate_mhz
     variable kit_figure kit_rate_mhz
     variable supplies {VDD VSS}
-    variable identifier {[A-Za-z_][A-Za-z0-9_$]*}
     # the supply and temperature that the second run takes, each above its low bound and at most its high one
     variable bounds {
         vdd {0 1.5 {a supply above 0 V and at most 1.5 V, the largest drain-source voltage that the kit's models state for its 1.2 V thin-oxide devices}}
@@ -26,152 +26,6 @@ proc ring::signals {ports} {
     set found {}
     foreach port $ports {
         if {![supply $port]} {lappend found $port}
-    }
-    return $found
-}
-
-# routed Verilog
-
-# statements with their line numbers
-proc ring::statements {path text} {
-    # comments are blanked, not cut, so that line numbers hold
-    regsub -all {//[^\n]*} $text {} text
-    while {[set start [string first /* $text]] >= 0} {
-        set end [string first */ $text [expr {$start + 2}]]
-        if {$end < 0} {
-            set line [expr {[regexp -all \n [string range $text 0 $start]] + 1}]
-            error "$path:$line: unclosed comment"
-        }
-        set comment [string range $text $start [expr {$end + 1}]]
-        set text [string replace $text $start [expr {$end + 1}] [regsub -all {[^\n]} $comment { }]]
-    }
-
-    set statements {}
-    set line 1
-    set position 0
-    while {[set end [string first ";" $text $position]] >= 0} {
-        set chunk [string range $text $position [expr {$end - 1}]]
-        regexp {^\s*} $chunk lead
-        lappend statements [list [expr {$line + [regexp -all \n $lead]}] [string trim $chunk]]
-        incr line [regexp -all \n $chunk]
-        set position [expr {$end + 1}]
-    }
-    set rest [string range $text $position end]
-    regexp {^\s*} $rest lead
-    lappend statements [list [expr {$line + [regexp -all \n $lead]}] [string trim $rest]]
-    return $statements
-}
-
-proc ring::verilog {path} {
-    variable identifier
-    set name "($identifier)"
-    set text [charfiles::slurp $path "routed Verilog"]
-    set design [dict create top "" ports {} directions {} nets {} instances {} cells {} pins {} lines {}]
-    set ended 0
-
-    foreach statement [statements $path $text] {
-        lassign $statement line body
-        if {$body eq ""} continue
-        if {$ended} {
-            error "$path:$line: cannot read '$body' after endmodule"
-        }
-        if {[dict get $design top] eq ""} {
-            if {![regexp "^module\\s+$name\\s*(?:\\((.*)\\))?\$" $body -> top ports]} {
-                error "$path:$line: cannot read '$body' where the module should start"
-            }
-            dict set design top $top
-            foreach port [split $ports ,] {
-                set port [string trim $port]
-                if {![regexp "^$identifier\$" $port]} {
-                    error "$path:$line: cannot read port '$port'"
-                }
-                dict lappend design ports $port
-                dict lappend design nets $port
-            }
-            continue
-        }
-        if {$body eq "endmodule"} {
-            set ended 1
-            continue
-        }
-        if {[regexp {^(input|output|inout)\s+(.*)$} $body -> direction names]} {
-            foreach port [split $names ,] {
-                set port [string trim $port]
-                if {$port ni [dict get $design ports]} {
-                    error "$path:$line: cannot read '$body': '$port' is not a port of [dict get $design top]"
-                }
-                dict set design directions $port $direction
-            }
-            continue
-        }
-        if {[regexp {^wire\s+(.*)$} $body -> names]} {
-            foreach net [split $names ,] {
-                set net [string trim $net]
-                if {![regexp "^$identifier\$" $net]} {
-                    error "$path:$line: cannot read wire '$net'"
-                }
-                if {$net in [dict get $design nets]} {
-                    error "$path:$line: net $net is declared twice"
-                }
-                dict lappend design nets $net
-            }
-            continue
-        }
-        if {[regexp "^$name\\s+$name\\s*\\((.*)\\)\$" $body -> cell instance connections]} {
-            if {$instance in [dict get $design instances]} {
-                error "$path:$line: instance $instance appears twice"
-            }
-            set pins {}
-            regsub -all {\s} $connections {} connections
-            if {$connections ne ""} {
-                foreach connection [split $connections ,] {
-                    if {![regexp "^\\.$name\\((${identifier})?\\)\$" $connection -> pin net]} {
-                        error "$path:$line: cannot read connection '$connection' of $instance"
-                    }
-                    if {[dict exists $pins $pin]} {
-                        error "$path:$line: pin $pin of $instance is connected twice"
-                    }
-                    dict set pins $pin $net
-                }
-            }
-            dict lappend design instances $instance
-            dict set design cells $instance $cell
-            dict set design pins $instance $pins
-            dict set design lines $instance $line
-            continue
-        }
-        error "$path:$line: cannot read '$body'"
-    }
-
-    if {[dict get $design top] eq ""} {
-        error "$path: no module"
-    }
-    if {!$ended} {
-        error "$path: no endmodule"
-    }
-    foreach port [dict get $design ports] {
-        if {![dict exists $design directions $port]} {
-            error "$path: port $port has no direction"
-        }
-    }
-    foreach instance [dict get $design instances] {
-        dict for {pin net} [dict get $design pins $instance] {
-            if {$net ne "" && $net ni [dict get $design nets]} {
-                error "$path:[dict get $design lines $instance]: $instance.$pin connects to $net, which is not declared"
-            }
-        }
-    }
-    return $design
-}
-
-# instance pins by net
-proc ring::connections {design} {
-    set found {}
-    foreach net [dict get $design nets] {dict set found $net {}}
-    foreach instance [dict get $design instances] {
-        dict for {pin net} [dict get $design pins $instance] {
-            if {$net ne ""} {dict lappend found $net $instance:$pin}
-        }
     }
     return $found
 }
@@ -393,7 +247,7 @@ proc ring::cells {design verilog_path extracted} {
 # The port, or else the driver, keeps the net's own name, so that the deck's probes and
 # .ic lines on a named net still reach a node.
 proc ring::homes {design spef spef_path} {
-    set on_net [connections $design]
+    set on_net [netlist::connections $design]
     set homes {}
     foreach net [dict get $spef order] {
         set entry [dict get $spef nets $net]
@@ -558,7 +412,13 @@ proc ring::parasitics {design spef spef_path state} {
 # Its ports are the Verilog's signal ports in order, then VDD and VSS, which is the order
 # of the CDL that the bench's instance lines follow.
 proc ring::block {verilog_path spef_path extracted} {
-    set design [verilog $verilog_path]
+    set design [netlist::read $verilog_path]
+
+    # ring::place takes each port as a net of its own, so a port joined to another net is refused
+    foreach assign [dict get $design assigns] {
+        lassign $assign line left right
+        error "$verilog_path:$line: assign $left = $right joins two nets, and the second run takes a routed block without assigns"
+    }
     set spef [spef $spef_path]
     set top [dict get $design top]
     if {[dict get $spef design] ne $top} {

@@ -214,7 +214,7 @@ test ring_post-corner-unset {a run without a corner is refused} -body {
 
 # routed Verilog
 test ring_post-verilog-pair {instances, pins and ports are read, fill cells included} -body {
-    set design [ring::verilog [file join $cases pair.v]]
+    set design [netlist::read [file join $cases pair.v]]
     list [dict get $design top] [dict get $design ports] [dict get $design nets] [dict get $design instances] \
         [dict get $design pins second] [dict get $design pins FILLER_0_0]
 } -result {pair {a y VSS VDD} {a y VSS VDD mid} {FILLER_0_0 first second} {A mid Y y} {}}
@@ -224,8 +224,13 @@ test ring_post-verilog-unknown-cell {a cell with no extracted netlist is refused
 } -returnCodes error -result "[file join $work pair.v]:15: cell NAND9X1 of second has no extracted netlist [file join $cases extracted NAND9X1.spice]"
 
 test ring_post-verilog-unparsed {a statement that is not read is refused with its line} -body {
-    pair [variant pair.v " INVX1 second" " assign y = mid;\n INVX1 second"]
-} -returnCodes error -result "[file join $work pair.v]:15: cannot read 'assign y = mid'"
+    pair [variant pair.v " INVX1 second" " buf (y, mid);\n INVX1 second"]
+} -returnCodes error -result "[file join $work pair.v]:15: cannot read 'buf (y, mid)'"
+
+test ring_post-verilog-assign {an assign, which joins a port to another net, is refused with its line} -body {
+    set data [string map {" wire mid;" " wire mid;\n wire inner;" ".Y(y));" ".Y(inner));\n assign y = inner;"} [text [file join $cases pair.v]]]
+    pair [save pair.v $data]
+} -returnCodes error -result "[file join $work pair.v]:18: assign y = inner joins two nets, and the second run takes a routed block without assigns"
 
 test ring_post-verilog-undeclared {a connection to an undeclared net is refused} -body {
     pair [variant pair.v ".A(mid)" ".A(middle)"]
