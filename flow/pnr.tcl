@@ -25,6 +25,7 @@ proc um {value} {
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow settings.tcl]
+source [file join $root flow netlist.tcl]
 
 # block settings
 set block_file [need_file [need BLOCK] "block file"]
@@ -79,14 +80,13 @@ foreach lib [[ord::get_db] getLibs] {
 
 # netlist, whose cells are named before linking because a cell unknown to the
 # library would otherwise become a black box
-set handle [open [need_file $verilog "block Verilog"]]
-set text [read $handle]
-close $handle
-regsub -all {/\*.*?\*/} $text " " text
-regsub -all {//[^\n]*} $text " " text
-foreach {- master inst} [regexp -all -inline {\m([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(\s*\.} $text] {
+if {[catch {netlist::read [need_file $verilog "block Verilog"]} design]} {
+    fail $design
+}
+foreach inst [dict get $design instances] {
+    set master [dict get $design cells $inst]
     if {$master ni $masters} {
-        fail "$verilog: instance $inst is of $master, which is not in the library"
+        fail "$verilog:[dict get $design lines $inst]: instance $inst is of $master, which is not in the library"
     }
 }
 read_verilog $verilog
