@@ -82,20 +82,20 @@ proc netlist::statements {text tokens} {
     return $statements
 }
 
-proc netlist::statement {text tokens ended} {
+proc netlist::statement {text tokens closed} {
     if {[llength $tokens] == 0} {
-        return [list 0 "" {} $ended]
+        return [list 0 "" {} $closed]
     }
     set first [lindex $tokens 0]
     set last [lindex $tokens end]
     set written [string range $text [lindex $first 3] [lindex $last 4]]
-    return [list [lindex $first 2] [regsub -all {\s+} $written " "] $tokens $ended]
+    return [list [lindex $first 2] [regsub -all {\s+} $written " "] $tokens $closed]
 }
 
 # token matching within one statement
-proc netlist::peek {state {ahead 0}} {
+proc netlist::peek {state} {
     upvar $state cursor
-    set token [lindex [dict get $cursor tokens] [expr {[dict get $cursor at] + $ahead}]]
+    set token [lindex [dict get $cursor tokens] [dict get $cursor at]]
     return [lrange $token 0 1]
 }
 
@@ -103,7 +103,7 @@ proc netlist::take {state {wanted ""}} {
     upvar $state cursor
     lassign [peek cursor] kind word
     if {$kind eq "" || ($wanted ne "" && !($kind eq "symbol" && $word eq $wanted))} {
-        throw {NETLIST SYNTAX} "expected '$wanted'"
+        throw {NETLIST SYNTAX} ""
     }
     dict incr cursor at
     return $word
@@ -117,7 +117,7 @@ proc netlist::take_name {state} {
         dict incr cursor at
         return $word
     }
-    throw {NETLIST SYNTAX} "expected a name"
+    throw {NETLIST SYNTAX} ""
 }
 
 proc netlist::at {state symbol} {
@@ -135,7 +135,7 @@ proc netlist::number {state} {
     upvar $state cursor
     lassign [peek cursor] kind word
     if {$kind ne "number"} {
-        throw {NETLIST SYNTAX} "expected a number"
+        throw {NETLIST SYNTAX} ""
     }
     dict incr cursor at
     return [scan $word %d]
@@ -250,7 +250,7 @@ proc netlist::read {path} {
         lassign [lindex $words 0] kind first
         if {$ended} {
             if {$kind eq "word" && $first eq "module"} {
-                error "$where: a second module, [lindex $words 1 1], after [dict get $design top]; a file holds one module"
+                error "$where: module [lindex $words 1 1] follows [dict get $design top], and a netlist file holds one module"
             }
             error "$where: cannot read '$body' after endmodule"
         }

@@ -142,7 +142,7 @@ foreach {name message} {
     garbled {*garbled.v:4: cannot read 'assign y = ~a'}
     no_direction {*no_direction.v:1: port y has no direction}
     supply_pin {*supply_pin.v:4: first connects VDD, which is not a signal pin of INVX1}
-    two_modules {*two_modules.v:4: a second module, second, after first; a file holds one module}
+    two_modules {*two_modules.v:4: module second follows first, and a netlist file holds one module}
     undeclared {*undeclared.v:4: first.Y connects to middle, which is not declared}
     unknown_cell {*unknown_cell.v:4: first is of NAND2X1, which has no cell file *NAND2X1.tcl}
     unknown_pin {*unknown_pin.v:4: first connects Z, which is not a signal pin of INVX1}

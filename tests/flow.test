@@ -263,6 +263,12 @@ test flow-unknown-cell {} -body {
     pnr [file join $root tests cases block_unknown.tcl] [file join $work unknown]
 } -returnCodes error -match glob -result {*instance second is of NAND9X1, which is not in the library}
 
+test flow-garbled-netlist {a netlist that the reader refuses stops the run before OpenROAD reads it, and names the line} -body {
+    set verilog [case garbled.v [string map {"(.A(a), .Y(y))" "(a, y)"} [text [file join $root tests cases block_unknown.v]]]]
+    set block [case garbled.tcl [string map [list tests/cases/block_unknown.v $verilog] [text [file join $root tests cases block_unknown.tcl]]]]
+    pnr $block [file join $work garbled]
+} -returnCodes error -match glob -result {pnr: *garbled.v:4: cannot read connection 'a' of first}
+
 test flow-kit {a block of the kit's cells on CoreSite, without taps} -body {
     set log [pnr [file join $root tests cases block_kit.tcl] [file join $work kit]]
     list [regexp {placed 0 taps} $log] [regexp {router violations 0} $log] \

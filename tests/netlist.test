@@ -98,7 +98,7 @@ test netlist-empty {a file with no module is refused} -body {
 
 test netlist-second-module {a second module is refused, a file holds one} -body {
     refusal "$pair\nmodule other (b);\n    input b;\nendmodule\n"
-} -result {case.v:9: a second module, other, after pair; a file holds one module}
+} -result {case.v:9: module other follows pair, and a netlist file holds one module}
 
 test netlist-after-end {a statement after endmodule is refused} -body {
     refusal "$pair wire late;\n"

@@ -150,6 +150,24 @@ test ring_states-netlist-garbled {positional connections, an undeclared net and 
     set results
 } -result {{cannot read connection 'y0' of stage1} {stage1.B connects to free9, which is not declared} {input B of stage1 is not connected}}
 
+# the router's form of ring3, stage 0 driving an inner net that an assign joins to the port
+proc joined_ring3 {} {
+    set data [string map {"wire y1;" "wire y1;\n    wire inner;" ".Y(y0));" ".Y(inner));\n    assign y0 = inner;"} \
+        [text [file join $::cases ring3.v]]]
+    return [put [file join $::work joined.v] $data]
+}
+
+test ring_states-assign {a port joined to an inner net by an assign is one net, set from the deck through the port} -body {
+    set ring [ring_states::build [joined_ring3] [file join $cases ring3.sp]]
+    list [dict get $ring nets] [dict get $ring start] [dict get $ring watch] [ring_states::explore $ring]
+} -result {{free0 free1 free2 inner y1 y2} 110100 {inner y1 y2} 12}
+
+test ring_states-escaped {a driven net with an escaped name, which the bench cannot force, is refused} -body {
+    set netlist [put [file join $work escaped.v] [string map [list free1 {\odd[1] }] [text [file join $cases ring3.v]]]]
+    catch {ring_states::build $netlist [file join $cases ring3.sp]} problem
+    string map [list $netlist escaped.v] $problem
+} -result {escaped.v: net odd\[1\] has an escaped name, which the bench cannot force}
+
 # conformance of a run
 set tokens_ring [ring_states::build [file join $root blocks ring5.v] [tokens]]
 set ring3 [ring_states::build [file join $cases ring3.v] [file join $cases ring3.sp]]
