@@ -60,7 +60,7 @@ proc netlist::tokens {path text} {
     return [list $text $tokens]
 }
 
-# statements, each with its line, its text as written and its tokens; endmodule stands alone
+# statements with their lines, text and tokens, endmodule on its own
 proc netlist::statements {text tokens} {
     set statements {}
     set current {}
@@ -141,7 +141,7 @@ proc netlist::number {state} {
     return [scan $word %d]
 }
 
-# a net as written: a name, with a bit select where there is one
+# a net as written, with its bit select if any
 proc netlist::reference {state} {
     upvar $state cursor
     set base [take_name cursor]
@@ -382,7 +382,7 @@ proc netlist::read {path} {
         }
     }
 
-    # joined nets take the name of the right-hand side, the net that drives the pair
+    # a joined net takes the name of the right-hand side, as in OpenROAD's database and SPEF
     set merged {}
     foreach entry $assigns {
         lassign $entry line left right

@@ -205,8 +205,9 @@ test netlist-assign-refused {an assign to an undeclared net or from a constant i
         [refusal [string map {endmodule "    assign y = 1'b0;\nendmodule"} $pair]]
 } -result {{case.v:7: assign names ghost, which is not declared} {case.v:7: cannot read 'assign y = 1'b0'}}
 
-# written by OpenROAD: the handshake block as the router left it (build/blocks/handshake/handshake.v
+# written by OpenROAD, the handshake block as the router left it (build/blocks/handshake/handshake.v
 # from make blocks at commit 14fb3d2), and joined.v after read_verilog, link_design and write_verilog
+# with the library's LEF and typical Liberty
 test netlist-router-handshake {the routed handshake block, with its bus and fill cells} -body {
     set design [netlist::read [file join $cases handshake.v]]
     set used [lsearch -all -inline -not [dict get $design instances] {[FT][IA][LP]*}]
