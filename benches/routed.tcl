@@ -1,5 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] flow spef.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow netlist.tcl]
 
 namespace eval routed {
     variable supplies {VDD VSS}
@@ -74,7 +75,7 @@ proc routed::cells {design verilog_path extracted} {
 # The port, or else the driver, keeps the net's own name, so that the deck's probes and
 # .ic lines on a named net still reach a node.
 proc routed::homes {design spef spef_path} {
-    set on_net [ring::connections $design]
+    set on_net [netlist::connections $design]
     set homes {}
     foreach net [dict get $spef order] {
         set entry [dict get $spef nets $net]
@@ -239,7 +240,13 @@ proc routed::parasitics {design spef spef_path state} {
 # Its ports are the Verilog's signal ports in order, then VDD and VSS, which is the order
 # of the CDL that the bench's instance lines follow.
 proc routed::block {verilog_path spef_path extracted} {
-    set design [ring::verilog $verilog_path]
+    set design [netlist::read $verilog_path]
+
+    # routed::place takes each port as a net of its own, so a port joined to another net is refused
+    foreach assign [dict get $design assigns] {
+        lassign $assign line left right
+        error "$verilog_path:$line: assign $left = $right joins two nets, and the second run takes a routed block without assigns"
+    }
     set spef [spef::read $spef_path]
     set top [dict get $design top]
     if {[dict get $spef design] ne $top} {
