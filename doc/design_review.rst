@@ -161,7 +161,7 @@ The reader's exploration of every firing order agreed with the test's own, 224 s
    * - moderate
      - Forcing and releasing nets leaves a UDP's state unset, and a build without ``-gspecify`` runs at zero delay, where a time cap never fires.
      - The testbench forces each C-element's inputs to its start level first, then every net, and releases them together. It always builds with ``-gspecify``, and it ends on a count of transitions as well as on the time cap. A transition to x fails.
-     - ``tests/icarus_ring.test`` (icarus_ring-pass, icarus_ring-follow-unknown)
+     - ``tests/icarus_ring.test`` (icarus_ring-pass) and ``tests/ring_states.test`` (ring_states-follow-unknown)
    * - moderate
      - A SPEF reader that lost the wiring, for example by a unit mistake, could still pass ring_match if the nets carry little wire.
      - A SPEF in pF and ohms must give exactly the netlist of the same SPEF in fF and kOhm. ring5's wiring is 28.3 fF over its nets (signoff's pex figure), and the two runs agree within 1.6 %.
@@ -173,6 +173,6 @@ The reader's exploration of every firing order agreed with the test's own, 224 s
    * - minor
      - The figures depend on the start, and the word "equals" of the issue needs a reading once transitions are concurrent.
      - doc/characterisation.rst gives the start and the transitions in flight beside the rates, the estimate takes the largest of the forward loop, the bubble loop and the slowest stage pair, and the test's rule is stated as "allowed after the transitions before it". A netlist with C2PX1 as a stage is refused.
-     - ``tests/icarus_ring.test`` (icarus_ring-explore-plus-stage)
+     - ``tests/ring_states.test`` (ring_states-explore-plus-stage)
 
 A later reading of main found that a user who starts the ring with four tokens meets the slower mode, which the bench did not judge. Bench ring now runs the four-token start y = 10100 beside the two-token one at every corner and prints four_rate_mhz and four_kit_ratio. The locked figures stay those of y = 11000. At ss the four-token rate is 456.2 MHz against ring_rate's 500 MHz, set by the backward loop through each stage's INVX1 and C2X1 input B, and that miss and the mode's kit ratio are rows of signoff/pending (doc/characterisation.rst gives the run).
