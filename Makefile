@@ -22,9 +22,10 @@ BLOCKS := $(patsubst blocks/%.tcl,%,$(wildcard blocks/*.tcl))
 
 # cells with an output are timed; the others are physical only
 TIMED := $(or $(shell tclsh char/liberty.tcl -timed),$(error the timed cells of signoff/sicle.toml [library] could not be read))
-CORNERS := tt ss ff
-LIBRARY_NAMES := sicle_tt_1p20V_25C sicle_ss_1p08V_125C sicle_ff_1p32V_m40C
-CHAR := char/ngspice.tcl char/files.tcl generator/template.tcl generator/limits.tcl signoff/sicle.limits.toml
+# the corners of signoff/sicle.limits.toml and their Liberty libraries, in the same order
+CORNERS := $(or $(shell tclsh generator/corners.tcl -names),$(error the corners of signoff/sicle.limits.toml could not be read))
+LIBRARY_NAMES := $(or $(shell tclsh generator/corners.tcl -libraries),$(error the Liberty names of the corners could not be read))
+CHAR := char/ngspice.tcl char/files.tcl char/index.tcl generator/template.tcl generator/limits.tcl generator/corners.tcl signoff/sicle.limits.toml
 
 TABLES := $(CELLS:%=build/char/%.table)
 UDPS := $(CELLS:%=build/verilog/udp/%.v)
@@ -136,7 +137,7 @@ BLOCK_OUT ?= build/blocks
 BLOCK_RUNS := $(or $(BLOCK_OUT),build/blocks)
 MERGE_sicle := --lef $(TECH_LEF) $(LEF:%=--lef %) $(GDS:%=--gds %)
 MERGE_kit := --lef $(TECH_LEF) --lef $(KIT)/lef/sg13g2_stdcell.lef --gds $(KIT)/gds/sg13g2_stdcell.gds
-BLOCK_NEEDS_sicle := $(LEF) $(GDS) build/lib/sicle_tt_1p20V_25C.lib
+BLOCK_NEEDS_sicle := $(LEF) $(GDS) $(filter build/lib/sicle_tt_%,$(LIBS)) generator/corners.tcl
 
 # $(1) the block's name, $(2) its block file, $(3) its library
 define BLOCK_RULES

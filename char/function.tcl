@@ -261,7 +261,7 @@ proc function::write {cell corner_name args} {
     if {[dict get $circuit name] ne $cell} {
         error "${-description} describes [dict get $circuit name], not $cell"
     }
-    set corner [ngspice::corner $corner_name]
+    set corner [corners::corner $corner_name]
     set inputs [pins $circuit input]
     set outputs [pins $circuit output]
     set source [string map [list $root/ ""] [file normalize $netlist]]

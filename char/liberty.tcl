@@ -1,12 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] index.tcl]
+source [file join [file dirname [file normalize [info script]]] logic.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] generator topology.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] generator corners.tcl]
 
 namespace eval liberty {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable delay_template sicle_delay_7x7
     variable energy_template sicle_energy_7x7
     variable internal_node IQ
-    variable best {}
 }
 
 proc liberty::number {value} {
@@ -21,33 +23,6 @@ proc liberty::plain {path what values} {
             error "$path: $what holds '$value', not a finite decimal number"
         }
     }
-}
-
-# corners
-
-proc liberty::corner {path name} {
-    set names {}
-    foreach entry [limits::tables $path corner] {
-        if {![dict exists $entry name]} {
-            error "$path: a \[\[corner\]\] table has no name"
-        }
-        lappend names [dict get $entry name]
-        if {[dict get $entry name] ne $name} continue
-        foreach key {vdd temp} {
-            if {![dict exists $entry $key]} {
-                error "$path: corner $name has no $key"
-            }
-            plain $path "$key of corner $name" [list [dict get $entry $key]]
-        }
-        return $entry
-    }
-    error "corner '$name' is not in $path (one of [join $names {, }])"
-}
-
-proc liberty::library_name {corner} {
-    set volts [string map {. p} [format %.2f [dict get $corner vdd]]]
-    set degrees [string map {- m . p} [number [dict get $corner temp]]]
-    return "sicle_[dict get $corner name]_${volts}V_${degrees}C"
 }
 
 # cell area from its LEF macro
@@ -84,127 +59,6 @@ proc liberty::area {path cell} {
 }
 
 # output functions from the next records
-
-proc liberty::pattern {width value} {
-    return [format %0*b $width $value]
-}
-
-proc liberty::combine {first second} {
-    set position -1
-    for {set index 0} {$index < [string length $first]} {incr index} {
-        set one [string index $first $index]
-        set other [string index $second $index]
-        if {$one eq $other} continue
-        if {$one eq "-" || $other eq "-" || $position >= 0} {
-            return ""
-        }
-        set position $index
-    }
-    if {$position < 0} {
-        return ""
-    }
-    return [string replace $first $position $position -]
-}
-
-proc liberty::primes {terms} {
-    set primes {}
-    while {[llength $terms]} {
-        set merged {}
-        set used {}
-        foreach first $terms {
-            foreach second $terms {
-                set joined [combine $first $second]
-                if {$joined ne ""} {
-                    lappend merged $joined
-                    lappend used $first $second
-                }
-            }
-        }
-        foreach term $terms {
-            if {$term ni $used} {lappend primes $term}
-        }
-        set terms [lsort -unique $merged]
-    }
-    return [lsort -unique $primes]
-}
-
-proc liberty::covers {product minterm} {
-    return [string match [string map {- ?} $product] $minterm]
-}
-
-proc liberty::literals {products} {
-    return [string length [string map {- ""} [join $products ""]]]
-}
-
-# products in input order, true literals ahead of inverted ones ahead of absent ones
-proc liberty::arrange {products} {
-    set keys [lsort [lmap product $products {string map {1 a 0 b - c} $product}]]
-    return [lmap key $keys {string map {a 1 b 0 c -} $key}]
-}
-
-# least cover by branch and bound: fewest products, then fewest literals
-proc liberty::search {primes uncovered chosen} {
-    variable best
-    if {[llength $uncovered] == 0} {
-        set chosen [arrange $chosen]
-        if {$best eq ""
-            || [llength $chosen] < [llength $best]
-            || ([llength $chosen] == [llength $best] && [literals $chosen] < [literals $best])
-            || ([llength $chosen] == [llength $best] && [literals $chosen] == [literals $best]
-                && [string compare $chosen $best] < 0)} {
-            set best $chosen
-        }
-        return
-    }
-    if {$best ne "" && [llength $chosen] >= [llength $best]} return
-
-    set fewest ""
-    foreach minterm $uncovered {
-        set over {}
-        foreach prime $primes {
-            if {[covers $prime $minterm]} {lappend over $prime}
-        }
-        if {$fewest eq "" || [llength $over] < [llength $fewest]} {
-            set fewest $over
-        }
-    }
-    foreach prime $fewest {
-        set rest {}
-        foreach minterm $uncovered {
-            if {![covers $prime $minterm]} {lappend rest $minterm}
-        }
-        search $primes $rest [linsert $chosen end $prime]
-    }
-}
-
-proc liberty::sum_of_products {names ones} {
-    variable best
-    set width [llength $names]
-    if {[llength $ones] == 0} {return 0}
-    if {[llength $ones] == (1 << $width)} {return 1}
-
-    set minterms [lmap value $ones {pattern $width $value}]
-    set best ""
-    search [primes $minterms] $minterms {}
-    set products $best
-
-    set terms {}
-    foreach product $products {
-        set factors {}
-        foreach name $names bit [split $product ""] {
-            switch -- $bit {
-                1 {lappend factors $name}
-                0 {lappend factors !$name}
-            }
-        }
-        set term [join $factors *]
-        if {[llength $products] > 1 && [llength $factors] > 1} {
-            set term ($term)
-        }
-        lappend terms $term
-    }
-    return [join $terms +]
-}
 
 proc liberty::state {level} {
     return [dict get {0 L 1 H Z X X X} $level]
@@ -273,7 +127,7 @@ proc liberty::behaviour {path table} {
             if {$level} {lappend ones $position}
             incr position
         }
-        dict set functions $output [sum_of_products $inputs $ones]
+        dict set functions $output [logic::sum_of_products $inputs $ones]
     }
     return [dict create functions $functions]
 }
@@ -403,10 +257,11 @@ proc liberty::lookup {group template slews loads values indent} {
         "$indent  index_1 [index $slews];" \
         "$indent  index_2 [index $loads];" \
         "$indent  values ( \\"]
-    for {set row 0} {$row < 7} {incr row} {
-        set first [expr {$row * 7}]
-        set text [join [lmap value [lrange $values $first [expr {$first + 6}]] {number $value}] {, }]
-        lappend lines "$indent    \"$text\"[expr {$row < 6 ? ", \\" : " \\"}]"
+    set size $table_index::size
+    for {set row 0} {$row < $size} {incr row} {
+        set first [table_index::point $row 0]
+        set text [join [lmap value [lrange $values $first [expr {$first + $size - 1}]] {number $value}] {, }]
+        lappend lines "$indent    \"$text\"[expr {$row < $size - 1 ? ", \\" : " \\"}]"
     }
     lappend lines "$indent  );" "$indent\}"
     return $lines
@@ -590,8 +445,8 @@ proc liberty::header {name corner_name corner slews loads} {
 # whole library: name and text
 
 proc liberty::library {root corner_name cells} {
-    set corner [corner [file join $root signoff sicle.limits.toml] $corner_name]
-    set name [library_name $corner]
+    set corner [corners::corner $corner_name [file join $root signoff sicle.limits.toml]]
+    set name [dict get $corner library]
     set first ""
     set slews {}
     set loads {}

@@ -53,7 +53,11 @@ switch $library {
         if {[llength $lefs] == 1} {
             fail "no cell LEF in [file join $build lef]: run make layout first"
         }
-        set liberty [file join $build lib sicle_tt_1p20V_25C.lib]
+        source [file join $root generator corners.tcl]
+        if {[catch {corners::library tt} library_name]} {
+            fail $library_name
+        }
+        set liberty [file join $build lib $library_name.lib]
     }
     kit {
         set lefs [list [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]

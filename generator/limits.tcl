@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char files.tcl]
+
 namespace eval limits {}
 
 # the [[KIND]] tables of a TOML file, each as a dict of its plain key = value lines
@@ -36,12 +38,12 @@ proc limits::strings {path what value} {
 
 # the tables under every header line equal to HEADER, each as a dict of its plain key = value lines
 proc limits::sections {path header} {
-    if {![file readable $path]} {
-        error "$path: not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    return [lmap entry [located $path $header] {lindex $entry 1}]
+}
+
+# the same tables, each as its header's line number, its dict and the line number of each key
+proc limits::located {path header} {
+    set text [charfiles::slurp $path "TOML file"]
 
     set tables {}
     set inside 0
@@ -52,7 +54,7 @@ proc limits::sections {path header} {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[string index $line 0] eq "\["} {
             set inside [expr {$line eq $header}]
-            if {$inside} {lappend tables {}}
+            if {$inside} {lappend tables [list $number {} {}]}
             continue
         }
         if {!$inside} continue
@@ -60,7 +62,8 @@ proc limits::sections {path header} {
             error "$path:$number: cannot read '$line'"
         }
         regexp {^"(.*)"$} $value -> value
-        lset tables end [dict replace [lindex $tables end] $key $value]
+        lassign [lindex $tables end] start table lines
+        lset tables end [list $start [dict replace $table $key $value] [dict replace $lines $key $number]]
     }
     return $tables
 }

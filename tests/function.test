@@ -162,7 +162,7 @@ test function-level-high {just above 90 % is 1, just below is Z} -body {
 # as 0 and passed the two tests above. Before the limits were rounded to the microvolt, 0.108 V at ss read 0.
 foreach {corner vdd low high} {tt 1.2 1.200000e-01 1.080000e+00 ss 1.08 1.080000e-01 9.720000e-01 ff 1.32 1.320000e-01 1.188000e+00} {
     test function-level-limits-$corner "10 % and 90 % of $vdd V read Z, and just outside them 0 and 1" -body {
-        set supply [dict get [ngspice::corner $corner] vdd]
+        set supply [dict get [corners::corner $corner] vdd]
         set levels {}
         foreach volts [list [expr {$low - 1e-4}] $low [expr {$low + 1e-4}] [expr {$high - 1e-4}] $high [expr {$high + 1e-4}]] {
             lappend levels [function::level $volts $supply]
@@ -190,7 +190,7 @@ test function-write-no-netlist {a missing netlist is named} -body {
 
 test function-write-unknown-corner {} -body {
     function::write INVX1 nocorner -out [file join $work out INVX1.table] -run [file join $work run]
-} -returnCodes error -result {unknown corner 'nocorner' (signoff/sicle.limits.toml has tt, ss, ff)}
+} -returnCodes error -result {corner 'nocorner' is not in signoff/sicle.limits.toml (one of tt, ss, ff)}
 
 test function-write-other-description {a description of another cell is refused} -body {
     function::write INVX1 tt -description [file join $root cells C2X1.tcl] \

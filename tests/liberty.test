@@ -72,29 +72,7 @@ proc attribute {text name} {
 }
 
 set good [tree good]
-set limits [file join $good signoff sicle.limits.toml]
 set sample [library $good]
-
-# corners and names
-test liberty-names {library names of the three corners} -body {
-    lmap corner {tt ss ff} {liberty::library_name [liberty::corner $limits $corner]}
-} -result {sicle_tt_1p20V_25C sicle_ss_1p08V_125C sicle_ff_1p32V_m40C}
-
-test liberty-name-fraction {a fractional negative temperature and a short voltage} -body {
-    liberty::library_name {name xx vdd 0.9 temp -5.5}
-} -result {sicle_xx_0p90V_m5p5C}
-
-test liberty-corner-unknown {an unknown corner is refused with the known ones} -body {
-    liberty::corner $limits xx
-} -returnCodes error -match glob -result {corner 'xx' is not in */signoff/sicle.limits.toml (one of tt, ss, ff)}
-
-test liberty-corner-garbled {a corner with a garbled voltage is refused} -body {
-    liberty::corner [put [file join $work garbled.toml] "\[\[corner\]\]\nname = \"tt\"\nvdd = 1.2V\ntemp = 25\n"] tt
-} -returnCodes error -match glob -result {*garbled.toml: vdd of corner tt holds '1.2V', not a finite decimal number}
-
-test liberty-corner-missing-temp {a corner without a temperature is refused} -body {
-    liberty::corner [put [file join $work notemp.toml] "\[\[corner\]\]\nname = \"tt\"\nvdd = 1.2\n"] tt
-} -returnCodes error -match glob -result {*notemp.toml: corner tt has no temp}
 
 test liberty-header-tt {operating conditions and the greatest slew and load at tt} -body {
     list [attribute $sample nom_voltage] [attribute $sample nom_temperature] \
@@ -163,13 +141,6 @@ test liberty-function-undecided {an output at X for both levels before has no fu
     set path [put [file join $work undecided.table] "cell ODD\ninputs A\noutputs Y\nnext 0 0 1\nnext 0 1 1\nnext 1 0 X\nnext 1 1 X\n"]
     liberty::behaviour $path [charfiles::read_table $path]
 } -returnCodes error -match glob -result {*undecided.table: output Y of ODD is X for inputs 1, so it has no function}
-
-test liberty-sum-of-products {least sums of products} -body {
-    list [liberty::sum_of_products {A B} {3}] [liberty::sum_of_products {A B} {1 2}] \
-        [liberty::sum_of_products {A B C} {3 5 6 7}] [liberty::sum_of_products {A B} {0 1 2}] \
-        [liberty::sum_of_products {A B C D} {0 2 5 7 8 10 13 15}] \
-        [liberty::sum_of_products {A B} {}] [liberty::sum_of_products {A B} {0 1 2 3}]
-} -result {A*B (A*!B)+(!A*B) (A*B)+(A*C)+(B*C) !A+!B (B*D)+(!B*!D) 0 1}
 
 # leakage and pin capacitance
 test liberty-when-strings {leakage conditions of C2X1 in record order} -body {

@@ -26,7 +26,7 @@ test limits-corners {} -body {
 
 test limits-missing-file {} -body {
     limits::spec [file join [temporaryDirectory] none.toml] np_gap min
-} -returnCodes error -match glob -result {*none.toml: not found}
+} -returnCodes error -match glob -result {*none.toml: TOML file not found}
 
 test limits-missing-row {} -body {
     limits::spec [limits_file row.toml "\[\[spec\]\]\nname = \"np_gap_other\"\nmin = 1\n"] np_gap min
