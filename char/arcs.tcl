@@ -1,13 +1,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here ngspice.tcl]
 source [file join $here files.tcl]
+source [file join $here index.tcl]
 
 namespace eval arcs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-
-    # the kit's sg13g2_stdcell index for single-drive cells: input slew (ns) and load (pF)
-    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
     # set-up moves that bring the cell into an arc's side state, one every spacing
     variable spacing 2e-9
@@ -19,25 +16,6 @@ namespace eval arcs {
 
     # the output must end within this share of the supply from its new rail
     variable settled 0.05
-
-    variable middle 3
-}
-
-proc arcs::check_index {values what} {
-    if {[llength $values] != 7} {
-        error "$what index has [llength $values] values, expected 7"
-    }
-    set previous ""
-    foreach value $values {
-        if {![ngspice::number $value] || $value <= 0} {
-            error "$what index value '$value' is not a number above zero"
-        }
-        if {$previous ne "" && $value <= $previous} {
-            error "$what index is out of order at $previous, $value"
-        }
-        set previous $value
-    }
-    return $values
 }
 
 proc arcs::flip {vector index} {
@@ -134,8 +112,6 @@ proc arcs::waveforms {inputs start moves measured vdd} {
 }
 
 proc arcs::deck {cell netlist table arc state corner} {
-    variable slews
-    variable loads
     variable settle_fixed
     variable settle_per_pf
     variable settled
@@ -173,9 +149,11 @@ proc arcs::deck {cell netlist table arc state corner} {
     # a tight truncation error keeps the 20 % and 80 % crossings of fast edges within a picosecond
     lappend lines ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-    set control [list "compose slews values [join $slews { }]" "compose loads values [join $loads { }]" \
-        "let row = 0" "while row < 7" "let column = 0" "while column < 7" \
-        "let point = row * 7 + column" "echo point \$&point" \
+    set size $table_index::size
+    set control [list "compose slews values [join $table_index::slews { }]" \
+        "compose loads values [join $table_index::loads { }]" \
+        "let row = 0" "while row < $size" "let column = 0" "while column < $size" \
+        "let point = row * $size + column" "echo point \$&point" \
         "let ramp = slews\[row\] * 1e-9 / 0.6" "let load = loads\[column\] * 1e-12" \
         "let step = ramp / 8" "let longest = step * 10" \
         "let stop = $move_at + ramp + [format %g $settle_fixed] + [format %g $settle_per_pf] * loads\[column\]" \
@@ -195,10 +173,9 @@ proc arcs::deck {cell netlist table arc state corner} {
 
 # a problem at table point N names its slew and load
 proc arcs::where {message} {
-    variable slews
-    variable loads
-    if {[regexp {point ([0-9]+)} $message -> point] && $point < 49} {
-        append message " (slew [lindex $slews [expr {$point / 7}]] ns, load [lindex $loads [expr {$point % 7}]] pF)"
+    if {[regexp {point ([0-9]+)} $message -> point] && [llength [table_index::at $point]] > 0} {
+        lassign [table_index::at $point] slew load
+        append message " (slew $slew ns, load $load pF)"
     }
     return $message
 }
@@ -209,7 +186,7 @@ proc arcs::slowest {results} {
         error "no side state to choose from"
     }
     set chosen {}
-    for {set point 0} {$point < 49} {incr point} {
+    for {set point 0} {$point < [table_index::points]} {incr point} {
         set best ""
         foreach result $results {
             set figures [lindex [dict get $result points] $point]
@@ -227,14 +204,14 @@ proc arcs::table_points {log edge vdd load_list leakage} {
     variable settled
     set points [ngspice::points $log]
     set result {}
-    for {set point 0} {$point < 49} {incr point} {
+    for {set point 0} {$point < [table_index::points]} {incr point} {
         set values [ngspice::values $points $point {delay transition supply input final window}]
         dict with values {}
         set rail [expr {$edge eq "rise" ? $vdd : 0}]
         if {abs($final - $rail) > $settled * $vdd} {
             error "the output ends at [format %.4g $final] V at point $point, not within [expr {$settled * 100}] % of its new rail"
         }
-        set load [lindex $load_list [expr {$point % 7}]]
+        set load [lindex $load_list [expr {$point % $table_index::size}]]
         set energy [expr {-$supply * $vdd - $leakage * $window}]
         if {$edge eq "rise"} {
             set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
@@ -370,9 +347,6 @@ proc arcs::leakage {cell netlist table corner folder {dynamic 0}} {
 
 proc arcs::write {cell corner_name args} {
     variable root
-    variable slews
-    variable loads
-    variable middle
     set options [dict merge [dict create -dynamic 0 -netlist [file join $root build extracted $cell.spice] \
         -table [file join $root build char $cell.table] \
         -out [file join $root build char $corner_name $cell.arcs] \
@@ -383,10 +357,9 @@ proc arcs::write {cell corner_name args} {
     if {[dict get $options -dynamic] ni {0 1}} {
         error "-dynamic must be 0 or 1, got '[dict get $options -dynamic]'"
     }
-    set corner [ngspice::corner $corner_name]
-    dict set corner name $corner_name
-    check_index $slews slew
-    check_index $loads load
+    set corner [corners::corner $corner_name]
+    set slews $table_index::slews
+    set loads $table_index::loads
     set netlist [dict get $options -netlist]
     set table [charfiles::read_table [dict get $options -table]]
     if {[dict get $table cell] ne $cell} {
@@ -447,7 +420,7 @@ proc arcs::write {cell corner_name args} {
             dict set fields $field [lmap point $chosen {format %.6g [dict get $point $field]}]
         }
         lappend lines "arc related $input pin $output edge $edge sense [dict get $info sense] delay {[dict get $fields delay]} transition {[dict get $fields transition]} energy {[dict get $fields energy]}"
-        set mid [lindex $chosen [expr {$middle * 7 + $middle}]]
+        set mid [lindex $chosen [table_index::middle_point]]
         dict lappend charges "$input [dict get $info input_edge]" [dict get $mid charge]
     }
 

@@ -1,9 +1,11 @@
+source [file join [file dirname [file normalize [info script]]] index.tcl]
+
 namespace eval charfiles {
     variable levels {0 1 Z X}
 }
 
 proc charfiles::slurp {path what} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "$path: $what not found"
     }
     set handle [open $path]
@@ -220,10 +222,11 @@ proc charfiles::read_arcs {path} {
                 lappend seen corner
             }
             slews - loads {
-                if {[llength $rest] != 7} {
-                    error "$path:$number: $key has [llength $rest] values, expected 7"
+                set size $table_index::size
+                if {[llength $rest] != $size} {
+                    error "$path:$number: $key has [llength $rest] values, expected $size"
                 }
-                numbers $path $number $rest 7 $key
+                numbers $path $number $rest $size $key
                 ascending $path $number $rest $key
                 dict set arcs $key $rest
                 lappend seen $key
@@ -252,7 +255,7 @@ proc charfiles::read_arcs {path} {
                     error "$path:$number: arc sense '[dict get $rest sense]' is unknown"
                 }
                 foreach field {delay transition energy} {
-                    numbers $path $number [dict get $rest $field] 49 "$field of [dict get $rest related] to [dict get $rest pin]"
+                    numbers $path $number [dict get $rest $field] [table_index::points] "$field of [dict get $rest related] to [dict get $rest pin]"
                 }
                 dict lappend arcs arcs $rest
             }

@@ -89,39 +89,39 @@ proc picked {chosen point} {
 
 # index checks
 test arcs-check-index-kit {the kit's slews and loads pass} -body {
-    list [arcs::check_index $arcs::slews slew] [arcs::check_index $arcs::loads load]
+    list [table_index::check $table_index::slews slew] [table_index::check $table_index::loads load]
 } -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}}
 
 test arcs-check-index-six {} -body {
-    arcs::check_index [lrange $arcs::slews 0 5] slew
+    table_index::check [lrange $table_index::slews 0 5] slew
 } -returnCodes error -result {slew index has 6 values, expected 7}
 
 test arcs-check-index-eight {} -body {
-    arcs::check_index [concat $arcs::slews 5.0] slew
+    table_index::check [concat $table_index::slews 5.0] slew
 } -returnCodes error -result {slew index has 8 values, expected 7}
 
 test arcs-check-index-swapped {two values swapped are refused} -body {
-    arcs::check_index {0.0186 0.0966 0.3294 0.174 0.6408 1.263 2.5074} slew
+    table_index::check {0.0186 0.0966 0.3294 0.174 0.6408 1.263 2.5074} slew
 } -returnCodes error -result {slew index is out of order at 0.3294, 0.174}
 
 test arcs-check-index-repeated {a value repeated is refused} -body {
-    arcs::check_index {0.001 0.0234 0.039 0.039 0.108 0.18 0.3} load
+    table_index::check {0.001 0.0234 0.039 0.039 0.108 0.18 0.3} load
 } -returnCodes error -result {load index is out of order at 0.039, 0.039}
 
 test arcs-check-index-zero {} -body {
-    arcs::check_index {0 0.0234 0.039 0.0648 0.108 0.18 0.3} load
+    table_index::check {0 0.0234 0.039 0.0648 0.108 0.18 0.3} load
 } -returnCodes error -result {load index value '0' is not a number above zero}
 
 test arcs-check-index-negative {} -body {
-    arcs::check_index {-0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} slew
+    table_index::check {-0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} slew
 } -returnCodes error -result {slew index value '-0.0186' is not a number above zero}
 
 test arcs-check-index-text {} -body {
-    arcs::check_index {0.0186 0.0966 abc 0.3294 0.6408 1.263 2.5074} slew
+    table_index::check {0.0186 0.0966 abc 0.3294 0.6408 1.263 2.5074} slew
 } -returnCodes error -result {slew index value 'abc' is not a number above zero}
 
 test arcs-check-index-nan {NaN is refused} -body {
-    arcs::check_index {0.0186 0.0966 NaN 0.3294 0.6408 1.263 2.5074} slew
+    table_index::check {0.0186 0.0966 NaN 0.3294 0.6408 1.263 2.5074} slew
 } -returnCodes error -result {slew index value 'NaN' is not a number above zero}
 
 # the slowest side state at each point
@@ -228,23 +228,23 @@ test arcs-log-point-twice {} -body {
 
 # table points from a log
 test arcs-table-points-rise-short {a rising output 0.0601 V short of its rail is refused} -body {
-    arcs::table_points [sample_log 49 1.2 [list 20 [printed 20 1.1399]]] rise 1.2 $arcs::loads 0
+    arcs::table_points [sample_log 49 1.2 [list 20 [printed 20 1.1399]]] rise 1.2 $table_index::loads 0
 } -returnCodes error -result {the output ends at 1.14 V at point 20, not within 5.0 % of its new rail}
 
 test arcs-table-points-rise-settled {a rising output 0.0599 V short of its rail passes} -body {
-    llength [arcs::table_points [sample_log 49 1.2 [list 20 [printed 20 1.1401]]] rise 1.2 $arcs::loads 0]
+    llength [arcs::table_points [sample_log 49 1.2 [list 20 [printed 20 1.1401]]] rise 1.2 $table_index::loads 0]
 } -result 49
 
 test arcs-table-points-fall-short {a falling output 0.0601 V above ground is refused} -body {
-    arcs::table_points [sample_log 49 0 [list 20 [printed 20 0.0601]]] fall 1.2 $arcs::loads 0
+    arcs::table_points [sample_log 49 0 [list 20 [printed 20 0.0601]]] fall 1.2 $table_index::loads 0
 } -returnCodes error -result {the output ends at 0.0601 V at point 20, not within 5.0 % of its new rail}
 
 test arcs-table-points-fall-settled {a falling output 0.0599 V above ground passes} -body {
-    llength [arcs::table_points [sample_log 49 0 [list 20 [printed 20 0.0599]]] fall 1.2 $arcs::loads 0]
+    llength [arcs::table_points [sample_log 49 0 [list 20 [printed 20 0.0599]]] fall 1.2 $table_index::loads 0]
 } -result 49
 
 test arcs-table-points-wrong-rail {an output that ends at the rail it left is refused} -body {
-    arcs::table_points [sample_log 49 0] rise 1.2 $arcs::loads 0
+    arcs::table_points [sample_log 49 0] rise 1.2 $table_index::loads 0
 } -returnCodes error -result {the output ends at 0 V at point 0, not within 5.0 % of its new rail}
 
 # energy worked out at point 10, whose load is 0.0648 pF. The supply gives 1.2 V * 1e-13 C = 0.12 pJ, and
@@ -252,19 +252,19 @@ test arcs-table-points-wrong-rail {an output that ends at the rail it left is re
 test arcs-table-points-energy {a rise takes the load's C*V^2 off its energy and a fall does not} -body {
     set result {}
     foreach edge {rise fall} final {1.2 0} {
-        set point [lindex [arcs::table_points [sample_log 49 $final] $edge 1.2 $arcs::loads 5e-8] 10]
+        set point [lindex [arcs::table_points [sample_log 49 $final] $edge 1.2 $table_index::loads 5e-8] 10]
         lappend result $edge [format %.6g [dict get $point energy]]
     }
     set result
 } -result {rise 0.026588 fall 0.1199}
 
 test arcs-table-points-units {delay and transition in ns, input charge in pC} -body {
-    set point [lindex [arcs::table_points [sample_log 49] rise 1.2 $arcs::loads 0] 10]
+    set point [lindex [arcs::table_points [sample_log 49] rise 1.2 $table_index::loads 0] 10]
     lmap key {delay transition charge} {format %.6g [dict get $point $key]}
 } -result {0.02 0.015 0.004}
 
 test arcs-table-points-garbled {a garbled value is refused through the table reader} -body {
-    arcs::table_points [sample_log 49 1.2 [list 33 [printed 33 1.2 supply -1.0e-1x3]]] rise 1.2 $arcs::loads 0
+    arcs::table_points [sample_log 49 1.2 [list 33 [printed 33 1.2 supply -1.0e-1x3]]] rise 1.2 $table_index::loads 0
 } -returnCodes error -result {ngspice log: supply reads '-1.0e-1x3' at point 33, not a number}
 
 # slew and load of a point
@@ -286,7 +286,7 @@ put [file join $work bad INVX1.arcs] $good_arcs
 
 test arcs-write-unknown-corner {} -body {
     arcs::write INVX1 nocorner -out [file join $work bad INVX1.arcs] -run [file join $work bad run]
-} -returnCodes error -result {unknown corner 'nocorner' (signoff/sicle.limits.toml has tt, ss, ff)}
+} -returnCodes error -result {corner 'nocorner' is not in signoff/sicle.limits.toml (one of tt, ss, ff)}
 
 test arcs-write-no-netlist {a missing extracted netlist is named with the command that makes it} -body {
     arcs::write INVX1 tt -netlist [file join $work none.spice] \
@@ -326,7 +326,7 @@ test arcs-models-default-root {without PDK_ROOT the models come from the root th
     set saved_root [expr {[info exists env(PDK_ROOT)] ? [list $env(PDK_ROOT)] : {}}]
     unset -nocomplain env(PDK_ROOT)
 } -body {
-    ngspice::models [ngspice::corner tt]
+    ngspice::models [corners::corner tt]
 } -cleanup {
     if {[llength $saved_root] > 0} {set env(PDK_ROOT) [lindex $saved_root 0]}
 } -result {.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt}
@@ -363,7 +363,7 @@ test arcs-write-INVX1-tt {INVX1 at tt gives the committed Liberty's middle delay
     set arcs [charfiles::read_arcs $out]
     set committed [file join $root lib sicle_tt_1p20V_25C.lib]
     set expected [dict get [verilog::lib_delays $committed [verilog::read_liberty $committed] INVX1 Y] A]
-    set middle [expr {$arcs::middle * 7 + $arcs::middle}]
+    set middle [table_index::middle_point]
     set found {}
     foreach arc [dict get $arcs arcs] {
         set edge [dict get $arc edge]
