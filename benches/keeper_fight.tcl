@@ -13,10 +13,6 @@ namespace eval keeper_fight {
     variable words {fall falling rise rising}
 }
 
-proc keeper_fight::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 proc keeper_fight::word {edge} {
     variable words
     return [dict get $words $edge]
@@ -31,7 +27,7 @@ proc keeper_fight::judge {ratios flips} {
     foreach edge $edges {
         set ratio ""
         if {[dict exists $ratios $edge]} {set ratio [dict get $ratios $edge]}
-        if {![number $ratio] || $ratio < 0} {
+        if {![ngspice::number $ratio] || $ratio < 0} {
             lappend problems "X [word $edge]: no keeper ratio (read '$ratio')"
             set complete 0
             continue
@@ -54,65 +50,12 @@ proc keeper_fight::judge {ratios flips} {
     return [dict create pass [expr {[llength $problems] == 0}] ratio_max $largest problems $problems]
 }
 
-# measurements from an ngspice log, each a number or "failed"
-proc keeper_fight::parse {log names} {
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error: measure} $line]} continue
-        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|no simulations run|timestep too small|singular matrix} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-        if {[regexp -nocase {^\s*\.?meas\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
-            dict set found [string tolower $name] failed
-        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
-            dict set found [string tolower $name] $value
-        }
-    }
-    set values {}
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "measurement $name is missing from the ngspice log"
-        }
-        set value [dict get $found $name]
-        if {$value ne "failed" && ![number $value]} {
-            error "measurement $name reads '$value', not a number"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
-proc keeper_fight::corner {name} {
-    set corners [::limits::tables $::template::limits corner]
-    set names {}
-    foreach entry $corners {
-        if {![dict exists $entry name]} continue
-        lappend names [dict get $entry name]
-        if {[dict get $entry name] ne $name} continue
-        foreach key {process vdd temp} {
-            if {![dict exists $entry $key]} {
-                error "corner '$name' in signoff/sicle.limits.toml has no $key"
-            }
-        }
-        return $entry
-    }
-    error "corner '$name' is not in signoff/sicle.limits.toml (one of [join $names {, }])"
-}
-
 proc keeper_fight::size {nm} {
     return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]u
 }
 
-proc keeper_fight::volts {value} {
-    return [format %.6g $value]
-}
-
 proc keeper_fight::header {title corner} {
-    return [list $title ".lib cornerMOSlv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]" ""]
-}
-
-proc keeper_fight::control {commands} {
-    return [concat {.control} {{set num_threads=1}} {{set rndseed=1}} $commands {.endc .end}]
+    return [list $title [ngspice::models $corner] ".temp [dict get $corner temp]" ""]
 }
 
 # stack against keeper with X held at mid-supply, from the topology
@@ -134,10 +77,10 @@ proc keeper_fight::dc_deck {circuit corner edge} {
     }
 
     set lines [header "keeper fight [dict get $circuit name] [dict get $corner name], X [word $edge]" $corner]
-    lappend lines "vdd VDD 0 [volts $vdd]" "vss VSS 0 0" "vx X 0 [volts [expr {$vdd / 2.0}]]" \
-        "vy Y 0 [volts $output_level]"
+    lappend lines "vdd VDD 0 [ngspice::volts $vdd]" "vss VSS 0 0" "vx X 0 [ngspice::volts [expr {$vdd / 2.0}]]" \
+        "vy Y 0 [ngspice::volts $output_level]"
     foreach input [dict get $circuit params names] {
-        lappend lines "vinput_$input $input 0 [volts $input_level]"
+        lappend lines "vinput_$input $input 0 [ngspice::volts $input_level]"
     }
 
     # ammeters read positive when the stack pulls X toward its rail and the keeper pulls it back
@@ -173,15 +116,13 @@ proc keeper_fight::dc_deck {circuit corner edge} {
     }
 
     lappend lines ""
-    return [join [concat $lines [control {op {let stack_current = vstack#branch} \
+    return [join [concat $lines [ngspice::control {op {let stack_current = vstack#branch} \
         {let keeper_current = vkeeper#branch} {print stack_current} {print keeper_current}}]] \n]\n
 }
 
 # ports and core node of the extracted subcircuit
 proc keeper_fight::extracted {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [charfiles::slurp $path netlist]
     regsub -all {\n\+} $text { } text
 
     set ports ""
@@ -233,14 +174,14 @@ proc keeper_fight::tran_deck {circuit corner netlist} {
     }
 
     set core "v(xdut.[dict get $layout core])"
-    set high [volts [expr {0.9 * $vdd}]]
-    set low [volts [expr {0.1 * $vdd}]]
-    set wave [format "pwl(0 0 %g 0 %g %s %g %s %g 0)" $rise_at [expr {$rise_at + $ramp}] [volts $vdd] \
-        $fall_at [volts $vdd] [expr {$fall_at + $ramp}]]
+    set high [ngspice::volts [expr {0.9 * $vdd}]]
+    set low [ngspice::volts [expr {0.1 * $vdd}]]
+    set wave [format "pwl(0 0 %g 0 %g %s %g %s %g 0)" $rise_at [expr {$rise_at + $ramp}] [ngspice::volts $vdd] \
+        $fall_at [ngspice::volts $vdd] [expr {$fall_at + $ramp}]]
 
     set lines [header "keeper fight $cell [dict get $corner name], extracted netlist" $corner]
     lappend lines ".include [file normalize $netlist]" "" \
-        "vdd vdd 0 [volts $vdd]" "vss vss 0 0" "vinputs inputs 0 $wave" \
+        "vdd vdd 0 [ngspice::volts $vdd]" "vss vss 0 0" "vinputs inputs 0 $wave" \
         "xdut [join $connections { }] $cell" ""
     set commands [list "tran [format %g $step] [format %g $stop]" \
         "meas tran core_start find $core at=[format %g $rise_at]" \
@@ -251,7 +192,7 @@ proc keeper_fight::tran_deck {circuit corner netlist} {
         "meas tran output_high when v(y)=$high rise=1 td=[format %g $rise_at]" \
         "meas tran core_rise when $core=$high rise=1 td=[format %g $fall_at]" \
         "meas tran output_low when v(y)=$low fall=1 td=[format %g $fall_at]"]
-    return [join [concat $lines [control $commands]] \n]\n
+    return [join [concat $lines [ngspice::control $commands]] \n]\n
 }
 
 proc keeper_fight::simulate {folder deck} {
@@ -275,8 +216,7 @@ proc keeper_fight::run {cell corner_name} {
     if {![file readable $netlist]} {
         error "build/ext/$cell.spice not found, run make layout first"
     }
-    set corner [corner $corner_name]
-    dict set corner name $corner_name
+    set corner [corners::corner $corner_name]
     set folder [file join $root build bench keeper_fight $cell $corner_name]
     show cell $cell
     show corner $corner_name
@@ -284,7 +224,7 @@ proc keeper_fight::run {cell corner_name} {
     set ratios {}
     foreach edge $edges {
         set log [simulate [file join $folder dc_$edge] [dc_deck $circuit $corner $edge]]
-        set values [parse $log {stack_current keeper_current}]
+        set values [ngspice::measurements $log {stack_current keeper_current}]
         dict with values {}
         if {$stack_current eq "failed" || $keeper_current eq "failed" || $stack_current <= 0 || $keeper_current <= 0} {
             error "X [word $edge]: stack current $stack_current A and keeper current $keeper_current A, expected both above zero"
@@ -297,7 +237,7 @@ proc keeper_fight::run {cell corner_name} {
 
     set log [simulate [file join $folder tran] [tran_deck $circuit $corner $netlist]]
     set levels {core_start output_start output_settled output_end}
-    set values [parse $log [concat $levels {core_fall output_high core_rise output_low}]]
+    set values [ngspice::measurements $log [concat $levels {core_fall output_high core_rise output_low}]]
     foreach name $levels {
         if {[dict get $values $name] eq "failed"} {
             error "the level $name was not measured"

@@ -921,18 +921,6 @@ proc ring::deck {bench blocks probes corner} {
 
 # figure from a log
 proc ring::rate {log path rises probes figure} {
-    set found {}
-    set failed {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]
-            || [regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
-            lappend failed [string tolower $name]
-        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
-            dict set found [string tolower $name] $value
-            if {$value eq "failed"} {lappend failed [string tolower $name]}
-        }
-    }
-
     # ngspice passes over a start on a node it lacks, and the ring would then run from another state
     foreach line [split $log \n] {
         if {[regexp -nocase {ic on non-existent node\s*-?\s*([^\s,]+)} $line -> node]} {
@@ -940,14 +928,10 @@ proc ring::rate {log path rises probes figure} {
         }
     }
 
-    # a failed measurement leaves lines about its name behind, and only those are allowed
-    foreach line [split $log \n] {
-        if {![regexp -nocase {^\s*(error|fatal)|undefined parameter|expression err|cannot compute|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted} $line]} continue
-        if {[regexp -nocase {^\s*error: measure\s} $line]} continue
-        if {[llength $failed] > 0 && [regexp -nocase {expression err|cannot compute} $line]} continue
-        if {[regexp -nocase {undefined parameter \[(\S+)\]} $line -> name] && [string tolower $name] in $failed} continue
-        error "$path: ngspice: [string trim $line]"
+    if {[catch {dict get [ngspice::points $log] ""} found]} {
+        error "$path: $found"
     }
+    set failed [dict keys [dict filter $found value failed]]
 
     set count [lindex $rises end 0]
     foreach rise $rises {

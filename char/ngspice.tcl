@@ -1,8 +1,12 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] generator template.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] generator corners.tcl]
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # lines that void a run, unless a failed measurement explains them
+    variable voiding {(?i)^\s*(error|fatal)|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted|undefined parameter|expression err|cannot compute}
 }
 
 proc ngspice::number {text} {
@@ -10,24 +14,7 @@ proc ngspice::number {text} {
 }
 
 proc ngspice::corner {name} {
-    set names {}
-    foreach entry [::limits::tables $::template::limits corner] {
-        if {![dict exists $entry name]} continue
-        lappend names [dict get $entry name]
-        if {[dict get $entry name] ne $name} continue
-        foreach key {process vdd temp} {
-            if {![dict exists $entry $key] || [dict get $entry $key] eq ""} {
-                error "corner '$name' in signoff/sicle.limits.toml has no $key"
-            }
-        }
-        foreach key {vdd temp} {
-            if {![number [dict get $entry $key]]} {
-                error "corner '$name': $key '[dict get $entry $key]' is not a number"
-            }
-        }
-        return $entry
-    }
-    error "unknown corner '$name' (signoff/sicle.limits.toml has [join $names {, }])"
+    return [corners::corner $name]
 }
 
 proc ngspice::models {corner} {
@@ -106,51 +93,103 @@ proc ngspice::run {folder deck} {
         close $handle
     }
     if {$status} {
-        set first [lsearch -inline -regexp [split $log \n] {(?i)error}]
-        set where ""
-        foreach line [split $log \n] {
-            if {[regexp {^point\s+(\S+)\s*$} $line -> point]} {set where " at point $point"}
+        if {[catch {points $log} reason]} {
+            error "$path: $reason"
         }
-        error "ngspice failed in $folder$where: [expr {$first ne "" ? [string trim $first] : $problem}]"
+        error "$path: ngspice failed: $problem"
     }
     return $log
 }
 
-# measurements grouped by the "point NAME" lines that the deck echoes before each one;
-# a failed measurement reads "failed", and any simulator error stops the parse with its point
+# A failed measurement is logged as "Error: measure NAME", as a meas line ending in "failed!" or as
+# NAME = failed. It leaves follow-on lines behind: "Undefined parameter [NAME]", an expression
+# error that names it, and a "Cannot compute substitute" after either. Those are excused at the
+# point of the failure, and every other error line voids the run.
+proc ngspice::judge {point lines} {
+    variable voiding
+    set failed {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]
+            || [regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]
+            || [regexp -nocase {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*failed\s*$} $line -> name]} {
+            lappend failed [string tolower $name]
+        }
+    }
+
+    # a "Cannot compute" line keeps the verdict of the line before it
+    set excused 0
+    foreach line $lines {
+        if {![regexp $voiding $line]} continue
+        if {[regexp -nocase {^\s*error: measure\s} $line]} continue
+        if {[regexp -nocase {undefined parameter \[([^\]]+)\]} $line -> name]} {
+            set excused [expr {[string tolower $name] in $failed}]
+        } elseif {[regexp -nocase {expression err\S*\s*(.*)$} $line -> expression]} {
+            set excused 0
+            foreach name $failed {
+                if {[regexp -nocase "\\m$name\\M" $expression]} {set excused 1}
+            }
+        } elseif {![regexp -nocase {^\s*cannot compute} $line]} {
+            set excused 0
+        }
+        if {!$excused} {
+            set where [expr {$point eq "" ? "" : " at point $point"}]
+            error "ngspice$where: [string trim $line]"
+        }
+    }
+    return $failed
+}
+
+# measurements grouped by the "point NAME" lines that the deck echoes before each one, those ahead
+# of the first point under the empty name; a failed measurement reads "failed"
 proc ngspice::points {log} {
-    set points {}
+    set blocks [dict create "" {}]
     set point ""
     foreach line [split $log \n] {
         if {[regexp {^point\s+(\S+)\s*$} $line -> point]} {
-            if {[dict exists $points $point]} {
+            if {[dict exists $blocks $point]} {
                 error "ngspice log: point $point appears twice"
             }
-            dict set points $point {}
+            dict set blocks $point {}
             continue
         }
-        if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> name]} {
-            if {$point ne ""} {dict set points $point [string tolower $name] failed}
-            continue
+        dict lappend blocks $point $line
+    }
+
+    set points {}
+    dict for {point lines} $blocks {
+        set failed [judge $point $lines]
+        set found {}
+        foreach line $lines {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)((\s+\w+=\s*\S+)*)\s*$} $line -> name value]} {
+                dict set found [string tolower $name] $value
+            }
         }
-        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
-            if {$point ne ""} {dict set points $point [string tolower $name] failed}
-            continue
+        foreach name $failed {
+            dict set found $name failed
         }
-        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|no simulations run|timestep too small|singular matrix|aborted} $line]} {
-            set where [expr {$point eq "" ? "before the first point" : "at point $point"}]
-            error "ngspice $where: [string trim $line]"
-        }
-        if {$point ne "" && [regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set points $point [string tolower $name] $value
-        }
+        dict set points $point $found
     }
     return $points
 }
 
+proc ngspice::pick {found names where} {
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "ngspice log: $name is missing$where"
+        }
+        set value [dict get $found $name]
+        if {$value ne "failed" && ![number $value]} {
+            error "ngspice log: $name reads '$value'$where, not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 # the named values of one point, each a number
 proc ngspice::values {points point names} {
-    if {![dict exists $points $point]} {
+    if {$point eq "" || ![dict exists $points $point]} {
         error "ngspice log: point $point is missing"
     }
     set found [dict get $points $point]
@@ -161,21 +200,16 @@ proc ngspice::values {points point names} {
             error "ngspice log: measurement $name failed at point $point"
         }
     }
-    set result {}
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "ngspice log: $name is missing at point $point"
-        }
-        set value [dict get $found $name]
-        if {$value eq "failed"} {
-            error "ngspice log: measurement $name failed at point $point"
-        }
-        if {![number $value]} {
-            error "ngspice log: $name reads '$value' at point $point, not a number"
-        }
-        dict set result $name $value
+    return [pick $found $names " at point $point"]
+}
+
+# the named values of a log without points, each a number or "failed"
+proc ngspice::measurements {log names} {
+    set points [points $log]
+    if {[dict size $points] > 1} {
+        error "ngspice log: [expr {[dict size $points] - 1}] points, where none were expected"
     }
-    return $result
+    return [pick [dict get $points ""] $names ""]
 }
 
 proc ngspice::volts {value} {

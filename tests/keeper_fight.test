@@ -108,45 +108,45 @@ test keeper_fight-judge-problem {a failure names the edge and the limit} -body {
 
 # ngspice logs
 test keeper_fight-parse-good {numbers and failed measurements are read} -body {
-    keeper_fight::parse "No. of Data Rows : 1\nstack_current = 7.4e-05\n\
+    ngspice::measurements "No. of Data Rows : 1\nstack_current = 7.4e-05\n\
         meas tran core_rise when v(y)=0.972 rise=1 failed!\n\
         delay_fall          =  1.05e-10 targ=  1.13e-09 trig=  1.02e-09\n" {stack_current core_rise delay_fall}
 } -result {stack_current 7.4e-05 core_rise failed delay_fall 1.05e-10}
 
 test keeper_fight-parse-garbled-number {a garbled number is refused} -body {
-    keeper_fight::parse "stack_current = 7.4e-0x5\nkeeper_current = 1.6e-05\n" {stack_current keeper_current}
-} -returnCodes error -result {measurement stack_current reads '7.4e-0x5', not a number}
+    ngspice::measurements "stack_current = 7.4e-0x5\nkeeper_current = 1.6e-05\n" {stack_current keeper_current}
+} -returnCodes error -result {ngspice log: stack_current reads '7.4e-0x5', not a number}
 
 test keeper_fight-parse-empty-value {an empty value is refused} -body {
-    keeper_fight::parse "stack_current =\nkeeper_current = 1.6e-05\n" {stack_current keeper_current}
-} -returnCodes error -result {measurement stack_current reads '', not a number}
+    ngspice::measurements "stack_current =\nkeeper_current = 1.6e-05\n" {stack_current keeper_current}
+} -returnCodes error -result {ngspice log: stack_current reads '', not a number}
 
 test keeper_fight-parse-missing {a measurement missing from the log is refused} -body {
-    keeper_fight::parse "stack_current = 7.4e-05\n" {stack_current keeper_current}
-} -returnCodes error -result {measurement keeper_current is missing from the ngspice log}
+    ngspice::measurements "stack_current = 7.4e-05\n" {stack_current keeper_current}
+} -returnCodes error -result {ngspice log: keeper_current is missing}
 
 test keeper_fight-parse-error {an ngspice error is refused even with numbers in the log} -body {
-    keeper_fight::parse "Error: unknown subckt: xn dd vdd 0 0 sg13_lv_nmoz\nstack_current = 7.4e-05\n\
+    ngspice::measurements "Error: unknown subckt: xn dd vdd 0 0 sg13_lv_nmoz\nstack_current = 7.4e-05\n\
         keeper_current = 1.6e-05\n" {stack_current keeper_current}
 } -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
 
 test keeper_fight-parse-truncated {a truncated log is refused} -body {
-    keeper_fight::parse "Circuit: keeper fight c2x1 ss\nstack_cur" {stack_current keeper_current}
-} -returnCodes error -result {measurement stack_current is missing from the ngspice log}
+    ngspice::measurements "Circuit: keeper fight c2x1 ss\nstack_cur" {stack_current keeper_current}
+} -returnCodes error -result {ngspice log: stack_current is missing}
 
 # decks and corners
 test keeper_fight-corner-ss {ss comes from the limits file} -body {
-    set corner [keeper_fight::corner ss]
+    set corner [corners::corner ss]
     list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
 } -result {ss 1.08 125}
 
-test keeper_fight-corner-unknown {an unknown corner is refused} -body {
-    keeper_fight::corner xx
-} -returnCodes error -match glob -result {corner 'xx' is not in signoff/sicle.limits.toml*}
+test keeper_fight-corner-unknown {an unknown corner stops the bench} -body {
+    list [catch {exec tclsh [file join $root benches keeper_fight.tcl] C2X1 nokit} output] $output
+} -result {1 {keeper_fight: C2X1 nokit: corner 'nokit' is not in signoff/sicle.limits.toml (one of tt, ss, ff)}}
 
 test keeper_fight-deck-ammeters {the ammeters sit on the fighting devices' X terminals} -body {
     set circuit [topology::load [file join $root cells C2X1.tcl]]
-    set corner [dict merge [keeper_fight::corner ss] {name ss}]
+    set corner [corners::corner ss]
     set found {}
     foreach edge {fall rise} {
         set lines [split [keeper_fight::dc_deck $circuit $corner $edge] \n]
