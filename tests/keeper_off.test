@@ -79,9 +79,13 @@ proc second_run {} {
     } finally {
         if {$kit eq ""} {unset -nocomplain env(PDK)} else {set env(PDK) $kit}
     }
-    set values {}
-    foreach line [split $log \n] {
-        if {[regexp {^((kept|bare)_\w+) = (\S+)$} $line -> name - value]} {dict set values $name $value}
+    set names {}
+    foreach side {kept bare} {
+        foreach figure {rise fall rise_fj fall_fj} {lappend names ${side}_$figure}
+    }
+    set values [ngspice::measurements $log $names]
+    dict for {name value} $values {
+        if {$value eq "failed"} {error "keeper_cost.sp: measurement $name failed"}
     }
     return $values
 }
