@@ -1,7 +1,4 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here ngspice.tcl]
-source [file join $here files.tcl]
-source [file join $here index.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval arcs {
     variable root [file dirname [file dirname [file normalize [info script]]]]

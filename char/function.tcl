@@ -1,7 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] generator topology.tcl]
-source [file join $here ngspice.tcl]
-source [file join $here files.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] generator topology.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval function {
     variable root [file dirname [file dirname [file normalize [info script]]]]

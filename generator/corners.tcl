@@ -1,17 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] limits.tcl]
 
 namespace eval corners {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable limits [file join $root signoff sicle.limits.toml]
+    variable limits [file join [file dirname [file dirname [file normalize [info script]]]] signoff sicle.limits.toml]
 }
 
-proc corners::shown {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
+# the file to read and the name that messages give it
+proc corners::file_of {path} {
+    variable limits
+    if {$path eq ""} {
+        return [list $limits signoff/sicle.limits.toml]
     }
-    return $path
+    return [list $path $path]
 }
 
 # a plain decimal that Tcl reads as a finite double; nan, inf, hex and 1e999 are refused
@@ -29,9 +28,7 @@ proc corners::library_name {corner} {
 
 # every [[corner]] table of the limits file in its order, checked, with its library name added
 proc corners::all {{path ""}} {
-    variable limits
-    if {$path eq ""} {set path $limits}
-    set where [shown $path]
+    lassign [file_of $path] path where
     set corners {}
     set first {}
     foreach entry [limits::located $path {[[corner]]}] {
@@ -80,8 +77,6 @@ proc corners::names {{path ""}} {
 }
 
 proc corners::corner {name {path ""}} {
-    variable limits
-    if {$path eq ""} {set path $limits}
     set corners [all $path]
     foreach corner $corners {
         if {[dict get $corner name] eq $name} {
@@ -89,7 +84,7 @@ proc corners::corner {name {path ""}} {
         }
     }
     set names [lmap corner $corners {dict get $corner name}]
-    error "corner '$name' is not in [shown $path] (one of [join $names {, }])"
+    error "corner '$name' is not in [lindex [file_of $path] 1] (one of [join $names {, }])"
 }
 
 proc corners::library {name {path ""}} {

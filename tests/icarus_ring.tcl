@@ -11,13 +11,7 @@ namespace eval icarus_ring {
 }
 
 proc icarus_ring::slurp {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "[shown $path]: $what not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [charfiles::slurp $path $what]
 }
 
 proc icarus_ring::put {path text} {
