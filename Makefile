@@ -72,7 +72,7 @@ tables: $(TABLES) $(UDPS)
 build/char/%.table: build/gds/%.gds cells/%.tcl char/function.tcl $(CHAR)
 	tclsh char/function.tcl $*
 
-build/verilog/udp/%.v: build/char/%.table char/verilog.tcl char/files.tcl
+build/verilog/udp/%.v: build/char/%.table char/verilog.tcl char/files.tcl char/index.tcl
 	tclsh char/verilog.tcl udp $*
 
 # timing and power are characterised on the netlists that signoff re-simulates
@@ -86,7 +86,7 @@ define CORNER_RULES
 build/char/$(1)/%.arcs: build/extracted/%.spice build/char/%.table char/arcs.tcl $$(CHAR)
 	tclsh char/arcs.tcl $$* $(1)
 
-build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl $$(CHAR) signoff/sicle.toml
+build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl char/logic.tcl $$(CHAR) signoff/sicle.toml
 	tclsh char/liberty.tcl $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner),$(filter sicle_$(corner)_%,$(LIBRARY_NAMES)))))
@@ -126,7 +126,7 @@ liberty: $(LIBS)
 # specify delays come from the Liberty files of the three corners
 models: $(MODELS)
 
-build/verilog/%.v: build/verilog/udp/%.v build/char/%.table $(LIBS) char/verilog.tcl char/files.tcl
+build/verilog/%.v: build/verilog/udp/%.v build/char/%.table $(LIBS) char/verilog.tcl char/files.tcl char/index.tcl
 	tclsh char/verilog.tcl model $*
 
 # place, route and merge each block in a scratch folder BLOCK_OUT/NAME.part, which replaces

@@ -13,6 +13,7 @@ proc ngspice::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# ring_post.tcl still reads its corner through this name
 proc ngspice::corner {name} {
     return [corners::corner $name]
 }
