@@ -22,9 +22,10 @@ BLOCKS := $(patsubst blocks/%.tcl,%,$(wildcard blocks/*.tcl))
 
 # cells with an output are timed; the others are physical only
 TIMED := $(or $(shell tclsh char/liberty.tcl -timed),$(error the timed cells of signoff/sicle.toml [library] could not be read))
-CORNERS := tt ss ff
-LIBRARY_NAMES := sicle_tt_1p20V_25C sicle_ss_1p08V_125C sicle_ff_1p32V_m40C
-CHAR := char/ngspice.tcl char/files.tcl generator/template.tcl generator/limits.tcl signoff/sicle.limits.toml
+# the corners of signoff/sicle.limits.toml and their Liberty libraries, in the same order
+CORNERS := $(or $(shell tclsh generator/corners.tcl -names),$(error the corners of signoff/sicle.limits.toml could not be read))
+LIBRARY_NAMES := $(or $(shell tclsh generator/corners.tcl -libraries),$(error the Liberty names of the corners could not be read))
+CHAR := char/ngspice.tcl char/files.tcl char/index.tcl generator/template.tcl generator/limits.tcl generator/corners.tcl signoff/sicle.limits.toml
 
 TABLES := $(CELLS:%=build/char/%.table)
 UDPS := $(CELLS:%=build/verilog/udp/%.v)
@@ -71,7 +72,7 @@ tables: $(TABLES) $(UDPS)
 build/char/%.table: build/gds/%.gds cells/%.tcl char/function.tcl $(CHAR)
 	tclsh char/function.tcl $*
 
-build/verilog/udp/%.v: build/char/%.table char/verilog.tcl char/files.tcl
+build/verilog/udp/%.v: build/char/%.table char/verilog.tcl char/files.tcl char/index.tcl
 	tclsh char/verilog.tcl udp $*
 
 # timing and power are characterised on the netlists that signoff re-simulates
@@ -85,7 +86,7 @@ define CORNER_RULES
 build/char/$(1)/%.arcs: build/extracted/%.spice build/char/%.table char/arcs.tcl $$(CHAR)
 	tclsh char/arcs.tcl $$* $(1)
 
-build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl $$(CHAR) signoff/sicle.toml
+build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl char/logic.tcl $$(CHAR) signoff/sicle.toml
 	tclsh char/liberty.tcl $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner),$(filter sicle_$(corner)_%,$(LIBRARY_NAMES)))))
@@ -125,7 +126,7 @@ liberty: $(LIBS)
 # specify delays come from the Liberty files of the three corners
 models: $(MODELS)
 
-build/verilog/%.v: build/verilog/udp/%.v build/char/%.table $(LIBS) char/verilog.tcl char/files.tcl
+build/verilog/%.v: build/verilog/udp/%.v build/char/%.table $(LIBS) char/verilog.tcl char/files.tcl char/index.tcl
 	tclsh char/verilog.tcl model $*
 
 # place, route and merge each block in a scratch folder BLOCK_OUT/NAME.part, which replaces
@@ -136,7 +137,7 @@ BLOCK_OUT ?= build/blocks
 BLOCK_RUNS := $(or $(BLOCK_OUT),build/blocks)
 MERGE_sicle := --lef $(TECH_LEF) $(LEF:%=--lef %) $(GDS:%=--gds %)
 MERGE_kit := --lef $(TECH_LEF) --lef $(KIT)/lef/sg13g2_stdcell.lef --gds $(KIT)/gds/sg13g2_stdcell.gds
-BLOCK_NEEDS_sicle := $(LEF) $(GDS) build/lib/sicle_tt_1p20V_25C.lib
+BLOCK_NEEDS_sicle := $(LEF) $(GDS) $(filter build/lib/sicle_tt_%,$(LIBS)) generator/corners.tcl
 
 # $(1) the block's name, $(2) its block file, $(3) its library
 define BLOCK_RULES

@@ -1,7 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] generator topology.tcl]
-source [file join $here ngspice.tcl]
-source [file join $here files.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] generator topology.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval function {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -261,7 +259,7 @@ proc function::write {cell corner_name args} {
     if {[dict get $circuit name] ne $cell} {
         error "${-description} describes [dict get $circuit name], not $cell"
     }
-    set corner [ngspice::corner $corner_name]
+    set corner [corners::corner $corner_name]
     set inputs [pins $circuit input]
     set outputs [pins $circuit output]
     set source [string map [list $root/ ""] [file normalize $netlist]]

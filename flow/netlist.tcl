@@ -1,16 +1,8 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char files.tcl]
+
 namespace eval netlist {
     variable identifier {[A-Za-z_][A-Za-z0-9_$]*}
     variable keywords {module endmodule input output inout wire assign}
-}
-
-proc netlist::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: Verilog netlist not found"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    return $text
 }
 
 # An escaped identifier takes the name that OpenSTA, DEF and SPEF give it: a legal plain name
@@ -225,7 +217,7 @@ proc netlist::resolve {declared reference where what} {
 }
 
 proc netlist::read {path} {
-    set text [slurp $path]
+    set text [charfiles::slurp $path "Verilog netlist"]
     lassign [tokens $path $text] text tokens
     set design [dict create path $path top "" ports {} directions {} nets {} instances {} cells {} pins {} \
         lines {} buses {} assigns {} merged {}]

@@ -6,16 +6,6 @@ namespace eval ring_states {
     namespace export shown
 }
 
-proc ring_states::slurp {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "[shown $path]: $what not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc ring_states::shown {path} {
     variable root
     set path [file normalize $path]
@@ -33,7 +23,7 @@ proc ring_states::read_start {path module ports} {
     set where [shown $path]
     set statements {}
     set number 0
-    foreach line [split [slurp $path deck] \n] {
+    foreach line [split [charfiles::slurp $path deck] \n] {
         incr number
         set line [string trim $line]
         if {$number == 1 || $line eq "" || [string index $line 0] eq "*"} continue
