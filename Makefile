@@ -140,14 +140,15 @@ BLOCK_NEEDS_sicle := $(LEF) $(GDS) build/lib/sicle_tt_1p20V_25C.lib
 
 # $(1) the block's name, $(2) its block file, $(3) its library
 define BLOCK_RULES
-$(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds &: $(2) $$(wildcard $$(shell tclsh flow/settings.tcl $(2) verilog)) \
-		flow/pnr.tcl flow/settings.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
+$(BLOCK_RUNS)/$(1)/$(1).def $(BLOCK_RUNS)/$(1)/$(1).gds $(BLOCK_RUNS)/$(1)/$(1).sdf &: $(2) $$(wildcard $$(shell tclsh flow/settings.tcl $(2) verilog)) \
+		flow/pnr.tcl flow/settings.tcl flow/sdf.tcl flow/merge.py $(BLOCK_NEEDS_$(3))
 	rm -rf $(BLOCK_RUNS)/$(1).part
 	mkdir -p $(BLOCK_RUNS)/$(1).part
 	BLOCK=$(2) OUT=$(BLOCK_RUNS)/$(1).part openroad -exit -no_init flow/pnr.tcl > $(BLOCK_RUNS)/$(1).part/pnr.log 2>&1 \
 		|| { tail -n 30 $(BLOCK_RUNS)/$(1).part/pnr.log; echo "make: pnr failed, $(BLOCK_RUNS)/$(1) kept"; exit 1; }
 	@test -f $(BLOCK_RUNS)/$(1).part/$(1).def \
 		|| { echo "make: $(2) must name top $(1), as its file is named; $(BLOCK_RUNS)/$(1) kept"; exit 1; }
+	@test -s $(BLOCK_RUNS)/$(1).part/$(1).sdf || { echo "make: pnr wrote no $(1).sdf, $(BLOCK_RUNS)/$(1) kept"; exit 1; }
 	$(PYTHON_EXE) flow/merge.py --def $(BLOCK_RUNS)/$(1).part/$(1).def $(MERGE_$(3)) --out $(BLOCK_RUNS)/$(1).part/$(1).gds \
 		|| { echo "make: merge failed, $(BLOCK_RUNS)/$(1) kept"; exit 1; }
 	rm -rf $(BLOCK_RUNS)/$(1).old

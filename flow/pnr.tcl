@@ -25,6 +25,7 @@ proc um {value} {
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow settings.tcl]
+source [file join $root flow sdf.tcl]
 
 # block settings
 set block_file [need_file [need BLOCK] "block file"]
@@ -316,3 +317,10 @@ write_spef [file join $out $top.spef]
 
 # the longest path through the block on its own parasitics, unconstrained because the block has no clock
 report_checks -unconstrained -path_delay max -format end
+
+# delays for simulation, timed on the SPEF as written
+read_spef [file join $out $top.spef]
+if {[catch {sdf::write [file join $out $top.sdf]} problem]} {
+    fail "SDF: $problem"
+}
+puts "pnr: wrote $top.sdf, $problem edges of broken loops timed through report_dcalc"
