@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char function.tcl]
+source [file join [file dirname [file normalize [info script]]] icarus_sdf.tcl]
 
 namespace eval icarus_ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -479,7 +480,7 @@ proc icarus_ring::setting {ring} {
     return $setting
 }
 
-proc icarus_ring::bench {ring count} {
+proc icarus_ring::bench {ring count {sdf ""}} {
     variable generator
     variable settle
     variable allowance
@@ -499,7 +500,11 @@ proc icarus_ring::bench {ring count} {
             "    end"
     }
 
-    lappend lines "" "    initial begin" \
+    lappend lines "" "    initial begin"
+    if {$sdf ne ""} {
+        lappend lines "        \$sdf_annotate(\"$sdf\", dut);"
+    }
+    lappend lines \
         "        // a UDP holds its state apart from its net, so each C-element first sees all its inputs at" \
         "        // its start level. Every net is then forced to its start while the drivers settle, so that at" \
         "        // release each driver already equals its net, the enabled stage's alone excepted."
@@ -520,7 +525,7 @@ proc icarus_ring::bench {ring count} {
     return "[join $lines \n]\n"
 }
 
-proc icarus_ring::simulate {ring count models folder} {
+proc icarus_ring::simulate {ring count models folder {sdf ""}} {
     variable generator
     set paths {}
     foreach cell [dict get $ring cells] {
@@ -537,7 +542,11 @@ proc icarus_ring::simulate {ring count models folder} {
     }
 
     file mkdir $folder
-    set bench [put [file join $folder bench.v] [bench $ring $count]]
+    set annotated ""
+    if {$sdf ne ""} {
+        set annotated [icarus_sdf::copy $sdf [file join $folder icarus.sdf]]
+    }
+    set bench [put [file join $folder bench.v] [bench $ring $count $annotated]]
     set compiled [file join $folder bench.vvp]
     file delete $compiled
 
@@ -580,6 +589,8 @@ proc icarus_ring::parse {output watch count} {
                 error "vvp reports $reached of $count transitions after [llength $transitions] lines of them"
             }
             set end reached
+        } elseif {[regexp {^(SDF\M|Error:|Warning:)} $line]} {
+            error "vvp reports a problem: '$line'"
         } elseif {[regexp {^stopped (\d+\.\d+) (\d+)$} $line -> time seen]} {
             if {$seen != [llength $transitions]} {
                 error "vvp reports $seen transitions at the time cap after [llength $transitions] lines of them"
@@ -630,7 +641,13 @@ proc icarus_ring::check {options} {
     set ring [build [dict get $options -netlist] [dict get $options -deck] [dict get $options -stages]]
     set count [dict get $options -events]
     explore $ring
-    set output [simulate $ring $count [dict get $options -models] [dict get $options -run]]
+    set sdf [dict get $options -sdf]
+    if {$sdf eq "none"} {
+        set sdf ""
+    } elseif {![file isfile $sdf]} {
+        error "[shown $sdf]: SDF not found (-sdf none runs on the models' specify delays alone)"
+    }
+    set output [simulate $ring $count [dict get $options -models] [dict get $options -run] $sdf]
     return [follow $ring [parse $output [dict get $ring watch] $count] $count]
 }
 
@@ -639,14 +656,14 @@ proc icarus_ring::options {arguments} {
     variable events
     set options [dict create -netlist [file join $root build blocks ring5 ring5.v] \
         -models [file join $root build verilog] -deck [file join $root benches ring.sp] \
-        -stages * -run [file join $root build test icarus_ring] -events $events]
+        -stages * -run [file join $root build test icarus_ring] -events $events -sdf ""]
     if {[llength $arguments] % 2} {
         error "options take a value each: '[join $arguments { }]'"
     }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "unknown option $key (tclsh tests/icarus_ring.tcl \[-netlist V\] \[-models DIR\] \[-events N\]\
-                \[-deck SP\] \[-stages PATTERN\] \[-run DIR\])"
+                \[-deck SP\] \[-stages PATTERN\] \[-run DIR\] \[-sdf SDF|none\])"
         }
         dict set options $key $value
     }
@@ -657,6 +674,16 @@ proc icarus_ring::options {arguments} {
     foreach key {-netlist -models -deck -run} {
         dict set options $key [file normalize [dict get $options $key]]
     }
+
+    # the routed netlist's own SDF beside it, unless another or none is named
+    set sdf [dict get $options -sdf]
+    if {$sdf eq ""} {
+        set sdf [file rootname [dict get $options -netlist]].sdf
+    }
+    if {$sdf ne "none"} {
+        set sdf [file normalize $sdf]
+    }
+    dict set options -sdf $sdf
     return $options
 }
 
@@ -672,7 +699,8 @@ proc icarus_ring::main {arguments} {
         puts "icarus_ring: FAIL: $problem"
         return 1
     }
-    puts "icarus_ring: PASS, [dict get $options -events] transitions, each one that the intended functions allow"
+    set delays [expr {[dict get $options -sdf] eq "none" ? "the models' specify delays" : "[shown [dict get $options -sdf]]"}]
+    puts "icarus_ring: PASS, [dict get $options -events] transitions on $delays, each one that the intended functions allow"
     return 0
 }
 

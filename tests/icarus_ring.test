@@ -173,7 +173,7 @@ test icarus_ring-netlist-garbled {positional connections, an undeclared net and 
 
 test icarus_ring-unknown-cell {an instance of a cell the library does not have fails} -body {
     set netlist [altered [file join $cases ring3.v] [file join $work unknown.v] {INVX1 empty1} {NAND9 empty1}]
-    ring_test -netlist $netlist -deck [file join $cases ring3.sp]
+    ring_test -netlist $netlist -deck [file join $cases ring3.sp] -sdf none
 } -result {1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/unknown.v: empty1 is of NAND9, an unknown cell (no cells/NAND9.tcl)}} -match glob
 
 test icarus_ring-missing-netlist {a missing netlist fails} -body {
@@ -278,12 +278,13 @@ test icarus_ring-options-unknown {an unknown option or one without a value fails
 test icarus_ring-pass {the routed ring5 on the built models passes from the ring deck's start} -body {
     built build blocks ring5 ring5.v
     list [ring_test] [ring_test -deck [bubble]]
-} -result {{0 {icarus_ring: PASS, 40 transitions, each one that the intended functions allow}} {0 {icarus_ring: PASS, 40 transitions, each one that the intended functions allow}}}
+} -result {{0 {icarus_ring: PASS, 40 transitions on build/blocks/ring5/ring5.sdf, each one that the intended functions allow}} {0 {icarus_ring: PASS, 40 transitions on build/blocks/ring5/ring5.sdf, each one that the intended functions allow}}}
 
+# ring3 has no layout, so it runs on the models' specify delays
 test icarus_ring-pass-ring3 {the hand-written three-stage ring passes} -body {
     built build verilog
-    ring_test -netlist [file join $cases ring3.v] -deck [file join $cases ring3.sp] -events 12
-} -result {0 {icarus_ring: PASS, 12 transitions, each one that the intended functions allow}}
+    ring_test -netlist [file join $cases ring3.v] -deck [file join $cases ring3.sp] -events 12 -sdf none
+} -result {0 {icarus_ring: PASS, 12 transitions on the models' specify delays, each one that the intended functions allow}}
 
 test icarus_ring-swapped-pass-cell {with C2PX1's A and P exchanged the pass cell latches high and the ring stops} -body {
     set folder [models swapped C2PX1 {C2PX1_Y core_Y (Y, A, P);} {C2PX1_Y core_Y (Y, P, A);}]
