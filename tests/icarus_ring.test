@@ -318,5 +318,50 @@ test icarus_ring-missing-tool {a PATH without Icarus fails} -body {
     list $status [regsub {\nchild process exited abnormally$} $output ""]
 } -result {1 {icarus_ring: FAIL: iverilog not found on PATH, and the ring test needs Icarus Verilog}}
 
+# the SDF
+test icarus_ring-sdf-missing {a named SDF that is missing, or none beside the netlist, fails} -body {
+    set netlist [file join $work beside ring5.v]
+    file mkdir [file dirname $netlist]
+    file copy -force [built build blocks ring5 ring5.v] $netlist
+    list [ring_test -sdf [file join $work nothing.sdf]] [ring_test -netlist $netlist]
+} -match glob -result {{1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/nothing.sdf: SDF not found (-sdf none runs on the models' specify delays alone)}} {1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/beside/ring5.sdf: SDF not found (-sdf none runs on the models' specify delays alone)}}}
+
+# Icarus reads past each of these with a message and finishes the run
+test icarus_ring-sdf-garbled {an SDF with an unknown pin, instance or cell type or a malformed triple fails the run} -body {
+    set results {}
+    foreach {name from to} {
+        pin {(IOPATH B Y} {(IOPATH C Y}
+        instance {(INSTANCE stage3)} {(INSTANCE stage9)}
+        type {(CELLTYPE "C2PX1")} {(CELLTYPE "C2X1")}
+        triple {(IOPATH A Y (0.0352:0.0352:0.0352)} {(IOPATH A Y (0.0352:0.0352)}
+    } {
+        set sdf [altered [built build blocks ring5 ring5.sdf] [file join $work $name.sdf] $from $to]
+        lappend results [regsub -all {/tmp/sicle-icarus-ring-\d+/} [lindex [ring_test -sdf $sdf] 1] ""]
+    }
+    set results
+} -match glob -result {{icarus_ring: FAIL: vvp reports a problem: 'SDF ERROR: run/icarus.sdf:*: Unable to match ModPath C -> Y in icarus_ring_bench.dut.stage*'} {icarus_ring: FAIL: vvp reports a problem: 'SDF ERROR: run/icarus.sdf:*: Unable to find stage9 in scope icarus_ring_bench.dut.'} {icarus_ring: FAIL: vvp reports a problem: 'SDF ERROR: run/icarus.sdf:*: Module pass in icarus_ring_bench.dut is not a C2X1; it is a C2PX1'} {icarus_ring: FAIL: vvp reports a problem: 'SDF ERROR: run/icarus.sdf*'}}
+
+test icarus_ring-sdf-unbalanced {an SDF cut short fails before Icarus runs} -body {
+    set data [text [built build blocks ring5 ring5.sdf]]
+    set sdf [put [file join $work short.sdf] [string range $data 0 [expr {[string last ")" $data] - 1}]]]
+    ring_test -sdf $sdf
+} -match glob -result {1 {icarus_ring: FAIL: /tmp/sicle-icarus-ring-*/short.sdf: the file ends inside an entry}}
+
+test icarus_ring-parse-sdf {an SDF message or an error line from vvp is refused} -body {
+    set results {}
+    foreach line {
+        "SDF WARNING: ring5.sdf:12: an SDF warning"
+        "Error: Could not find net. Did you run iverilog with '-ginterconnect'?"
+    } {
+        catch {icarus_ring::parse "$line\ntransition 0.000 y1 1\nreached 1\n" $watch 1} problem
+        lappend results $problem
+    }
+    set results
+} -result {{vvp reports a problem: 'SDF WARNING: ring5.sdf:12: an SDF warning'} {vvp reports a problem: 'Error: Could not find net. Did you run iverilog with '-ginterconnect'?'}}
+
+test icarus_ring-sdf-none {-sdf none runs ring5 on the models' specify delays} -body {
+    ring_test -sdf none
+} -result {0 {icarus_ring: PASS, 40 transitions on the models' specify delays, each one that the intended functions allow}}
+
 file delete -force $work
 cleanupTests

@@ -109,10 +109,12 @@ proc icarus_sdf::copy {source target} {
     return $target
 }
 
-# every IOPATH as {instance from to rise fall line}, each of rise and fall a min typ max list in ns
+# every IOPATH as {instance from to rise fall line condition}, each of rise and fall a min typ max
+# list in ns; a conditional IOPATH follows its COND on the next line and closes it
 proc icarus_sdf::iopaths {path} {
     set text [slurp $path]
     set instance ""
+    set condition ""
     set found {}
     set number {-?[0-9]+(?:\.[0-9]+)?}
     set triple "\\(\\s*($number)?:($number)?:($number)?\\s*\\)"
@@ -120,8 +122,13 @@ proc icarus_sdf::iopaths {path} {
     foreach line [split $text \n] {
         incr line_number
         if {[regexp {\(\s*INSTANCE\s*([^()\s]*)\s*\)} $line -> instance]} continue
-        if {![regexp {\mIOPATH\M} $line]} continue
-        if {![regexp "^\\s*\\(IOPATH\\s+(\\S+)\\s+(\\S+)\\s+${triple}(?:\\s+${triple})?\\s*\\)\\s*\$" $line \
+        if {[regexp {^\s*\(COND\s+(.*\S)\s*$} $line -> condition]} continue
+        if {![regexp {\mIOPATH\M} $line]} {
+            set condition ""
+            continue
+        }
+        set close [expr {$condition eq "" ? "\\)" : "\\)\\s*\\)"}]
+        if {![regexp "^\\s*\\(IOPATH\\s+(\\S+)\\s+(\\S+)\\s+${triple}(?:\\s+${triple})?\\s*${close}\\s*\$" $line \
                 -> from to rise_min rise_typ rise_max fall_min fall_typ fall_max]} {
             error "$path:$line_number: cannot read '[string trim $line]'"
         }
@@ -135,7 +142,8 @@ proc icarus_sdf::iopaths {path} {
                 error "$path:$line_number: an empty value in '[string trim $line]'"
             }
         }
-        lappend found [list $instance $from $to $rise $fall $line_number]
+        lappend found [list $instance $from $to $rise $fall $line_number $condition]
+        set condition ""
     }
     if {[llength $found] == 0} {
         error "$path: no IOPATH"
@@ -147,10 +155,11 @@ proc icarus_sdf::iopaths {path} {
 proc icarus_sdf::zero_paths {path} {
     set zeros {}
     foreach path_entry [iopaths $path] {
-        lassign $path_entry instance from to rise fall line_number
+        lassign $path_entry instance from to rise fall line_number condition
         foreach value [concat $rise $fall] {
             if {$value == 0} {
-                lappend zeros "$instance $from to $to (line $line_number)"
+                set when [expr {$condition eq "" ? "" : " when $condition"}]
+                lappend zeros "$instance $from to $to$when (line $line_number)"
                 break
             }
         }
