@@ -323,4 +323,5 @@ read_spef [file join $out $top.spef]
 if {[catch {sdf::write [file join $out $top.sdf]} problem]} {
     fail "SDF: $problem"
 }
-puts "pnr: wrote $top.sdf, $problem edges of broken loops timed through report_dcalc"
+lassign $problem broken passes
+puts "pnr: wrote $top.sdf, $broken edges of broken loops timed through report_dcalc, slews settled in $passes passes"

@@ -71,9 +71,10 @@ proc sdf::write {path} {
 
     # the loops are broken when the graph is levelled, which delay calculation does first
     sta::find_delays
+    set all [edges]
     set broken {}
     set drivers {}
-    foreach edge [edges] {
+    foreach edge $all {
         if {[$edge is_disabled_loop]} {
             lappend broken $edge
             set driver [$edge to_pin]
@@ -84,7 +85,9 @@ proc sdf::write {path} {
     # driver slews, merged over every arc into the driver
     set settled 0
     set annotated {}
-    for {set pass 1} {$pass <= $passes && !$settled} {incr pass} {
+    set pass 0
+    while {!$settled && $pass < $passes} {
+        incr pass
         set settled 1
         foreach driver $drivers {
             set pins [list $driver]
@@ -92,7 +95,7 @@ proc sdf::write {path} {
                 lappend pins $load
             }
             set slews {}
-            foreach edge [edges] {
+            foreach edge $all {
                 if {[$edge to_pin] ne $driver} continue
                 foreach arc [$edge timing_arcs] {
                     foreach min_max {min max} {
@@ -128,5 +131,5 @@ proc sdf::write {path} {
     }
 
     write_sdf -include_typ -digits 4 -no_timestamp $path
-    return [llength $broken]
+    return [list [llength $broken] $pass]
 }

@@ -431,7 +431,7 @@ proc make_block {args} {
 test flow-make-block {make block builds a block of any file into BLOCK_OUT/NAME, and nothing else is left} -body {
     case block_one.tcl [text [file join $root tests cases block_fit.tcl]]
     list [make_block] [lsort [glob -tails -directory $blocks *]] [dict keys [files [file join $blocks block_one]]]
-} -result {{0 {pnr: die 7.68 um by 15.12 um, utilisation 62.5 %, router violations 0}} block_one {block_one.def block_one.gds block_one.lef block_one.odb block_one.spef block_one.v pnr.log route_drc.rpt}}
+} -result {{0 {pnr: die 7.68 um by 15.12 um, utilisation 62.5 %, router violations 0}} block_one {block_one.def block_one.gds block_one.lef block_one.odb block_one.sdf block_one.spef block_one.v pnr.log route_drc.rpt}}
 
 set good_block [files [file join $blocks block_one]]
 

@@ -28,7 +28,7 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
                     # the keeper-off study in build/study/, and the routed blocks in build/blocks/
                     # (handshake, and the rings ring5 and ring5_kit with their CDL in build/cdl/)
     make block BLOCK=blocks/NAME.tcl
-                    # places, routes and merges one block into build/blocks/NAME/
+                    # places, routes and merges one block into build/blocks/NAME/, with NAME.sdf from OpenSTA on its SPEF
     make check      # every cell and block built again, unit tests (the Icarus ring test and the
                     # second run of ring5 among them), cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
