@@ -36,7 +36,7 @@ ver_layers         Metal2              layers of the vertical I/O pins
 signal_layers      Metal2-Metal5       routing layers
 =================  ==================  ==========================================================
 
-The flow writes ``BLOCK.odb``, ``BLOCK.def``, the routed Verilog ``BLOCK.v`` and ``BLOCK.spef`` into ``OUT``, and ``pnr.log`` holds its report. Placement and routing use no timing, but the flow reads the typical Liberty file (``build/lib/sicle_tt_1p20V_25C.lib``, or the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``) and ends the log with the longest unconstrained path on the extracted parasitics. The block has no clock, so that path is a report, not a check. ``tests/sta.test`` times the routed handshake block again in OpenSTA from the same Liberty, the routed Verilog and the SPEF. ``THREADS`` sets the router's threads (default 1). Every seed and setting is fixed, so two runs from one build write the same DEF (``tests/flow.test``, test flow-repeat).
+The flow writes ``BLOCK.odb``, ``BLOCK.def``, the routed Verilog ``BLOCK.v``, ``BLOCK.spef`` and ``BLOCK.sdf`` (see Delay files) into ``OUT``, and ``pnr.log`` holds its report. Placement and routing use no timing, but the flow reads the typical Liberty file (``build/lib/sicle_tt_1p20V_25C.lib``, or the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``) and ends the log with the longest unconstrained path on the extracted parasitics. The block has no clock, so that path is a report, not a check. ``tests/sta.test`` times the routed handshake block again in OpenSTA from the same Liberty, the routed Verilog and the SPEF. ``THREADS`` sets the router's threads (default 1). Every seed and setting is fixed, so two runs from one build write the same DEF (``tests/flow.test``, test flow-repeat).
 
 A block file gives either a die and a core or a utilisation, never both. With ``utilisation``, pnr.tcl sizes the die itself. The core is made of whole sites, 1.92 um (4 sites) in from the die's left and right edges and one row height above the die's origin and below its top, so its corner lies on the pin grid. Each row is at least as wide as the widest cell beside a tap, and as ``strap_offset`` plus ``strap_pitch``. Of the row counts, the flow takes the one with the squarest core, with the shortest rows in which the cells, plus the taps that the flow would place there, take no more than the utilisation. The log line ``pnr: sized for utilisation`` gives the rows and that share, and the final utilisation line counts the taps in the same way. ``tests/cases/block_pipe.tcl``, an eight-stage pipeline at 0.55, comes out at 4 rows of 48 sites with two taps a row, 26.88 um by 30.24 um and 54.2 % (``tests/flow.test``). Nothing checks yet that the I/O pins fit around the sized die's edge.
 
@@ -164,6 +164,56 @@ The C-elements have no reset, so every stage stays at x until nets are forced. E
     end
 
 Each step lasts about ten times the largest delay in the models' specify blocks (0.51 ns). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only their outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+
+Delay files
+-----------
+
+Each routed block has an SDF file, ``build/blocks/BLOCK/BLOCK.sdf``, written by OpenSTA's ``write_sdf`` at the end of ``flow/pnr.tcl`` with ``-include_typ``, ``-digits 4`` and no timestamp. Its delays are calculated from the typical Liberty file and the block's SPEF, which the script reads back after writing it, so the file holds the routed parasitics and not the placement estimate. ``tests/sdf.test`` (test sdf-from-spef) writes ring5's file again in ``sta`` from the Liberty, the routed Verilog and the SPEF and finds the same IOPATH values. No IOPATH of any block may be zero (test sdf-blocks-no-zero).
+
+Loops broken by OpenSTA
+~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA breaks every combinational loop when it levels the timing graph, as described under Timing a self-timed block. It calculates no delay for the broken arc and no slew for a transition that only that arc drives, so ``write_sdf`` alone writes 0 for the broken arcs (stage0's B to Y in ring5 among them) and times the arcs after them from a zero input slew. ``flow/sdf.tcl`` therefore times each broken arc through OpenSTA's own delay calculation (the report of ``report_dcalc``) and annotates its delays before ``write_sdf``. First the output pin of every broken arc and that pin's loads are given, by ``set_assigned_transition``, the slew that OpenSTA merges over all arcs into the pin (the slowest for max, the fastest for min). These slews feed the broken arcs again around the loop, so they are calculated again until none moves by more than 1e-6 ns. The script fails if that takes more than 20 passes. Where the delay calculator prints a driver waveform slew, that slew is taken rather than the table slew, because it is the one that OpenSTA propagates.
+
+=========  =============  ====================
+Block      Broken edges   Passes until settled
+=========  =============  ====================
+handshake  3              2
+ring5      5              2
+ring5_kit  11             3
+=========  =============  ====================
+
+The figures are from ``make blocks`` at commit 8f0a867 (``build/blocks/BLOCK/pnr.log``). Test sdf-loops-elsewhere reverses the order of ring5's instances, which makes OpenSTA break the B arcs of stages 0 to 3 and the A arc of pass instead of pass's A arc, stage0's B arc and the A arcs of stages 2 to 4, and checks that every IOPATH keeps its delay.
+
+A wire whose driver has no unbroken arc for a transition gets no wire delay for it. In ring5 this is the INTERCONNECT from pass/Y to stage0/A, which reads 0 for the fall.
+
+Simulating with the SDF
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring test annotates ring5 with its SDF (``$sdf_annotate`` at time 0 in the generated testbench) and runs Icarus Verilog 13 on a copy of the file in its run folder. ``tests/icarus_ring.tcl`` takes the SDF beside the routed netlist unless ``-sdf`` names another. ``-sdf none`` runs on the models' specify delays alone, which only the three-stage ring of ``tests/cases/icarus`` needs, because it has no layout. The testbench's settle time (20 ns) and its allowance per transition (50 ns) are bounds set from the specify delays and still hold, because the annotated delays are shorter.
+
+The annotated delays reach the simulation. Test sdf-stage-delay drives stage1 of the routed ring5 from its own inputs (``tests/cases/icarus/ring5_stage1.v``), and its A to Y rise and fall in Icarus equal the SDF's typical values rounded to the testbench's 1 ps. Test sdf-stage-delay-moved changes that IOPATH in a copy of the file and finds the new values in the simulation.
+
+Three things get in the way of OpenSTA's file in Icarus 13:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Hazard
+     - Handling
+     - Test
+   * - OpenSTA writes 0 for the arcs at which it breaks the loops.
+     - The broken arcs are timed apart, as described above.
+     - sdf-blocks-no-zero, sdf-loops-elsewhere
+   * - Icarus refuses a triple with an empty typical value ("Chosen value not defined"), which the VOLTAGE and TEMPERATURE entries still have.
+     - ``-include_typ`` fills the typical value of every delay, and the copy for Icarus leaves out VOLTAGE and TEMPERATURE, which a simulation does not use.
+     - sdf-icarus-header
+   * - INTERCONNECT entries need ``iverilog -ginterconnect``. With it, vvp refuses the entry to the port y0 ("Could not find intermodpath"), and it crashed with signal 11 in the trial at commit ad66431 that issue 14 records.
+     - The copy leaves out the block's own cell, which holds the INTERCONNECT entries alone, and iverilog runs without ``-ginterconnect``. Every wire delay of ring5 is below 0.5 ps, which the testbench's 1 ps precision would round to nothing.
+     - sdf-icarus-wires, sdf-wires-below-precision
+
+Icarus reports a fault in an SDF file on a line that begins with ``SDF ERROR``, ``SDF WARNING`` or ``Error:`` and then runs on as if the file were good. The ring test therefore fails on any such line in the vvp output, and no warning is excepted. A missing SDF fails the test, and so does a file with an unknown pin, instance or cell type or a malformed value (``tests/icarus_ring.test``, the icarus_ring-sdf tests).
 
 The rings
 ---------
