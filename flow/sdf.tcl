@@ -1,5 +1,5 @@
 namespace eval sdf {
-    # ns; slews below this change count as settled
+    # ns, the largest slew change in a settled pass
     variable tolerance 1e-6
     variable passes 20
 }
@@ -44,7 +44,7 @@ proc sdf::edges {} {
     set edges {}
     foreach instance [get_cells *] {
         foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
-            if {$edge eq "" || [sta::timing_role_is_check [$edge role]]} continue
+            if {[sta::timing_role_is_check [$edge role]]} continue
             lappend edges $edge
         }
     }
@@ -60,10 +60,9 @@ proc sdf::figures {edge arc scene min_max} {
     return [arc_figures $text "report_dcalc of [arc_name $edge $arc] ($min_max)"]
 }
 
-# OpenSTA breaks every combinational loop when it levels the graph and then gives the broken arc no
-# delay, and no slew to the pins after it. Each broken arc is timed here through report_dcalc, the slews
-# of its driver pin are set from all the driver's arcs until they settle, and its delays are annotated
-# before write_sdf, so that the file carries every arc whichever loop OpenSTA broke.
+# OpenSTA gives the arc at which it breaks a loop no delay, and the pins after it no slew, so
+# write_sdf alone writes 0. Each broken arc is timed through report_dcalc once the slews at its
+# driver have settled, and annotated before the file is written.
 proc sdf::write {path} {
     variable tolerance
     variable passes
