@@ -7,55 +7,23 @@ import klayout.db as db
 
 LAYER_MAP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map")
 
+# the kit's map file puts the DIEAREA outline on prBoundary, which holds nothing else in the top cell
+DIE_LAYER = db.LayerInfo(189, 4)
 
-# orientations whose placed box swaps the macro's width and height
-ORIENTATIONS = {"N": False, "S": False, "FN": False, "FS": False, "E": True, "W": True, "FE": True, "FW": True}
+# DEF components become instances that carry their DEF name as this property
+NAME_PROPERTY = 1
 
 
 def fail(message):
     sys.exit(f"merge.py: {message}")
 
 
-def read_def(path):
-    with open(path, errors="replace") as handle:
-        text = handle.read()
-
-    # KLayout reads a DEF cut off after any complete section without an error, so the end line and the counts are checked here
-    design = re.search(r"^\s*DESIGN\s+(\S+)\s*;", text, re.M)
-    if not design or not re.search(r"^\s*END\s+DESIGN\b", text, re.M):
-        fail(f"{path}: no DESIGN or END DESIGN line, the DEF is cut off or garbled")
-
-    # section counts
-    sections = {}
-    for section in re.finditer(r"^\s*([A-Z]+)\s+(\d+)\s*;(.*?)^\s*END\s+\1\b", text, re.M | re.S):
-        name, count, body = section.groups()
-        statements = [statement.split() for statement in body.split(";") if statement.strip()]
-        if len(statements) != int(count) or any(words[0] != "-" for words in statements):
-            fail(f"{path}: the {name} section is garbled or does not hold the {count} statements its header gives")
-        sections[name] = statements
-    if "COMPONENTS" not in sections or any(len(words) < 3 for words in sections["COMPONENTS"]):
-        fail(f"{path}: no complete COMPONENTS section")
-
-    # the die and each component's place, in DEF units
-    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
-    die = re.search(r"^\s*DIEAREA((?:\s*\(\s*-?\d+\s+-?\d+\s*\))+)\s*;", text, re.M)
-    if not units or not die:
-        fail(f"{path}: no UNITS DISTANCE MICRONS or DIEAREA line")
-    corners = [(int(x), int(y)) for x, y in re.findall(r"\(\s*(-?\d+)\s+(-?\d+)\s*\)", die.group(1))]
-    components = []
-    for words in sections["COMPONENTS"]:
-        place = None
-        for index, word in enumerate(words):
-            if word in ("PLACED", "FIXED", "COVER") and words[index - 1] == "+" and len(words) > index + 5 \
-                    and words[index + 1] == "(" and words[index + 4] == ")":
-                try:
-                    place = (int(words[index + 2]), int(words[index + 3]), words[index + 5])
-                except ValueError:
-                    pass
-        if place is None or place[2] not in ORIENTATIONS:
-            fail(f"{path}: component {words[1]} is not placed")
-        components.append((words[1], words[2], place))
-    return design.group(1), int(units.group(1)), corners, components
+def read(layout, path, load=None):
+    try:
+        layout.read(path, load or db.LoadLayoutOptions())
+    except RuntimeError as error:
+        fail(f"{path}: {str(error).splitlines()[0]}")
+    return layout
 
 
 arguments = argparse.ArgumentParser(description="GDS of a placed and routed block from its DEF and the cells' GDS")
@@ -69,7 +37,13 @@ for path in [options.def_file, LAYER_MAP] + options.lef + options.gds:
     if not os.path.isfile(path):
         fail(f"{path}: not found")
 
-design, units, corners, components = read_def(options.def_file)
+# KLayout reads a DEF cut off after any complete section without an error, so the end line is
+# checked here and the component count after reading
+with open(options.def_file, errors="replace") as handle:
+    text = handle.read()
+components = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;", text, re.M)
+if not components or not re.search(r"^\s*END\s+DESIGN\s*\Z", text, re.M):
+    fail(f"{options.def_file}: no COMPONENTS line or no END DESIGN at the end, the DEF is cut off or garbled")
 
 # a cell name found in two files is refused, because KLayout would keep both and rename one with a $1 suffix
 cell_layouts = []
@@ -78,51 +52,34 @@ for path in options.gds:
     with open(path, "rb") as handle:
         if handle.read(4) != b"\x00\x06\x00\x02":
             fail(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path}: {str(error).splitlines()[0]}")
+    layout = read(db.Layout(), path)
     for cell in layout.each_cell():
         if cell.name in owner:
             fail(f"cell {cell.name} is in both {owner[cell.name]} and {path}")
         owner[cell.name] = path
     cell_layouts.append(layout)
 
-# each macro's size in um, None when its LEF gives none
+# each macro's SIZE box in um, as KLayout draws it for the cell outline of a LEF read alone
+outline_load = db.LoadLayoutOptions()
+outline_config = outline_load.lefdef_config
+outline_config.cell_outline_layer = "SIZE"
+outline_config.produce_lef_pins = False
+outline_config.produce_obstructions = False
+outline_config.produce_lef_labels = False
+outline_load.lefdef_config = outline_config
 macros = {}
 for path in options.lef:
-    with open(path, errors="replace") as handle:
-        for name, body in re.findall(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", handle.read(), re.M | re.S):
-            size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
-            macros[name] = (float(size.group(1)), float(size.group(2))) if size else None
-
-# components against the GDS and LEF, and each inside the die, because KLayout draws a cell
-# wherever the DEF puts it
-die = db.Region(db.Polygon([db.Point(x, y) for x, y in corners]) if len(corners) > 2
-                else db.Box(*corners[0], *corners[1]) if len(corners) == 2 else db.Box())
-if die.is_empty():
-    fail(f"{options.def_file}: the DIEAREA encloses nothing")
-for instance, cell, (x, y, orientation) in components:
-    if cell not in owner:
-        fail(f"component {instance}: cell {cell} has no GDS among the --gds files")
-    if cell not in macros:
-        fail(f"component {instance}: cell {cell} has no LEF macro among the --lef files")
-    if macros[cell] is None:
-        fail(f"component {instance}: the LEF macro of {cell} gives no SIZE")
-    width, height = (round(size * units) for size in macros[cell])
-    if ORIENTATIONS[orientation]:
-        width, height = height, width
-    if not (db.Region(db.Box(x, y, x + width, y + height)) - die).is_empty():
-        box = die.bbox()
-        fail(f"component {instance}: {cell} at ({x / units:g}, {y / units:g}) {orientation} reaches outside the die "
-             f"({box.left / units:g}, {box.bottom / units:g}) to ({box.right / units:g}, {box.top / units:g}) um")
+    layout = read(db.Layout(), path, outline_load)
+    size = layout.find_layer(db.LayerInfo("SIZE"))
+    for cell in layout.each_cell():
+        macros[cell.name] = cell.dbbox(size) if size is not None else db.DBox()
 
 # the DEF read with the cells' GDS
 load = db.LoadLayoutOptions()
 config = load.lefdef_config
 config.map_file = LAYER_MAP
 config.macro_layouts = cell_layouts
+config.instance_property_name = NAME_PROPERTY
 
 # mode 2 takes every macro from the GDS and draws nothing from the LEF, so no abstract is left behind
 config.macro_resolution_mode = 2
@@ -131,20 +88,38 @@ config.macro_resolution_mode = 2
 config.read_lef_with_def = False
 config.lef_files = [os.path.abspath(path) for path in options.lef]
 load.lefdef_config = config
+block = read(db.Layout(), options.def_file, load)
 
-block = db.Layout()
-try:
-    block.read(options.def_file, load)
-except RuntimeError as error:
-    fail(f"{options.def_file}: {str(error).splitlines()[0]}")
+# top cell and die
+tops = block.top_cells()
+if len(tops) != 1 or not tops[0].name:
+    fail(f"{options.def_file}: no DESIGN name, or more than one top cell after reading")
+top = tops[0]
+die_layer = block.find_layer(DIE_LAYER)
+die = db.Region(top.shapes(die_layer)) if die_layer is not None else db.Region()
+if die.area() <= 0:
+    fail(f"{options.def_file}: no DIEAREA, or one that encloses nothing")
+die_box = die.bbox().to_dtype(block.dbu)
 
-# every component placed
-top = block.cell(design)
-if top is None or not top.is_top():
-    fail(f"{options.def_file}: no top cell {design} after reading")
-placed = sum(instance.size() for instance in top.each_inst() if instance.cell.name in owner)
-if placed != len(components):
-    fail(f"{options.def_file}: {len(components)} components in the DEF, {placed} cell instances in the GDS")
+# every component placed, with its cell's GDS and LEF macro, and inside the die, because KLayout
+# draws a cell wherever the DEF puts it
+placed = [instance for instance in top.each_inst() if instance.property(NAME_PROPERTY) is not None]
+if len(placed) != int(components.group(1)):
+    fail(f"{options.def_file}: COMPONENTS {components.group(1)} in the DEF but {len(placed)} placed components, "
+         f"so one is unplaced or the section is garbled")
+for instance in placed:
+    name = instance.property(NAME_PROPERTY)
+    cell = instance.cell.name
+    if cell not in owner:
+        fail(f"component {name}: cell {cell} has no GDS among the --gds files")
+    if cell not in macros:
+        fail(f"component {name}: cell {cell} has no LEF macro among the --lef files")
+    if macros[cell].area() <= 0:
+        fail(f"component {name}: the LEF macro of {cell} gives no SIZE, or one of zero area")
+    box = macros[cell].transformed(instance.dcplx_trans)
+    if not (db.Region(box.to_itype(block.dbu)) - die).is_empty():
+        fail(f"component {name}: {cell} at ({box.left:g}, {box.bottom:g}) to ({box.right:g}, {box.top:g}) um "
+             f"reaches outside the die ({die_box.left:g}, {die_box.bottom:g}) to ({die_box.right:g}, {die_box.top:g}) um")
 
 # written under another name first, so that a failed write leaves no GDS
 save = db.SaveLayoutOptions()

@@ -10,10 +10,11 @@ set work [file join [temporaryDirectory] merge]
 file mkdir $work
 
 # stderr joins the result, so that only the exit status makes an error
-proc merge {def out {gds_files {}}} {
+proc merge {def out {gds_files {}} {lef_files {}}} {
     if {$gds_files eq ""} {set gds_files [lsort [glob -directory [file join $::root build gds] *.gds]]}
+    if {$lef_files eq ""} {set lef_files [lsort [glob -directory [file join $::root build lef] *.lef]]}
     set command [list $::python [file join $::root flow merge.py] --def $def --lef $::tech_lef]
-    foreach lef [lsort [glob -directory [file join $::root build lef] *.lef]] {lappend command --lef $lef}
+    foreach lef $lef_files {lappend command --lef $lef}
     foreach gds $gds_files {lappend command --gds $gds}
     exec {*}$command --out $out 2>@1
 }
@@ -104,10 +105,10 @@ test merge-repeat {a second run writes the same bytes} -body {
 # a refused merge leaves the GDS of an earlier run as it was: the result is the refusal, whether the
 # earlier GDS is unchanged, whether a partial file is left beside it, and the message; catches
 # `if os.path.exists(options.out): os.remove(options.out)` put after merge.py's parse_args
-proc refused {def name {gds_files {}}} {
+proc refused {def name {gds_files {}} {lef_files {}}} {
     set gds [file join $::work $name]
     file copy -force $::out $gds
-    set status [catch {merge $def $gds $gds_files} message]
+    set status [catch {merge $def $gds $gds_files $lef_files} message]
     list $status [expr {[contents $gds] eq [contents $::out]}] [file exists $gds.part] $message
 }
 
@@ -133,16 +134,16 @@ test merge-missing-gds {} -body {
 # the INVX1 is 1.44 um wide in a die 5.76 um wide
 test merge-outside-die {a cell placed across the die's right edge is refused} -body {
     refused [edited right.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 4800 0 ) N"} [contents $good]]] right.gds
-} -match glob -result {1 1 0 {*component u1: INVX1 at (4.8, 0) N reaches outside the die (0, 0) to (5.76, 10.08) um*}}
+} -match glob -result {1 1 0 {*component u1: INVX1 at (4.8, 0) to (6.24, 5.04) um reaches outside the die (0, 0) to (5.76, 10.08) um*}}
 
 test merge-outside-die-below {a cell placed below the die is refused} -body {
     refused [edited below.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 960 -5040 ) N"} [contents $good]]] below.gds
-} -match glob -result {1 1 0 {*component u1: INVX1 at (0.96, -5.04) N reaches outside the die*}}
+} -match glob -result {1 1 0 {*component u1: INVX1 at (0.96, -5.04) to (2.4, 0) um reaches outside the die*}}
 
 # turned east, the 5.04 um height lies along x: from 1.44 um it ends at 6.48 um
 test merge-outside-die-turned {a turned cell is measured turned} -body {
     refused [edited east.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 1440 0 ) E"} [contents $good]]] east.gds
-} -match glob -result {1 1 0 {*component u1: INVX1 at (1.44, 0) E reaches outside the die*}}
+} -match glob -result {1 1 0 {*component u1: INVX1 at (1.44, 0) to (6.48, 1.44) um reaches outside the die*}}
 
 test merge-inside-die-edge {a cell that ends on the die's edge is merged} -body {
     set def [edited edge.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 4320 0 ) N"} [contents $good]]]
@@ -152,7 +153,64 @@ test merge-inside-die-edge {a cell that ends on the die's edge is merged} -body 
 
 test merge-unplaced {a component without a place is refused} -body {
     refused [edited unplaced.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + UNPLACED"} [contents $good]]] unplaced.gds
-} -match glob -result {1 1 0 {*unplaced.def: component u1 is not placed*}}
+} -match glob -result {1 1 0 {*unplaced.def: COMPONENTS 2 in the DEF but 1 placed components*}}
+
+test merge-outside-die-nm {a cell one nm past the die's right edge is refused} -body {
+    refused [edited past.def [string map {"u1 INVX1 + PLACED ( 960 0 ) N" "u1 INVX1 + PLACED ( 4321 0 ) N"} [contents $good]]] past.gds
+} -match glob -result {1 1 0 {*component u1: INVX1 at (4.321, 0) to (5.761, 5.04) um reaches outside the die*}}
+
+# KLayout reads this DEF without an error, because it ends after a complete section
+test merge-cut-after-section {a DEF cut off after its COMPONENTS section is refused} -body {
+    set text [contents $good]
+    refused [edited section.def [string range $text 0 [string first "PINS 2" $text]-1]] section.gds
+} -match glob -result {1 1 0 {*section.def: no COMPONENTS line or no END DESIGN at the end, the DEF is cut off or garbled*}}
+
+test merge-no-components {a DEF without a COMPONENTS section is refused} -body {
+    set text [contents $good]
+    refused [edited nocomponents.def [string replace $text [string first "COMPONENTS 2" $text] [string first "PINS 2" $text]-1]] nocomponents.gds
+} -match glob -result {1 1 0 {*nocomponents.def: no COMPONENTS line or no END DESIGN at the end*}}
+
+test merge-component-count {a COMPONENTS line above or below the components that follow is refused} -body {
+    set text [contents $good]
+    list [refused [edited more.def [string map {"COMPONENTS 2 ;" "COMPONENTS 3 ;"} $text]] more.gds] \
+        [refused [edited fewer.def [string map {"COMPONENTS 2 ;" "COMPONENTS 1 ;"} $text]] fewer.gds]
+} -match glob -result {{1 1 0 {*more.def: COMPONENTS 3 in the DEF but 2 placed components*}} {1 1 0 {*fewer.def: COMPONENTS 1 in the DEF but 2 placed components*}}}
+
+test merge-no-design {a DEF without a DESIGN line is refused} -body {
+    refused [edited nodesign.def [string map {"DESIGN merge_two_cells ;\n" ""} [contents $good]]] nodesign.gds
+} -match glob -result {1 1 0 {*nodesign.def: no DESIGN name, or more than one top cell after reading*}}
+
+test merge-no-diearea {a DEF without a DIEAREA, or with one of zero height, is refused} -body {
+    set text [contents $good]
+    list [refused [edited nodie.def [string map {"DIEAREA ( 0 0 ) ( 5760 10080 ) ;\n" ""} $text]] nodie.gds] \
+        [refused [edited flat.def [string map {"( 5760 10080 ) ;" "( 5760 0 ) ;"} $text]] flat.gds]
+} -match glob -result {{1 1 0 {*nodie.def: no DIEAREA, or one that encloses nothing*}} {1 1 0 {*flat.def: no DIEAREA, or one that encloses nothing*}}}
+
+# the cells' LEF files, with INVX1's left out or edited
+proc lef_files {{edit {}}} {
+    set files {}
+    foreach lef [lsort [glob -directory [file join $::root build lef] *.lef]] {
+        if {[file tail $lef] eq "INVX1.lef"} {
+            if {$edit eq ""} continue
+            set lef [edited INVX1.lef [string map $edit [contents $lef]]]
+        }
+        lappend files $lef
+    }
+    return $files
+}
+
+test merge-no-lef-macro {a cell without a LEF macro is refused} -body {
+    refused $good nomacro.gds {} [lef_files]
+} -match glob -result {1 1 0 {*component u1: cell INVX1 has no LEF macro among the --lef files*}}
+
+test merge-no-size {a LEF macro without a SIZE, or with one of zero width, is refused} -body {
+    list [refused $good nosize.gds {} [lef_files {"  SIZE 1.440 BY 5.040 ;\n" ""}]] \
+        [refused $good zero.gds {} [lef_files {"SIZE 1.440 BY" "SIZE 0.000 BY"}]]
+} -match glob -result {{1 1 0 {*component u1: the LEF macro of INVX1 gives no SIZE, or one of zero area*}} {1 1 0 {*component u1: the LEF macro of INVX1 gives no SIZE, or one of zero area*}}}
+
+test merge-lef-garbled {a garbled LEF SIZE is refused with its file and line} -body {
+    refused $good garbled.gds {} [lef_files {"BY 5.040" "BY 5.O40"}]
+} -match glob -result {1 1 0 {*/INVX1.lef: Not a floating-point value: 5.O40 *line=10, cell=INVX1, file=INVX1.lef*}}
 
 file delete -force $work
 cleanupTests
