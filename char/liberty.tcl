@@ -53,34 +53,12 @@ proc liberty::library_name {corner} {
 # cell area from its LEF macro
 
 proc liberty::area {path cell} {
-    set inside 0
-    set found 0
-    set sizes {}
-    foreach line [split [charfiles::slurp $path LEF] \n] {
-        set line [string trim $line]
-        if {[regexp {^MACRO\s+(\S+)} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-            set found [expr {$found || $inside}]
-        } elseif {$inside && [regexp "^END\\s+$cell\$" $line]} {
-            set inside 0
-        } elseif {$inside && [regexp {^SIZE\M} $line]} {
-            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]} {
-                error "$path: cannot read '$line'"
-            }
-            plain $path "SIZE of $cell" [list $width $height]
-            if {$width <= 0 || $height <= 0} {
-                error "$path: SIZE of $cell must be above zero, got '$line'"
-            }
-            lappend sizes [expr {$width * $height}]
-        }
+    variable root
+    if {[info commands ::lef::size] eq ""} {
+        source [file join $root generator lef.tcl]
     }
-    if {!$found} {
-        error "$path: no MACRO $cell"
-    }
-    if {[llength $sizes] != 1} {
-        error "$path: MACRO $cell has [llength $sizes] SIZE lines, expected one"
-    }
-    return [lindex $sizes 0]
+    lassign [lef::size $path $cell] width height
+    return [expr {$width * $height}]
 }
 
 # output functions from the next records

@@ -362,7 +362,7 @@ test liberty-lef-garbled {a garbled or missing LEF size is refused} -body {
     edit $top build/lef/TIE.lef {BY 5.040} {BY 5.O40}
     edit $top build/lef/TAP.lef {^  SIZE .*$} ""
     list [catch {library $top {tt} {TIE}} first] $first [catch {library $top tt {INVX1 TAP}} second] $second
-} -match glob -result {1 {*/TIE.lef: SIZE of TIE holds '5.O40', not a finite decimal number} 1 {*/TAP.lef: MACRO TAP has 0 SIZE lines, expected one}}
+} -match glob -result {1 {*/TIE.lef:3: SIZE of TIE holds '5.O40', not a decimal number above zero} 1 {*/TAP.lef:1: MACRO TAP has no SIZE}}
 
 test liberty-kind-mismatch {a cell with no pins that is not a tap or filler is refused} -body {
     set top [tree kind]

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator draw.tcl]
+source [file join $root generator lef.tcl]
 source [file join $root char liberty.tcl]
 
 # the library's cells, from signoff/sicle.toml
@@ -33,13 +34,7 @@ proc signal_ports {name} {
 
 # width and height in nm of the committed LEF's SIZE of a cell
 proc lef_size {name} {
-    set path [file join $::root lef $name.lef]
-    set handle [open $path]
-    set data [read $handle]
-    close $handle
-    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $data -> width height]} {
-        error "$path has no SIZE"
-    }
+    lassign [lef::size [file join $::root lef $name.lef] $name] width height
     return [list [expr {round($width * 1000)}] [expr {round($height * 1000)}]]
 }
 
