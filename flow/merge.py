@@ -10,7 +10,7 @@ LAYER_MAP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/lib
 # the kit's map file puts the DIEAREA outline on prBoundary, which holds nothing else in the top cell
 DIE_LAYER = db.LayerInfo(189, 4)
 
-# DEF components become instances that carry their DEF name as this property
+# KLayout gives each component's instance its DEF name in this property, and a via's none
 NAME_PROPERTY = 1
 
 
@@ -59,7 +59,9 @@ for path in options.gds:
         owner[cell.name] = path
     cell_layouts.append(layout)
 
-# each macro's SIZE box in um, as KLayout draws it for the cell outline of a LEF read alone
+# each macro's SIZE box in um, from the cell outlines of the LEF files read alone. The sizes come from
+# the LEF, which the placer used, and not from the GDS boundary, because the DEF read below lets a cell
+# without a LEF macro pass with only a warning.
 outline_load = db.LoadLayoutOptions()
 outline_config = outline_load.lefdef_config
 outline_config.cell_outline_layer = "SIZE"

@@ -2,18 +2,17 @@ namespace eval lef {}
 
 # width and height in um of a macro's SIZE
 proc lef::size {path cell} {
-    if {![file readable $path]} {
+    if {[catch {open $path} handle]} {
         error "$path: LEF not found"
     }
-    set handle [open $path]
-    set text [read $handle]
+    set lines [split [read $handle] \n]
     close $handle
 
     set number 0
     set start 0
     set inside 0
     set size {}
-    foreach line [split $text \n] {
+    foreach line $lines {
         incr number
         regsub {#.*} $line {} line
         set line [string trim $line]
