@@ -86,7 +86,7 @@ define CORNER_RULES
 build/char/$(1)/%.arcs: build/extracted/%.spice build/char/%.table char/arcs.tcl $$(CHAR)
 	tclsh char/arcs.tcl $$* $(1)
 
-build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl char/liberty_cell.tcl char/logic.tcl $$(CHAR) signoff/sicle.toml
+build/lib/$(2).lib: $$(TIMED:%=build/char/$(1)/%.arcs) $$(TABLES) $$(LEF) char/liberty.tcl char/liberty_cell.tcl char/logic.tcl generator/lef.tcl $$(CHAR) signoff/sicle.toml
 	tclsh char/liberty.tcl $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner),$(filter sicle_$(corner)_%,$(LIBRARY_NAMES)))))

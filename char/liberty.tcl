@@ -3,6 +3,7 @@ source [file join [file dirname [file normalize [info script]]] index.tcl]
 source [file join [file dirname [file normalize [info script]]] logic.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] generator topology.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] generator corners.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] generator lef.tcl]
 
 namespace eval liberty {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -29,10 +30,6 @@ proc liberty::plain {path what values} {
 # cell area from its LEF macro
 
 proc liberty::area {path cell} {
-    variable root
-    if {[info commands ::lef::size] eq ""} {
-        source [file join $root generator lef.tcl]
-    }
     lassign [lef::size $path $cell] width height
     return [expr {$width * $height}]
 }
