@@ -85,7 +85,7 @@ proc ring::corner {} {
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {error "$name is not set"}
     }
-    set corner [ngspice::corner $::env(SIGNOFF_CORNER)]
+    set corner [corners::corner $::env(SIGNOFF_CORNER)]
     dict set corner name $::env(SIGNOFF_CORNER)
     if {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) ne [dict get $corner process]} {
         error "SIGNOFF_PROCESS is '$::env(SIGNOFF_PROCESS)', corner $::env(SIGNOFF_CORNER) has process [dict get $corner process]"

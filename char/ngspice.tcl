@@ -13,11 +13,6 @@ proc ngspice::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# ring_post.tcl still reads its corner through this name
-proc ngspice::corner {name} {
-    return [corners::corner $name]
-}
-
 proc ngspice::models {corner} {
     if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
     set path [file join $::env(PDK_ROOT) $::template::kit libs.tech ngspice models cornerMOSlv.lib]

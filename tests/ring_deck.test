@@ -42,7 +42,7 @@ proc second_deck {figures} {
         dict set blocks $block [dict create top $block ports {y0 VSS VDD} pieces $pieces includes {} \
             lines [list ".subckt $block y0 VDD VSS" ".ends $block"]]
     }
-    set corner [dict merge [ngspice::corner tt] {name tt}]
+    set corner [dict merge [corners::corner tt] {name tt}]
     return [ring::deck $bench $blocks [ring::probes $bench $figures] $corner]
 }
 

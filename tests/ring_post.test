@@ -211,7 +211,7 @@ test ring_post-verilog-pin {a pin that the cell's netlist lacks is refused} -bod
 
 test ring_post-netlist-run {the pair runs in ngspice at the rate of its source} -body {
     set bench [ring::bench [file join $cases pair.sp] pair]
-    set corner [dict merge [ngspice::corner tt] {name tt}]
+    set corner [dict merge [corners::corner tt] {name tt}]
     set rate [ring::simulate $bench [dict create pair [pair]] [file join $work pair] $corner rate_mhz]
     expr {abs($rate - 1000) < 1}
 } -result 1
@@ -247,7 +247,7 @@ proc first_run {netlist corner} {
 # and it reads 0.63 % above at 65 C, so the window is 1 to 2 %.
 # the product fault: ring::deck's .temp line written as the corner's temperature plus 40, so 65 C at tt
 test ring_post-ring5-tt {the second run of ring5 at tt reads 1 to 2 % above the same deck on signoff's extraction} -body {
-    set corner [dict merge [ngspice::corner tt] {name tt}]
+    set corner [dict merge [corners::corner tt] {name tt}]
     set first [first_run [signoff_extraction] $corner]
     set bench [ring::bench [file join $cases ring5_tt.sp] ring5]
     set blocks [ring::routed $bench [file join $root build blocks] [file join $root build extracted]]
