@@ -95,6 +95,7 @@ ratio_rise                          13.03 / 74.28 = 0.175    0.217
 ==================================  =======================  ========
 
 The bench's ratio is 1.24 times the hand calculation, well within a factor of two. The division is close for the two pMOS, whose stack carries 0.4 % less than the estimate. It is 1.23 times too low for the three keeper nMOS. A chain of three acts roughly as one device three times as long, and a single 0.13 um device at VDD/2 is already limited by velocity saturation, so its current falls by much less than its length grows. The hand calculation therefore errs low for this ratio, and near the limit the bench decides.
+
 Function tables
 ---------------
 
