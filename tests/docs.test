@@ -71,6 +71,211 @@ proc documents {folder} {
     return [lsort $found]
 }
 
+# the kit's C-element beside C2X1
+
+set kit_liberty [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
+    ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set sicle_liberty [file join $root build lib sicle_tt_1p20V_25C.lib]
+set slew 0.3294
+set load 0.0648
+
+# groups and attributes of the named cells, keyed by their path of groups; unnamed groups
+# are numbered in order within their parent
+proc liberty_read {path cells} {
+    if {[catch {open $path} handle]} {error "cannot read $path: $handle"}
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set data {}
+    set stack {}
+    set counts {}
+    set seen {}
+    set statement ""
+    set comment 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$comment} {
+            if {[set end [string first */ $line]] < 0} continue
+            set line [string range $line [expr {$end + 2}] end]
+            set comment 0
+        }
+        regsub -all {/\*.*?\*/} $line {} line
+        if {[set start [string first /* $line]] >= 0} {
+            set line [string range $line 0 [expr {$start - 1}]]
+            set comment 1
+        }
+        if {$statement eq ""} {set first $number}
+        append statement [string trim $line]
+        if {[string index $statement end] eq "\\"} {
+            set statement [string range $statement 0 end-1]
+            continue
+        }
+        set line $statement
+        set statement ""
+        if {$line eq ""} continue
+
+        set keep [expr {[llength $stack] >= 2 && [lindex $stack 1] in [lmap cell $cells {list cell $cell}]}]
+        if {[regexp {^(\w+)\s*\((.*)\)\s*\{$} $line -> type name]} {
+            set name [string trim [string map {\" ""} $name]]
+            set parent [join $stack /]
+            if {$name eq ""} {
+                dict incr counts "$parent/$type"
+                set name "#[dict get $counts $parent/$type]"
+            }
+            lappend stack [list $type $name]
+            if {$type eq "cell" && [llength $stack] == 2} {lappend seen $name}
+        } elseif {$line eq "\}"} {
+            if {[llength $stack] == 0} {error "$path:$first: closing brace outside any group"}
+            set stack [lrange $stack 0 end-1]
+        } elseif {[regexp {^(\w+)\s*:\s*(.*?)\s*;$} $line -> key value]} {
+            if {$keep} {dict set data [join $stack /] $key [string trim $value \"]}
+        } elseif {[regexp {^(\w+)\s*\((.*)\)\s*;$} $line -> key value]} {
+            if {$keep} {dict set data [join $stack /] $key [liberty_numbers $path $first $value]}
+        } else {
+            error "$path:$first: unparsed line '$line'"
+        }
+    }
+    if {[llength $stack] > 0} {error "$path: ends inside [join $stack /]"}
+    foreach cell $cells {
+        if {$cell ni $seen} {error "$path: no cell $cell"}
+    }
+    return $data
+}
+
+# the numbers of a complex attribute, quoted rows joined
+proc liberty_numbers {path number text} {
+    set numbers {}
+    foreach item [split [string map {\" ""} $text] ,] {
+        set item [string trim $item]
+        if {![string is double -strict $item]} {error "$path:$number: '$item' is not a number"}
+        lappend numbers $item
+    }
+    return $numbers
+}
+
+proc liberty_group {data cell suffix} {
+    set pattern [expr {$suffix eq "" ? "*/cell $cell" : "*/cell $cell/$suffix"}]
+    set found [dict keys $data $pattern]
+    if {[llength $found] != 1} {error "cell $cell has [llength $found] groups $suffix"}
+    return [dict get $data [lindex $found 0]]
+}
+
+# the capacitance that OpenSTA takes for the longest path, the top of the pin's range for that edge
+proc pin_load {data cell pin edge} {
+    set attributes [liberty_group $data $cell "pin $pin"]
+    if {[dict exists $attributes ${edge}_capacitance_range]} {
+        return [lindex [dict get $attributes ${edge}_capacitance_range] end]
+    }
+    if {![dict exists $attributes ${edge}_capacitance]} {error "$cell $pin has no $edge capacitance"}
+    return [dict get $attributes ${edge}_capacitance]
+}
+
+# the one timing table of an arc without a condition
+proc arc_table {data cell output related kind} {
+    set found {}
+    dict for {key attributes} $data {
+        if {![string match "*/cell $cell/pin $output/timing #*" $key]} continue
+        if {![dict exists $attributes related_pin] || [dict exists $attributes when]} continue
+        if {[dict get $attributes related_pin] ne $related} continue
+        foreach table [dict keys $data "$key/$kind *"] {lappend found [dict get $data $table]}
+    }
+    if {[llength $found] != 1} {error "cell $cell has [llength $found] tables $kind from $related to $output"}
+    return [lindex $found 0]
+}
+
+# bilinear in the two neighbouring index values, carried on straight past the table's edge
+proc table_value {table slew load} {
+    set rows [dict get $table index_1]
+    set columns [dict get $table index_2]
+    set values [dict get $table values]
+    if {[llength $values] != [llength $rows] * [llength $columns]} {error "table of [llength $values] values"}
+    set row [neighbours $rows $slew]
+    set column [neighbours $columns $load]
+    set x1 [lindex $rows $row]
+    set x2 [lindex $rows $row+1]
+    set y1 [lindex $columns $column]
+    set y2 [lindex $columns $column+1]
+    set t [expr {($slew - $x1) / ($x2 - $x1)}]
+    set u [expr {($load - $y1) / ($y2 - $y1)}]
+    set width [llength $columns]
+    set v11 [lindex $values [expr {$row * $width + $column}]]
+    set v12 [lindex $values [expr {$row * $width + $column + 1}]]
+    set v21 [lindex $values [expr {($row + 1) * $width + $column}]]
+    set v22 [lindex $values [expr {($row + 1) * $width + $column + 1}]]
+    return [expr {(1 - $t) * (1 - $u) * $v11 + (1 - $t) * $u * $v12 + $t * (1 - $u) * $v21 + $t * $u * $v22}]
+}
+
+proc neighbours {index value} {
+    set last [expr {[llength $index] - 2}]
+    for {set position 0} {$position < $last} {incr position} {
+        if {$value < [lindex $index $position+1]} break
+    }
+    return $position
+}
+
+# one gate after another, each loaded by the next one's pin; like OpenSTA, the slew at a gate's
+# output is the largest over the given inputs, all taken at the slew of the path's own input
+proc path_delay {data stages slew} {
+    set total 0
+    foreach stage $stages {
+        lassign $stage cell inputs edge load
+        set delay [table_value [arc_table $data $cell Y [lindex $inputs 0] cell_$edge] $slew $load]
+        set slew [tcl::mathfunc::max {*}[lmap input $inputs {
+            table_value [arc_table $data $cell Y $input ${edge}_transition] $slew $load
+        }]]
+        set total [expr {$total + $delay}]
+    }
+    return $total
+}
+
+# rising through the first NAND2 and the output one, falling through the O21AI and the output one
+proc kit_table_delays {data} {
+    global slew load
+    set nand sg13g2_nand2_1
+    set o21ai sg13g2_o21ai_1
+    set rise_load [expr {$load + [pin_load $data $o21ai B1 rise]}]
+    set fall_load [expr {$load + [pin_load $data $o21ai B1 fall]}]
+    set delays {}
+    foreach inputs {{A B} {B A}} held {{A1 A2} {A2 A1}} {
+        lappend delays [path_delay $data [list [list $nand $inputs fall [pin_load $data $nand A fall]] \
+            [list $nand A rise $rise_load]] $slew]
+        lappend delays [path_delay $data [list [list $o21ai $held rise [pin_load $data $nand B rise]] \
+            [list $nand B fall $fall_load]] $slew]
+    }
+    return $delays
+}
+
+# arrivals of A rise, A fall, B rise and B fall at Y, in ns
+proc sta_delays {top} {
+    global root kit_liberty sicle_liberty slew load
+    set commands [list "read_liberty $kit_liberty" "read_liberty $sicle_liberty" \
+        "read_verilog [file join $root tests cases docs celements.v]" "link_design $top" \
+        "set_input_transition $slew \[get_ports {A B}\]" "set_load $load \[get_ports Y\]"]
+    foreach input {A B} {
+        foreach edge {rise fall} through {and_gate hold} {
+            set via [expr {$top eq "kit_celement" ? "-through \[get_pins $through/Y\]" : ""}]
+            lappend commands "report_checks -unconstrained -from \[get_ports $input\] $via -${edge}_to \[get_ports Y\] -digits 5"
+        }
+    }
+    set script [file join [temporaryDirectory] docs-sta.tcl]
+    set handle [open $script w]
+    puts $handle [join $commands \n]
+    close $handle
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
+    file delete $script
+    if {$status} {error "sta failed: $output"}
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error|no paths found}]
+    if {[llength $complaints] > 0} {error "sta: [join $complaints { / }]"}
+    set arrivals [regexp -all -inline -line {^\s+([0-9.]+)\s+data arrival time$} $output]
+    if {[llength $arrivals] != 8} {error "sta gave [expr {[llength $arrivals] / 2}] arrivals: $output"}
+    return [lmap {line arrival} $arrivals {set arrival}]
+}
+
+proc picoseconds {delays} {
+    return [lmap delay $delays {format %.1f [expr {$delay * 1000}]}]
+}
+
 test docs-render {every .rst of the repository renders without a warning} -body {
     set files [documents $root]
     list [expr {[llength $files] >= 4}] [render $files]
@@ -104,5 +309,68 @@ test docs-no-files {an empty list is an error} -body {
 test docs-no-docutils {an interpreter without docutils fails rather than skips} -body {
     render [list [file join $cases clean.txt]] [list $python -S]
 } -returnCodes error -match glob -result {docutils cannot be imported by *}
+
+test docs-kit-sta {OpenSTA's delays of the kit C-element at 0.3294 ns and 64.8 fF, A rise, A fall, B rise, B fall} -body {
+    picoseconds [sta_delays kit_celement]
+} -result {348.1 520.7 355.2 521.0}
+
+test docs-kit-tables {the kit's tables, read and summed along the gates, give OpenSTA's delays within 1 ps} -body {
+    set tables [kit_table_delays [liberty_read $kit_liberty {sg13g2_nand2_1 sg13g2_o21ai_1}]]
+    lmap table $tables arrival [sta_delays kit_celement] {expr {abs($table - $arrival) <= 0.001}}
+} -result {1 1 1 1}
+
+test docs-c2x1-sta {OpenSTA's delays of C2X1 are its own table values at the same point} -body {
+    set data [liberty_read $sicle_liberty C2X1]
+    set tables [lmap {input edge} {A rise A fall B rise B fall} {table_value [arc_table $data C2X1 Y $input cell_$edge] $slew $load}]
+    list [picoseconds [sta_delays sicle_celement]] [picoseconds $tables]
+} -result {{326.9 337.4 336.4 359.1} {326.9 337.4 336.4 359.1}}
+
+test docs-kit-area {the kit C-element's area is that of two NAND2 and an O21AI} -body {
+    set data [liberty_read $kit_liberty {sg13g2_nand2_1 sg13g2_o21ai_1}]
+    format %.2f [expr {2 * [dict get [liberty_group $data sg13g2_nand2_1 {}] area] + [dict get [liberty_group $data sg13g2_o21ai_1 {}] area]}]
+} -result 23.59
+
+test docs-liberty-read {a cell's groups, a condition's table left out, and the top of a capacitance range} -body {
+    set data [liberty_read [file join $cases tiny.lib] gate]
+    list [dict get [arc_table $data gate Y A cell_rise] values] [dict get [arc_table $data gate Y B cell_rise] values] \
+        [pin_load $data gate A rise] [pin_load $data gate B rise]
+} -result {{0.10 0.20 0.30 0.40} {0.15 0.25 0.35 0.45} 0.0025 0.003}
+
+test docs-table-value {a point inside the table and points just past each edge} -body {
+    set table [arc_table [liberty_read [file join $cases tiny.lib] gate] gate Y A cell_rise]
+    lmap {slew load} {0.2 0.02 0.1 0.01 0.31 0.02 0.2 0.031 0.09 0.009} {format %.4f [table_value $table $slew $load]}
+} -result {0.2500 0.1000 0.3600 0.3050 0.0850}
+
+test docs-path-slew {the larger output slew is carried on whichever input it comes from} -body {
+    set data [liberty_read [file join $cases tiny.lib] gate]
+    set load [list gate A rise 0.02]
+    list [format %.4f [path_delay $data [list [list gate {A B} rise 0.02] $load] 0.2]] \
+        [format %.4f [path_delay $data [list [list gate {B A} rise 0.02] $load] 0.2]] \
+        [format %.4f [path_delay $data [list [list gate B rise 0.02] $load] 0.2]]
+} -result {0.8000 0.8500 0.5500}
+
+test docs-liberty-missing {a missing Liberty file is named} -body {
+    liberty_read [file join $cases none.lib] gate
+} -returnCodes error -match glob -result {cannot read */none.lib: *}
+
+test docs-liberty-garbled {a value that is not a number is named with its line} -body {
+    liberty_read [file join $cases garbled.lib] gate
+} -returnCodes error -match glob -result {*garbled.lib:23: 'x' is not a number}
+
+test docs-liberty-unparsed {a line that is neither a group, an attribute nor a closing brace} -body {
+    liberty_read [file join $cases unparsed.lib] gate
+} -returnCodes error -match glob -result {*unparsed.lib:6: unparsed line 'pin Y \{'}
+
+test docs-liberty-cut {a file that ends inside a group} -body {
+    liberty_read [file join $cases cut.lib] gate
+} -returnCodes error -match glob -result {*cut.lib: ends inside *}
+
+test docs-liberty-no-cell {a cell that the file lacks} -body {
+    liberty_read [file join $cases tiny.lib] {gate nocell}
+} -returnCodes error -match glob -result {*tiny.lib: no cell nocell}
+
+test docs-liberty-no-arc {an arc that the cell lacks} -body {
+    arc_table [liberty_read [file join $cases tiny.lib] gate] gate Y A cell_fall
+} -returnCodes error -result {cell gate has 0 tables cell_fall from A to Y}
 
 cleanupTests
