@@ -73,8 +73,8 @@ proc documents {folder} {
 
 # the kit's C-element beside C2X1
 
-set kit_liberty [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
-    ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_liberty [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
 set sicle_liberty [file join $root build lib sicle_tt_1p20V_25C.lib]
 set slew 0.3294
 set load 0.0648
@@ -372,5 +372,23 @@ test docs-liberty-no-cell {a cell that the file lacks} -body {
 test docs-liberty-no-arc {an arc that the cell lacks} -body {
     arc_table [liberty_read [file join $cases tiny.lib] gate] gate Y A cell_fall
 } -returnCodes error -result {cell gate has 0 tables cell_fall from A to Y}
+
+# OpenROAD's tapcell on the handshake block's floorplan, taps in each of its four rows
+proc tapcell_rows {distance} {
+    global root pdk_root
+    set here [pwd]
+    cd $root
+    set status [catch {exec env TAP_DISTANCE=$distance PDK_ROOT=$pdk_root \
+        openroad -exit -no_init -no_splash tests/cases/docs/tapcell.tcl 2>@1} output]
+    cd $here
+    if {$status} {error "openroad failed: $output"}
+    set counts [regexp -all -inline -line {^tapcell: ROW_\d+ (\d+)$} $output]
+    if {[llength $counts] != 8} {error "no row counts in '$output'"}
+    return [lmap {line count} $counts {set count}]
+}
+
+test docs-tapcell {tapcell leaves the second row without a tap at 10 um and places none at 20 um} -body {
+    list [tapcell_rows 10] [tapcell_rows 20]
+} -result {{1 0 1 1} {0 0 0 0}}
 
 cleanupTests
