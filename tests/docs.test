@@ -391,4 +391,162 @@ test docs-tapcell {tapcell leaves the second row without a tap at 10 um and plac
     list [tapcell_rows 10] [tapcell_rows 20]
 } -result {{1 0 1 1} {0 0 0 0}}
 
+# the rings' loop bounds from each arc's delay at its load on the routed SPEF
+
+set corners {
+    tt sicle_tt_1p20V_25C sg13g2_stdcell_typ_1p20V_25C
+    ss sicle_ss_1p08V_125C sg13g2_stdcell_slow_1p08V_125C
+    ff sicle_ff_1p32V_m40C sg13g2_stdcell_fast_1p32V_m40C
+}
+
+# delays in ps, keyed by instance, input pin and input edge (^ or v)
+proc ring_delays {block liberty arcs} {
+    global root
+    set commands [list "read_liberty $liberty" "read_verilog [file join $root build blocks $block $block.v]" \
+        "link_design $block" "read_spef [file join $root build blocks $block $block.spef]"]
+    foreach {inst pin} $arcs {
+        lappend commands "puts \"arc $inst $pin\"" "report_dcalc -from $inst/$pin -to $inst/Y -digits 5"
+    }
+    set script [file join [temporaryDirectory] docs-ring.tcl]
+    set handle [open $script w]
+    puts $handle [join $commands \n]
+    close $handle
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
+    file delete $script
+    if {$status} {error "sta failed: $output"}
+
+    set delays {}
+    foreach line [split $output \n] {
+        if {[regexp {^arc (\S+) (\S+)$} $line -> inst pin]} continue
+        if {[regexp {^\S+ ([\^v]) -> \S+ [\^v]$} $line -> edge]} continue
+        if {[regexp {^Delay = ([0-9.]+)$} $line -> delay]} {
+            dict set delays "$inst $pin $edge" [expr {1000 * $delay}]
+        }
+    }
+    foreach {inst pin} $arcs {
+        foreach edge {^ v} {
+            if {![dict exists $delays "$inst $pin $edge"]} {error "sta gave no delay for $inst $pin $edge on $block"}
+        }
+    }
+    return $delays
+}
+
+proc mean {first second} {
+    return [expr {($first + $second) / 2.0}]
+}
+
+proc sum {delays args} {
+    return [tcl::mathop::+ {*}[lmap key $args {dict get $delays $key}]]
+}
+
+# forward delay of each stage from its predecessor through A (stage 0 through the pass
+# element too), backward delay from its successor through the inverter and B
+proc ring5_stages {liberty} {
+    set arcs {pass A}
+    for {set k 0} {$k < 5} {incr k} {lappend arcs stage$k A stage$k B empty$k A}
+    set delays [ring_delays ring5 $liberty $arcs]
+    set forward {}
+    set backward {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend forward [mean [sum $delays "stage$k A ^"] [sum $delays "stage$k A v"]]
+        lappend backward [mean [sum $delays "empty$k A v" "stage$k B ^"] [sum $delays "empty$k A ^" "stage$k B v"]]
+    }
+    set pass [mean [sum $delays "pass A ^"] [sum $delays "pass A v"]]
+    return [list $forward $backward $pass]
+}
+
+# the kit C-element rises through its first NAND2 and the output one, and falls through the
+# O21AI and the output one; its pass element falls through whichever NAND2 is later
+proc kit_stages {liberty} {
+    set arcs {pass_and A pass_hold A pass_out A pass_out B}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend arcs stage${k}_and A stage${k}_and B stage${k}_hold A1 stage${k}_hold A2 stage${k}_out A stage${k}_out B empty$k A
+    }
+    set delays [ring_delays ring5_kit $liberty $arcs]
+    set forward {}
+    set backward {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend forward [mean [sum $delays "stage${k}_and A ^" "stage${k}_out A v"] [sum $delays "stage${k}_hold A1 v" "stage${k}_out B ^"]]
+        lappend backward [mean [sum $delays "empty$k A v" "stage${k}_and B ^" "stage${k}_out A v"] \
+            [sum $delays "empty$k A ^" "stage${k}_hold A2 v" "stage${k}_out B ^"]]
+    }
+    set fall [expr {max([sum $delays "pass_and A v" "pass_out A ^"], [sum $delays "pass_hold A v" "pass_out B ^"])}]
+    set pass [mean [sum $delays "pass_and A ^" "pass_out A v"] $fall]
+    return [list $forward $backward $pass]
+}
+
+# half-period bounds of the forward loop, the backward loop and the slowest pair, in ps
+proc loop_bounds {stages tokens} {
+    lassign $stages forward backward pass
+    lset forward 0 [expr {[lindex $forward 0] + $pass}]
+    set pair 0
+    for {set k 0} {$k < 5} {incr k} {
+        set pair [expr {max($pair, [lindex $forward [expr {($k + 1) % 5}]] + [lindex $backward $k])}]
+    }
+    return [list [expr {double([tcl::mathop::+ {*}$forward]) / $tokens}] [expr {double([tcl::mathop::+ {*}$backward]) / (5 - $tokens)}] $pair]
+}
+
+proc estimate {bounds} {
+    set period [expr {2 * [tcl::mathfunc::max {*}$bounds]}]
+    return [format "%.0f ps, %.0f MHz" $period [expr {1e6 / $period}]]
+}
+
+proc tenths {values} {
+    return [lmap value $values {format %.1f $value}]
+}
+
+test docs-ring5-stages {ring5's forward and backward delays: t_f of stages 1 to 4, stage 0 and its pass element, t_b} -body {
+    set rows {}
+    foreach {corner sicle kit} $corners {
+        lassign [ring5_stages [file join $root build lib $sicle.lib]] forward backward pass
+        set inner [lrange $forward 1 end]
+        lappend rows [list $corner [tenths [list [tcl::mathfunc::min {*}$inner] [tcl::mathfunc::max {*}$inner]]] \
+            [tenths [list [lindex $forward 0] $pass [expr {[lindex $forward 0] + $pass}]]] \
+            [tenths [list [tcl::mathfunc::min {*}$backward] [tcl::mathfunc::max {*}$backward]]]]
+    }
+    join $rows \n
+} -result {tt {100.2 101.0} {91.0 81.9 172.9} {129.7 131.2}
+ss {160.3 161.6} {144.4 132.0 276.4} {209.1 211.6}
+ff {64.3 64.8} {59.3 52.7 112.0} {84.3 85.2}}
+
+test docs-ring5-bounds {ring5's three loop bounds and the estimate in each mode} -body {
+    set rows {}
+    foreach {corner sicle kit} $corners {
+        set stages [ring5_stages [file join $root build lib $sicle.lib]]
+        foreach mode {two four} tokens {2 4} {
+            set bounds [loop_bounds $stages $tokens]
+            lappend rows [list $mode $corner [tenths $bounds] [estimate $bounds]]
+        }
+    }
+    join [lsort -index 0 -decreasing $rows] \n
+} -result {two tt {287.5 217.2 304.1} {608 ps, 1644 MHz}
+two ss {460.0 350.2 488.0} {976 ps, 1025 MHz}
+two ff {185.0 141.2 197.2} {394 ps, 2535 MHz}
+four tt {143.8 651.5 304.1} {1303 ps, 767 MHz}
+four ss {230.0 1050.5 488.0} {2101 ps, 476 MHz}
+four ff {92.5 423.6 197.2} {847 ps, 1180 MHz}}
+
+test docs-kit-ring-bounds {ring5_kit's estimate in each mode from the kit's Liberty on its own SPEF} -body {
+    set rows {}
+    foreach {corner sicle kit} $corners {
+        set stages [kit_stages [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit.lib]]
+        lappend rows [list $corner [estimate [loop_bounds $stages 2]] [estimate [loop_bounds $stages 4]]]
+    }
+    join $rows \n
+} -result {tt {1075 ps, 930 MHz} {2308 ps, 433 MHz}
+ss {1688 ps, 592 MHz} {3618 ps, 276 MHz}
+ff {727 ps, 1376 MHz} {1554 ps, 643 MHz}}
+
+test docs-loop-bounds {each bound can be the largest, and the slowest pair is found wherever it lies} -body {
+    set forward {100 100 100 100 100}
+    set backward {130 130 130 130 130}
+    set late {130 130 190 130 130}
+    list [tenths [loop_bounds [list $forward $backward 70] 2]] [tenths [loop_bounds [list $forward $backward 0] 4]] \
+        [tenths [loop_bounds [list $forward $late 0] 2]] [estimate {250 100 300}] [estimate {300 100 250}]
+} -result {{285.0 216.7 300.0} {125.0 650.0 230.0} {250.0 236.7 290.0} {600 ps, 1667 MHz} {600 ps, 1667 MHz}}
+
+test docs-ring-missing-arc {an arc that the block lacks is named} -body {
+    ring_delays ring5 [file join $root build lib sicle_tt_1p20V_25C.lib] {stage0 A nocell A}
+} -returnCodes error -match glob -result {*nocell*}
+
 cleanupTests
