@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char files.tcl]
 set cases [file join $root tests cases docs]
 
 # docutils must be importable here; .ci/run installs it for python3
@@ -548,5 +549,32 @@ test docs-loop-bounds {each bound can be the largest, and the slowest pair is fo
 test docs-ring-missing-arc {an arc that the block lacks is named} -body {
     ring_delays ring5 [file join $root build lib sicle_tt_1p20V_25C.lib] {stage0 A nocell A}
 } -returnCodes error -match glob -result {*nocell*}
+
+# energy in fJ from the typical Liberty file and the keeper-off study's arcs
+proc energy_table {data cell related kind} {
+    set found [dict keys $data "*/cell $cell/pin Y/internal_power #*/$kind *"]
+    set tables {}
+    foreach key $found {
+        if {[dict get $data [file dirname $key] related_pin] eq $related} {lappend tables [dict get $data $key values]}
+    }
+    if {[llength $tables] != 1} {error "cell $cell has [llength $tables] tables $kind from $related"}
+    return [lmap value [lindex $tables 0] {expr {1000 * $value}}]
+}
+
+test docs-energy {INVX1's fall_power range, C2X1's A fall energy at the fastest slew from 1 fF to 0.3 pF, and C2X1NK's A fall range} -body {
+    set data [liberty_read $sicle_liberty {INVX1 C2X1}]
+    set inverter [lsort -real [energy_table $data INVX1 A fall_power]]
+    set fall [energy_table $data C2X1 A fall_power]
+    set study [charfiles::read_arcs [file join $root build study char tt C2X1NK.arcs]]
+    set without {}
+    foreach arc [dict get $study arcs] {
+        if {[dict get $arc related] eq "A" && [dict get $arc edge] eq "fall"} {
+            set without [lsort -real [lmap value [dict get $arc energy] {expr {1000 * $value}}]]
+        }
+    }
+    list [format %.2f [lindex $inverter 0]] [format %.1f [lindex $inverter end]] \
+        [format %.1f [lindex $fall 0]] [format %.1f [lindex $fall 6]] \
+        [format %.1f [lindex $without 0]] [format %.1f [lindex $without end]]
+} -result {-0.47 10.2 14.0 27.1 11.0 12.0}
 
 cleanupTests
