@@ -21,14 +21,14 @@ One extraction serves every corner. The res and cap keys of the ss and ff corner
 Area
 ----
 
-Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is Y = A·B + Y·(A + B) from sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 with Y fed back. That counterpart is a sum of cell areas, not a built block.
+Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is the C-element of ring5_kit, Y = NAND(NAND(A, B), O21AI(A, B, Y)), built from two sg13g2_nand2_1 and one sg13g2_o21ai_1. Its area is the sum of the three cell areas (``tests/docs.test``, test docs-kit-area).
 
 ======  ===========  ==============================================
 Cell    Area (um2)   Kit counterpart (um2)
 ======  ===========  ==============================================
 INVX1   7.258        sg13g2_inv_1, 5.443
 TIE     9.677        sg13g2_tiehi and sg13g2_tielo, 14.515
-C2X1    19.354       sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1, 30.845
+C2X1    19.354       two sg13g2_nand2_1 and sg13g2_o21ai_1, 23.59   
 C2PX1   19.354       none
 TAP     4.838        none
 FILL1   2.419        sg13g2_fill_1, 1.814
@@ -181,7 +181,25 @@ ss      sg13g2_inv_1  5.443       488.5       460.3       435.3 ps    367.8 ps  
 
 INVX1 is 12 % to 16 % faster than sg13g2_inv_1 at this point and takes 13 % more input capacitance, on a cell a third larger because of the taller template. Leakage is alike, 62.5 pW against 63.0 pW at tt.
 
-The kit splits an arc's energy evenly between rise_power and fall_power. SICLE's tables give each edge the energy drawn from VDD during that edge, so a falling output at a fast or moderate input slew reads a little below zero: the rising input couples charge back into VDD through the pMOS gate. INVX1's fall_power at tt lies between -0.47 fJ and 10.2 fJ over the table. C2X1's fall energy grows with the load, from 14.0 fJ at 1 fF to 27.1 fJ at 0.3 pF at the fastest slew, because the nMOS keeper conducts against the rising core node until Y has fallen. Over the same table the A to Y fall energy of C2X1NK, which has no keeper, stays between 10.9 fJ and 12.0 fJ.
+The kit splits an arc's energy evenly between rise_power and fall_power. SICLE's tables give each edge the energy drawn from VDD during that edge, so a falling output at a fast or moderate input slew reads a little below zero, because the rising input couples charge back into VDD through the pMOS gate. INVX1's fall_power at tt lies between -0.47 fJ and 10.2 fJ over the table. At the fastest slew, C2X1's A to Y fall energy grows with the load from 14.0 fJ at 1 fF to 27.1 fJ at 0.3 pF, because the nMOS keeper conducts against the rising core node until Y has fallen. Over the whole table the A to Y fall energy of C2X1NK, which has no keeper, stays between 11.0 fJ and 12.0 fJ. These figures are read from the typical Liberty file and the keeper-off study's arcs by ``tests/docs.test`` (test docs-energy).
+
+C2X1 beside the kit's C-element
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's C-element is the one that ring5_kit is built from. Y rises through the first NAND2 and the output NAND2, and falls through the O21AI and the output NAND2. Both C-elements are timed at tt with OpenSTA at the middle table point, a slew of 0.3294 ns on A and B and 64.8 fF on Y, from ``build/lib/sicle_tt_1p20V_25C.lib`` and the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``. The kit's delay is the sum along its gates, each gate loaded by the next gate's input pin, and Y also carries the O21AI's B1 pin. For C2X1, OpenSTA's delays equal the table values at that point.
+
+=======  ==========  ===================  ==========
+Arc      C2X1 (ps)   Kit C-element (ps)   Kit/C2X1
+=======  ==========  ===================  ==========
+A rise   326.9       348.1                1.06
+A fall   337.4       520.7                1.54
+B rise   336.4       355.2                1.06
+B fall   359.1       521.0                1.45
+=======  ==========  ===================  ==========
+
+The figures are from ``tclsh tests/docs.test`` (tests docs-kit-sta and docs-c2x1-sta). The same test sums the kit's tables along the gates, read from its Liberty file and interpolated in the test, and requires OpenSTA's delays within 1 ps of that sum (test docs-kit-tables). The kit's C-element is 6 % slower when Y rises and 45 to 54 % slower when Y falls, where the O21AI's output rises through its two series pMOS. It also takes 22 % more area.
+
+OpenSTA takes the top of each pin's capacitance range for the longest path, and at each gate output it carries the larger slew of the gate's two inputs, so the test's sum does the same. OpenSTA would break the C-element's own loop at the output NAND2's B input, which is the falling path. The test netlist (``tests/cases/docs/celements.v``) therefore feeds the O21AI's B1 from a port of its own and loads Y with the B1 pin of a spare O21AI.
 
 Keeper-off study
 ----------------

@@ -63,7 +63,7 @@ The core's corner must lie on a multiple of 0.48 um in x and 0.42 um in y for th
 Taps
 ----
 
-Every SICLE cell carries a substrate tie strip under VSS and a well tie strip under VDD along its whole width. TAP cells are placed as well, so that a block meets the kit's latch-up rules (LU.a and LU.b of the SG13G2 layout rules, 20 um from any diffusion to a tie of its well) from taps alone. ``flow/pnr.tcl`` places a TAP at the start of every row and then every 39.84 um (the largest whole number of sites within twice the tap distance), and one more at the row's end when the last stretch is longer than 20 um. OpenROAD's ``tapcell`` command was not used, because on the handshake block's 15.36 um rows it left whole rows without a tap (with ``-distance`` 10) or placed none at all (with 20).
+Every SICLE cell carries a substrate tie strip under VSS and a well tie strip under VDD along its whole width. TAP cells are placed as well, so that a block meets the kit's latch-up rules (LU.a and LU.b of the SG13G2 layout rules, 20 um from any diffusion to a tie of its well) from taps alone. ``flow/pnr.tcl`` places a TAP at the start of every row and then every 39.84 um (the largest whole number of sites within twice the tap distance), and one more at the row's end when the last stretch is longer than 20 um. OpenROAD's ``tapcell`` command is not used. On the handshake block's floorplan, whose rows are 15.36 um wide, ``tapcell -distance 10`` leaves the second row without a tap and ``-distance 20`` places none (``tests/docs.test``, test docs-tapcell).
 
 The taps of a routed block are judged by the routed check of ``signoff run signoff/sicle.toml``, whose kit DRC runs LU.a and LU.b on the merged GDS, and by ``tests/flow.test`` (test flow-taps), which holds every row point within 20 um of a TAP. In a run of ``signoff run signoff/sicle.toml --only routed`` at commit a33c705, neither rule found a violation on the handshake block. signoff's ``--early`` option checks the constraints and taps of a block-kind configuration before routing (``signoff help early``). SICLE's configuration is of the cells kind and has no SDC, so signoff refuses ``--early`` on it by design.
 
@@ -77,7 +77,7 @@ Placement, filler and routing
 
 Global placement runs once without the I/O pins, the pins are placed on Metal2 and Metal3 at least two tracks apart, and global placement runs again before detailed placement and ``optimize_mirroring``. FILL1 fills every empty site before routing. Global routing and TritonRoute use Metal2 to Metal5, and reach the Metal1 pins through Via1.
 
-The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction left five Metal2 landings between stacked Via1 and Via2 at 0.061 um2, which the kit's DRC found in the routed check. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
+The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts five such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
 
 Blocks of kit cells
 -------------------

@@ -577,4 +577,64 @@ test docs-energy {INVX1's fall_power range, C2X1's A fall energy at the fastest 
         [format %.1f [lindex $without 0]] [format %.1f [lindex $without end]]
 } -result {-0.47 10.2 14.0 27.1 11.0 12.0}
 
+# the handshake block routed with its DEF written after OpenRCX, in a copy of the flow
+set klayout_python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
+
+proc small_metal2 {gds} {
+    global root klayout_python
+    if {[catch {exec $klayout_python [file join $root tests cases docs small_metal2.py] $gds 2>@1} output]} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        error [string trim $output]
+    }
+    return $output
+}
+
+proc late_def_block {} {
+    global root pdk_root flow_home
+    set copy [file join [temporaryDirectory] docs-late-def]
+    file delete -force $copy
+    file mkdir [file join $copy flow] [file join $copy blocks] [file join $copy out]
+    file copy [file join $root flow settings.tcl] [file join $copy flow]
+    file copy [file join $root blocks handshake.v] [file join $copy blocks]
+
+    set handle [open [file join $root flow pnr.tcl]]
+    set text [read $handle]
+    close $handle
+    set def "write_def \[file join \$out \$top.def\]\n"
+    set spef "write_spef \[file join \$out \$top.spef\]\n"
+    if {[string first $def $text] < 0 || [string first $spef $text] < 0} {error "flow/pnr.tcl writes no DEF or no SPEF"}
+    set text [string map [list $def "" $spef "$spef$def"] $text]
+    set handle [open [file join $copy flow pnr.tcl] w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set out [file join $copy out]
+    if {[catch {exec env BLOCK=[file join $root blocks handshake.tcl] OUT=$out SICLE_BUILD=[file join $root build] \
+        PDK_ROOT=$pdk_root FLOW_HOME=$flow_home openroad -exit -no_init [file join $copy flow pnr.tcl] 2>@1} output]} {
+        error "openroad failed: [string range $output end-2000 end]"
+    }
+    set merge [list --def [file join $out handshake.def] --out [file join $out handshake.gds] \
+        --lef [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
+        --lef [file join $root build lef SicleSite.lef]]
+    foreach cell {INVX1 C2X1 C2PX1 TIE TAP FILL1} {
+        lappend merge --lef [file join $root build lef $cell.lef] --gds [file join $root build gds $cell.gds]
+    }
+    global klayout_python
+    if {[catch {exec env PDK_ROOT=$pdk_root $klayout_python [file join $root flow merge.py] {*}$merge 2>@1} output]} {
+        error "merge failed: $output"
+    }
+    return [small_metal2 [file join $out handshake.gds]]
+}
+
+test docs-late-def {a DEF written after extraction leaves five Metal2 landings under M2.d's area, the block as built none} -body {
+    list [late_def_block] [small_metal2 [file join $root build blocks handshake handshake.gds]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] docs-late-def]
+} -result {{5 5 0.061 0.061 0.061 0.061 0.061} {0 0}}
+
+test docs-small-metal2-missing {a missing GDS is named} -body {
+    small_metal2 [file join $cases none.gds]
+} -returnCodes error -match glob -result {*none.gds*}
+
 cleanupTests
