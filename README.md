@@ -1,6 +1,6 @@
 # SICLE
 
-SICLE is a library of C-elements, an arbiter and their support cells for the IHP SG13G2 process, for self-timed control that must switch faster than C-elements built from sg13g2_stdcell gates. The cells use sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um on a 1.2 V supply, and sit on a template of their own, 5.04 um high on a 0.48 um site (SicleSite), which does not abut the kit's cells.
+SICLE is a library of C-elements and their support cells for the IHP SG13G2 process, for self-timed control that must switch faster than C-elements built from sg13g2_stdcell gates. The cells in the table below are built. The arbiter (MUTEX2X1) is not drawn yet, and it is listed with the rest of the open work in `signoff/pending`. The cells use sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um on a 1.2 V supply, and sit on a template of their own, 5.04 um high on a 0.48 um site (SicleSite), which does not abut the kit's cells.
 
 Each cell is one parameter line in `cells/`. A Tcl generator turns it into a topology, from which `generator/cdl.tcl` writes the CDL schematic and `generator/layout.tcl`, run in Magic with the kit's magicrc, draws the layout and writes GDS, LEF and an ext2spice netlist. The characteriser in `char/` drives ngspice: it measures each cell's function table on that netlist, times each cell at tt, ss and ff on the netlist from `signoff extract`, and writes the Liberty files and the Verilog models (doc/characterisation.rst). Blocks of SICLE cells are placed and routed by `flow/pnr.tcl` in OpenROAD from the cells' LEF and merged to GDS by `flow/merge.py` in KLayout (doc/flow.rst).
 
@@ -14,8 +14,6 @@ Each cell is one parameter line in `cells/`. A Tcl generator turns it into a top
 | TIE | HI, LO | HI = 1, LO = 0 |
 | TAP | none | well and substrate ties over the whole cell |
 | FILL1 | none | one site of rails, wells and tap strips |
-
-The cells still to come are listed in `signoff/pending`.
 
 ## Tools
 
