@@ -242,11 +242,13 @@ ff      2373.7         1218.2             1.949      1118.5               672.7 
 
 In the two-token mode ring5 meets the 500 MHz of ring_rate at every corner. ring5_kit runs at about half its rate, so the ratio falls just short of the stretch goal of 2 (ring_against_kit). In the four-token mode ring5 runs at 456.2 MHz at ss, 8.8 % short of ring_rate's 500 MHz, so a user who starts the ring with four tokens meets a ring that misses the row at ss. The ratio in that mode is 1.65 to 1.66. Both are listed in ``signoff/pending`` as the project's own unmet figures.
 
-The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF (``build/blocks/ring5/ring5.v`` and ``ring5.spef`` with ``build/lib/sicle_*.lib``), with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A: the forward delay t_f is the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0. Stage k also waits for stage k + 1 through its acknowledge inverter and input B: the backward delay t_b is the inverter's delay plus B to Y, for the rise (inverter output rising, then B rising to Y rising) and the fall, averaged. Half a period is at least the largest of three loop bounds:
+The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF (``build/blocks/ring5/ring5.v`` and ``ring5.spef`` with ``build/lib/sicle_*.lib``), with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A, and its forward delay t_f is the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0. Stage k also waits for stage k + 1 through its acknowledge inverter and input B. Its backward delay t_b is the mean of two sums, the inverter's rising output plus B to Y rising, and the inverter's falling output plus B to Y falling. Half a period is at least the largest of three loop bounds:
 
-- the forward loop, the sum of t_f over its transitions, two or four;
-- the backward loop, the sum of t_b over its bubbles, three or one;
-- the slowest pair, t_f(k + 1) + t_b(k), whose loop holds one token whatever the start.
+- the forward loop, the sum of t_f over all stages divided by the number of tokens (two or four)
+- the backward loop, the sum of t_b over all stages divided by the number of bubbles (three or one)
+- the slowest pair, the largest t_f(k + 1) + t_b(k), whose loop holds one token whatever the start
+
+``tests/docs.test`` computes the two tables below at each corner (tests docs-ring5-stages and docs-ring5-bounds). The bench column is the table above.
 
 ======  ==============  =====================  ========================
 Corner  t_f (ps)        t_f stage 0 (ps)       t_b (ps)
@@ -269,9 +271,9 @@ four    ff        92.5       **423.6**     197.2           847 ps, 1180 MHz    8
 
 The three bounds are in ps of half a period, and the largest is in bold. The slowest pair is stage 0 after stage 4 at every corner, and in the two-token mode it sets the period. Stage 0 fires through its forward path, y4 through C2PX1 A to Y and then C2X1 A to Y, right after stage 4 fires through its backward path, y0 through INVX1 ``empty4`` and then C2X1 B to Y. The estimate lies 7 % above the bench's rate.
 
-In the four-token mode the one bubble travels backward around the ring, and each firing waits for the stage after it through that stage's acknowledge inverter and input B. The backward loop then sets the period: ten backward delays, each stage's once rising and once falling. The C2PX1, which is on the forward path only, plays no part. The estimate lies 5.4 % above the bench's rate at tt, 4.3 % at ss and 5.5 % at ff. Of each backward delay at tt, C2X1's B to Y takes 86.3 ps when Y rises and 105.2 ps when it falls, and INVX1 takes 33 to 35 ps. Y falling from B is the slowest edge of the loop. The estimate at ss, 476 MHz, misses ring_rate's 500 MHz as well, so the miss does not rest on the transistor-level runs alone.
+In the four-token mode the one bubble travels backward around the ring, and each firing waits for the stage after it through that stage's acknowledge inverter and input B. The backward loop then sets the period: ten backward delays, each stage's once rising and once falling. The C2PX1, which is on the forward path only, plays no part. The estimate lies 5.4 % above the bench's rate at tt, 4.3 % at ss and 5.5 % at ff. Within each backward delay at tt, C2X1's B to Y takes 86.3 to 87.5 ps when Y rises and 105.1 to 106.2 ps when it falls, and INVX1 takes 33.0 to 35.5 ps (test docs-ring5-backward-arcs). Y falling from B is the slowest edge of the loop. The estimate at ss, 476 MHz, misses ring_rate's 500 MHz as well, so the miss does not rest on the transistor-level runs alone.
 
-The same count for ring5_kit uses the kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C``, ``slow_1p08V_125C`` and ``fast_1p32V_m40C``) on its own SPEF. There a C-element is two NAND2 gates and an O21AI: rising through a NAND2 and the output NAND2, falling through the O21AI and the output NAND2. In the four-token mode the backward loop again sets the period, and the estimate reads 433, 276 and 643 MHz against the bench's 442.3, 275.8 and 672.7 MHz. In the two-token mode the pair of stages 0 and 4 again sets it, and the estimate reads 930, 592 and 1376 MHz against the bench's 804.5, 501.2 and 1218.2 MHz. That is 13 to 18 % above the bench, against 7 % for ring5. The kit ring's forward loop over two tokens lies within 4 % of that pair, and the bound takes no account of two loops that nearly tie. The gap was not studied further.
+The same count for ring5_kit uses the kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C``, ``slow_1p08V_125C`` and ``fast_1p32V_m40C``) on its own SPEF. There a C-element rises through its first NAND2 and the output NAND2 and falls through the O21AI and the output NAND2. The pass element falls through whichever of its two input NAND2 gates is later. The estimates are from test docs-kit-ring-bounds. In the four-token mode the backward loop again sets the period, and the estimate reads 433, 276 and 643 MHz against the bench's 442.3, 275.8 and 672.7 MHz. In the two-token mode the pair of stages 0 and 4 again sets it, and the estimate reads 930, 592 and 1376 MHz against the bench's 804.5, 501.2 and 1218.2 MHz. That is 13 to 18 % above the bench, against 7 % for ring5. The kit ring's forward loop over two tokens lies within 4 % of that pair, and the bound takes no account of two loops that nearly tie. The gap was not studied further.
 
 Second run
 ~~~~~~~~~~

@@ -527,16 +527,28 @@ four tt {143.8 651.5 304.1} {1303 ps, 767 MHz}
 four ss {230.0 1050.5 488.0} {2101 ps, 476 MHz}
 four ff {92.5 423.6 197.2} {847 ps, 1180 MHz}}
 
-test docs-kit-ring-bounds {ring5_kit's estimate in each mode from the kit's Liberty on its own SPEF} -body {
+test docs-kit-ring-bounds {ring5_kit's estimate in each mode from the kit's Liberty on its own SPEF, and its two-token bounds} -body {
     set rows {}
     foreach {corner sicle kit} $corners {
         set stages [kit_stages [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit.lib]]
-        lappend rows [list $corner [estimate [loop_bounds $stages 2]] [estimate [loop_bounds $stages 4]]]
+        lappend rows [list $corner [estimate [loop_bounds $stages 2]] [estimate [loop_bounds $stages 4]] [tenths [loop_bounds $stages 2]]]
     }
     join $rows \n
-} -result {tt {1075 ps, 930 MHz} {2308 ps, 433 MHz}
-ss {1688 ps, 592 MHz} {3618 ps, 276 MHz}
-ff {727 ps, 1376 MHz} {1554 ps, 643 MHz}}
+} -result {tt {1075 ps, 930 MHz} {2308 ps, 433 MHz} {522.2 384.6 537.6}
+ss {1688 ps, 592 MHz} {3618 ps, 276 MHz} {815.2 602.9 844.1}
+ff {727 ps, 1376 MHz} {1554 ps, 643 MHz} {352.7 259.0 363.4}}
+
+test docs-ring5-backward-arcs {ring5 at tt: C2X1's B to Y rising and falling and INVX1's delays, least and greatest over the stages} -body {
+    set arcs {}
+    for {set k 0} {$k < 5} {incr k} {lappend arcs stage$k B empty$k A}
+    set delays [ring_delays ring5 [file join $root build lib sicle_tt_1p20V_25C.lib] $arcs]
+    set rows {}
+    foreach pattern {{stage* B ^} {stage* B v} {empty*}} {
+        set values [dict values [dict filter $delays key $pattern]]
+        lappend rows [tenths [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]]
+    }
+    set rows
+} -result {{86.3 87.5} {105.1 106.2} {33.0 35.5}}
 
 test docs-loop-bounds {each bound can be the largest, and the slowest pair is found wherever it lies} -body {
     set forward {100 100 100 100 100}
