@@ -5,11 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char files.tcl]
 set cases [file join $root tests cases docs]
 
-# docutils must be importable here; .ci/run installs it for python3
+# .ci/run installs docutils for this interpreter
 set python python3
 
-# docutils stops at the first warning, and a heading folded into the paragraph above
-# renders without one, so that case is looked for in the tree that docutils builds
+# docutils stops at the first warning. A heading folded into the paragraph above renders
+# without any warning, so the paragraphs of the doctree are searched for an underline.
 set renderer {
 import re
 import sys
@@ -62,7 +62,7 @@ proc render {files {interpreter {}}} {
     return $output
 }
 
-# every .rst of the tree, leaving out build output and hidden folders
+# every .rst outside build/
 proc documents {folder} {
     set found [glob -nocomplain -type f -directory $folder *.rst]
     foreach inner [glob -nocomplain -type d -directory $folder *] {
@@ -80,8 +80,7 @@ set sicle_liberty [file join $root build lib sicle_tt_1p20V_25C.lib]
 set slew 0.3294
 set load 0.0648
 
-# groups and attributes of the named cells, keyed by their path of groups; unnamed groups
-# are numbered in order within their parent
+# attributes of the named cells by group path, unnamed groups numbered within their parent
 proc liberty_read {path cells} {
     if {[catch {open $path} handle]} {error "cannot read $path: $handle"}
     set lines [split [read $handle] \n]
@@ -144,7 +143,7 @@ proc liberty_read {path cells} {
     return $data
 }
 
-# the numbers of a complex attribute, quoted rows joined
+# numbers of a complex attribute
 proc liberty_numbers {path number text} {
     set numbers {}
     foreach item [split [string map {\" ""} $text] ,] {
@@ -162,7 +161,7 @@ proc liberty_group {data cell suffix} {
     return [dict get $data [lindex $found 0]]
 }
 
-# the capacitance that OpenSTA takes for the longest path, the top of the pin's range for that edge
+# OpenSTA takes the top of the pin's range for the longest path
 proc pin_load {data cell pin edge} {
     set attributes [liberty_group $data $cell "pin $pin"]
     if {[dict exists $attributes ${edge}_capacitance_range]} {
@@ -172,7 +171,7 @@ proc pin_load {data cell pin edge} {
     return [dict get $attributes ${edge}_capacitance]
 }
 
-# the one timing table of an arc without a condition
+# the one unconditional table of an arc
 proc arc_table {data cell output related kind} {
     set found {}
     dict for {key attributes} $data {
@@ -185,7 +184,7 @@ proc arc_table {data cell output related kind} {
     return [lindex $found 0]
 }
 
-# bilinear in the two neighbouring index values, carried on straight past the table's edge
+# bilinear, extrapolated past the table's edge
 proc table_value {table slew load} {
     set rows [dict get $table index_1]
     set columns [dict get $table index_2]
@@ -215,8 +214,8 @@ proc neighbours {index value} {
     return $position
 }
 
-# one gate after another, each loaded by the next one's pin; like OpenSTA, the slew at a gate's
-# output is the largest over the given inputs, all taken at the slew of the path's own input
+# gates in series, each loaded by the next one's pin. As in OpenSTA, a gate's output slew is
+# the largest over the given inputs.
 proc path_delay {data stages slew} {
     set total 0
     foreach stage $stages {
@@ -230,7 +229,7 @@ proc path_delay {data stages slew} {
     return $total
 }
 
-# rising through the first NAND2 and the output one, falling through the O21AI and the output one
+# kit C-element, A rise, A fall, B rise and B fall
 proc kit_table_delays {data} {
     global slew load
     set nand sg13g2_nand2_1
@@ -247,7 +246,7 @@ proc kit_table_delays {data} {
     return $delays
 }
 
-# arrivals of A rise, A fall, B rise and B fall at Y, in ns
+# OpenSTA's arrivals at Y in ns
 proc sta_delays {top} {
     global root kit_liberty sicle_liberty slew load
     set commands [list "read_liberty $kit_liberty" "read_liberty $sicle_liberty" \
@@ -440,8 +439,7 @@ proc sum {delays args} {
     return [tcl::mathop::+ {*}[lmap key $args {dict get $delays $key}]]
 }
 
-# forward delay of each stage from its predecessor through A (stage 0 through the pass
-# element too), backward delay from its successor through the inverter and B
+# forward and backward delays of each stage, and the pass element's
 proc ring5_stages {liberty} {
     set arcs {pass A}
     for {set k 0} {$k < 5} {incr k} {lappend arcs stage$k A stage$k B empty$k A}
@@ -456,8 +454,7 @@ proc ring5_stages {liberty} {
     return [list $forward $backward $pass]
 }
 
-# the kit C-element rises through its first NAND2 and the output one, and falls through the
-# O21AI and the output one; its pass element falls through whichever NAND2 is later
+# the kit's pass element falls through whichever of its input NAND2 gates is later
 proc kit_stages {liberty} {
     set arcs {pass_and A pass_hold A pass_out A pass_out B}
     for {set k 0} {$k < 5} {incr k} {
@@ -562,7 +559,7 @@ test docs-ring-missing-arc {an arc that the block lacks is named} -body {
     ring_delays ring5 [file join $root build lib sicle_tt_1p20V_25C.lib] {stage0 A nocell A}
 } -returnCodes error -match glob -result {*nocell*}
 
-# energy in fJ from the typical Liberty file and the keeper-off study's arcs
+# energy tables in fJ
 proc energy_table {data cell related kind} {
     set found [dict keys $data "*/cell $cell/pin Y/internal_power #*/$kind *"]
     set tables {}
