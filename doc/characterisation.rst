@@ -28,7 +28,7 @@ Cell    Area (um2)   Kit counterpart (um2)
 ======  ===========  ==============================================
 INVX1   7.258        sg13g2_inv_1, 5.443
 TIE     9.677        sg13g2_tiehi and sg13g2_tielo, 14.515
-C2X1    19.354       two sg13g2_nand2_1 and sg13g2_o21ai_1, 23.59   
+C2X1    19.354       two sg13g2_nand2_1 and sg13g2_o21ai_1, 23.59
 C2PX1   19.354       none
 TAP     4.838        none
 FILL1   2.419        sg13g2_fill_1, 1.814
