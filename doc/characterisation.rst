@@ -228,9 +228,11 @@ Ring rates
 
 Bench ring (``benches/ring.sp``) runs the routed rings ring5 and ring5_kit on the netlists that signoff extracts from their merged GDS, at every corner, in both modes that a start can put them in. A survey of every five-bit start at tt found two, and each start puts both rings in the same one: two transitions in flight, as from y = 11000, or four transitions and one bubble, as from 10100 or 00101. The deck holds each ring twice. ``xring`` and ``xkit`` start from 11000, and a copy of each, in the deck's own subcircuit ``four_token`` (instance ``xfour``), starts from 10100. The copies sit in a subcircuit so that ``xring`` stays the deck's one ring5 at the top, from which the gate-level ring test reads its start.
 
-Each ring is timed by the rises of its y0 at VDD/2, and the transient runs 55 ns with a 5 ps step. In the two-token mode each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles in 55 ns gives no figure. ring5_kit's 24th rise at ss comes at 46.7 ns. The four-token mode settles within two cycles, and 8 cycles from the 4th rise read the same rate as 16 from the 8th to within a millionth. Because that mode is slower, its rates are 8 cycles from the 4th to the 12th rise. ring5_kit's 12th rise at ss comes at 42.9 ns. A 2 ps step changed ring5's rate at tt by 0.06 %, and the deck's former 80 ns transient gave every figure below to the last printed digit.
+Each ring is timed by the rises of its y0 at VDD/2, and the transient runs 55 ns with a 5 ps step. In the two-token mode each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles in 55 ns gives no figure. The four-token mode is slower, and its rates are 8 cycles from the 4th to the 12th rise. At ss, in the run of the table below, ring5_kit's 24th rise comes at 46.7 ns (``kit_end``) and its 12th rise in the four-token mode at 42.9 ns (``four_kit_end``).
 
-``rate_mhz``, ``kit_rate_mhz`` and ``kit_ratio`` are the two-token start's, and ring_rate and ring_against_kit judge them. ``four_rate_mhz``, ``four_kit_rate_mhz`` and ``four_kit_ratio`` are printed beside them, and no row judges them. The figures below are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 3`` at commit d84d8a2.
+The step and the length were checked at tt with ngspice alone, on copies of the deck that signoff wrote for that run (``build/signoff/sicle.sim.ring/spec/ring/tt/run.sp``). A 2 ps step raised ring5's rate by 0.06 %, from 1533.74 to 1534.63 MHz. An 80 ns transient gave every figure of the table to the last printed digit, and in it 16 four-token cycles from the 8th rise read 727.666 MHz against 727.668 MHz for 8 cycles from the 4th.
+
+``rate_mhz``, ``kit_rate_mhz`` and ``kit_ratio`` are the two-token start's, and ring_rate and ring_against_kit judge them. ``four_rate_mhz``, ``four_kit_rate_mhz`` and ``four_kit_ratio`` are printed beside them, and no row judges them. The figures below are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 2`` on the tree of commit 14fb3d2, and they equal those of the same run at commit d84d8a2.
 
 ======  =============  =================  =========  ===================  =======================  =================
 Corner  ring5 (MHz)    ring5_kit (MHz)    Ratio      ring5, four (MHz)    ring5_kit, four (MHz)    Ratio, four
@@ -301,7 +303,7 @@ The script also stops with a message in these cases:
 
 ``tests/ring_post.test`` covers these. It also compares ring5's second run at tt with the same deck (``tests/cases/ring/ring5_tt.sp``) run on signoff's extraction of ring5, which the test makes with ``signoff extract`` at test time. The second run must read 1 to 2 % above it. It reads 1.53 % above, and 0.63 % above when the second run is made at 65 C.
 
-The figures are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 3`` at commit d84d8a2, the run of the table above.
+The figures are from the run of the rate table above.
 
 ========  =============  ==================  ===========  =================  ==================  ===============
 Corner    ring5 (MHz)    Second run (MHz)    match_pct    ring5_kit (MHz)    Second run (MHz)    kit_match_pct
