@@ -21,14 +21,14 @@ One extraction serves every corner. The res and cap keys of the ss and ff corner
 Area
 ----
 
-Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is Y = A·B + Y·(A + B) from sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 with Y fed back. That counterpart is a sum of cell areas, not a built block.
+Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, and the kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is the C-element of ring5_kit, Y = NAND(NAND(A, B), O21AI(A, B, Y)), built from two sg13g2_nand2_1 and one sg13g2_o21ai_1. Its area is the sum of the three cell areas (``tests/docs.test``, test docs-kit-area).
 
 ======  ===========  ==============================================
 Cell    Area (um2)   Kit counterpart (um2)
 ======  ===========  ==============================================
 INVX1   7.258        sg13g2_inv_1, 5.443
 TIE     9.677        sg13g2_tiehi and sg13g2_tielo, 14.515
-C2X1    19.354       sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21o_1, 30.845
+C2X1    19.354       two sg13g2_nand2_1 and sg13g2_o21ai_1, 23.59
 C2PX1   19.354       none
 TAP     4.838        none
 FILL1   2.419        sg13g2_fill_1, 1.814
@@ -95,6 +95,7 @@ ratio_rise                          13.03 / 74.28 = 0.175    0.217
 ==================================  =======================  ========
 
 The bench's ratio is 1.24 times the hand calculation, well within a factor of two. The division is close for the two pMOS, whose stack carries 0.4 % less than the estimate. It is 1.23 times too low for the three keeper nMOS. A chain of three acts roughly as one device three times as long, and a single 0.13 um device at VDD/2 is already limited by velocity saturation, so its current falls by much less than its length grows. The hand calculation therefore errs low for this ratio, and near the limit the bench decides.
+
 Function tables
 ---------------
 
@@ -180,7 +181,25 @@ ss      sg13g2_inv_1  5.443       488.5       460.3       435.3 ps    367.8 ps  
 
 INVX1 is 12 % to 16 % faster than sg13g2_inv_1 at this point and takes 13 % more input capacitance, on a cell a third larger because of the taller template. Leakage is alike, 62.5 pW against 63.0 pW at tt.
 
-The kit splits an arc's energy evenly between rise_power and fall_power. SICLE's tables give each edge the energy drawn from VDD during that edge, so a falling output at a fast or moderate input slew reads a little below zero: the rising input couples charge back into VDD through the pMOS gate. INVX1's fall_power at tt lies between -0.47 fJ and 10.2 fJ over the table. C2X1's fall energy grows with the load, from 14.0 fJ at 1 fF to 27.1 fJ at 0.3 pF at the fastest slew, because the nMOS keeper conducts against the rising core node until Y has fallen. Over the same table the A to Y fall energy of C2X1NK, which has no keeper, stays between 10.9 fJ and 12.0 fJ.
+The kit splits an arc's energy evenly between rise_power and fall_power. SICLE's tables give each edge the energy drawn from VDD during that edge, so a falling output at a fast or moderate input slew reads a little below zero, because the rising input couples charge back into VDD through the pMOS gate. INVX1's fall_power at tt lies between -0.47 fJ and 10.2 fJ over the table. At the fastest slew, C2X1's A to Y fall energy grows with the load from 14.0 fJ at 1 fF to 27.1 fJ at 0.3 pF, because the nMOS keeper conducts against the rising core node until Y has fallen. Over the whole table the A to Y fall energy of C2X1NK, which has no keeper, stays between 11.0 fJ and 12.0 fJ. These figures are read from the typical Liberty file and the keeper-off study's arcs by ``tests/docs.test`` (test docs-energy).
+
+C2X1 beside the kit's C-element
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's C-element is the one that ring5_kit is built from. Y rises through the first NAND2 and the output NAND2, and falls through the O21AI and the output NAND2. Both C-elements are timed at tt with OpenSTA at the middle table point, a slew of 0.3294 ns on A and B and 64.8 fF on Y, from ``build/lib/sicle_tt_1p20V_25C.lib`` and the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``. The kit's delay is the sum along its gates, each gate loaded by the next gate's input pin, and Y also carries the O21AI's B1 pin. For C2X1, OpenSTA's delays equal the table values at that point.
+
+=======  ==========  ===================  ==========
+Arc      C2X1 (ps)   Kit C-element (ps)   Kit/C2X1
+=======  ==========  ===================  ==========
+A rise   326.9       348.1                1.06
+A fall   337.4       520.7                1.54
+B rise   336.4       355.2                1.06
+B fall   359.1       521.0                1.45
+=======  ==========  ===================  ==========
+
+The figures are from ``tclsh tests/docs.test`` (tests docs-kit-sta and docs-c2x1-sta). The same test sums the kit's tables along the gates, read from its Liberty file and interpolated in the test, and requires OpenSTA's delays within 1 ps of that sum (test docs-kit-tables). The kit's C-element is 6 % slower when Y rises and 45 to 54 % slower when Y falls, where the O21AI's output rises through its two series pMOS. It also takes 22 % more area.
+
+OpenSTA takes the top of each pin's capacitance range for the longest path, and at each gate output it carries the larger slew of the gate's two inputs, so the test's sum does the same. OpenSTA would break the C-element's own loop at the output NAND2's B input, which is the falling path. The test netlist (``tests/cases/docs/celements.v``) therefore feeds the O21AI's B1 from a port of its own and loads Y with the B1 pin of a spare O21AI.
 
 Keeper-off study
 ----------------
@@ -209,9 +228,11 @@ Ring rates
 
 Bench ring (``benches/ring.sp``) runs the routed rings ring5 and ring5_kit on the netlists that signoff extracts from their merged GDS, at every corner, in both modes that a start can put them in. A survey of every five-bit start at tt found two, and each start puts both rings in the same one: two transitions in flight, as from y = 11000, or four transitions and one bubble, as from 10100 or 00101. The deck holds each ring twice. ``xring`` and ``xkit`` start from 11000, and a copy of each, in the deck's own subcircuit ``four_token`` (instance ``xfour``), starts from 10100. The copies sit in a subcircuit so that ``xring`` stays the deck's one ring5 at the top, from which the gate-level ring test reads its start.
 
-Each ring is timed by the rises of its y0 at VDD/2, and the transient runs 55 ns with a 5 ps step. In the two-token mode each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles in 55 ns gives no figure. ring5_kit's 24th rise at ss comes at 46.7 ns. The four-token mode settles within two cycles, and 8 cycles from the 4th rise read the same rate as 16 from the 8th to within a millionth. Because that mode is slower, its rates are 8 cycles from the 4th to the 12th rise. ring5_kit's 12th rise at ss comes at 42.9 ns. A 2 ps step changed ring5's rate at tt by 0.06 %, and the deck's former 80 ns transient gave every figure below to the last printed digit.
+Each ring is timed by the rises of its y0 at VDD/2, and the transient runs 55 ns with a 5 ps step. In the two-token mode each rate is 16 cycles over the time from the 8th to the 24th rise, so a ring that runs fewer than 24 cycles in 55 ns gives no figure. The four-token mode is slower, and its rates are 8 cycles from the 4th to the 12th rise. At ss, in the run of the table below, ring5_kit's 24th rise comes at 46.7 ns (``kit_end``) and its 12th rise in the four-token mode at 42.9 ns (``four_kit_end``).
 
-``rate_mhz``, ``kit_rate_mhz`` and ``kit_ratio`` are the two-token start's, and ring_rate and ring_against_kit judge them. ``four_rate_mhz``, ``four_kit_rate_mhz`` and ``four_kit_ratio`` are printed beside them, and no row judges them. The figures below are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 3`` at commit d84d8a2.
+The step and the length were checked at tt with ngspice alone, on copies of the deck that signoff wrote for that run (``build/signoff/sicle.sim.ring/spec/ring/tt/run.sp``). A 2 ps step raised ring5's rate by 0.06 %, from 1533.74 to 1534.63 MHz. An 80 ns transient gave every figure of the table to the last printed digit, and in it 16 four-token cycles from the 8th rise read 727.666 MHz against 727.668 MHz for 8 cycles from the 4th.
+
+``rate_mhz``, ``kit_rate_mhz`` and ``kit_ratio`` are the two-token start's, and ring_rate and ring_against_kit judge them. ``four_rate_mhz``, ``four_kit_rate_mhz`` and ``four_kit_ratio`` are printed beside them, and no row judges them. The figures below are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 2`` on the tree of commit 14fb3d2, and they equal those of the same run at commit d84d8a2.
 
 ======  =============  =================  =========  ===================  =======================  =================
 Corner  ring5 (MHz)    ring5_kit (MHz)    Ratio      ring5, four (MHz)    ring5_kit, four (MHz)    Ratio, four
@@ -223,11 +244,13 @@ ff      2373.7         1218.2             1.949      1118.5               672.7 
 
 In the two-token mode ring5 meets the 500 MHz of ring_rate at every corner. ring5_kit runs at about half its rate, so the ratio falls just short of the stretch goal of 2 (ring_against_kit). In the four-token mode ring5 runs at 456.2 MHz at ss, 8.8 % short of ring_rate's 500 MHz, so a user who starts the ring with four tokens meets a ring that misses the row at ss. The ratio in that mode is 1.65 to 1.66. Both are listed in ``signoff/pending`` as the project's own unmet figures.
 
-The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF (``build/blocks/ring5/ring5.v`` and ``ring5.spef`` with ``build/lib/sicle_*.lib``), with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A: the forward delay t_f is the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0. Stage k also waits for stage k + 1 through its acknowledge inverter and input B: the backward delay t_b is the inverter's delay plus B to Y, for the rise (inverter output rising, then B rising to Y rising) and the fall, averaged. Half a period is at least the largest of three loop bounds:
+The period can be estimated from the Liberty tables at the ring's actual loads. OpenSTA's ``report_dcalc`` gives each arc's delay at its effective load from the routed SPEF (``build/blocks/ring5/ring5.v`` and ``ring5.spef`` with ``build/lib/sicle_*.lib``), with the slews that it propagates. The ring is a marked graph in which each stage fires once per half period. Stage k waits for stage k - 1 through input A, and its forward delay t_f is the mean of the rise and fall delays of A to Y, plus the C2PX1 for stage 0. Stage k also waits for stage k + 1 through its acknowledge inverter and input B. Its backward delay t_b is the mean of two sums, the inverter's rising output plus B to Y rising, and the inverter's falling output plus B to Y falling. Half a period is at least the largest of three loop bounds:
 
-- the forward loop, the sum of t_f over its transitions, two or four;
-- the backward loop, the sum of t_b over its bubbles, three or one;
-- the slowest pair, t_f(k + 1) + t_b(k), whose loop holds one token whatever the start.
+- the forward loop, the sum of t_f over all stages divided by the number of tokens (two or four)
+- the backward loop, the sum of t_b over all stages divided by the number of bubbles (three or one)
+- the slowest pair, the largest t_f(k + 1) + t_b(k), whose loop holds one token whatever the start
+
+``tests/docs.test`` computes the two tables below at each corner (tests docs-ring5-stages and docs-ring5-bounds). The bench column is the table above.
 
 ======  ==============  =====================  ========================
 Corner  t_f (ps)        t_f stage 0 (ps)       t_b (ps)
@@ -250,9 +273,9 @@ four    ff        92.5       **423.6**     197.2           847 ps, 1180 MHz    8
 
 The three bounds are in ps of half a period, and the largest is in bold. The slowest pair is stage 0 after stage 4 at every corner, and in the two-token mode it sets the period. Stage 0 fires through its forward path, y4 through C2PX1 A to Y and then C2X1 A to Y, right after stage 4 fires through its backward path, y0 through INVX1 ``empty4`` and then C2X1 B to Y. The estimate lies 7 % above the bench's rate.
 
-In the four-token mode the one bubble travels backward around the ring, and each firing waits for the stage after it through that stage's acknowledge inverter and input B. The backward loop then sets the period: ten backward delays, each stage's once rising and once falling. The C2PX1, which is on the forward path only, plays no part. The estimate lies 5.4 % above the bench's rate at tt, 4.3 % at ss and 5.5 % at ff. Of each backward delay at tt, C2X1's B to Y takes 86.3 ps when Y rises and 105.2 ps when it falls, and INVX1 takes 33 to 35 ps. Y falling from B is the slowest edge of the loop. The estimate at ss, 476 MHz, misses ring_rate's 500 MHz as well, so the miss does not rest on the transistor-level runs alone.
+In the four-token mode the one bubble travels backward around the ring, and each firing waits for the stage after it through that stage's acknowledge inverter and input B. The backward loop then sets the period: ten backward delays, each stage's once rising and once falling. The C2PX1, which is on the forward path only, plays no part. The estimate lies 5.4 % above the bench's rate at tt, 4.3 % at ss and 5.5 % at ff. Within each backward delay at tt, C2X1's B to Y takes 86.3 to 87.5 ps when Y rises and 105.1 to 106.2 ps when it falls, and INVX1 takes 33.0 to 35.5 ps (test docs-ring5-backward-arcs). Y falling from B is the slowest edge of the loop. The estimate at ss, 476 MHz, misses ring_rate's 500 MHz as well, so the miss does not rest on the transistor-level runs alone.
 
-The same count for ring5_kit uses the kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C``, ``slow_1p08V_125C`` and ``fast_1p32V_m40C``) on its own SPEF. There a C-element is two NAND2 gates and an O21AI: rising through a NAND2 and the output NAND2, falling through the O21AI and the output NAND2. In the four-token mode the backward loop again sets the period, and the estimate reads 433, 276 and 643 MHz against the bench's 442.3, 275.8 and 672.7 MHz. In the two-token mode the pair of stages 0 and 4 again sets it, and the estimate reads 930, 592 and 1376 MHz against the bench's 804.5, 501.2 and 1218.2 MHz. That is 13 to 18 % above the bench, against 7 % for ring5. The kit ring's forward loop over two tokens lies within 4 % of that pair, and the bound takes no account of two loops that nearly tie. The gap was not studied further.
+The same count for ring5_kit uses the kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C``, ``slow_1p08V_125C`` and ``fast_1p32V_m40C``) on its own SPEF. There a C-element rises through its first NAND2 and the output NAND2 and falls through the O21AI and the output NAND2. The pass element falls through whichever of its two input NAND2 gates is later. The estimates are from test docs-kit-ring-bounds. In the four-token mode the backward loop again sets the period, and the estimate reads 433, 276 and 643 MHz against the bench's 442.3, 275.8 and 672.7 MHz. In the two-token mode the pair of stages 0 and 4 again sets it, and the estimate reads 930, 592 and 1376 MHz against the bench's 804.5, 501.2 and 1218.2 MHz. That is 13 to 18 % above the bench, against 7 % for ring5. The kit ring's forward loop over two tokens lies within 4 % of that pair, and the bound takes no account of two loops that nearly tie. The gap was not studied further.
 
 Second run
 ~~~~~~~~~~
@@ -280,7 +303,7 @@ The script also stops with a message in these cases:
 
 ``tests/ring_post.test`` covers these. It also compares ring5's second run at tt with the same deck (``tests/cases/ring/ring5_tt.sp``) run on signoff's extraction of ring5, which the test makes with ``signoff extract`` at test time. The second run must read 1 to 2 % above it. It reads 1.53 % above, and 0.63 % above when the second run is made at 65 C.
 
-The figures are from ``signoff sim signoff/sicle.toml ring --corner tt,ss,ff -j 3`` at commit d84d8a2, the run of the table above.
+The figures are from the run of the rate table above.
 
 ========  =============  ==================  ===========  =================  ==================  ===============
 Corner    ring5 (MHz)    Second run (MHz)    match_pct    ring5_kit (MHz)    Second run (MHz)    kit_match_pct
