@@ -42,7 +42,7 @@ A block file gives either a die and a core or a utilisation, never both. With ``
 
 After ``link_design`` the flow reads OpenROAD's database. Every cell input must be on a net driven by an input or inout port of the block or by a cell's output (TIE's HI and LO among them). A floating gate would pass the merge and LVS, because the CDL is written from the same Verilog, so the flow refuses it and names each instance and pin. An output left open, like those of the handshake block's spare cells, is allowed. Kit cells are checked in the same way, from their LEF pin directions.
 
-The flow stops with a message and a non-zero status when the block file is missing or garbled, when ``tap_distance`` is not above 0 or gives a tap pitch narrower than the tap, when ``density`` or ``utilisation`` lies outside (0, 1], when a LEF, the Liberty file, the Verilog or the OpenRCX rules are missing, when the Verilog names a cell that is not in the library, when a cell input floats, when the cells and taps fill more than ``density`` of the rows, and when the router leaves a violation. ``flow/merge.py`` stops when the DEF is cut off or garbled, when a component is unplaced or reaches outside the die, when a component's cell has no GDS or no LEF macro, and when an input file is missing. In every refusal it leaves the GDS of an earlier run in place.
+The flow stops with a message and a non-zero status when the block file is missing or garbled, when ``tap_distance`` is not above 0 or gives a tap pitch narrower than the tap, when ``density`` or ``utilisation`` lies outside (0, 1], when a LEF, the Liberty file, the Verilog or the OpenRCX rules are missing, when the Verilog names a cell that is not in the library, when a cell input floats, when the cells and taps fill more than ``density`` of the rows, and when the router leaves a violation. ``flow/merge.py`` stops when the DEF is cut off or garbled or has no DIEAREA, when a component is unplaced or reaches outside the die, when a component's cell has no GDS, no LEF macro or no SIZE in its macro, and when an input file is missing. In every refusal it leaves the GDS of an earlier run in place.
 
 Site and rows
 -------------
@@ -87,7 +87,7 @@ The same script places and routes a block of sg13g2_stdcell cells for comparison
 GDS merge
 ---------
 
-``flow/merge.py`` reads the DEF with KLayout's LEF/DEF reader and the kit's layer map (``libs.tech/klayout/tech/sg13g2.map``) and takes every cell from its GDS, never from its LEF abstract. Wires, vias, rails and I/O pins land on the kit's drawing, pin and text layers, and each I/O pin is labelled with its name in the top cell. The GDS is written without timestamps, so a rebuild writes the same bytes.
+``flow/merge.py`` reads the DEF with KLayout's LEF/DEF reader and the kit's layer map (``libs.tech/klayout/tech/sg13g2.map``) and takes every cell from its GDS, never from its LEF abstract. The die, the placed instances and their cells are taken from that read of the DEF, and each macro's size from KLayout's read of the LEF files. Wires, vias, rails and I/O pins land on the kit's drawing, pin and text layers, and each I/O pin is labelled with its name in the top cell. The GDS is written without timestamps, so a rebuild writes the same bytes.
 
 The handshake block
 -------------------
