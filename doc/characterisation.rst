@@ -301,7 +301,7 @@ The script also stops with a message in these cases:
 - a SPEF value is negative, or the SPEF names a net that the routed Verilog lacks;
 - the Verilog names a cell with no extracted netlist.
 
-``tests/ring_post.test`` covers these. It also compares ring5's second run at tt with the same deck (``tests/cases/ring/ring5_tt.sp``) run on signoff's extraction of ring5, which the test makes with ``signoff extract`` at test time. The second run must read 1 to 2 % above it. It reads 1.53 % above, and 0.63 % above when the second run is made at 65 C.
+``tests/ring_post.test``, ``tests/spef.test`` and ``tests/routed.test`` cover these. The first also compares ring5's second run at tt with the same deck (``tests/cases/ring/ring5_tt.sp``) run on signoff's extraction of ring5, which the test makes with ``signoff extract`` at test time. The second run must read 1 to 2 % above it. It reads 1.53 % above, and 0.63 % above when the second run is made at 65 C.
 
 The figures are from the run of the rate table above.
 

@@ -604,8 +604,17 @@ proc late_def_block {} {
     set copy [file join [temporaryDirectory] docs-late-def]
     file delete -force $copy
     file mkdir [file join $copy flow] [file join $copy blocks] [file join $copy out]
-    file copy [file join $root flow settings.tcl] [file join $copy flow]
     file copy [file join $root blocks handshake.v] [file join $copy blocks]
+
+    # the copy of pnr.tcl finds the files it sources beside it, as in the repository
+    foreach path [glob -directory [file join $root flow] *] {
+        if {[file tail $path] ne "pnr.tcl"} {
+            file link -symbolic [file join $copy flow [file tail $path]] $path
+        }
+    }
+    foreach folder {char generator signoff} {
+        file link -symbolic [file join $copy $folder] [file join $root $folder]
+    }
 
     set handle [open [file join $root flow pnr.tcl]]
     set text [read $handle]

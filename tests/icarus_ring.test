@@ -144,7 +144,7 @@ test icarus_ring-pass-assign {ring3 in the router's form, stage 0 driving an inn
     set data [string map {"wire y1;" "wire y1;\n    wire inner;" ".Y(y0));" ".Y(inner));\n    assign y0 = inner;"} \
         [text [file join $cases ring3.v]]]
     ring_test -netlist [put [file join $work joined.v] $data] -deck [file join $cases ring3.sp] -events 12 -sdf none
-} -result {0 {icarus_ring: PASS, 12 transitions, each one that the intended functions allow}}
+} -result {0 {icarus_ring: PASS, 12 transitions on the models' specify delays, each one that the intended functions allow}}
 
 test icarus_ring-swapped-pass-cell {with C2PX1's A and P exchanged the pass cell latches high and the ring stops} -body {
     set folder [models swapped C2PX1 {C2PX1_Y core_Y (Y, A, P);} {C2PX1_Y core_Y (Y, P, A);}]
