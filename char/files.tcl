@@ -14,6 +14,14 @@ proc charfiles::slurp {path what} {
     return $text
 }
 
+proc charfiles::put {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 proc charfiles::records {path what} {
     set records {}
     set number 0

@@ -12,14 +12,6 @@ namespace eval icarus_ring {
     variable allowance 50
 }
 
-proc icarus_ring::put {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # levels that set or reset every C-element, all its inputs at its start level
 proc icarus_ring::setting {ring} {
     set start [dict get $ring start]
@@ -107,14 +99,14 @@ proc icarus_ring::simulate {ring count models folder {sdf ""}} {
     if {$sdf ne ""} {
         set annotated [icarus_sdf::copy $sdf [file join $folder icarus.sdf]]
     }
-    set bench [put [file join $folder bench.v] [bench $ring $count $annotated]]
+    set bench [charfiles::put [file join $folder bench.v] [bench $ring $count $annotated]]
     set compiled [file join $folder bench.vvp]
     file delete $compiled
 
     # the netlist has no timescale of its own, so it follows the bench
     set status [catch {exec iverilog -g2005 -gspecify -o $compiled $bench [dict get $ring netlist] {*}$paths 2>@1} output]
     regsub {\n?child process exited abnormally$} $output "" output
-    put [file join $folder iverilog.log] "# iverilog output, from $generator\n$output\n"
+    charfiles::put [file join $folder iverilog.log] "# iverilog output, from $generator\n$output\n"
     set remarks [lsearch -all -inline -not -glob [split [string trim $output] \n] {*: warning: Choosing typ expression.}]
     if {$status || ![file isfile $compiled]} {
         error "iverilog failed: [expr {[llength $remarks] > 0 ? [join [lrange $remarks 0 2] { / }] : $output}]"
@@ -125,7 +117,7 @@ proc icarus_ring::simulate {ring count models folder {sdf ""}} {
 
     set status [catch {exec vvp -n $compiled 2>@1} output]
     regsub {\n?child process exited abnormally$} $output "" output
-    put [file join $folder vvp.log] "# vvp output, from $generator\n$output\n"
+    charfiles::put [file join $folder vvp.log] "# vvp output, from $generator\n$output\n"
     if {$status} {
         error "vvp failed: [lindex [split [string trim $output] \n] end]"
     }

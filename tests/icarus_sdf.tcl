@@ -94,11 +94,7 @@ proc icarus_sdf::copy {source target} {
     }
     append copy [string range $text $start end]
 
-    file mkdir [file dirname $target]
-    set handle [open $target w]
-    puts -nonewline $handle $copy
-    close $handle
-    return $target
+    return [charfiles::put $target $copy]
 }
 
 # every IOPATH as {instance from to rise fall line condition}, each of rise and fall a min typ max

@@ -90,7 +90,7 @@ proc reversed {} {
 proc icarus_problems {sdf {flags {}}} {
     set folder [file join $::work icarus]
     file mkdir $folder
-    set ring [icarus_ring::build [built build blocks ring5 ring5.v] [file join $::root benches ring.sp]]
+    set ring [ring_states::build [built build blocks ring5 ring5.v] [file join $::root benches ring.sp]]
     set bench [put [file join $folder bench.v] [icarus_ring::bench $ring 10 $sdf]]
     set models [lmap cell [dict get $ring cells] {built build verilog $cell.v}]
     set compiled [file join $folder bench.vvp]
