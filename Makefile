@@ -122,11 +122,13 @@ arcs: $(foreach corner,$(CORNERS),$(TIMED:%=build/char/$(corner)/%.arcs))
 
 liberty: $(LIBS)
 
-# specify delays come from the Liberty files of the three corners
+# specify delays come from the arcs of the three corners, for the cells that have arcs
 models: $(MODELS)
 
-build/verilog/%.v: build/verilog/udp/%.v build/char/%.table $(LIBS) char/verilog.tcl char/files.tcl
+build/verilog/%.v: build/verilog/udp/%.v build/char/%.table char/verilog.tcl char/files.tcl char/tables.tcl
 	tclsh char/verilog.tcl model $*
+
+$(TIMED:%=build/verilog/%.v): build/verilog/%.v: $(CORNERS:%=build/char/%/%.arcs)
 
 # place, route and merge each block in a scratch folder BLOCK_OUT/NAME.part, which replaces
 # BLOCK_OUT/NAME only once pnr and merge have both succeeded, so that a failed run keeps the last

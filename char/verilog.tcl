@@ -1,15 +1,13 @@
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] tables.tcl]
 
 namespace eval verilog {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable generator char/verilog.tcl
-    variable corners {
-        min sicle_ff_1p32V_m40C.lib
-        typ sicle_tt_1p20V_25C.lib
-        max sicle_ss_1p08V_125C.lib
-    }
-    variable size 7
-    variable middle 3
+
+    # input slew (ns) and output load (pF) of the specify delays, the medians over the C-element and
+    # inverter arcs of the routed handshake block, rounded
+    variable point {slew 0.04 load 0.007}
 }
 
 proc verilog::paths {root cell} {
@@ -206,316 +204,93 @@ proc verilog::udp_text {table} {
     return "[join $blocks \n\n]\n"
 }
 
-# Liberty reader
+# arcs of the three corners
 
-proc verilog::lib_tokens {path text} {
-    # a backslash before a line break becomes a space, and the break stays so that line numbers hold
-    regsub -all {\\(?=[ \t]*\r?\n)} $text " " text
-
-    set cleaned ""
-    set from 0
-    foreach span [regexp -all -inline -indices {"(?:[^"\\]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/} $text] {
-        lassign $span start end
-        append cleaned [string range $text $from [expr {$start - 1}]]
-        set piece [string range $text $start $end]
-        if {[string match {/\**} $piece]} {
-            regsub -all {[^\n]} $piece " " piece
-        }
-        append cleaned $piece
-        set from [expr {$end + 1}]
-    }
-    append cleaned [string range $text $from end]
-
-    set tokens {}
-    set line 1
-    set from 0
-    foreach span [regexp -all -inline -indices {"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+|"} $cleaned] {
-        lassign $span start end
-        set token [string range $cleaned $start $end]
-        incr line [regexp -all {\n} [string range $cleaned $from [expr {$start - 1}]]]
-        set from $start
-        if {$token eq "\""} {error "$path:$line: unterminated string"}
-        if {[string index $token 0] ne "\"" && [string first /* $token] >= 0} {
-            error "$path:$line: unterminated comment"
-        }
-        lappend tokens [list $token $line]
-    }
-    return $tokens
+# the corner whose arcs give each value of a specify triple
+proc verilog::corners {} {
+    return {min ff typ tt max ss}
 }
 
-proc verilog::lib_take {path tokens position} {
-    upvar 1 $position at
-    if {$at >= [llength $tokens]} {
-        error "$path: ends in the middle of a statement"
-    }
-    set token [lindex $tokens $at]
-    incr at
-    return $token
+proc verilog::arcs_path {root corner cell} {
+    return [file join $root build char $corner $cell.arcs]
 }
 
-proc verilog::lib_expect {path tokens position wanted} {
-    upvar 1 $position at
-    lassign [lib_take $path $tokens at] token line
-    if {$token ne $wanted} {
-        error "$path:$line: '$wanted' expected, found '$token'"
-    }
-}
-
-proc verilog::lib_unquote {token} {
-    if {[string index $token 0] eq "\""} {
-        return [string range $token 1 end-1]
-    }
-    return $token
-}
-
-# statements as {attribute NAME VALUE LINE}, {complex NAME ARGS LINE} or {group NAME ARGS BODY LINE}
-proc verilog::lib_statements {path tokens position inside} {
-    upvar 1 $position at
-    set statements {}
-    while {1} {
-        if {$at >= [llength $tokens]} {
-            if {$inside} {error "$path: a group is not closed"}
-            return $statements
+proc verilog::load_arcs {root cell} {
+    set found [dict create]
+    foreach {role corner} [corners] {
+        set path [arcs_path $root $corner $cell]
+        set arcs [charfiles::read_arcs $path]
+        if {[dict get $arcs cell] ne $cell} {
+            error "$path: holds cell '[dict get $arcs cell]', not $cell"
         }
-        lassign [lib_take $path $tokens at] name line
-        if {$name eq "\}"} {
-            if {!$inside} {error "$path:$line: '\}' without a group"}
-            return $statements
+        if {[dict get $arcs corner name] ne $corner} {
+            error "$path: holds corner '[dict get $arcs corner name]', not $corner"
         }
-        if {[string index $name 0] eq "\"" || $name in {\{ ( ) : ; ,}} {
-            error "$path:$line: a name expected, found '$name'"
-        }
-
-        lassign [lib_take $path $tokens at] token token_line
-        switch -- $token {
-            : {
-                lassign [lib_take $path $tokens at] value value_line
-                if {$value in {\{ \} ( ) : ; ,}} {
-                    error "$path:$value_line: a value for $name expected, found '$value'"
-                }
-                lib_expect $path $tokens at \;
-                lappend statements [list attribute $name [lib_unquote $value] $line]
-            }
-            ( {
-                set arguments {}
-                set wanted value
-                while {1} {
-                    lassign [lib_take $path $tokens at] value value_line
-                    if {$value eq ")" && $wanted ne "separator" && [llength $arguments]} {
-                        error "$path:$value_line: an argument of $name expected after ','"
-                    }
-                    if {$value eq ")"} break
-                    if {$wanted eq "separator"} {
-                        if {$value ne ","} {error "$path:$value_line: ',' or ')' expected in $name, found '$value'"}
-                        set wanted value
-                        continue
-                    }
-                    if {$value in {\{ \} ( : ; ,}} {
-                        error "$path:$value_line: an argument of $name expected, found '$value'"
-                    }
-                    lappend arguments [lib_unquote $value]
-                    set wanted separator
-                }
-                lassign [lib_take $path $tokens at] next next_line
-                if {$next eq ";"} {
-                    lappend statements [list complex $name $arguments $line]
-                } elseif {$next eq "\{"} {
-                    lappend statements [list group $name $arguments [lib_statements $path $tokens at 1] $line]
-                } else {
-                    error "$path:$next_line: ';' or '\{' expected after $name (...), found '$next'"
-                }
-            }
-            default {
-                error "$path:$token_line: ':' or '(' expected after $name, found '$token'"
-            }
-        }
-    }
-}
-
-proc verilog::read_liberty {path} {
-    set tokens [lib_tokens $path [charfiles::slurp $path "Liberty file"]]
-    set at 0
-    set statements [lib_statements $path $tokens at 0]
-    set libraries [lib_groups $statements library]
-    if {[llength $statements] != 1 || [llength $libraries] != 1} {
-        error "$path: one library group expected"
-    }
-    return [lindex $libraries 0]
-}
-
-proc verilog::lib_groups {statements name} {
-    set found {}
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "group" && [lindex $statement 1] eq $name} {
-            lappend found $statement
-        }
+        dict set found $role [dict create path $path arcs $arcs]
     }
     return $found
 }
 
-proc verilog::lib_member {path parent kind name} {
-    set found {}
-    foreach group [lib_groups [lindex $parent 3] $kind] {
-        if {$name in [lindex $group 2]} {lappend found $group}
-    }
-    if {[llength $found] == 0} {
-        error "$path: no $kind $name in [lindex $parent 1] [lindex $parent 2]"
-    }
-    if {[llength $found] > 1} {
-        error "$path: $kind $name appears [llength $found] times in [lindex $parent 1] [lindex $parent 2]"
-    }
-    return [lindex $found 0]
-}
-
-proc verilog::lib_attribute {group name} {
-    set values {}
-    foreach statement [lindex $group 3] {
-        if {[lindex $statement 0] eq "attribute" && [lindex $statement 1] eq $name} {
-            lappend values [lindex $statement 2]
-        }
-    }
-    return $values
-}
-
-proc verilog::lib_complex {group name} {
-    set found {}
-    foreach statement [lindex $group 3] {
-        if {[lindex $statement 0] eq "complex" && [lindex $statement 1] eq $name} {
-            lappend found $statement
-        }
-    }
-    return $found
-}
-
-proc verilog::numbers {path line text count what} {
-    set values {}
-    foreach field [split $text ,] {
-        set field [string trim $field]
-        if {![charfiles::number $field]} {
-            error "$path:$line: $what holds '$field', not a number"
-        }
-        lappend values $field
-    }
-    if {[llength $values] != $count} {
-        error "$path:$line: $what has [llength $values] values, expected $count"
-    }
-    return $values
-}
-
-# value of a 7x7 delay table at the middle point, the 4th slew and the 4th load
-proc verilog::middle_value {path group what} {
-    variable size
-    variable middle
-    set line [lindex $group 4]
-    foreach index {index_1 index_2} {
-        set found [lib_complex $group $index]
-        if {[llength $found] > 1} {error "$path:$line: $what has $index twice"}
-        if {[llength $found] == 1} {
-            lassign [lindex $found 0] - - arguments index_line
-            if {[llength $arguments] != 1} {error "$path:$index_line: $index of $what should be one string"}
-            numbers $path $index_line [lindex $arguments 0] $size "$index of $what"
-        }
-    }
-    set found [lib_complex $group values]
-    if {[llength $found] != 1} {
-        error "$path:$line: $what has [llength $found] values tables, expected 1"
-    }
-    lassign [lindex $found 0] - - rows values_line
-    if {[llength $rows] != $size} {
-        error "$path:$values_line: $what has [llength $rows] rows, expected $size"
-    }
-    set table {}
-    foreach row $rows {
-        lappend table [numbers $path $values_line $row $size "a row of $what"]
-    }
-    return [lindex $table $middle $middle]
-}
-
-# middle-point rise and fall delays of each arc to an output, by related pin
-proc verilog::lib_delays {path library cell output} {
-    set cell_group [lib_member $path $library cell $cell]
-    set pin [lib_member $path $cell_group pin $output]
+# rise and fall delays at the point of each arc to an output, by related pin
+proc verilog::arc_delays {path arcs table output} {
+    variable point
+    set cell [dict get $table cell]
     set delays [dict create]
-    foreach timing [lib_groups [lindex $pin 3] timing] {
-        set line [lindex $timing 4]
-        set related [lib_attribute $timing related_pin]
-        if {[llength $related] != 1 || [llength [lindex $related 0]] == 0} {
-            error "$path:$line: a timing group of $cell $output needs one related_pin"
+    foreach arc [dict get $arcs arcs] {
+        set related [dict get $arc related]
+        set pin [dict get $arc pin]
+        if {$pin ni [dict get $table outputs]} {
+            error "$path: $cell has an arc from $related to $pin, but $pin is not an output of the table"
         }
-        set found {}
-        foreach edge {rise fall} {
-            set tables [lib_groups [lindex $timing 3] cell_$edge]
-            if {[llength $tables] > 1} {
-                error "$path:$line: timing group of $cell $output has cell_$edge twice"
-            }
-            if {[llength $tables] == 1} {
-                dict set found $edge [middle_value $path [lindex $tables 0] "cell_$edge of $cell $output"]
-            }
+        if {$pin ne $output} continue
+        if {$related ni [dict get $table inputs]} {
+            error "$path: $cell has an arc from $related to $output, but $related is not an input of the table"
         }
-        if {[dict size $found] == 0} {
-            error "$path:$line: timing group of $cell $output has neither cell_rise nor cell_fall"
-        }
+        dict set delays $related [dict get $arc edge] [tables::interpolate [dict get $arcs slews] \
+            [dict get $arcs loads] [dict get $arc delay] [dict get $point slew] [dict get $point load]]
+    }
 
-        # a group with one edge gives it to both
-        foreach edge {rise fall} other {fall rise} {
-            if {![dict exists $found $edge]} {dict set found $edge [dict get $found $other]}
+    # an input that moves the output one way only (C2PX1's P) gives that edge to both
+    foreach input [dict get $table inputs] {
+        if {![dict exists $delays $input]} {
+            error "$path: $cell has no arc from $input to $output"
         }
-        foreach input [lindex $related 0] {
-            if {[dict exists $delays $input]} {
-                error "$path:$line: $cell has two timing groups from $input to $output"
+        foreach edge {rise fall} other {fall rise} {
+            if {![dict exists $delays $input $edge]} {
+                dict set delays $input $edge [dict get $delays $input $other]
             }
-            dict set delays $input $found
         }
     }
     return $delays
-}
-
-proc verilog::libraries {root} {
-    variable corners
-    set libraries [dict create]
-    foreach {role file} $corners {
-        set path [file join $root build lib $file]
-        dict set libraries $role [dict create path $path library [read_liberty $path]]
-    }
-    return $libraries
 }
 
 proc verilog::delay {value} {
     return [format %.4g $value]
 }
 
-proc verilog::specify_lines {table output libraries} {
-    set cell [dict get $table cell]
-    set arcs {}
+proc verilog::specify_lines {table output corners} {
+    set values {}
     foreach role {min typ max} {
-        set path [dict get $libraries $role path]
-        set delays [lib_delays $path [dict get $libraries $role library] $cell $output]
-        foreach input [dict keys $delays] {
-            if {$input ni [dict get $table inputs]} {
-                error "$path: $cell has a timing group from $input to $output, but $input is not an input of the table"
-            }
-        }
+        set delays [arc_delays [dict get $corners $role path] [dict get $corners $role arcs] $table $output]
         foreach input [dict get $table inputs] {
-            if {![dict exists $delays $input]} {
-                error "$path: $cell has no timing group from $input to $output"
-            }
             foreach edge {rise fall} {
-                dict lappend arcs $input,$edge [delay [dict get $delays $input $edge]]
+                dict lappend values $input,$edge [delay [dict get $delays $input $edge]]
             }
         }
     }
 
     set lines {}
     foreach input [dict get $table inputs] {
-        set rise [join [dict get $arcs $input,rise] :]
-        set fall [join [dict get $arcs $input,fall] :]
+        set rise [join [dict get $values $input,rise] :]
+        set fall [join [dict get $values $input,fall] :]
         lappend lines "($input => $output) = ($rise, $fall);"
     }
     return $lines
 }
 
-proc verilog::model_text {root cell libraries} {
+proc verilog::model_text {root cell} {
     variable generator
+    variable point
     set paths [paths $root $cell]
     set table [load_table [dict get $paths table] $cell]
 
@@ -529,12 +304,16 @@ proc verilog::model_text {root cell libraries} {
     }
     set primitives [string trim [join [lrange [split $udp \n] 1 end] \n]]
 
-    foreach role {min typ max} {
-        lib_member [dict get $libraries $role path] [dict get $libraries $role library] cell $cell
-    }
-
+    # a cell with an output has arcs at every corner, even when its outputs are constant
     set inputs [dict get $table inputs]
     set outputs [dict get $table outputs]
+    set sources "build/char/$cell.table"
+    if {[llength $outputs]} {
+        set corners [load_arcs $root $cell]
+        set names [lmap {role corner} [corners] {set corner}]
+        append sources " and build/char/{[join $names ,]}/$cell.arcs"
+    }
+
     set body {}
     if {[llength $inputs]} {lappend body "    input [join $inputs {, }];"}
     if {[llength $outputs]} {lappend body "    output [join $outputs {, }];"}
@@ -547,21 +326,19 @@ proc verilog::model_text {root cell libraries} {
             lappend logic "    assign $output = 1'b$level;"
         } else {
             lappend logic "    ${cell}_$output core_$output ($output, [join $inputs {, }]);"
-            lappend specify {*}[specify_lines $table $output $libraries]
+            lappend specify {*}[specify_lines $table $output $corners]
         }
         incr index
     }
     if {[llength $logic]} {lappend body "" {*}$logic}
     if {[llength $specify]} {
-        lappend body "" "    specify" "        // delays at the 4th slew and 4th load of each 7x7 table"
+        lappend body "" "    specify" \
+            "        // delays at [dict get $point slew] ns input slew and [dict get $point load] pF load"
         foreach line $specify {lappend body "        $line"}
         lappend body "    endspecify"
     }
 
-    set lines [list \
-        "// generated by $generator from build/char/$cell.table and build/lib/sicle_*.lib" \
-        "`timescale 1ns/1ps" \
-        "`celldefine"]
+    set lines [list "// generated by $generator from $sources" "`timescale 1ns/1ps" "`celldefine"]
     if {$primitives ne ""} {lappend lines "" $primitives}
     lappend lines "" "module $cell ([join [concat $inputs $outputs] {, }]);" {*}$body "endmodule" "`endcelldefine"
     return "[join $lines \n]\n"
@@ -576,12 +353,12 @@ proc verilog::write_file {path text} {
     return $path
 }
 
-proc verilog::write {root mode cell {libraries {}}} {
+proc verilog::write {root mode cell} {
     set paths [paths $root $cell]
     if {$mode eq "udp"} {
         set text [udp_text [load_table [dict get $paths table] $cell]]
     } else {
-        set text [model_text $root $cell $libraries]
+        set text [model_text $root $cell]
     }
     return [write_file [dict get $paths $mode] $text]
 }
@@ -604,14 +381,9 @@ proc verilog::main {arguments} {
         return 2
     }
 
-    set libraries {}
-    if {$mode eq "model" && [catch {libraries $folder} libraries]} {
-        puts stderr "verilog: $libraries"
-        return 1
-    }
     set status 0
     foreach cell $cells {
-        if {[catch {write $folder $mode $cell $libraries} problem]} {
+        if {[catch {write $folder $mode $cell} problem]} {
             puts stderr "verilog: $cell: $problem"
             set status 1
         }
