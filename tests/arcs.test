@@ -3,7 +3,6 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char arcs.tcl]
-source [file join $root char verilog.tcl]
 
 set cases [file join $root tests cases char]
 set work [file normalize [file join /tmp sicle-arcs-[pid]]]
@@ -353,16 +352,45 @@ test arcs-write-stall-good-kept {the stalled run leaves the good arcs file that 
         [glob -nocomplain -tails -directory [file join $work stall] *.part]
 } -result {1 1 {}}
 
-# The middle delays come from the committed lib/sicle_tt_1p20V_25C.lib, read with the Verilog writer's
-# Liberty reader: rise 0.3199 ns and fall 0.2889 ns, 10 % apart, so 2 % tells a swapped edge or a
-# factor of 2. Shown by two faults that passed the old range of 0.01 to 1 ns and fail this: the deck's
-# load at 2e-12 instead of 1e-12 per pF (1.45 and 1.52 times), and the arc line of arcs::write naming
-# the other edge (0.90 and 1.11 times).
+# INVX1's delay by output edge in a Liberty file at one slew and load, from OpenSTA's report_dcalc on a
+# netlist of that one cell with nothing but the port load on its output
+proc liberty_delays {library slew load} {
+    set folder [file join $::work liberty]
+    put [file join $folder probe.v] "module probe (a, y);\n    input a;\n    output y;\n    INVX1 cell (.A(a), .Y(y));\nendmodule\n"
+    set script [put [file join $folder probe.tcl] [join [list "read_liberty $library" \
+        "read_verilog [file join $folder probe.v]" "link_design probe" \
+        "set_input_transition $slew \[get_ports a\]" "set_load $load \[get_ports y\]" \
+        "report_dcalc -from cell/A -to cell/Y -digits 6"] \n]]
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+        error "sta failed: $output"
+    }
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    if {[llength $complaints] > 0} {error "sta: [join $complaints { / }]"}
+
+    set delays [dict create]
+    set edge ""
+    foreach line [split $output \n] {
+        if {[regexp {^A [\^v] -> Y ([\^v])$} $line -> symbol]} {
+            set edge [expr {$symbol eq "^" ? "rise" : "fall"}]
+        } elseif {[regexp {^Delay = ([0-9.]+)$} $line -> delay]} {
+            if {$edge eq "" || [dict exists $delays $edge]} {error "unexpected delay line in '$output'"}
+            dict set delays $edge $delay
+        }
+    }
+    if {[lsort [dict keys $delays]] ne {fall rise}} {error "no rise and fall delay in '$output'"}
+    return $delays
+}
+
+# The middle delays come from the committed lib/sicle_tt_1p20V_25C.lib, read by OpenSTA at the 4th slew and
+# the 4th load: rise 0.3199 ns and fall 0.2889 ns, 10 % apart, so 2 % tells a swapped edge or a factor of 2.
+# Shown by two faults that passed the old range of 0.01 to 1 ns and fail this: the deck's load at 2e-12
+# instead of 1e-12 per pF (1.45 and 1.52 times), and the arc line of arcs::write naming the other edge
+# (0.90 and 1.11 times).
 test arcs-write-INVX1-tt {INVX1 at tt gives the committed Liberty's middle delay of each edge within 2 %} -body {
     set out [arcs::write INVX1 tt -out [file join $work real INVX1.arcs] -run [file join $work real run]]
     set arcs [charfiles::read_arcs $out]
-    set committed [file join $root lib sicle_tt_1p20V_25C.lib]
-    set expected [dict get [verilog::lib_delays $committed [verilog::read_liberty $committed] INVX1 Y] A]
+    set expected [liberty_delays [file join $root lib sicle_tt_1p20V_25C.lib] \
+        [lindex $arcs::slews $arcs::middle] [lindex $arcs::loads $arcs::middle]]
     set middle [expr {$arcs::middle * 7 + $arcs::middle}]
     set found {}
     foreach arc [dict get $arcs arcs] {
