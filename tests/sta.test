@@ -231,4 +231,174 @@ test sta-missing-sdc {a missing constraints file is an error} -body {
     report_path lreq rreq blocks/none.sdc
 } -returnCodes error -match glob -result {sta failed:*none.sdc*}
 
+# Verilog models
+source [file join $root char verilog.tcl]
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {error "no values for a median"}
+    set half [expr {$count / 2}]
+    if {$count % 2} {return [lindex $sorted $half]}
+    return [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
+}
+
+# each arc that report_dcalc prints, with its instance and the slew and load that its delay was read at
+proc dcalc_points {output} {
+    set points {}
+    set instance ""
+    set arc ""
+    foreach line [split $output \n] {
+        if {[regexp {^instance (\S+)$} $line -> instance]} {
+            set arc ""
+        } elseif {[regexp {^(\S+ [\^v] -> \S+ [\^v])$} $line -> arc]} {
+            set slew ""
+            set load ""
+        } elseif {[regexp {^-+ input_net_transition = ([0-9.]+)$} $line -> value]} {
+            if {$slew eq ""} {set slew $value}
+        } elseif {[regexp {^\|\s+total_output_net_capacitance = ([0-9.]+)$} $line -> value]} {
+            if {$load eq ""} {set load $value}
+        } elseif {[regexp {^Delay = ([0-9.]+)$} $line -> delay]} {
+            if {$instance eq "" || $arc eq "" || $slew eq "" || $load eq ""} {
+                error "a delay without its instance, arc, slew and load in '$output'"
+            }
+            lappend points [dict create instance $instance arc $arc slew $slew load $load delay $delay]
+            set arc ""
+        }
+    }
+    return $points
+}
+
+# every arc of the block's C-elements and inverters that drive a net, so not the spares with open outputs
+proc block_arcs {} {
+    set loop {
+        foreach instance [get_cells *] {
+            if {[get_property $instance ref_name] ni {C2X1 C2PX1 INVX1}} continue
+            set name [get_full_name $instance]
+
+            # OpenSTA gives the string NULL for the net of an unconnected pin, and get_nets -quiet does the same
+            if {[[get_pins $name/Y] net] eq "NULL"} continue
+            foreach pin [get_pins -of_objects $instance -filter "direction == input"] {
+                puts "instance $name"
+                report_dcalc -from $pin -to $name/Y -digits 4
+            }
+        }
+    }
+    set output [sta_run [concat [load_block] [list $loop]]]
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    if {[llength $complaints] > 0} {error "sta: [join $complaints { / }]"}
+    return [dcalc_points $output]
+}
+
+# 20 % of the slew or the load moves C2X1's delay near 0.1 ns by 3 to 4 ps, about 5 %
+proc near {measured stated unit} {
+    set ratio [expr {$measured / $stated}]
+    if {abs($ratio - 1) <= 0.2} {return within}
+    return "[format %.4f $measured] $unit against [format %.4g $stated]"
+}
+
+test sta-median {the median of an odd and an even count, in either order} -body {
+    list [median {3 1 2}] [median {1 2 3}] [median {0.4 0.1 0.3 0.2}] [median {0.1 0.2 0.3 0.4}] [catch {median {}}]
+} -result {2 2 0.25 0.25 1}
+
+test sta-near {a figure just past 20 % on either side is not near} -body {
+    list [near 0.048 0.04 ns] [near 0.032 0.04 ns] [near 0.04801 0.04 ns] [near 0.03199 0.04 ns]
+} -result {within within {0.0480 ns against 0.04} {0.0320 ns against 0.04}}
+
+test sta-dcalc-garbled {a delay without the slew and load it was read at} -body {
+    dcalc_points "instance stage1\nA ^ -> Y ^\n|       total_output_net_capacitance = 0.0071\nDelay = 0.0989"
+} -returnCodes error -match glob -result {a delay without its instance, arc, slew and load in *}
+
+test sta-model-point {the models' point is the median input slew and output load of the block's arcs within 20 %} -body {
+    set arcs [block_arcs]
+    set slew [median [lmap arc $arcs {dict get $arc slew}]]
+    set load [median [lmap arc $arcs {dict get $arc load}]]
+    list [llength $arcs] [near $slew [dict get $verilog::point slew] ns] [near $load [dict get $verilog::point load] pF]
+} -result {24 within within}
+
+# the specify delays to Y of a built model, by input, output edge and min, typ or max
+proc model_delays {cell} {
+    set path [file join $::root build verilog $cell.v]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set delays {}
+    foreach {- input rise fall} [regexp -all -inline {\((\w+) => Y\) = \(([^,]+), ([^)]+)\);} $text] {
+        foreach edge {rise fall} triple [list $rise $fall] {
+            foreach role {min typ max} value [split $triple :] {dict set delays $input $edge $role $value}
+        }
+    }
+    if {[dict size $delays] == 0} {error "$path: no specify delays to Y"}
+    return $delays
+}
+
+# OpenSTA's delays at the models' point with each corner's Liberty file, one instance of each cell with a
+# port on every pin
+proc point_arcs {corner} {
+    global root
+    set netlist [file normalize [file join [temporaryDirectory] sta-probe.v]]
+    set handle [open $netlist w]
+    puts $handle [join {
+        "module probe (c2x1_a, c2x1_b, c2x1_y, c2px1_a, c2px1_p, c2px1_y, invx1_a, invx1_y);"
+        "    input c2x1_a, c2x1_b, c2px1_a, c2px1_p, invx1_a;"
+        "    output c2x1_y, c2px1_y, invx1_y;"
+        "    C2X1 c2x1 (.A(c2x1_a), .B(c2x1_b), .Y(c2x1_y));"
+        "    C2PX1 c2px1 (.A(c2px1_a), .P(c2px1_p), .Y(c2px1_y));"
+        "    INVX1 invx1 (.A(invx1_a), .Y(invx1_y));"
+        "endmodule"} \n]
+    close $handle
+    set library [glob -directory [file join $root build lib] sicle_${corner}_*.lib]
+    set commands [list "read_liberty $library" "read_verilog $netlist" "link_design probe" \
+        "set_input_transition [dict get $verilog::point slew] \[all_inputs\]" \
+        "set_load [dict get $verilog::point load] \[all_outputs\]"]
+    foreach {instance inputs} {c2x1 {A B} c2px1 {A P} invx1 A} {
+        foreach input $inputs {
+            lappend commands "puts \"instance $instance\"" "report_dcalc -from $instance/$input -to $instance/Y -digits 6"
+        }
+    }
+    set output [sta_run $commands]
+    file delete $netlist
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    if {[llength $complaints] > 0} {error "sta: [join $complaints { / }]"}
+    return [dcalc_points $output]
+}
+
+test sta-model-delays {every specify delay is OpenSTA's delay at the point from the Liberty file of its corner within 0.1 ps} -body {
+    set models [dict create C2X1 [model_delays C2X1] C2PX1 [model_delays C2PX1] INVX1 [model_delays INVX1]]
+    set result {}
+    foreach {role corner} [verilog::corners] {
+        set count 0
+        set off {}
+        foreach arc [point_arcs $corner] {
+            if {![regexp {^(\S+) [\^v] -> Y ([\^v])$} [dict get $arc arc] -> input symbol]} {
+                error "an arc to another pin than Y: [dict get $arc arc]"
+            }
+            set edge [expr {$symbol eq "^" ? "rise" : "fall"}]
+            set cell [string toupper [dict get $arc instance]]
+            set model [dict get $models $cell $input $edge $role]
+            if {abs($model - [dict get $arc delay]) > 0.0001} {
+                lappend off "$cell $input $edge $model against [dict get $arc delay]"
+            }
+            incr count
+        }
+        lappend result $corner $count $off
+    }
+    set result
+} -result {ff 9 {} tt 9 {} ss 9 {}}
+
+# stage2 is the one stage whose input and output nets are inside the block; stage1's A is lack, which
+# carries the output port's 10 fF
+test sta-model-stage {C2X1's typical A to Y delays are within 10 % of OpenSTA's for stage2 of the block} -body {
+    set model [model_delays C2X1]
+    set result {}
+    foreach arc [block_arcs] {
+        if {[dict get $arc instance] ne "stage2" || ![regexp {^A [\^v] -> Y ([\^v])$} [dict get $arc arc] -> symbol]} continue
+        set edge [expr {$symbol eq "^" ? "rise" : "fall"}]
+        set ratio [expr {[dict get $model A $edge typ] / [dict get $arc delay]}]
+        lappend result $edge [expr {abs($ratio - 1) <= 0.1 ? "within" : "a ratio of [format %.3f $ratio]"}]
+    }
+    set result
+} -result {rise within fall within}
+
+
 cleanupTests
