@@ -182,6 +182,23 @@ INVX1 is 12 % to 16 % faster than sg13g2_inv_1 at this point and takes 13 % more
 
 The kit splits an arc's energy evenly between rise_power and fall_power. SICLE's tables give each edge the energy drawn from VDD during that edge, so a falling output at a fast or moderate input slew reads a little below zero: the rising input couples charge back into VDD through the pMOS gate. INVX1's fall_power at tt lies between -0.47 fJ and 10.2 fJ over the table. C2X1's fall energy grows with the load, from 14.0 fJ at 1 fF to 27.1 fJ at 0.3 pF at the fastest slew, because the nMOS keeper conducts against the rising core node until Y has fallen. Over the same table the A to Y fall energy of C2X1NK, which has no keeper, stays between 10.9 fJ and 12.0 fJ.
 
+Verilog models
+--------------
+
+``tclsh char/verilog.tcl model CELL`` writes ``build/verilog/CELL.v``. The model holds the UDP written from the function table and, for each output that is not constant, a specify block with one path from each input. Each delay is read from ``build/char/CORNER/CELL.arcs`` by bilinear interpolation at an input slew of 0.04 ns and an output load of 0.007 pF, the minimum from ff, the typical from tt and the maximum from ss. An input that moves the output one way only (C2PX1's P) gives that edge's delay to both edges. A cell with an output needs its arcs file at every corner, and a missing file, a file of another cell or corner, or an input without an arc stops its model.
+
+The point stands for a cell inside a routed SICLE block. OpenSTA's ``report_dcalc`` was run over every arc of the handshake block's four C2X1 stages and four inverters, with the tt Liberty file, the block's SPEF, 0.1 ns at its input ports and 0.01 pF at its output ports. The spare cells are left out because their outputs are open, and the forward constraints are not read because they disconnect the B inputs of stages 0 to 2. Over the 24 arcs the median input slew was 0.043 ns and the median load 0.0072 pF, and the point is these figures rounded. The run was the arc loop of ``tests/sta.test`` at commit 56a6818 on the block built at commit 14fb3d2. Its test sta-model-point repeats it and fails when either median is more than 20 % from the point.
+
+=========================  =========  =========
+C2X1 A to Y at tt          Rise (ps)  Fall (ps)
+=========================  =========  =========
+model, typical delay       86.8       107.6
+stage1 in OpenSTA          98.9       115.5
+stage2 in OpenSTA          89.5       108.6
+=========================  =========  =========
+
+The stage figures come from the same run. stage2 is the one stage whose input and output nets both lie inside the block, and sta-model-stage requires the model within 10 % of it. The input of stage1 is lack, which also carries the 0.01 pF of the output port, so its slew of 0.072 ns makes stage1 12 % slower than the model on the rise. A cell at the edge of a block or on a long net is therefore slower than its model, and such a path should be timed in OpenSTA. Every specify delay equals OpenSTA's delay from the Liberty file of its corner at the point within 0.1 ps (sta-model-delays).
+
 Keeper-off study
 ----------------
 

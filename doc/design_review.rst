@@ -24,7 +24,7 @@ Findings of the plan's review
      - serious
      - ``signoff extract`` deletes its netlist on a mismatch, so a wiring fault stopped in its own build.
      - ``make layout`` and ``make tables`` never call ``signoff extract``.
-     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). ``make tables`` measures the function tables on the ext2spice netlists and writes the UDPs, and only ``make extracted`` calls ``signoff extract``. A Verilog model is rebuilt from its UDP against the Liberty files already built when make is told with ``-o`` that they are current. The c2px1_swap fault's build does exactly this for C2PX1, and in ``signoff run signoff/sicle.toml`` its two entries fail lvs of C2PX1 and the Icarus ring test, neither in its build. keeper_contact and mutex_swap come in steps 5 and 6.
+     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). ``make tables`` measures the function tables on the ext2spice netlists and writes the UDPs, and only ``make extracted`` calls ``signoff extract``. A Verilog model is rebuilt from its UDP against the cell's arcs already characterised when make is told with ``-o`` that they are current. The c2px1_swap fault's build does exactly this for C2PX1, and in ``signoff run signoff/sicle.toml`` its two entries fail lvs of C2PX1 and the Icarus ring test, neither in its build. keeper_contact and mutex_swap come in steps 5 and 6.
    * - R3
      - serious
      - C2GX1 stores state only as charge on Y, so a model that holds the old level after an off phase fails logic.

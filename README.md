@@ -39,7 +39,7 @@ Every `blocks/NAME.tcl` (top module NAME) is a block that `make blocks` builds, 
 
 `make check` fails when signoff ends in FAIL or ERROR. `make views` copies the LEF, CDL, Liberty and Verilog just built into `lef/`, `cdl/`, `lib/` and `verilog/`, which signoff compares with the next build.
 
-The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `sicle_ff_1p32V_m40C.lib`, at the conditions of the kit's own sg13g2_stdcell files. C2X1 is a `statetable` cell. Each Verilog model holds a UDP written from the measured function table and a specify block whose delays are read from the Liberty files at the middle table point, typical from tt, minimum from ff and maximum from ss.
+The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `sicle_ff_1p32V_m40C.lib`, at the conditions of the kit's own sg13g2_stdcell files. C2X1 is a `statetable` cell. Each Verilog model holds a UDP written from the measured function table and a specify block whose delays are read from the characterised arcs at 0.04 ns input slew and 0.007 pF load, which stand for a cell inside the routed handshake block, typical from tt, minimum from ff and maximum from ss (Characterisation, section Verilog models).
 
 ## Layout of the repository
 
