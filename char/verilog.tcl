@@ -5,8 +5,8 @@ namespace eval verilog {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable generator char/verilog.tcl
 
-    # input slew (ns) and output load (pF) of the specify delays, the medians over the C-element and
-    # inverter arcs of the routed handshake block, rounded
+    # input slew (ns) and output load (pF) of the specify delays, the rounded medians over the C-element
+    # and inverter arcs of the routed handshake block, which tests/sta.test measures again
     variable point {slew 0.04 load 0.007}
 }
 
@@ -246,8 +246,12 @@ proc verilog::arc_delays {path arcs table output} {
         if {$related ni [dict get $table inputs]} {
             error "$path: $cell has an arc from $related to $output, but $related is not an input of the table"
         }
-        dict set delays $related [dict get $arc edge] [tables::interpolate [dict get $arcs slews] \
-            [dict get $arcs loads] [dict get $arc delay] [dict get $point slew] [dict get $point load]]
+        set edge [dict get $arc edge]
+        if {[catch {tables::interpolate [dict get $arcs slews] [dict get $arcs loads] [dict get $arc delay] \
+                [dict get $point slew] [dict get $point load]} delay]} {
+            error "$path: $related to $output $edge: $delay"
+        }
+        dict set delays $related $edge $delay
     }
 
     # an input that moves the output one way only (C2PX1's P) gives that edge to both

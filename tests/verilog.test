@@ -463,6 +463,13 @@ test verilog-arcs-index {6 slews or 8 loads are refused} -body {
     set problems
 } -result {{slews has 6 values, expected 7} {loads has 8 values, expected 7}}
 
+test verilog-arcs-point-outside {arcs whose index does not reach the point are refused} -body {
+    set folder [tree arcs-point-outside]
+    udp $folder INVX1
+    edit [arcs $folder tt INVX1] "slews 0.0186 " "slews 0.05 "
+    model $folder INVX1
+} -returnCodes error -match glob -result {*build/char/tt/INVX1.arcs: A to Y rise: slew 0.04 is outside the table's 0.05 to 2.5074}
+
 test verilog-arcs-garbled-number {a value that is not a number is refused} -body {
     set folder [tree arcs-garbled]
     udp $folder INVX1
