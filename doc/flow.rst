@@ -163,7 +163,7 @@ The C-elements have no reset, so every stage stays at x until nets are forced. E
         release dut.free;
     end
 
-Each step lasts about ten times the largest delay in the models' specify blocks (0.51 ns). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only their outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+Each step lasts about thirty times the largest delay in the models' specify blocks (0.167 ns, C2X1's B to Y fall at ss in ``verilog/C2X1.v``). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only their outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
 
 Delay files
 -----------

@@ -6,7 +6,7 @@ namespace eval icarus_ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable generator tests/icarus_ring.tcl
     variable events 40
-    # ns for each setup phase, about forty times the largest delay in the models' specify blocks
+    # ns for each setup phase, over a hundred times the largest delay of the models (0.167 ns)
     variable settle 20
     # simulated ns allowed per transition before the ring counts as stopped
     variable allowance 50
