@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char files.tcl]
+source [file join $root generator corners.tcl]
 set cases [file join $root tests cases docs]
 
 # .ci/run installs docutils for this interpreter
@@ -76,7 +77,7 @@ proc documents {folder} {
 
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_liberty [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
-set sicle_liberty [file join $root build lib sicle_tt_1p20V_25C.lib]
+set sicle_liberty [file join $root build lib [corners::library tt].lib]
 set slew 0.3294
 set load 0.0648
 
@@ -538,7 +539,7 @@ ff {727 ps, 1376 MHz} {1554 ps, 643 MHz} {352.7 259.0 363.4}}
 test docs-ring5-backward-arcs {ring5 at tt: C2X1's B to Y rising and falling and INVX1's delays, least and greatest over the stages} -body {
     set arcs {}
     for {set k 0} {$k < 5} {incr k} {lappend arcs stage$k B empty$k A}
-    set delays [ring_delays ring5 [file join $root build lib sicle_tt_1p20V_25C.lib] $arcs]
+    set delays [ring_delays ring5 $sicle_liberty $arcs]
     set rows {}
     foreach pattern {{stage* B ^} {stage* B v} {empty*}} {
         set values [dict values [dict filter $delays key $pattern]]
@@ -556,7 +557,7 @@ test docs-loop-bounds {each bound can be the largest, and the slowest pair is fo
 } -result {{285.0 216.7 300.0} {125.0 650.0 230.0} {250.0 236.7 290.0} {600 ps, 1667 MHz} {600 ps, 1667 MHz}}
 
 test docs-ring-missing-arc {an arc that the block lacks is named} -body {
-    ring_delays ring5 [file join $root build lib sicle_tt_1p20V_25C.lib] {stage0 A nocell A}
+    ring_delays ring5 $sicle_liberty {stage0 A nocell A}
 } -returnCodes error -match glob -result {*nocell*}
 
 # energy tables in fJ

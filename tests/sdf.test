@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests icarus_ring.tcl]
 source [file join $root flow sdf.tcl]
+source [file join $root generator corners.tcl]
 
 set cases [file join $root tests cases icarus]
 set work [file normalize [file join /tmp sicle-sdf-[pid]]]
@@ -44,7 +45,7 @@ proc delays {path} {
 # OpenSTA on ring5 as the flow runs it, from the routed Verilog and the SPEF; prints the broken edges
 proc sta_sdf {netlist sdf} {
     set script [put [file join $::work sta_sdf.tcl] [join [list \
-        "read_liberty [built build lib sicle_tt_1p20V_25C.lib]" \
+        "read_liberty [built build lib [corners::library tt].lib]" \
         "read_verilog $netlist" \
         "link_design ring5" \
         "read_spef [built build blocks ring5 ring5.spef]" \

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root generator corners.tcl]
 set block [file join $root build blocks handshake]
 
 # OpenSTA on the routed handshake block with the typical Liberty and the block's own parasitics
@@ -21,7 +22,7 @@ proc sta_run {commands} {
 proc load_block {{constraints {}}} {
     global root block
     set commands [list "cd $root" \
-        "read_liberty build/lib/sicle_tt_1p20V_25C.lib" \
+        "read_liberty build/lib/[corners::library tt].lib" \
         "read_verilog [file join $block handshake.v]" \
         "link_design handshake" \
         "read_spef [file join $block handshake.spef]" \
