@@ -387,18 +387,28 @@ test sta-model-delays {every specify delay is OpenSTA's delay at the point from 
     set result
 } -result {ff 9 {} tt 9 {} ss 9 {}}
 
-# stage2 is the one stage whose input and output nets are inside the block; stage1's A is lack, which
-# carries the output port's 10 fF
-test sta-model-stage {C2X1's typical A to Y delays are within 10 % of OpenSTA's for stage2 of the block} -body {
+# C2X1's typical A to Y delay in its model against OpenSTA's for one stage of the block, within 10 %
+proc model_stage {stage} {
     set model [model_delays C2X1]
     set result {}
     foreach arc [block_arcs] {
-        if {[dict get $arc instance] ne "stage2" || ![regexp {^A [\^v] -> Y ([\^v])$} [dict get $arc arc] -> symbol]} continue
+        if {[dict get $arc instance] ne $stage || ![regexp {^A [\^v] -> Y ([\^v])$} [dict get $arc arc] -> symbol]} continue
         set edge [expr {$symbol eq "^" ? "rise" : "fall"}]
         set ratio [expr {[dict get $model A $edge typ] / [dict get $arc delay]}]
         lappend result $edge [expr {abs($ratio - 1) <= 0.1 ? "within" : "a ratio of [format %.3f $ratio]"}]
     }
-    set result
+    return $result
+}
+
+# stage2 is the one stage whose input and output nets are inside the block; stage1's A is lack, which
+# carries the output port's 10 fF
+test sta-model-stage {C2X1's typical A to Y delays are within 10 % of OpenSTA's for stage2 of the block} -body {
+    model_stage stage2
+} -result {rise within fall within}
+
+# a known miss, listed in signoff/pending: the rise reads a ratio of 0.877 because lack's port load slows A
+test sta-model-stage1 {C2X1's typical A to Y delays are within 10 % of OpenSTA's for stage1 of the block} -constraints knownMiss -body {
+    model_stage stage1
 } -result {rise within fall within}
 
 
