@@ -122,34 +122,20 @@ proc keeper_fight::dc_deck {circuit corner edge} {
 
 # ports and core node of the extracted subcircuit
 proc keeper_fight::extracted {path cell} {
-    set text [charfiles::slurp $path netlist]
-    regsub -all {\n\+} $text { } text
-
-    set ports ""
+    set entry [charfiles::subcircuit $path $cell netlist]
     set gates {}
-    set inside 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
-            set ports [lrange $fields 2 end]
-            set inside 1
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match {[xm]*} $first] && [llength $fields] >= 6} {
+    foreach fields [dict get $entry elements] {
+        if {[string match -nocase {[xm]*} [lindex $fields 0]] && [llength $fields] >= 6} {
             lassign $fields name drain gate source
             if {($drain eq "Y" || $source eq "Y") && $gate ne "Y" && $gate ni $gates} {
                 lappend gates $gate
             }
         }
     }
-    if {$ports eq ""} {
-        error "$path holds no subcircuit $cell"
-    }
     if {[llength $gates] != 1} {
         error "$path: cannot tell the core node from the gates driving Y ([join $gates {, }])"
     }
-    return [dict create ports $ports core [lindex $gates 0]]
+    return [dict create ports [dict get $entry ports] core [lindex $gates 0]]
 }
 
 # every input switches at once, on the extracted netlist

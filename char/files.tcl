@@ -22,6 +22,43 @@ proc charfiles::put {path text} {
     return $path
 }
 
+# subcircuits of a SPICE or CDL netlist by name, each with its ports and its element lines
+proc charfiles::subcircuits {path what} {
+    set text [slurp $path $what]
+    regsub -all {\n\+} $text " " text
+    set found {}
+    set inside ""
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            if {[llength $fields] < 2} {
+                error "$path: a .subckt line has no name"
+            }
+            set inside [lindex $fields 1]
+            dict set found $inside [dict create ports [lrange $fields 2 end] elements {}]
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside ne "" && $fields ne "" && [string index $first 0] ni {* .}} {
+            dict with found $inside {lappend elements $fields}
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "$path holds no .subckt"
+    }
+    return $found
+}
+
+# one subcircuit, its name matched as SPICE matches it, without regard to case
+proc charfiles::subcircuit {path cell what} {
+    dict for {name entry} [subcircuits $path $what] {
+        if {[string equal -nocase $name $cell]} {
+            return $entry
+        }
+    }
+    error "$path holds no subcircuit $cell"
+}
+
 proc charfiles::records {path what} {
     set records {}
     set number 0

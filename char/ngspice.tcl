@@ -24,15 +24,7 @@ proc ngspice::models {corner} {
 
 # ports of a subcircuit in a netlist, in their order
 proc ngspice::ports {path cell} {
-    set text [charfiles::slurp $path netlist]
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $fields 0] .subckt] && [string equal -nocase [lindex $fields 1] $cell]} {
-            return [lrange $fields 2 end]
-        }
-    }
-    error "$path holds no subcircuit $cell"
+    return [dict get [charfiles::subcircuit $path $cell netlist] ports]
 }
 
 # deck node names of a subcircuit's ports, in its order, which must be exactly the given pins and the supplies

@@ -47,20 +47,7 @@ proc cdl::write {path outdir} {
 
 # ports of every subcircuit of a CDL library, such as the kit's own
 proc cdl::library_ports {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set ports {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name list]} {
-            dict set ports $name [regexp -all -inline {\S+} $list]
-        }
-    }
-    if {[dict size $ports] == 0} {
-        error "$path holds no .SUBCKT"
-    }
-    return $ports
+    return [dict map {name entry} [charfiles::subcircuits $path "CDL library"] {dict get $entry ports}]
 }
 
 # a block of library cells from its structural Verilog, with the cells' port order taken from

@@ -45,7 +45,7 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 |---|---|
 | cells/ | one parameter line for each cell, and in cells/study/ the cells of studies |
 | generator/ | template constants, the limits file's reader and its corners (corners.tcl), topology, column placement (place.tcl), Metal1 routing (route.tcl), drawing (draw.tcl), the LEF size reader (lef.tcl), CDL writer, Magic layout script |
-| char/ | ngspice runs and the one reader of their logs (ngspice.tcl), the table index (index.tcl), readers of function tables and arcs (files.tcl), function tables, arcs, the logic minimiser (logic.tcl), the Liberty writer (liberty.tcl with liberty_cell.tcl), the Verilog writer, the keeper-off comparison |
+| char/ | ngspice runs and the one reader of their logs (ngspice.tcl), the table index (index.tcl), readers of function tables, arcs and SPICE or CDL subcircuits (files.tcl), function tables, arcs, the logic minimiser (logic.tcl), the Liberty writer (liberty.tcl with liberty_cell.tcl), the Verilog writer, the keeper-off comparison |
 | benches/ | ngspice benches and their drivers, and for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl) |
 | blocks/ | block Verilog and each block's flow settings: the handshake pipeline with its two timing constraint files, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
 | flow/ | block file reader (settings.tcl), structural Verilog reader (netlist.tcl), SPEF reader (spef.tcl), OpenROAD place and route (pnr.tcl) with its SDF step (sdf.tcl), KLayout GDS merge |
