@@ -37,13 +37,19 @@ for path in [options.def_file, LAYER_MAP] + options.lef + options.gds:
     if not os.path.isfile(path):
         fail(f"{path}: not found")
 
-# KLayout reads a DEF cut off after any complete section without an error, so the end line is
-# checked here and the component count after reading
+# KLayout reads a DEF cut off after any complete section without an error, so the end line and the
+# section counts are checked here and the component count after reading
 with open(options.def_file, errors="replace") as handle:
     text = handle.read()
 components = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;", text, re.M)
 if not components or not re.search(r"^\s*END\s+DESIGN\s*\Z", text, re.M):
     fail(f"{options.def_file}: no COMPONENTS line or no END DESIGN at the end, the DEF is cut off or garbled")
+
+# every section holds the statements its header counts, because KLayout reads a short section without an error
+for name, count, body in re.findall(r"^\s*([A-Z]+)\s+(\d+)\s*;(.*?)^\s*END\s+\1\b", text, re.M | re.S):
+    statements = [statement.split() for statement in body.split(";") if statement.strip()]
+    if len(statements) != int(count) or any(words[0] != "-" for words in statements):
+        fail(f"{options.def_file}: the {name} section is garbled or does not hold the {count} statements its header gives")
 
 # a cell name found in two files is refused, because KLayout would keep both and rename one with a $1 suffix
 cell_layouts = []

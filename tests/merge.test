@@ -174,7 +174,14 @@ test merge-component-count {a COMPONENTS line above or below the components that
     set text [contents $good]
     list [refused [edited more.def [string map {"COMPONENTS 2 ;" "COMPONENTS 3 ;"} $text]] more.gds] \
         [refused [edited fewer.def [string map {"COMPONENTS 2 ;" "COMPONENTS 1 ;"} $text]] fewer.gds]
-} -match glob -result {{1 1 0 {*more.def: COMPONENTS 3 in the DEF but 2 placed components*}} {1 1 0 {*fewer.def: COMPONENTS 1 in the DEF but 2 placed components*}}}
+} -match glob -result {{1 1 0 {*more.def: the COMPONENTS section is garbled or does not hold the 3 statements its header gives*}} {1 1 0 {*fewer.def: the COMPONENTS section is garbled or does not hold the 1 statements its header gives*}}}
+
+# KLayout reads a NETS section one net short without an error and leaves that net's wires out
+test merge-section-count {a NETS section above or below the count in its header is refused} -body {
+    set text [contents $good]
+    list [refused [edited nets_more.def [string map {"NETS 3 ;" "NETS 4 ;"} $text]] nets_more.gds] \
+        [refused [edited nets_fewer.def [string map {"NETS 3 ;" "NETS 2 ;"} $text]] nets_fewer.gds]
+} -match glob -result {{1 1 0 {*nets_more.def: the NETS section is garbled or does not hold the 4 statements its header gives*}} {1 1 0 {*nets_fewer.def: the NETS section is garbled or does not hold the 2 statements its header gives*}}}
 
 test merge-no-design {a DEF without a DESIGN line is refused} -body {
     refused [edited nodesign.def [string map {"DESIGN merge_two_cells ;\n" ""} [contents $good]]] nodesign.gds
