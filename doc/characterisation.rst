@@ -358,17 +358,18 @@ In all, characterisation took 78 CPU-seconds, 7 % of the budget.
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 7db5856 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 907 s in all. The machine of that run is slower than the one of the earlier figures: ``make -j2 all`` of commit ad66431 under ``taskset -c 2,3`` took 158 s on it, against 41 s on the earlier machine.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 5e336ac beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1101 s in all. The same kind of run of commit 7db5856 took 907 s, before the SDF step, the docutils test and the readers' own tests were added.
 
 ==================  ======  ==========================================================================================================================
 Step                Time    Work
 ==================  ======  ==========================================================================================================================
-``make all``        154 s   CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
-                            the handshake block and both rings routed and merged, the kit cells of ring5_kit extracted
-``make test``       84 s    524 unit tests, among them the keeper fight bench at ss, the keeper-off second run, OpenSTA on the routed block in both
-                            directions, the OpenROAD flow runs and their refusals, the Icarus ring and start tests, the second run of ring5 at tt
-                            and the characteriser's own ngspice runs
-``make variants``   51 s    eleven cell variants through signoff's drc, lvs, lef and abutment
-``make signoff``    618 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners and both
+``make all``        169 s   CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
+                            the handshake block and both rings routed, merged and given SDF files, the kit cells of ring5_kit extracted
+``make test``       110 s   712 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, OpenSTA
+                            on the routed block in both directions and on each block's SDF, the OpenROAD flow runs and their refusals, the Icarus
+                            ring test on ring5's SDF and the start test, the second run of ring5 at tt, the rendering of every document and the
+                            characteriser's own ngspice runs
+``make variants``   62 s    eleven cell variants through signoff's drc, lvs, lef and abutment
+``make signoff``    760 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners and both
                             c2px1_swap faults
 ==================  ======  ==========================================================================================================================
