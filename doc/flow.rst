@@ -209,7 +209,7 @@ Three things get in the way of OpenSTA's file in Icarus 13:
    * - Icarus refuses a triple with an empty typical value ("Chosen value not defined"), which the VOLTAGE and TEMPERATURE entries still have.
      - ``-include_typ`` fills the typical value of every delay, and the copy for Icarus leaves out VOLTAGE and TEMPERATURE, which a simulation does not use.
      - sdf-icarus-header
-   * - INTERCONNECT entries need ``iverilog -ginterconnect``. With it, vvp refuses the entry to the port y0 ("Could not find intermodpath"), and it crashed with signal 11 in the trial at commit ad66431 that issue 14 records.
+   * - INTERCONNECT entries need ``iverilog -ginterconnect``. With it, vvp refuses the entry to the port y0 ("Could not find intermodpath"), and vvp crashed with signal 11 in an earlier trial at commit ad66431.
      - The copy leaves out the block's own cell, which holds the INTERCONNECT entries alone, and iverilog runs without ``-ginterconnect``. Every wire delay of ring5 is below 0.5 ps, which the testbench's 1 ps precision would round to nothing.
      - sdf-icarus-wires, sdf-wires-below-precision
 

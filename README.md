@@ -51,5 +51,5 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 | flow/ | block file reader (settings.tcl), structural Verilog reader (netlist.tcl), SPEF reader (spef.tcl), OpenROAD place and route (pnr.tcl) with its SDF step (sdf.tcl), KLayout GDS merge |
 | lef/, cdl/, lib/, verilog/ | committed views, each naming its generator in its first line |
 | signoff/ | sicle.toml, the locked sicle.limits.toml, pending, and keeper_off.toml for the study cell's extraction |
-| tests/ | tcltest files run by tests/all.tcl, cases/ with the inputs the project writes (cell variants, the C2X1 CDL case, block settings and Verilog, a two-cell DEF and the handshake start testbench), and faults/ with the planted faults; the Icarus ring test's state explorer (ring_states.tcl) and its SDF copy for Icarus (icarus_sdf.tcl) |
+| tests/ | tcltest files run by tests/all.tcl, cases/ with the inputs the project writes (cell variants, the C2X1 CDL case, block settings and Verilog, a two-cell DEF and the handshake start testbench), faults/ with the planted faults, and beside them the Icarus ring test's state explorer (ring_states.tcl) and its SDF copy for Icarus (icarus_sdf.tcl) |
 | doc/ | template, block flow, characterisation and design review notes |
