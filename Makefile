@@ -37,7 +37,7 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/SicleSite.lef
 
-.PHONY: all cdl layout tables extracted arcs liberty models study blocks views check test signoff pending variants clean
+.PHONY: all cdl layout tables extracted arcs liberty models study blocks views decks check test signoff pending variants clean
 
 all: cdl layout tables liberty models study blocks
 
@@ -185,6 +185,10 @@ $(KIT_CELLS:%=build/extracted/%.spice) &: signoff/sicle.toml
 	signoff extract signoff/sicle.toml $(KIT_CELLS)
 
 blocks: $(foreach block,$(BLOCKS),$(BLOCK_RUNS)/$(block)/$(block).gds) $(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
+
+# the hold bench's deck, written again from the cell descriptions; tests/hold.test compares the two
+decks:
+	tclsh benches/hold.tcl
 
 # the committed views, refreshed from a build
 views: all
