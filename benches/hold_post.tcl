@@ -13,6 +13,12 @@ proc hold::percent {value vdd direction} {
     return [format %.4f [expr {$rounded / 1e4}]]
 }
 
+# a held level in % of the supply from its distance to the rail
+proc hold::level {distance level vdd} {
+    if {$level eq "high"} {return [percent [expr {$vdd - $distance}] $vdd down]}
+    return [percent $distance $vdd up]
+}
+
 # times in ms as ngspice prints them, to whole ns
 proc hold::nanoseconds {found name} {
     return [expr {round([dict get $found $name] * 1e6)}]
@@ -40,39 +46,53 @@ proc hold::figures {log vdd} {
     }
     set figures [dict create window_us [format %.3f [expr {($stop - $settle) / 1000.0}]]]
 
-    # levels and crossings of each instance, by its name CELL_LEVEL_PATTERN
+    # distances from the held rail and crossings of each instance, by its name CELL_LEVEL_PATTERN
     set levels {}
     set crossings {}
     dict for {name value} $found {
-        if {![regexp {^([a-z0-9]+)_(high|low)_([01]+)_(v|t)$} $name -> cell level pattern kind]} continue
+        if {![regexp {^([a-z0-9]+)_(high|low)_([01]+)_(rail|end|t)$} $name -> cell level pattern kind]} continue
         set cell [string toupper $cell]
-        if {$kind eq "v"} {
-            if {$value eq "failed" || ![ngspice::number $value]} {
-                error "ngspice log: $name reads '$value', not a level"
-            }
-            dict set levels $cell $level $pattern $value
-        } else {
+        if {$kind eq "t"} {
             if {$level ne "high"} {error "ngspice log: $name is a crossing of a held 0"}
             if {$value ne "failed" && ![ngspice::number $value]} {
                 error "ngspice log: $name reads '$value', not a time"
             }
             dict set crossings $cell $pattern $value
+            continue
         }
+        if {$value eq "failed" || ![ngspice::number $value]} {
+            error "ngspice log: $name reads '$value', not a level"
+        }
+        dict set levels $cell $level $pattern $kind $value
     }
     if {[dict size $levels] == 0} {error "ngspice log: no held level was measured"}
+    dict for {cell sides} $levels {
+        dict for {level patterns} $sides {
+            dict for {pattern kinds} $patterns {
+                foreach kind {rail end} {
+                    if {![dict exists $kinds $kind]} {
+                        error "ngspice log: [string tolower ${cell}_${level}_${pattern}]_$kind is missing"
+                    }
+                }
+            }
+        }
+    }
 
-    # worst level of each held cell over its patterns
+    # worst level of each held cell over its patterns, the one furthest from its rail
     set notes {}
     dict for {cell sides} $levels {
         if {[dict exists $crossings $cell]} continue
         foreach level {high low} direction {down up} {
             if {![dict exists $sides $level]} {error "ngspice log: $cell has no held [expr {$level eq "high"}]"}
             set worst ""
-            dict for {pattern value} [dict get $sides $level] {
-                dict set figures ${cell}_${level}_${pattern}_pct [percent $value $vdd $direction]
-                if {$worst eq "" || ($level eq "high" ? $value < $worst : $value > $worst)} {set worst $value}
+            dict for {pattern kinds} [dict get $sides $level] {
+                set distance [dict get $kinds rail]
+                dict set figures ${cell}_${level}_${pattern}_pct [level $distance $level $vdd]
+                dict set figures ${cell}_${level}_${pattern}_uv [format %.4g [expr {$distance * 1e6}]]
+                dict set figures ${cell}_${level}_${pattern}_end_uv [format %.4g [expr {[dict get $kinds end] * 1e6}]]
+                if {$worst eq "" || $distance > $worst} {set worst $distance}
             }
-            dict set figures ${cell}_${level}_pct [percent $worst $vdd $direction]
+            dict set figures ${cell}_${level}_pct [level $worst $level $vdd]
         }
     }
 
@@ -96,8 +116,8 @@ proc hold::figures {log vdd} {
             lappend notes "$cell keeps every held 1 over the window, so keeper_off_us is not printed"
         }
         if {![dict exists $levels $cell low]} {error "ngspice log: $cell has no held 0"}
-        set highest [tcl::mathfunc::max {*}[dict values [dict get $levels $cell low]]]
-        set percent [percent $highest $vdd up]
+        set highest [tcl::mathfunc::max {*}[lmap kinds [dict values [dict get $levels $cell low]] {dict get $kinds rail}]]
+        set percent [level $highest low $vdd]
         dict set figures ${cell}_low_pct $percent
         set verdict [expr {$percent < $loss_pct ? "does not cross $loss_pct % in the window" : "crosses $loss_pct % in the window"}]
         lappend notes "$cell held 0 reaches at most $percent % of the supply and $verdict"
