@@ -6,7 +6,7 @@ namespace eval hold_calc {
     variable patterns {10 01}
     variable levels {high low}
 
-    # distances of the core from its held rail, from 0.1 uV up to half the supply
+    # core sampling from the held rail
     variable closest 1e-7
     variable per_decade 20
 
@@ -50,7 +50,7 @@ proc hold_calc::size {text} {
     return [regexp -nocase {^([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(meg|[fpnumk])?$} $text]
 }
 
-# transistors of a subcircuit, sorted into the output inverter, the keeper and the two input stacks
+# transistors sorted into inverter, keeper and stacks
 proc hold_calc::shape {path cell} {
     set entry [charfiles::subcircuit $path $cell netlist]
     set ports [dict get $entry ports]
@@ -177,7 +177,7 @@ proc hold_calc::device {shape device core} {
     return "x[dict get $device name] [join $nets { }] [dict get $device model] [join [dict get $device parameters] { }]"
 }
 
-# currents that each group draws out of the core, at named core levels, with Y held at a rail
+# currents drawn out of the core by each group
 proc hold_calc::currents_deck {title corner shape levels output points} {
     set lines [header $title $corner]
     lappend lines {*}[supplies $corner] {*}[inputs $corner $levels] \
@@ -203,7 +203,7 @@ proc hold_calc::currents_deck {title corner shape levels output points} {
     return [list [join [concat $lines [ngspice::control $commands]] \n]\n $groups]
 }
 
-# the output inverter at named core levels, and the core level at which Y crosses a fraction of vdd
+# output inverter at set core levels
 proc hold_calc::inverter_deck {title corner shape points crossing} {
     set vdd [dict get $corner vdd]
     set lines [header $title $corner]
@@ -224,7 +224,7 @@ proc hold_calc::inverter_deck {title corner shape points crossing} {
     return [join [concat $lines [ngspice::control $commands]] \n]\n
 }
 
-# the core node of an extracted netlist, brought out as a port, under an AC source at one level
+# core capacitance by an AC run
 proc hold_calc::capacitance_deck {title corner shape entry levels level} {
     variable frequency
     set ports [dict get $entry ports]
@@ -241,7 +241,7 @@ proc hold_calc::capacitance_deck {title corner shape entry levels level} {
     return [join [concat $lines [ngspice::control $commands]] \n]\n
 }
 
-# the point where the restoring current first turns from negative to positive, going out from the rail
+# first balance out from the rail
 proc hold_calc::balance {samples} {
     set samples [lsort -real -index 0 $samples]
     if {[llength $samples] < 2} {
@@ -302,8 +302,8 @@ proc hold_calc::run_folder {corner name} {
     return [file join $top [dict get $corner name] $name]
 }
 
-# Y held at one level while the pattern leaves the core to its keeper. Every current is taken as
-# drawn out of the core, so it pulls the core down when positive, and the balance counts every group.
+# Every current is taken as drawn out of the core, so a positive one pulls the core down. The
+# balance counts all four groups, the stack on the keeper's side included.
 proc hold_calc::held_level {cell corner_name pattern level} {
     set corner [corners::corner $corner_name]
     set level [level $level]
@@ -315,7 +315,7 @@ proc hold_calc::held_level {cell corner_name pattern level} {
     set vdd [dict get $corner vdd]
     set name [string tolower $cell]_${level}_$pattern
 
-    # a held 1 at Y keeps the core low, on the nMOS keeper
+    # held 1 keeps the core low
     if {$level eq "high"} {
         set sign 1
         set rail 0.0
@@ -371,15 +371,15 @@ proc hold_calc::held_level {cell corner_name pattern level} {
     set log [ngspice::run [run_folder $corner ${name}_output] $deck]
     set values [ngspice::values [ngspice::points $log] held {output below}]
     set offset [expr {$level eq "high" ? [dict get $values below] : [dict get $values output]}]
-    set percent [expr {100.0 * [dict get $values output] / $vdd}]
+    set percent [expr {$level eq "high" ? 100.0 - 100.0 * $offset / $vdd : 100.0 * $offset / $vdd}]
 
     return [dict create cell $cell corner $corner_name pattern $pattern level $level \
         core_v $core core_offset_v $distance output_pct $percent output_offset_v $offset \
         keeper_a $capacity leakage_a $leakage ratio [expr {$capacity / $leakage}]]
 }
 
-# a held 1 at Y of a cell without a keeper: the time for the core to charge through dV, at the
-# leakage of its mid level
+# The core charges through dV at the net leakage of its mid level, the pull-down's subtracted from
+# the pull-up's.
 proc hold_calc::keeper_off {cell corner_name pattern} {
     variable swing
     set corner [corners::corner $corner_name]
