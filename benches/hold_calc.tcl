@@ -433,14 +433,14 @@ proc hold_calc::figures {corner_name} {
     set figures {}
     foreach level $levels {
         foreach pattern $patterns {
-            set held [held_level C2X1 $corner_name $pattern $level]
+            set balance [held_level C2X1 $corner_name $pattern $level]
             set prefix c2x1_${level}_$pattern
-            dict set figures ${prefix}_pct [format %.8f [dict get $held output_pct]]
-            dict set figures ${prefix}_offset_uv [format %.4g [expr {[dict get $held output_offset_v] * 1e6}]]
-            dict set figures ${prefix}_core_mv [format %.6f [expr {[dict get $held core_v] * 1e3}]]
-            dict set figures ${prefix}_keeper_ua [format %.4g [expr {[dict get $held keeper_a] * 1e6}]]
-            dict set figures ${prefix}_leakage_na [format %.4g [expr {[dict get $held leakage_a] * 1e9}]]
-            dict set figures ${prefix}_ratio [format %.4g [dict get $held ratio]]
+            dict set figures ${prefix}_pct [format %.8f [dict get $balance output_pct]]
+            dict set figures ${prefix}_offset_uv [format %.4g [expr {[dict get $balance output_offset_v] * 1e6}]]
+            dict set figures ${prefix}_core_mv [format %.6f [expr {[dict get $balance core_v] * 1e3}]]
+            dict set figures ${prefix}_keeper_ua [format %.4g [expr {[dict get $balance keeper_a] * 1e6}]]
+            dict set figures ${prefix}_leakage_na [format %.4g [expr {[dict get $balance leakage_a] * 1e9}]]
+            dict set figures ${prefix}_ratio [format %.4g [dict get $balance ratio]]
         }
     }
     foreach pattern $patterns {
