@@ -129,49 +129,51 @@ test hold-main-keeps {a refused command line leaves the last deck in place} -bod
 test hold-figures-case {the case log gives the window, each cell's worst levels and the keeper-off time} -body {
     set result [figures]
     lmap name {window_us C2X1_high_pct C2X1_low_pct C2PX1_high_pct C2PX1_low_pct keeper_off_us C2X1NK_low_pct} {figure $result $name}
-} -result {1000.000 99.9926 0.0118 99.9987 0.0002 5.685 0.0274}
+} -result {1000.000 99.9999 0.0001 99.9999 0.0001 5.688 0.0002}
+
+test hold-figures-distances {each pattern's distance from its rail is printed in uV, worst over the window and at its end} -body {
+    set result [figures]
+    lmap name {C2X1_high_10_uv C2X1_high_10_end_uv C2X1_low_01_uv C2X1_low_01_end_uv} {figure $result $name}
+} -result {0.6508 0.3134 0.7299 0.6427}
 
 test hold-figures-percent {a level is printed in percent of the supply that the corner gives} -body {
-    figure [figures {} 1.2] C2X1_high_10_pct
-} -result 89.9948
+    set changes {{c2x1_low_10_rail    =  6.576379e-07} {c2x1_low_10_rail    =  6.0e-02}}
+    list [figure [figures $changes 1.2] C2X1_low_pct] [figure [figures $changes 1.08] C2X1_low_pct]
+} -result {5.0000 5.5556}
 
 test hold-worst-high-first {the lowest held 1 is picked with the worse pattern first} -body {
-    set result [figures {{c2x1_high_01_v      =  1.079921e+00} {c2x1_high_01_v      =  0.900000e+00}}]
-    figure $result C2X1_high_pct
+    figure [figures {{c2x1_high_01_rail   =  3.645530e-07} {c2x1_high_01_rail   =  1.8e-01}}] C2X1_high_pct
 } -result 83.3333
 
 test hold-worst-high-second {the lowest held 1 is picked with the worse pattern second} -body {
-    set result [figures {{c2x1_high_10_v      =  1.079938e+00} {c2x1_high_10_v      =  0.900000e+00}}]
-    figure $result C2X1_high_pct
+    figure [figures {{c2x1_high_10_rail   =  6.508296e-07} {c2x1_high_10_rail   =  1.8e-01}}] C2X1_high_pct
 } -result 83.3333
 
 test hold-worst-low-first {the highest held 0 is picked with the worse pattern first} -body {
-    set result [figures {{c2x1_low_01_v       =  5.337625e-05} {c2x1_low_01_v       =  2.16e-01}}]
-    figure $result C2X1_low_pct
+    figure [figures {{c2x1_low_01_rail    =  7.299091e-07} {c2x1_low_01_rail    =  2.16e-01}}] C2X1_low_pct
 } -result 20.0000
 
 test hold-worst-low-second {the highest held 0 is picked with the worse pattern second} -body {
-    set result [figures {{c2x1_low_10_v       =  1.271357e-04} {c2x1_low_10_v       =  2.16e-01}}]
-    figure $result C2X1_low_pct
+    figure [figures {{c2x1_low_10_rail    =  6.576379e-07} {c2x1_low_10_rail    =  2.16e-01}}] C2X1_low_pct
 } -result 20.0000
 
 test hold-keeper-off-order {the earliest loss is picked whichever pattern comes first} -body {
-    set first [figure [figures {{c2x1nk_high_01_t    =   1.01948e-05} {c2x1nk_high_01_t    =   3.00000e-06}}] keeper_off_us]
+    set first [figure [figures {{c2x1nk_high_01_t    =   1.01305e-05} {c2x1nk_high_01_t    =   3.00000e-06}}] keeper_off_us]
     set second [figure [figures] keeper_off_us]
     list $first $second
-} -result {2.998 5.685}
+} -result {2.998 5.688}
 
 test hold-high-past-limit {a held 1 just below 90 % never prints as 90} -body {
-    figure [figures {{c2x1_high_01_v      =  1.079921e+00} {c2x1_high_01_v      =  0.9719999e+00}}] C2X1_high_pct
+    figure [figures {{c2x1_high_01_rail   =  3.645530e-07} {c2x1_high_01_rail   =  1.080001e-01}}] C2X1_high_pct
 } -result 89.9999
 
 test hold-low-past-limit {a held 0 just above 10 % never prints as 10} -body {
-    figure [figures {{c2x1_low_10_v       =  1.271357e-04} {c2x1_low_10_v       =  1.080001e-01}}] C2X1_low_pct
+    figure [figures {{c2x1_low_10_rail    =  6.576379e-07} {c2x1_low_10_rail    =  1.080001e-01}}] C2X1_low_pct
 } -result 10.0001
 
 test hold-levels-at-limits {levels exactly at the limits print as the limits} -body {
-    set result [figures {{c2x1_high_01_v      =  1.079921e+00} {c2x1_high_01_v      =  0.972e+00}
-        {c2x1_low_10_v       =  1.271357e-04} {c2x1_low_10_v       =  1.08e-01}}]
+    set result [figures {{c2x1_high_01_rail   =  3.645530e-07} {c2x1_high_01_rail   =  1.08e-01}
+        {c2x1_low_10_rail    =  6.576379e-07} {c2x1_low_10_rail    =  1.08e-01}}]
     list [figure $result C2X1_high_pct] [figure $result C2X1_low_pct]
 } -result {90.0000 10.0000}
 
@@ -180,29 +182,33 @@ test hold-ends-early {a run that ends before the window's end fails} -body {
 } -returnCodes error -result {the run ends at 600.000 us, before the window's end at 1000.010 us}
 
 test hold-no-crossing {a keeper-off pattern that never loses its tenth is said, and the other still gives the time} -body {
-    set result [figures {{c2x1nk_high_10_t    =   5.68711e-06} {c2x1nk_high_10_t    =   failed}}]
+    set result [figures {{c2x1nk_high_10_t    =   5.68973e-06} {c2x1nk_high_10_t    =   failed}}]
     list [figure $result keeper_off_us] [lindex [dict get $result notes] 0]
-} -result {10.19 {C2X1NK held 1 with inputs 10 loses less than 10 % of its swing over the window}}
+} -result {10.13 {C2X1NK held 1 with inputs 10 loses less than 10 % of its swing over the window}}
 
 test hold-no-crossing-at-all {with no loss at all, keeper_off_us is not printed and the note says why} -body {
-    set result [figures {{c2x1nk_high_10_t    =   5.68711e-06} {c2x1nk_high_10_t    =   failed}
-        {c2x1nk_high_01_t    =   1.01948e-05} {c2x1nk_high_01_t    =   failed}}]
+    set result [figures {{c2x1nk_high_10_t    =   5.68973e-06} {c2x1nk_high_10_t    =   failed}
+        {c2x1nk_high_01_t    =   1.01305e-05} {c2x1nk_high_01_t    =   failed}}]
     list [dict exists $result figures keeper_off_us] [lindex [dict get $result notes] 2]
 } -result {0 {C2X1NK keeps every held 1 over the window, so keeper_off_us is not printed}}
 
 test hold-keeper-off-low {the keeper-off cell's held 0 is reported as not crossing 10 %, or as crossing it} -body {
     set below [lindex [dict get [figures] notes] end]
-    set above [lindex [dict get [figures {{c2x1nk_low_01_v     =  2.957952e-04} {c2x1nk_low_01_v     =  2.0e-01}}] notes] end]
+    set above [lindex [dict get [figures {{c2x1nk_low_01_rail  =  1.909383e-06} {c2x1nk_low_01_rail  =  2.0e-01}}] notes] end]
     list $below $above
-} -result {{C2X1NK held 0 reaches at most 0.0274 % of the supply and does not cross 10 % in the window} {C2X1NK held 0 reaches at most 18.5186 % of the supply and crosses 10 % in the window}}
+} -result {{C2X1NK held 0 reaches at most 0.0002 % of the supply and does not cross 10 % in the window} {C2X1NK held 0 reaches at most 18.5186 % of the supply and crosses 10 % in the window}}
 
 test hold-level-failed {a held level whose measurement failed voids the figures} -body {
-    figures {{c2x1_low_01_v       =  5.337625e-05 at=  1.023800e-08} {c2x1_low_01_v       =  failed}}
-} -returnCodes error -result {ngspice log: c2x1_low_01_v reads 'failed', not a level}
+    figures {{c2x1_low_01_rail    =  7.299091e-07 at=  1.843000e-08} {c2x1_low_01_rail    =  failed}}
+} -returnCodes error -result {ngspice log: c2x1_low_01_rail reads 'failed', not a level}
 
 test hold-level-garbled {a level that is no number is refused} -body {
-    figures {{c2x1_low_01_v       =  5.337625e-05} {c2x1_low_01_v       =  5.3x7e-05}}
-} -returnCodes error -result {ngspice log: c2x1_low_01_v reads '5.3x7e-05', not a level}
+    figures {{c2x1_low_01_rail    =  7.299091e-07} {c2x1_low_01_rail    =  7.2x9091e-07}}
+} -returnCodes error -result {ngspice log: c2x1_low_01_rail reads '7.2x9091e-07', not a level}
+
+test hold-level-end-missing {a pattern without its level at the window's end is refused} -body {
+    figures {{c2x1_low_01_end     =  6.427475e-07} {}}
+} -returnCodes error -result {ngspice log: c2x1_low_01_end is missing}
 
 test hold-error-line {an ngspice error in the log voids the figures} -body {
     figures {{Total analysis time} {Error: timestep too small
@@ -229,7 +235,7 @@ test hold-post-case {the post script prints the figures and notes of a run folde
     lassign [post [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.08]] status output
     list $status [regexp -line -inline {^C2X1_high_pct = .*$} $output] [regexp -line -inline {^keeper_off_us = .*$} $output] \
         [llength [regexp -all -line -inline {^note: } $output]]
-} -result {0 {{C2X1_high_pct = 99.9926}} {{keeper_off_us = 5.685}} 1}
+} -result {0 {{C2X1_high_pct = 99.9999}} {{keeper_off_us = 5.688}} 1}
 
 test hold-post-missing {the post script fails on a folder with no run.log} -body {
     set folder [file join $work empty]

@@ -85,18 +85,14 @@ proc bench {} {
     return $::bench
 }
 
-# Y's distance from its rail must agree within a factor of 1.5, which refuses a factor of two and a
-# level read at the wrong rail. The bench rounds its level to 0.0001 % of vdd towards the failing side,
-# so its true distance is up to one step below the printed one. At ss the calculated distances are
-# below one step, so there only a distance past one step, or a swapped level, shows.
-proc held_agrees {calculated printed level} {
-    set step 0.0001
-    set expected [expr {$level eq "high" ? 100.0 - $calculated : $calculated}]
-    set distance [expr {$level eq "high" ? 100.0 - $printed : $printed}]
-    if {$distance > $expected / 1.5 && $distance - $step < $expected * 1.5} {
+# Y's distance from its rail at the end of the bench's window, where the cell has settled, must
+# agree with the calculated one within 20 %. That refuses a factor of two, and a level read at the
+# wrong rail, because a held 0 stands twice as far from its rail as a held 1 at ss.
+proc held_agrees {calculated measured} {
+    if {abs($measured / $calculated - 1) <= 0.2} {
         return within
     }
-    return "bench [format %.4f $distance] %, calculation [format %.6f $expected] %"
+    return "bench $measured uV, calculation $calculated uV"
 }
 
 # within 30 %, so half or twice the bench's time is out
@@ -265,35 +261,28 @@ test hold_calc-ss-levels {at ss a held 1 keeps the core within 1 mV of VSS and a
 } -result {{1 1 1} {1 1 1}}
 
 # the margins themselves
-test hold_calc-margin-held {the held margin allows the print step, and refuses a factor of two and a swapped level} -body {
-    list [held_agrees 99.99 99.9900 high] [held_agrees 0.0001 0.0001 low] \
-        [held_agrees 0.01 0.0067 low] [held_agrees 0.01 0.0066 low] [held_agrees 0.01 0.0150 low] [held_agrees 0.01 0.0152 low] \
-        [held_agrees 0.01 0.0201 low] [held_agrees 99.99 99.9799 high] [held_agrees 0.01 99.99 low]
-} -result {within within within {bench 0.0066 %, calculation 0.010000 %} within {bench 0.0152 %, calculation 0.010000 %} {bench 0.0201 %, calculation 0.010000 %} {bench 0.0201 %, calculation 0.010000 %} {bench 99.9900 %, calculation 0.010000 %}}
+test hold_calc-margin-held {the held margin takes 20 % either way, and refuses a factor of two and a swapped level} -body {
+    list [held_agrees 0.5 0.401] [held_agrees 0.5 0.599] [held_agrees 0.5 0.399] [held_agrees 0.5 0.601] \
+        [held_agrees 0.5 1.0] [held_agrees 0.5 0.25] [held_agrees 0.3129 0.6427]
+} -result {within within {bench 0.399 uV, calculation 0.5 uV} {bench 0.601 uV, calculation 0.5 uV} {bench 1.0 uV, calculation 0.5 uV} {bench 0.25 uV, calculation 0.5 uV} {bench 0.6427 uV, calculation 0.3129 uV}}
 
 test hold_calc-margin-time {the time margin refuses a time just past 30 % either way, and half and twice the bench's} -body {
     lmap calculated {7.1 12.9 6.9 13.1 5.0 20.0} {time_agrees $calculated 10.0}
 } -result {within within {bench 10.0 us, calculation 6.9 us} {bench 10.0 us, calculation 13.1 us} {bench 10.0 us, calculation 5.0 us} {bench 10.0 us, calculation 20.0 us}}
 
 # against the bench at ss
-# A known miss for signoff/pending. The bench reads 53 to 127 uV from the rails and the
-# calculation 0.3 to 0.6 uV, because the bench's trapezoidal integration rings on Y and does not
-# damp out. The same deck with method=gear reads 0.36 to 0.73 uV.
-test hold_calc-bench-held {C2X1's held levels at ss agree with the bench's within the held margin} -constraints knownMiss -body {
+test hold_calc-bench-held {C2X1's held levels at ss agree with the bench's at the end of its window within 20 %} -body {
     set figures [calculation]
     set measured [bench]
     set verdicts {}
     foreach level {high low} {
-        set worst ""
         foreach pattern {10 01} {
-            set calculated [dict get $figures c2x1_${level}_${pattern}_pct]
-            lappend verdicts $level $pattern [held_agrees $calculated [dict get $measured C2X1_${level}_${pattern}_pct] $level]
-            if {$worst eq "" || ($level eq "high" ? $calculated < $worst : $calculated > $worst)} {set worst $calculated}
+            set calculated [dict get $figures c2x1_${level}_${pattern}_offset_uv]
+            lappend verdicts $level $pattern [held_agrees $calculated [dict get $measured C2X1_${level}_${pattern}_end_uv]]
         }
-        lappend verdicts $level worst [held_agrees $worst [dict get $measured C2X1_${level}_pct] $level]
     }
     set verdicts
-} -result {high 10 within high 01 within high worst within low 10 within low 01 within low worst within}
+} -result {high 10 within high 01 within low 10 within low 01 within}
 
 test hold_calc-bench-keeper-off {C2X1NK's keeper-off times at ss agree with the bench's within 30 %} -body {
     set figures [calculation]
