@@ -240,6 +240,91 @@ The keeper costs about 9 % of the delay when Y rises and 22 % when it falls at t
 
 The second method is ``benches/keeper_cost.sp``, a hand-written deck that drives C2X1 and C2X1NK side by side at tt from one pair of sources, with the middle point's ramp and load and a supply for each cell. ``tests/keeper_off.test`` runs it and requires each A to Y delay within 2 % or 3 ps and each energy within 5 % of the tables. On commit f958934 it read 326.9 and 298.9 ps for the rise with and without the keeper, 337.3 and 273.4 ps for the fall, and 10.86, 3.77, 19.99 and 11.26 fJ for the energies.
 
+Hold
+----
+
+A C-element whose inputs disagree drives its core node from nothing but its keeper. Bench hold checks that every library cell with a keeper keeps its output for 1 ms at each corner in that state. ``benches/hold.tcl`` writes the deck ``benches/hold.sp`` from the cell descriptions (``make decks``), and ``tests/hold.test`` requires the committed deck to equal the one it writes now. For each cell it takes every input pattern at which neither stack conducts, and for each level of Y it places one instance. The instance starts with every input at that level, so Y settles there from the operating point, and at 2 ns the inputs that differ from the level move in 50 ps. The levels are read from 10 ns to the end of the run at 1.00001 ms, so the hold window is 1000 us. After the edges the transient runs with a maximum step of 1 us. Only Y, a port in the cell's top level, is probed, so the bench still runs on the netlist of a faulted layout.
+
+=====  ========  ==================================
+Cell   Pattern   Inputs, for a held 1 or a held 0
+=====  ========  ==================================
+C2X1   A=0 B=1   A falls from 1, or B rises from 0
+C2X1   A=1 B=0   B falls from 1, or A rises from 0
+C2PX1  A=1 P=0   P falls from 1, or A rises from 0
+=====  ========  ==================================
+
+C2PX1 has one holding pattern only, because A at 0 drives Y low whatever P is. The deck generator refuses a cell without a keeper, a pattern at which a stack conducts and a window that ends before the settling time.
+
+The deck uses Gear integration. With the trapezoidal rule Y rang about its rail by up to 127 uV, with worst readings both near the start and near the end of the window, some two hundred times the held level's true distance from the rail. The DC calculation below exposed it. Each level is measured as its distance from the rail that it holds, because ngspice prints seven digits and a level near 1 V read directly keeps only microvolts. A behavioural source gives VDD - Y for each held 1.
+
+The post script ``benches/hold_post.tcl`` prints, for each cell, the lowest held 1 (CELL_high_pct) and the highest held 0 (CELL_low_pct) over its patterns, in percent of the supply. Each level is rounded to four places towards its limit's failing side, so that a level just past 90 % or 10 % never prints as the limit. It also prints each pattern's distance from the rail in uV, both the worst over the window and the one at its end. ``window_us`` is measured, not set: a source in the deck ramps at 1 V per ms, and the highest level it reaches gives the time at which the run ended. A run that ends before the window's end is refused. The figures below are from ``signoff sim signoff/sicle.toml hold --corner tt,ss,ff`` at commit 9e529cf, on the netlists that ``signoff extract`` writes.
+
+======  ============  ============  ============  ============  =========================
+Corner  C2X1 high     C2X1 low      C2PX1 high    C2PX1 low     Worst distance from rail
+======  ============  ============  ============  ============  =========================
+tt      99.9999 %     0.0001 %      99.9999 %     0.0001 %      0.102 uV
+ss      99.9999 %     0.0001 %      99.9999 %     0.0001 %      0.730 uV
+ff      99.9999 %     0.0001 %      99.9999 %     0.0001 %      0.073 uV
+======  ============  ============  ============  ============  =========================
+
+Both cells hold both levels within a microvolt of the rail at every corner, against limits of 90 % and 10 % of the supply. At ss the worst reading of each keeper cell's pattern comes within 35 ns of the start, while Y recovers from the input edge that coupled into it. By the end of the window a held 1 stands 0.31 uV below VDD and a held 0 0.64 uV above VSS at ss, the same for both cells and both patterns, because there the offset is set by the output inverter's own leakage.
+
+Held level by DC calculation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/hold_calc.tcl`` calculates the held level of C2X1 from its schematic devices alone (``tclsh benches/hold_calc.tcl -corner ss``). For each pattern the core node is swept out from its held rail with the inputs at the pattern and the keeper's gates at the held level of Y, and the level where the current into the core changes sign is the balance. The sum counts the keeper that is on, the keeper that is off and both stacks. Y then comes from the output inverter alone with its input at that level. The keeper's capacity is its current with the core at VDD/2. ``tests/hold_calc.test`` requires each calculated distance from the rail within 20 % of the bench's at the end of its window at ss. A held 0 stands twice as far from its rail as a held 1 at ss, so the margin also refuses a swapped level. The figures are from commit 9e529cf.
+
+======  ======  =======  ===============  ============  ============  ===========  ===========
+Corner  Held Y  Pattern  Core             Keeper (uA)   Leakage (nA)  Calc (uV)    Bench (uV)
+======  ======  =======  ===============  ============  ============  ===========  ===========
+ss      1       A=1 B=0  0.0109 mV        16.07         0.788         0.313        0.313
+ss      1       A=0 B=1  0.0084 mV        16.07         0.598         0.313        0.313
+ss      0       A=1 B=0  VDD - 0.0047 mV  10.33         0.181         0.642        0.643
+ss      0       A=0 B=1  VDD - 0.0041 mV  10.33         0.164         0.642        0.643
+======  ======  =======  ===============  ============  ============  ===========  ===========
+
+The last two columns give Y's distance from its rail, calculated and read by the bench at the end of its window. The keeper's capacity exceeds the leakage it holds off by four orders of magnitude at ss and by five to six at tt and ff, so the core stays within 11 uV of its rail. At tt the calculation gives 0.044 uV for a held 1 and 0.053 uV for a held 0, against the bench's 0.046 and 0.054 uV, and at ff 0.036 and 0.053 uV against 0.040 and 0.055 uV.
+
+Keeper off
+~~~~~~~~~~
+
+The same deck holds C2X1NK, C2X1 drawn without its keeper, in both patterns and at both levels. It reports ``keeper_off_us``, the time from the input edge until a held 1 at Y first falls through 90 % of the supply, as the earlier of the two patterns. Without a keeper the core node leaks towards VDD, so a held 0 does not drift far, and the bench states its highest level and that it does not cross 10 % in the window instead of timing it. The figure is listed, and its stretch row of 1 us gates nothing.
+
+========  ====================  ====================  ===============  =========================
+Corner    A=1 B=0 (us)          A=0 B=1 (us)          keeper_off_us    Held 0, highest
+========  ====================  ====================  ===============  =========================
+tt        104.3                 100.1                 100.1            0.0935 %
+ss        5.688                 10.13                 5.688            0.0002 %
+ff        146.4                 96.51                 96.51            5.9768 %
+========  ====================  ====================  ===============  =========================
+
+The study cell reaches the bench through the deck itself. The deck has the line ``.include $ROOT/build/extracted/C2X1NK.spice``, the netlist that ``signoff extract signoff/keeper_off.toml C2X1NK`` writes in ``make study``, and signoff inlines it in each run's deck and leaves it alone, because C2X1NK is not one of its cells. That netlist is written only when the layout matches the schematic, and it is the one on which C2X1NK's arcs are characterised. A post script with a run of its own would have simulated outside signoff's corner header, and C2X1NK as a ``[[cell]]`` of signoff/sicle.toml would have made the study cell a library cell with Liberty, LEF and abutment duties.
+
+The hand calculation in ``benches/hold_calc.tcl`` takes the time as C dV / I. dV is the core level at which the output inverter gives Y = 0.9 VDD. I is the pull-up stack's leakage less the pull-down stack's, both at the core's mid level dV/2, because the leakage falls as the node rises. C is the core node's capacitance in the extracted C2X1NK netlist with the pattern applied, from an AC run at 1 MHz at the mid level. ``tests/hold_calc.test`` requires both patterns within 30 % of the bench at ss. The figures are from commit 9e529cf.
+
+======  =======  =========  =========  ==========================  ============  ========  ==========
+Corner  Pattern  C (fF)     dV (mV)    Pull-up / pull-down (nA)    Calc (us)     Bench     Difference
+======  =======  =========  =========  ==========================  ============  ========  ==========
+ss      A=1 B=0  6.288      508.3      0.699 / 0.076               5.126         5.688     -9.9 %
+ss      A=0 B=1  6.915      508.3      0.469 / 0.075               8.923         10.13     -11.9 %
+tt      A=1 B=0  6.287      565.3      0.0439 / 0.0088             101.4         104.3     -2.8 %
+tt      A=0 B=1  6.869      565.3      0.0443 / 0.0036             95.45         100.1     -4.6 %
+ff      A=1 B=0  6.307      618.1      0.0194 / 0.0019             222.8         146.4     +52 %
+ff      A=0 B=1  6.867      618.1      0.0204 / -0.0236            96.41         96.51     -0.1 %
+======  =======  =========  =========  ==========================  ============  ========  ==========
+
+At ff the calculation misses pattern A=1 B=0 by half. There the stack leakage is only 17.5 pA, and the output inverter feeds some 23 pA of gate current into the core, which the calculation leaves out, while the leakage changes strongly over the swing. Counting that current would make the other pattern miss instead, so a single mid-level current is too coarse at ff, and only ss is tested. At ff with A=0 B=1 the pull-down current is negative, because gate leakage from B through the conducting MNB feeds the core.
+
+Time step
+~~~~~~~~~
+
+A 1 ms transient at a 1 ns step took over two minutes for one pattern, so the window runs at a 1 us step. ``tests/hold.test`` (hold-step) runs the same deck over a 10 us window at ss with a maximum step of 1 us and of 1 ns, and requires every printed level within 0.01 % of the supply and ``keeper_off_us`` within 5 %. At commit 9e529cf the two runs took 0.7 s and 20 s. Every level printed the same to four places, and the distances from the rail at the window's end agreed within 0.1 nV. The worst distances over the window were up to twice as large with the coarse step (0.65 against 0.32 uV for C2X1's held 1 with A=1 B=0), because the coarse step passes the input edge's tail at 10 ns with larger errors. ``keeper_off_us`` read 5.688 against 5.870 us.
+
+The keeper_contact fault
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/keeper_contact.patch`` leaves out the contact from Metal1 to poly through which Y reaches the gates of C2X1's keeper, and draws nothing else differently. Under the fault signoff's lvs of C2X1 fails, and so does bench hold, but on the held 0 and not on the held 1 that the plan expected. The keeper's gates float, and in the extracted netlist the models' gate tunnelling currents set them at 0.60 V with Y driven to 1 and 0.72 V with Y driven to 0 at ss (0.65 and 0.78 V at tt, 0.70 and 0.85 V at ff). A 10 TOhm resistor from the gates to VSS moves them only to 0.44 V, so the source resistance of that level is some 4 TOhm. At that gate voltage the three series nMOS of the keeper conduct far more than the two pMOS, so the core is held low whatever Y is. A held 1 is kept (99.9999 % of the supply at every corner under the fault) and a held 0 is lost (Y goes to VDD). The entry that expects hold_high_C2X1 to fail is kept and stands in ``signoff/pending`` as not caught, and a third entry expects hold_low_C2X1 to fail, which it does. The keeper was not changed.
+
 Ring rates
 ----------
 

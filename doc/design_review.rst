@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R15 come from the document Design review of the SICLE plan, and their fixes are part of SICLE architecture, the plan. The table below keeps each finding with the test or run that covers it in this repository. A row whose part is not built yet names the step of the plan's order of work that must cover it, and the part stands in ``signoff/pending``.
+The findings R1 to R15 and R18 come from the document Design review of the SICLE plan, and their fixes are part of SICLE architecture, the plan. The table below keeps each finding with the test or run that covers it in this repository. A row whose part is not built yet names the step of the plan's order of work that must cover it, and the part stands in ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -24,7 +24,7 @@ Findings of the plan's review
      - serious
      - ``signoff extract`` deletes its netlist on a mismatch, so a wiring fault stopped in its own build.
      - ``make layout`` and ``make tables`` never call ``signoff extract``.
-     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). ``make tables`` measures the function tables on the ext2spice netlists and writes the UDPs, and only ``make extracted`` calls ``signoff extract``. A Verilog model is rebuilt from its UDP against the cell's arcs already characterised when make is told with ``-o`` that they are current. The c2px1_swap fault's build does exactly this for C2PX1, and in ``signoff run signoff/sicle.toml`` its two entries fail lvs of C2PX1 and the Icarus ring test, neither in its build. keeper_contact and mutex_swap come in steps 5 and 6.
+     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). ``make tables`` measures the function tables on the ext2spice netlists and writes the UDPs, and only ``make extracted`` calls ``signoff extract``. A Verilog model is rebuilt from its UDP against the cell's arcs already characterised when make is told with ``-o`` that they are current. The c2px1_swap fault's build does exactly this for C2PX1, and in ``signoff run signoff/sicle.toml`` its two entries fail lvs of C2PX1 and the Icarus ring test, neither in its build. The keeper_contact fault's build does the same for C2X1 (R18), and mutex_swap comes in step 6.
    * - R3
      - serious
      - C2GX1 stores state only as charge on Y, so a model that holds the old level after an off phase fails logic.
@@ -34,7 +34,7 @@ Findings of the plan's review
      - serious
      - Without a keeper the core drifts to VDD, so only a held 1 at Y is lost. A fault on the pMOS keeper or on hold_low is never caught.
      - The patch removes the nMOS keeper's drain contact and fails hold_high_C2X1. keeper_off_us is measured on a held 1.
-     - Not built. Step 5. In the drawn C2X1 the nMOS keeper shares its drain diffusion and contact with the pull-down stack, so the patch would cut the stack as well. Step 5 must give the keeper a drain contact of its own (``brief:fault:keeper_contact``).
+     - Bench hold (``benches/hold.sp`` with ``benches/hold_post.tcl``) in ``signoff run signoff/sicle.toml`` holds C2X1NK beside the keeper cells and times only its held 1. ``keeper_off_us`` read 100.1, 5.688 and 96.51 us at tt, ss and ff, and the held 0 stayed below 6 % of the supply at every corner, which the bench states without timing it (``signoff sim signoff/sicle.toml hold`` at commit 9e529cf). ``tests/hold_calc.test`` checks the time against C dV / I at ss (doc/characterisation.rst, Hold). The patch follows R18 below.
    * - R5
      - serious
      - A tau fit over the whole sweep reads half the true value when one latch node carries 0.1 to 0.2 fF more.
@@ -69,12 +69,12 @@ Findings of the plan's review
      - moderate
      - The held level, the losing grant's peak and the gap had no second method.
      - A DC calculation of keeper against leakage, a second simulation of the filter stage, and C2X1 at np_gap 1.20 um reading 1.20 um.
-     - The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap), and that variant passes signoff's drc, lvs, lef and abutment in ``make variants``. The template check's reading comes in step 7, the others in steps 5 and 6.
+     - The held level of C2X1 at ss by the DC balance of ``benches/hold_calc.tcl``, within 20 % of the bench's distance from the rail at the end of its window (``tests/hold_calc.test``). That second method found the bench's first deck ringing by up to 127 uV under trapezoidal integration, so the deck now uses Gear. The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap), and that variant passes signoff's drc, lvs, lef and abutment in ``make variants``. The template check's reading comes in step 7 and the filter stage in step 6.
    * - R12
      - moderate
      - A 1 ms hold transient at a 1 ns step takes over two CPU-hours for all patterns.
      - 10 ns of settling, then a maximum step of 1 us.
-     - Not built. Step 5 (``brief:bench:hold``).
+     - Bench hold reads its levels from 10 ns on, with a maximum step of 1 us. hold-step in tests/hold.test runs the deck over 10 us at ss with both steps and requires every level within 0.01 % of the supply and ``keeper_off_us`` within 5 %. At commit 9e529cf every level printed the same to four places and the keeper-off times read 5.688 and 5.870 us. The whole bench takes about 3 s at each corner.
    * - R13
      - minor
      - The corners promised worst and best wiring, which one extraction cannot give.
@@ -90,6 +90,11 @@ Findings of the plan's review
      - The gap margin was argued from gate contacts, and tracks were asked on every layer.
      - The gap minimum is a latchup margin, and tracks are made on Metal1 to Metal5.
      - The gap's reason is stated in doc/template.rst. flow/pnr.tcl makes tracks on Metal1 to Metal5 only, and the routed check runs the kit's DRC on the routed handshake block.
+   * - R18
+     - serious
+     - The drawn C2X1 shares its nMOS keeper's drain diffusion and contact with the pull-down stack, so R4's patch would cut the stack too. A drain contact of its own, drawn only for the fault, would change the design for the test.
+     - The patch removes the keeper's feedback contact, through which Y reaches the keeper's gates. The floating gates were expected near 0 V, so that the pMOS keeper pulls the core up and hold_high_C2X1 fails.
+     - ``tests/faults/keeper_contact.patch`` with three ``[[fault]]`` entries. ``signoff run signoff/sicle.toml --only faults`` at commit 389ac40 caught lvs of C2X1 and hold_low_C2X1, neither in its build, and not hold_high_C2X1. The floating gates sit at 0.60 to 0.85 V in the extracted netlist, set by the models' gate tunnelling currents, so the nMOS keeper holds the core low and the held 0 is lost instead (doc/characterisation.rst, Hold). The missed entry stands in ``signoff/pending``.
 
 Changes to the template
 -----------------------

@@ -25,12 +25,14 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
                     # Liberty at tt, ss and ff in build/lib/, Verilog models in build/verilog/,
                     # the keeper-off study in build/study/, and the routed blocks in build/blocks/
                     # (handshake, and the rings ring5 and ring5_kit with their CDL in build/cdl/)
+    make decks      # writes benches/hold.sp again from the cell descriptions
     make block BLOCK=blocks/NAME.tcl
                     # places, routes and merges one block into build/blocks/NAME/, with NAME.sdf from OpenSTA on its SPEF
     make check      # every cell and block built again, unit tests (the Icarus ring test and the
                     # second run of ring5 among them), cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
-                    # signoff run signoff/sicle.toml with bench ring in both of the ring's modes and the c2px1_swap fault,
+                    # signoff run signoff/sicle.toml with bench ring in both of the ring's modes, bench hold,
+                    # and the c2px1_swap and keeper_contact faults,
                     # then signoff/pending printed
 
 Every `blocks/NAME.tcl` (top module NAME) is a block that `make blocks` builds, so a new block needs no edit of the Makefile. A block file gives `die` and `core`, or `utilisation 0.6`, from which the flow sizes them. The flow refuses a cell input that no net drives. A failed build leaves the last good block in `build/blocks/NAME` and its log in `build/blocks/NAME.part/pnr.log` (doc/flow.rst). The library's cells are listed once, in the `[library]` table of signoff/sicle.toml, which the Makefile and the Liberty writer read.
@@ -46,7 +48,7 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 | cells/ | one parameter line for each cell, and in cells/study/ the cells of studies |
 | generator/ | template constants, the limits file's reader and its corners (corners.tcl), topology, column placement (place.tcl), Metal1 routing (route.tcl), drawing (draw.tcl), the LEF size reader (lef.tcl), CDL writer, Magic layout script |
 | char/ | ngspice runs and the one reader of their logs (ngspice.tcl), the table index (index.tcl), readers of function tables, arcs and SPICE or CDL subcircuits (files.tcl), function tables, arcs, the logic minimiser (logic.tcl), the Liberty writer (liberty.tcl with liberty_cell.tcl), the Verilog writer, the keeper-off comparison |
-| benches/ | ngspice benches and their drivers, and for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl) |
+| benches/ | ngspice benches and their drivers: the hold deck's writer (hold.tcl) and post script (hold_post.tcl), and for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl) |
 | blocks/ | block Verilog and each block's flow settings: the handshake pipeline with its two timing constraint files, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
 | flow/ | block file reader (settings.tcl), structural Verilog reader (netlist.tcl), SPEF reader (spef.tcl), OpenROAD place and route (pnr.tcl) with its SDF step (sdf.tcl), KLayout GDS merge |
 | lef/, cdl/, lib/, verilog/ | committed views, each naming its generator in its first line |
