@@ -298,7 +298,7 @@ ss        5.688                 10.13                 5.688            0.0002 %
 ff        146.4                 96.51                 96.51            5.9768 %
 ========  ====================  ====================  ===============  =========================
 
-The study cell reaches the bench through the deck itself. The deck has the line ``.include $ROOT/build/extracted/C2X1NK.spice``, the netlist that ``signoff extract signoff/keeper_off.toml C2X1NK`` writes in ``make study``, and signoff inlines it in each run's deck and leaves it alone, because C2X1NK is not one of its cells. That netlist is written only when the layout matches the schematic, and it is the one on which C2X1NK's arcs are characterised. A post script with a run of its own would have simulated outside signoff's corner header, and C2X1NK as a ``[[cell]]`` of signoff/sicle.toml would have made the study cell a library cell with Liberty, LEF and abutment duties.
+The study cell reaches the bench through the deck itself. The deck has the line ``.include $ROOT/build/extracted/C2X1NK.spice``, the netlist that ``signoff extract signoff/keeper_off.toml C2X1NK`` writes in ``make study``, and signoff inlines it in each run's deck and leaves it alone, because C2X1NK is not one of its cells. That netlist is written only when the layout matches the schematic, and it is the one on which C2X1NK's arcs are characterised. signoff's spec check notes its six transistors as kit devices in no layout of the library, which is true of a study cell. A post script with a run of its own would have simulated outside signoff's corner header, and C2X1NK as a ``[[cell]]`` of signoff/sicle.toml would have made the study cell a library cell with Liberty, LEF and abutment duties.
 
 The hand calculation in ``benches/hold_calc.tcl`` takes the time as C dV / I. dV is the core level at which the output inverter gives Y = 0.9 VDD. I is the pull-up stack's leakage less the pull-down stack's, both at the core's mid level dV/2, because the leakage falls as the node rises. C is the core node's capacitance in the extracted C2X1NK netlist with the pattern applied, from an AC run at 1 MHz at the mid level. ``tests/hold_calc.test`` requires both patterns within 30 % of the bench at ss. The figures are from commit 9e529cf.
 
@@ -443,18 +443,18 @@ In all, characterisation took 78 CPU-seconds, 7 % of the budget.
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 5e336ac beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1101 s in all. The same kind of run of commit 7db5856 took 907 s, before the SDF step, the docutils test and the readers' own tests were added.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 8662365 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1169 s in all. The same kind of run of commit 5e336ac took 1101 s, before bench hold, its second methods and the keeper_contact faults were added.
 
 ==================  ======  ==========================================================================================================================
 Step                Time    Work
 ==================  ======  ==========================================================================================================================
-``make all``        169 s   CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
+``make all``        177 s   CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
                             the handshake block and both rings routed, merged and given SDF files, the kit cells of ring5_kit extracted
-``make test``       110 s   712 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, OpenSTA
-                            on the routed block in both directions and on each block's SDF, the OpenROAD flow runs and their refusals, the Icarus
-                            ring test on ring5's SDF and the start test, the second run of ring5 at tt, the rendering of every document and the
-                            characteriser's own ngspice runs
-``make variants``   62 s    eleven cell variants through signoff's drc, lvs, lef and abutment
-``make signoff``    760 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners and both
-                            c2px1_swap faults
+``make test``       136 s   789 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, bench hold's
+                            deck at ss over 1 ms and over 10 us at two steps, the held level and keeper-off calculations, OpenSTA on the routed block in
+                            both directions and on each block's SDF, the OpenROAD flow runs and their refusals, the Icarus ring test on ring5's SDF and the
+                            start test, the second run of ring5 at tt, the rendering of every document and the characteriser's own ngspice runs
+``make variants``   57 s    eleven cell variants through signoff's drc, lvs, lef and abutment
+``make signoff``    799 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners, bench hold at
+                            three corners, both c2px1_swap faults and the three keeper_contact faults (86 s for the five)
 ==================  ======  ==========================================================================================================================

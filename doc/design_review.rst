@@ -94,7 +94,7 @@ Findings of the plan's review
      - serious
      - The drawn C2X1 shares its nMOS keeper's drain diffusion and contact with the pull-down stack, so R4's patch would cut the stack too. A drain contact of its own, drawn only for the fault, would change the design for the test.
      - The patch removes the keeper's feedback contact, through which Y reaches the keeper's gates. The floating gates were expected near 0 V, so that the pMOS keeper pulls the core up and hold_high_C2X1 fails.
-     - ``tests/faults/keeper_contact.patch`` with three ``[[fault]]`` entries. ``signoff run signoff/sicle.toml --only faults`` at commit 389ac40 caught lvs of C2X1 and hold_low_C2X1, neither in its build, and not hold_high_C2X1. The floating gates sit at 0.60 to 0.85 V in the extracted netlist, set by the models' gate tunnelling currents, so the nMOS keeper holds the core low and the held 0 is lost instead (doc/characterisation.rst, Hold). The missed entry stands in ``signoff/pending``.
+     - ``tests/faults/keeper_contact.patch`` with three ``[[fault]]`` entries. ``signoff run signoff/sicle.toml`` in the CI run of commit 8662365 caught lvs of C2X1 and hold_low_C2X1, neither in its build, and not hold_high_C2X1. The floating gates sit at 0.60 to 0.85 V in the extracted netlist, set by the models' gate tunnelling currents, so the nMOS keeper holds the core low and the held 0 is lost instead (doc/characterisation.rst, Hold). The missed entry stands in ``signoff/pending``.
 
 Changes to the template
 -----------------------
