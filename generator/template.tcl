@@ -36,6 +36,11 @@ namespace eval template {
     # series keeper devices: n fights the p stack, p fights the n stack
     variable keeper_n {2 3 3 4 4 6}
     variable keeper_p {2 2 3 3 4 3}
+    # arbiter: latch NAND2 devices and filter devices (doc/arbiter.rst, Sizing)
+    variable mutex_latch_n 1000
+    variable mutex_latch_p 1000
+    variable mutex_filter_n 600
+    variable mutex_filter_p 1000
     variable tie_diode_n 300
     variable tie_diode_p 450
     variable tie_out_n 700

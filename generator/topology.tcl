@@ -1,11 +1,12 @@
 source [file join [file dirname [info script]] template.tcl]
 
 namespace eval topology {
-    variable kinds {inverter buffer celement tie tap fill}
+    variable kinds {inverter buffer celement mutex tie tap fill}
     variable defaults {
         inverter {drive 1}
         buffer   {drive 2}
         celement {inputs 2 roles {} names {} keeper on gated off drive 1}
+        mutex    {}
         tie      {}
         tap      {sites 2}
         fill     {sites 1}
@@ -253,6 +254,54 @@ proc topology::build_buffer {circuit params} {
     set circuit [fingers $circuit A Z 1 0 A $::template::inverter_n $::template::inverter_p]
     set circuit [fingers $circuit Z Y $drive 1 Y $::template::inverter_n $::template::inverter_p]
     dict set circuit function {type comb Y {A}}
+    return $circuit
+}
+
+# two cross-coupled NAND2 gates (Q1 = !(R1 & Q2), Q2 = !(R2 & Q1)) and a metastability filter:
+# each grant inverter takes its pull-up from the other latch node, so a grant rises only once
+# that node stands a pMOS threshold above its own. Each half is one unbroken diffusion run, the
+# halves meet at a break, and poly bars under the two straps there carry Q1 and Q2 across
+proc topology::build_mutex {circuit params} {
+    dict set circuit ports {{R1 input} {R2 input} {G1 output} {G2 output}}
+    set circuit [supplies $circuit]
+    set latch_n $::template::mutex_latch_n
+    set latch_p $::template::mutex_latch_p
+    set filter_n $::template::mutex_filter_n
+    set filter_p $::template::mutex_filter_p
+
+    # half 1: filter of G1, then the NAND2 that drives Q2
+    set circuit [device $circuit MNG1 n G1 Q1 VSS $filter_n]
+    set circuit [device $circuit MPG1 p G1 Q1 Q2 $filter_p]
+    set circuit [device $circuit MN2A n SN2 R2 VSS $latch_n]
+    set circuit [device $circuit MP2A p Q2 R2 VDD $latch_p]
+    set circuit [device $circuit MN2B n Q2 Q1 SN2 $latch_n]
+    set circuit [device $circuit MP2B p Q2 Q1 VDD $latch_p]
+    set circuit [diff $circuit G1 1 G1 1]
+    set circuit [gate $circuit Q1 MNG1 $filter_n MPG1 $filter_p]
+    set circuit [diff $circuit VSS 1 Q2 1]
+    set circuit [gate $circuit R2 MN2A $latch_n MP2A $latch_p]
+    set circuit [diff $circuit SN2 0 VDD 1]
+    set circuit [gate $circuit Q1 MN2B $latch_n MP2B $latch_p]
+    set circuit [diff $circuit Q2 1 Q2 1]
+
+    dict lappend circuit columns [dict create kind cross low Q1 high Q2]
+
+    # half 2: the NAND2 that drives Q1, then the filter of G2
+    set circuit [device $circuit MN1B n Q1 Q2 SN1 $latch_n]
+    set circuit [device $circuit MP1B p Q1 Q2 VDD $latch_p]
+    set circuit [device $circuit MN1A n SN1 R1 VSS $latch_n]
+    set circuit [device $circuit MP1A p Q1 R1 VDD $latch_p]
+    set circuit [device $circuit MNG2 n G2 Q2 VSS $filter_n]
+    set circuit [device $circuit MPG2 p G2 Q2 Q1 $filter_p]
+    set circuit [diff $circuit Q1 1 Q1 1]
+    set circuit [gate $circuit Q2 MN1B $latch_n MP1B $latch_p]
+    set circuit [diff $circuit SN1 0 VDD 1]
+    set circuit [gate $circuit R1 MN1A $latch_n MP1A $latch_p]
+    set circuit [diff $circuit VSS 1 Q1 1]
+    set circuit [gate $circuit Q2 MNG2 $filter_n MPG2 $filter_p]
+    set circuit [diff $circuit G2 1 G2 1]
+
+    dict set circuit function {type mutex requests {R1 R2} grants {G1 G2}}
     return $circuit
 }
 

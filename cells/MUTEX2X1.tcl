@@ -1,0 +1,1 @@
+cell MUTEX2X1 mutex
