@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] route.tcl]
 
 namespace eval draw {
     namespace import ::tcl::mathfunc::* ::place::frame ::place::row_span ::place::rect ::place::stack \
-        ::place::port_nets ::place::positions ::place::bridges
+        ::place::port_nets ::place::positions ::place::bridges ::place::crossing
 }
 
 # the narrower of the two column orders
@@ -138,8 +138,8 @@ proc draw::draw {circuit columns} {
             if {[dict get $column $row] eq ""} continue
             set left [expr {$i > 0 ? [lindex $xs [expr {$i - 1}]] + $half : $x - $enclosure}]
             set right [expr {$i < $count - 1 ? [lindex $xs [expr {$i + 1}]] - $half : $x + $enclosure}]
-            if {$i == 0} {set left [expr {$x - $enclosure}]}
-            if {$i == $count - 1} {set right [expr {$x + $enclosure}]}
+            if {$i == 0 || [dict get [lindex $columns [expr {$i - 1}]] kind] eq "cross"} {set left [expr {$x - $enclosure}]}
+            if {$i == $count - 1 || [dict get [lindex $columns [expr {$i + 1}]] kind] eq "cross"} {set right [expr {$x + $enclosure}]}
 
             # steps beside narrower gates
             set inner_left $left
@@ -147,6 +147,7 @@ proc draw::draw {circuit columns} {
             foreach side {-1 1} {
                 set j [expr {$i + $side}]
                 if {$j < 0 || $j >= $count} continue
+                if {[dict get [lindex $columns $j] kind] eq "cross"} continue
                 set neighbour_height [lindex $heights($row) $j]
                 if {$neighbour_height < $height} {
                     lassign [row_span $frame $row $neighbour_height] ny1 ny2
@@ -192,6 +193,35 @@ proc draw::draw {circuit columns} {
         dict lappend terminals $net [list gate $i $x]
     }
 
+    # poly bars through each break, from a gate to the other side's strap, one below and one
+    # above the pads; the pad on the strap sits under its Metal1
+    set bar_reach [expr {[dict get $frame pbottom] - [dict get $frame ntop] - 2 * $::template::poly_to_activ}]
+    if {$count > 0 && [lsearch -exact [lmap column $columns {dict get $column kind}] cross] >= 0
+        && $bar_reach < 4 * $pad + $::template::poly_space} {
+        error "$name: the gap of [dict get $circuit params np_gap] um is too narrow for the poly bars of a break"
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set column [lindex $columns $i]
+        if {[dict get $column kind] ne "cross"} continue
+        foreach bar [crossing $circuit $columns $i] {
+            set net [dict get $bar net]
+            set gx [lindex $xs [dict get $bar gate]]
+            set sx [lindex $xs [dict get $bar strap]]
+            if {[dict get $bar level] eq "low"} {
+                set y1 [expr {[dict get $frame ntop] + $::template::poly_to_activ}]
+            } else {
+                set y1 [expr {[dict get $frame pbottom] - $::template::poly_to_activ - 2 * $pad}]
+            }
+            set y2 [expr {$y1 + 2 * $pad}]
+            set ends [lsort -integer [list $gx $sx]]
+            set x1 [expr {[lindex $ends 0] == $gx ? $gx - $half : $sx - $pad}]
+            set x2 [expr {[lindex $ends 1] == $gx ? $gx + $half : $sx + $pad}]
+            lappend shapes [rect poly $x1 $y1 $x2 $y2 $net]
+            set yc [expr {($y1 + $y2) / 2}]
+            lappend shapes [rect pc [expr {$sx - $half_cut}] [expr {$yc - $half_cut}] [expr {$sx + $half_cut}] [expr {$yc + $half_cut}] $net]
+        }
+    }
+
     # contacted diffusion terminals
     for {set i 0} {$i < $count} {incr i} {
         set column [lindex $columns $i]
@@ -200,6 +230,31 @@ proc draw::draw {circuit columns} {
             if {[dict get $column $row] eq "" || ![dict get $column $row contact]} continue
             dict lappend terminals [dict get $column $row net] [list $row $i [lindex $xs $i]]
         }
+    }
+
+    # a net that a bar carries through a break is routed on each side as a net of its own
+    set crossed {}
+    set side 0
+    for {set i 0} {$i < $count} {incr i} {
+        set column [lindex $columns $i]
+        if {[dict get $column kind] eq "cross"} {
+            incr side
+            lappend crossed [dict get $column low] [dict get $column high]
+        }
+        set sides($i) $side
+    }
+    if {$side > 0} {
+        set split [dict create]
+        dict for {net list} $terminals {
+            foreach terminal $list {
+                set key $net
+                if {$net in $crossed && $sides([lindex $terminal 1]) > 0} {
+                    set key $net/$sides([lindex $terminal 1])
+                }
+                dict lappend split $key $terminal
+            }
+        }
+        set terminals $split
     }
 
     set routed [route::route $circuit $frame $terminals [port_nets $circuit] $heights(n) $heights(p) $centres]

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] topology.tcl]
 
 namespace eval place {
     namespace import ::tcl::mathfunc::*
-    namespace export frame row_span rect stack is_rail port_nets positions bridges
+    namespace export frame row_span rect stack is_rail port_nets positions bridges crossing
 }
 
 # the gap is centred on the middle track in every cell, so that all wells meet at one height
@@ -78,9 +78,13 @@ proc place::heights {columns row} {
             lappend devices $i
             lset result $i [dict get $column $row w]
         }
+        if {[dict get $column kind] eq "cross"} {
+            lappend devices $i
+        }
     }
 
-    # a region between two gates takes the taller gate's height, or more where it holds a contact
+    # a region between two gates takes the taller gate's height, or more where it holds a contact;
+    # a break ends the region on its side with no height of its own
     set bounds [concat -1 $devices $count]
     foreach left [lrange $bounds 0 end-1] right [lrange $bounds 1 end] {
         set height 0
@@ -108,6 +112,7 @@ proc place::heights {columns row} {
 
 # inputs are pins on their gate pads, outputs on their contacted diffusion
 proc place::column_is_pin {circuit column} {
+    if {[dict get $column kind] eq "cross"} {return 0}
     set inputs {}
     set outputs {}
     foreach port [dict get $circuit ports] {
@@ -194,6 +199,10 @@ proc place::bridges {columns} {
     set count [llength $columns]
     for {set i 0} {$i < $count} {incr i} {
         set column [lindex $columns $i]
+        if {[dict get $column kind] eq "cross"} {
+            set previous ""
+            continue
+        }
         if {[dict get $column kind] ne "gate"} continue
         set net [dict get $column net]
         if {$previous ne "" && [dict get [lindex $columns $previous] net] eq $net} {
@@ -204,6 +213,51 @@ proc place::bridges {columns} {
         set previous $i
     }
     return $leader
+}
+
+# a break with two poly bars: on each side a strap next to the break and a gate beyond it,
+# and each bar joins one net's gate on one side to its strap on the other
+proc place::crossing {circuit columns i} {
+    set name [dict get $circuit name]
+    if {$i < 2 || $i > [llength $columns] - 3} {
+        error "$name: a break needs a strap and a gate on either side, at column $i"
+    }
+    set column [lindex $columns $i]
+    set bars {}
+    foreach level {low high} {
+        set net [dict get $column $level]
+        set gate ""
+        set strap ""
+        foreach g [list [expr {$i - 2}] [expr {$i + 2}]] s [list [expr {$i + 1}] [expr {$i - 1}]] {
+            set gcolumn [lindex $columns $g]
+            set scolumn [lindex $columns $s]
+            if {[dict get $gcolumn kind] ne "gate" || [dict get $gcolumn net] ne $net} continue
+            if {[dict get $scolumn kind] ne "diff"} continue
+            set both 1
+            foreach row {n p} {
+                set entry [dict get $scolumn $row]
+                if {$entry eq "" || [dict get $entry net] ne $net || ![dict get $entry contact]} {set both 0}
+            }
+            if {$both} {
+                set gate $g
+                set strap $s
+            }
+        }
+        if {$gate eq ""} {
+            error "$name: the $level bar of the break at column $i finds no gate of $net on one side and strap of $net on the other"
+        }
+        lappend bars [dict create level $level net $net gate $gate strap $strap]
+    }
+    if {[dict get [lindex $bars 0] gate] == [dict get [lindex $bars 1] gate]} {
+        error "$name: both bars of the break at column $i start from one gate"
+    }
+    return $bars
+}
+
+# least pitch from a bar's strap to the gate beside it, whose pad the other bar passes
+proc place::bar_clearance {} {
+    set pad [expr {$::template::cont + 2 * $::template::cont_in_poly}]
+    return [expr {$pad + $::template::poly_space}]
 }
 
 # column positions and cell width
@@ -226,7 +280,19 @@ proc place::positions {circuit columns} {
         } else {
             set previous [lindex $columns [expr {$i - 1}]]
             set last [lindex $xs end]
-            if {$kind eq "gate"} {
+            if {$kind eq "cross"} {
+                crossing $circuit $columns $i
+                if {[dict get $previous kind] ne "diff" || ![contacted $previous]} {
+                    error "[dict get $circuit name]: a break must follow a contacted diffusion column, at column $i"
+                }
+                set x $last
+            } elseif {[dict get $previous kind] eq "cross"} {
+                if {$kind ne "diff" || ![contacted $column]} {
+                    error "[dict get $circuit name]: a break must be followed by a contacted diffusion column, at column $i"
+                }
+                set x [expr {[lindex $xs end-1] + max(2 * $enclosure + $::template::activ_space,
+                    [metal_half $circuit $previous] + [metal_half $circuit $column] + $::template::metal_space)}]
+            } elseif {$kind eq "gate"} {
                 if {[dict get $previous kind] eq "diff" && [contacted $previous]} {
                     set x [expr {$last + [contact_to_gate $circuit $previous $column [neck $columns $i [expr {$i - 1}] $nheights $pheights]]}]
                 } else {
@@ -245,6 +311,12 @@ proc place::positions {circuit columns} {
                 }
             }
         }
+        if {$i >= 1 && $i < $count - 1 && [dict get [lindex $columns [expr {$i + 1}]] kind] eq "cross"} {
+            set x [max $x [expr {[lindex $xs end] + [bar_clearance]}]]
+        }
+        if {$i >= 2 && [dict get [lindex $columns [expr {$i - 2}]] kind] eq "cross"} {
+            set x [max $x [expr {[lindex $xs end] + [bar_clearance]}]]
+        }
         set centre ""
         if {[column_is_pin $circuit $column]} {
             lassign [site_snap $x] x centre
@@ -256,7 +328,7 @@ proc place::positions {circuit columns} {
     # uncontacted regions midway between their gates
     for {set i 1} {$i < $count - 1} {incr i} {
         set column [lindex $columns $i]
-        if {[dict get $column kind] eq "diff" && ![contacted $column]} {
+        if {[dict get $column kind] eq "cross" || ([dict get $column kind] eq "diff" && ![contacted $column])} {
             lset xs $i [expr {([lindex $xs [expr {$i - 1}]] + [lindex $xs [expr {$i + 1}]]) / 2}]
         }
     }

@@ -116,4 +116,89 @@ test place-gap-1.20 {} -body {
     row_gap 1.20
 } -result 1200
 
+# breaks with poly bars
+
+proc mutex_columns {} {
+    return [dict get [topology::load [file join $::root cells MUTEX2X1.tcl]] columns]
+}
+
+proc with_column {columns index column} {
+    return [lreplace $columns $index $index $column]
+}
+
+test place-break-bars {each bar joins a gate on one side to its net's strap on the other} -body {
+    set columns [mutex_columns]
+    set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
+    set bars [place::crossing [dict create name T] $columns $i]
+    lmap bar $bars {list [dict get $bar level] [dict get $bar net] [expr {[dict get $bar gate] - $i}] [expr {[dict get $bar strap] - $i}]}
+} -result {{low Q1 -2 1} {high Q2 2 -1}}
+
+test place-break-bars-swapped {the bars' nets given the other way round are found on the other sides} -body {
+    set columns [mutex_columns]
+    set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
+    set columns [with_column $columns $i [dict create kind cross low Q2 high Q1]]
+    set bars [place::crossing [dict create name T] $columns $i]
+    lmap bar $bars {list [dict get $bar net] [expr {[dict get $bar gate] - $i}] [expr {[dict get $bar strap] - $i}]}
+} -result {{Q2 2 -1} {Q1 -2 1}}
+
+test place-break-no-gate {a bar whose net has no gate beside the break is refused} -body {
+    set columns [mutex_columns]
+    set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
+    place::crossing [dict create name T] [with_column $columns $i [dict create kind cross low R1 high Q2]] $i
+} -returnCodes error -result {T: the low bar of the break at column 7 finds no gate of R1 on one side and strap of R1 on the other}
+
+test place-break-one-gate {two bars from one gate are refused} -body {
+    set columns [mutex_columns]
+    set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
+    place::crossing [dict create name T] [with_column $columns $i [dict create kind cross low Q1 high Q1]] $i
+} -returnCodes error -result {T: both bars of the break at column 7 start from one gate}
+
+test place-break-at-edge {a break needs two columns on either side} -body {
+    set columns [mutex_columns]
+    place::crossing [dict create name T] [linsert $columns 1 [dict create kind cross low Q1 high Q2]] 1
+} -returnCodes error -result {T: a break needs a strap and a gate on either side, at column 1}
+
+test place-break-clearance {a strap next to a break stands a pad and a poly space from the gate beyond it} -body {
+    set circuit [topology::load [file join $::root cells MUTEX2X1.tcl]]
+    set columns [dict get $circuit columns]
+    set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
+    set xs [dict get [place::positions $circuit $columns] xs]
+    set pitch [expr {$::template::cont + 2 * $::template::cont_in_poly + $::template::poly_space}]
+    list [expr {[lindex $xs [expr {$i - 1}]] - [lindex $xs [expr {$i - 2}]] >= $pitch}] \
+        [expr {[lindex $xs [expr {$i + 2}]] - [lindex $xs [expr {$i + 1}]] >= $pitch}] \
+        [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs [expr {$i - 1}]] >= 2 * ($::template::cont / 2 + $::template::cont_in_activ) + $::template::activ_space}]
+} -result {1 1 1}
+
+test place-break-drawn {the arbiter's bars lie in the gap, clear of both rows, with one contact each under a strap} -body {
+    set circuit [topology::load [file join $::root cells MUTEX2X1.tcl]]
+    set drawing [draw::cell $circuit]
+    set frame [place::frame $circuit]
+    set low [expr {[dict get $frame ntop] + $::template::poly_to_activ}]
+    set high [expr {[dict get $frame pbottom] - $::template::poly_to_activ}]
+    set bars {}
+    foreach shape [dict get $drawing shapes] {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer eq "poly" && $x2 - $x1 > 1000} {lappend bars [list $net [expr {$y1 >= $low && $y2 <= $high}]]}
+    }
+    lsort $bars
+} -result {{Q1 1} {Q2 1}}
+
+test place-break-narrow-gap {a gap too narrow for both bars is refused} -setup {
+    set saved $::template::gap_min
+    set ::template::gap_min 700
+} -body {
+    draw::cell [topology::build [topology::parameters MUTEX2X1 mutex {np_gap 0.91}]]
+} -cleanup {
+    set ::template::gap_min $saved
+} -returnCodes error -match glob -result {*the gap of 0.91 um is too narrow for the poly bars of a break*}
+
+test place-break-wide-enough {the least gap that holds both bars draws} -setup {
+    set saved $::template::gap_min
+    set ::template::gap_min 700
+} -body {
+    string is integer [dict get [draw::cell [topology::build [topology::parameters MUTEX2X1 mutex {np_gap 0.92}]]] sites]
+} -cleanup {
+    set ::template::gap_min $saved
+} -result 1
+
 cleanupTests
