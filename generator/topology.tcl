@@ -1,10 +1,11 @@
 source [file join [file dirname [info script]] template.tcl]
 
 namespace eval topology {
-    variable kinds {inverter buffer celement mutex tie tap fill}
+    variable kinds {inverter buffer nand celement mutex tie tap fill}
     variable defaults {
         inverter {drive 1}
         buffer   {drive 2}
+        nand     {inputs 2}
         celement {inputs 2 roles {} names {} keeper on gated off drive 1}
         mutex    {}
         tie      {}
@@ -98,6 +99,9 @@ proc topology::check {kind params where} {
     switch $kind {
         inverter - buffer {
             integer_in $where drive [dict get $params drive] {1 2 4}
+        }
+        nand {
+            integer_in $where inputs [dict get $params inputs] {2 3}
         }
         tap - fill {
             integer_in $where sites [dict get $params sites] {1 2 3 4 5 6 7 8}
@@ -302,6 +306,36 @@ proc topology::build_mutex {circuit params} {
     set circuit [diff $circuit G2 1 G2 1]
 
     dict set circuit function {type mutex requests {R1 R2} grants {G1 G2}}
+    return $circuit
+}
+
+# series nMOS from VSS to Y, parallel pMOS sharing VDD contacts between them
+proc topology::build_nand {circuit params} {
+    set inputs [dict get $params inputs]
+    set names [lrange {A B C} 0 [expr {$inputs - 1}]]
+    set ports {}
+    foreach input $names {lappend ports [list $input input]}
+    lappend ports {Y output}
+    dict set circuit ports $ports
+    set circuit [supplies $circuit]
+    set nwidth [dict get $::template::stack_n $inputs]
+    set pwidth [dict get $::template::stack_p 1]
+
+    set circuit [diff $circuit VSS 1 Y 1]
+    set below VSS
+    set index 0
+    foreach input $names {
+        incr index
+        set above [expr {$index == $inputs ? "Y" : "SN$index"}]
+        set circuit [device $circuit MN$input n $above $input $below $nwidth]
+        set rail [expr {$index % 2 ? "VDD" : "Y"}]
+        set other [expr {$index % 2 ? "Y" : "VDD"}]
+        set circuit [device $circuit MP$input p $rail $input $other $pwidth]
+        set circuit [gate $circuit $input MN$input $nwidth MP$input $pwidth]
+        set circuit [diff $circuit $above [expr {$index == $inputs}] $rail 1]
+        set below $above
+    }
+    dict set circuit function [dict create type comb Y "!([join $names { & }])"]
     return $circuit
 }
 

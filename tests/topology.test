@@ -247,8 +247,52 @@ test topology-parameter-once {} -body {
 } -result 3
 
 test topology-kind {} -body {
-    refusal nand {}
-} -match glob -result {*unknown cell kind 'nand'*}
+    refusal nor {}
+} -match glob -result {*unknown cell kind 'nor'*}
+
+# NAND gates
+
+test topology-NAND2X1 {two series nMOS from VSS to Y, two parallel pMOS} -body {
+    set circuit [cell NAND2X1]
+    list [counts $circuit] [chain $circuit n VSS Y {A B}] [devices $circuit g A] [terminals $circuit MPA] [terminals $circuit MPB] \
+        [dict get $circuit function]
+} -result {{2 2} {VSS A SN1 B Y} {MNA MPA} {VDD A Y} {Y B VDD} {type comb Y {!(A & B)}}}
+
+test topology-nand3 {} -body {
+    set circuit [topology::build [topology::parameters NTEST nand {inputs 3}]]
+    list [counts $circuit] [chain $circuit n VSS Y {A B C}] [dict get $circuit function Y]
+} -result {{3 3} {VSS A SN1 B SN2 C Y} {!(A & B & C)}}
+
+test topology-nand-inputs4 {} -body {
+    refusal nand {inputs 4}
+} -match glob -result {*inputs must be one of 2, 3, got '4'*}
+
+test topology-nand-inputs1 {} -body {
+    refusal nand {inputs 1}
+} -match glob -result {*inputs must be one of 2, 3, got '1'*}
+
+# arbiter
+
+test topology-MUTEX2X1-latch {each latch node is a NAND2 of its request and the other node} -body {
+    set circuit [cell MUTEX2X1]
+    list [counts $circuit] [chain $circuit n VSS Q1 {R1 Q2}] [terminals $circuit MN2A] [terminals $circuit MN2B] \
+        [lsort [list [terminals $circuit MP1A] [terminals $circuit MP1B]]] \
+        [lsort [list [terminals $circuit MP2A] [terminals $circuit MP2B]]]
+} -result {{6 6} {VSS R1 SN1 Q2 Q1} {SN2 R2 VSS} {Q2 Q1 SN2} {{Q1 Q2 VDD} {Q1 R1 VDD}} {{Q2 Q1 VDD} {Q2 R2 VDD}}}
+
+test topology-MUTEX2X1-filter {each grant's pull-up is supplied from the other latch node} -body {
+    set circuit [cell MUTEX2X1]
+    list [terminals $circuit MNG1] [terminals $circuit MPG1] [terminals $circuit MNG2] [terminals $circuit MPG2]
+} -result {{G1 Q1 VSS} {G1 Q1 Q2} {G2 Q2 VSS} {G2 Q2 Q1}}
+
+test topology-MUTEX2X1-ports {} -body {
+    set circuit [cell MUTEX2X1]
+    list [dict get $circuit ports] [dict get $circuit function]
+} -result {{{R1 input} {R2 input} {G1 output} {G2 output} {VDD power} {VSS ground}} {type mutex requests {R1 R2} grants {G1 G2}}}
+
+test topology-mutex-parameter {an arbiter takes no drive} -body {
+    refusal mutex {drive 1}
+} -match glob -result {*parameter 'drive' does not apply to a mutex*}
 
 # description files
 

@@ -1,0 +1,1 @@
+cell NAND2X1 nand inputs 2

@@ -1,0 +1,1 @@
+cell MGAP120 mutex np_gap 1.20

@@ -1,0 +1,1 @@
+cell NAND3TEST nand inputs 3
