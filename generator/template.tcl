@@ -39,8 +39,9 @@ namespace eval template {
     # arbiter: latch NAND2 devices and filter devices (doc/arbiter.rst, Sizing)
     variable mutex_latch_n 1000
     variable mutex_latch_p 1000
-    variable mutex_filter_n 600
-    variable mutex_filter_p 1000
+    variable mutex_request_p 500
+    variable mutex_filter_n 300
+    variable mutex_filter_p 600
     variable tie_diode_n 300
     variable tie_diode_p 450
     variable tie_out_n 700

@@ -270,6 +270,7 @@ proc topology::build_mutex {circuit params} {
     set circuit [supplies $circuit]
     set latch_n $::template::mutex_latch_n
     set latch_p $::template::mutex_latch_p
+    set request_p $::template::mutex_request_p
     set filter_n $::template::mutex_filter_n
     set filter_p $::template::mutex_filter_p
 
@@ -277,13 +278,13 @@ proc topology::build_mutex {circuit params} {
     set circuit [device $circuit MNG1 n G1 Q1 VSS $filter_n]
     set circuit [device $circuit MPG1 p G1 Q1 Q2 $filter_p]
     set circuit [device $circuit MN2A n SN2 R2 VSS $latch_n]
-    set circuit [device $circuit MP2A p Q2 R2 VDD $latch_p]
+    set circuit [device $circuit MP2A p Q2 R2 VDD $request_p]
     set circuit [device $circuit MN2B n Q2 Q1 SN2 $latch_n]
     set circuit [device $circuit MP2B p Q2 Q1 VDD $latch_p]
     set circuit [diff $circuit G1 1 G1 1]
     set circuit [gate $circuit Q1 MNG1 $filter_n MPG1 $filter_p]
     set circuit [diff $circuit VSS 1 Q2 1]
-    set circuit [gate $circuit R2 MN2A $latch_n MP2A $latch_p]
+    set circuit [gate $circuit R2 MN2A $latch_n MP2A $request_p]
     set circuit [diff $circuit SN2 0 VDD 1]
     set circuit [gate $circuit Q1 MN2B $latch_n MP2B $latch_p]
     set circuit [diff $circuit Q2 1 Q2 1]
@@ -294,13 +295,13 @@ proc topology::build_mutex {circuit params} {
     set circuit [device $circuit MN1B n Q1 Q2 SN1 $latch_n]
     set circuit [device $circuit MP1B p Q1 Q2 VDD $latch_p]
     set circuit [device $circuit MN1A n SN1 R1 VSS $latch_n]
-    set circuit [device $circuit MP1A p Q1 R1 VDD $latch_p]
+    set circuit [device $circuit MP1A p Q1 R1 VDD $request_p]
     set circuit [device $circuit MNG2 n G2 Q2 VSS $filter_n]
     set circuit [device $circuit MPG2 p G2 Q2 Q1 $filter_p]
     set circuit [diff $circuit Q1 1 Q1 1]
     set circuit [gate $circuit Q2 MN1B $latch_n MP1B $latch_p]
     set circuit [diff $circuit SN1 0 VDD 1]
-    set circuit [gate $circuit R1 MN1A $latch_n MP1A $latch_p]
+    set circuit [gate $circuit R1 MN1A $latch_n MP1A $request_p]
     set circuit [diff $circuit VSS 1 Q1 1]
     set circuit [gate $circuit Q2 MNG2 $filter_n MPG2 $filter_p]
     set circuit [diff $circuit G2 1 G2 1]
