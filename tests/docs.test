@@ -331,6 +331,11 @@ test docs-kit-area {the kit C-element's area is that of two NAND2 and an O21AI} 
     format %.2f [expr {2 * [dict get [liberty_group $data sg13g2_nand2_1 {}] area] + [dict get [liberty_group $data sg13g2_o21ai_1 {}] area]}]
 } -result 23.59
 
+test docs-kit-arbiter-area {the kit arbiter's area is that of two NAND2 and two inverters} -body {
+    set data [liberty_read $kit_liberty {sg13g2_nand2_1 sg13g2_inv_1}]
+    format %.2f [expr {2 * [dict get [liberty_group $data sg13g2_nand2_1 {}] area] + 2 * [dict get [liberty_group $data sg13g2_inv_1 {}] area]}]
+} -result 25.40
+
 test docs-liberty-read {a cell's groups, a condition's table left out, and the top of a capacitance range} -body {
     set data [liberty_read [file join $cases tiny.lib] gate]
     list [dict get [arc_table $data gate Y A cell_rise] values] [dict get [arc_table $data gate Y B cell_rise] values] \
