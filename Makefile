@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := $(CURDIR)/build
 
 CELLS := $(or $(shell tclsh char/liberty.tcl -cells),$(error the cells of signoff/sicle.toml [library] could not be read))
-GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl generator/route.tcl generator/draw.tcl
+GENERATOR := generator/template.tcl generator/topology.tcl generator/gates.tcl generator/place.tcl generator/route.tcl generator/draw.tcl
 
 # every blocks/NAME.tcl is a block
 BLOCKS := $(patsubst blocks/%.tcl,%,$(wildcard blocks/*.tcl))

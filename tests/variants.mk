@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 OUT := $(CURDIR)/build/variants
 VARIANTS := C4TEST CGAP120 C3TEST CPLUS CMINUS CGATED CNOKEEP CDRIVE2 CDRIVE4 INVD4 BUFD2 NAND3TEST MGAP120
-GENERATOR := generator/template.tcl generator/topology.tcl generator/place.tcl generator/route.tcl generator/draw.tcl generator/layout.tcl generator/cdl.tcl
+GENERATOR := generator/template.tcl generator/topology.tcl generator/gates.tcl generator/place.tcl generator/route.tcl generator/draw.tcl generator/layout.tcl generator/cdl.tcl
 
 .PHONY: all
 .SECONDARY:
