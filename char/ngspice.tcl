@@ -203,3 +203,39 @@ proc ngspice::measurements {log names} {
 proc ngspice::volts {value} {
     return [format %.6g $value]
 }
+
+# A wrdata file written with wr_singlescale and wr_vecnames: a header of time and the vector
+# names, then one row per time point. The rows come back as {time value ...} in the order of names.
+proc ngspice::waveforms {path names} {
+    set lines [split [string trim [charfiles::slurp $path waveform]] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set expected [concat time $names]
+    if {[string tolower $header] ne [string tolower $expected]} {
+        error "$path: the header reads '[join $header { }]', not '[join $expected { }]'"
+    }
+    set rows {}
+    set previous ""
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $expected]} {
+            error "$path:$number: [llength $fields] values where [llength $expected] are expected"
+        }
+        foreach field $fields {
+            if {![number $field]} {
+                error "$path:$number: '$field' is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$previous ne "" && $time < $previous} {
+            error "$path:$number: time $time lies before $previous"
+        }
+        set previous $time
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "$path: [llength $rows] time points, too few for a waveform"
+    }
+    return $rows
+}

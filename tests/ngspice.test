@@ -182,6 +182,44 @@ test ngspice-run-status-bare {a run that exits in error with a clean log is stil
     list $status [string map [list $work/ ""] $problem]
 } -result {1 {status/ngspice.log: ngspice failed: child process exited abnormally}}
 
+# wrdata files
+proc waveform {name text} {
+    return [put [file join $::work wrdata $name] $text]
+}
+
+set wrdata " time            v(q1)           v(q2)          \n 0.00000000e+00  5.88815636e-01  5.88815636e-01 \n 1.00000000e-15  5.88815640e-01  5.88815632e-01 \n 1.00000000e-15  5.88815641e-01  5.88815631e-01 \n"
+
+test ngspice-waveforms-read {a wrdata file gives one row per time point, a repeated time included} -body {
+    ngspice::waveforms [waveform good.txt $wrdata] {v(q1) v(q2)}
+} -result {{0.00000000e+00 5.88815636e-01 5.88815636e-01} {1.00000000e-15 5.88815640e-01 5.88815632e-01} {1.00000000e-15 5.88815641e-01 5.88815631e-01}}
+
+test ngspice-waveforms-header {a header that does not name the vectors in order is refused} -body {
+    list [catch {ngspice::waveforms [waveform order.txt $wrdata] {v(q2) v(q1)}} message] [string map [list $work/ ""] $message]
+} -result {1 {wrdata/order.txt: the header reads 'time v(q1) v(q2)', not 'time v(q2) v(q1)'}}
+
+test ngspice-waveforms-garbled {a short row, a word among the numbers, a time that goes back, a lone row and a missing file are refused} -body {
+    set messages {}
+    foreach {name from to} {
+        short.txt " 5.88815632e-01 \n 1.00000000e-15  5.88815641e-01" " \n 1.00000000e-15  5.88815641e-01"
+        word.txt "5.88815632e-01" "nan"
+        back.txt " 1.00000000e-15  5.88815641e-01" " 0.50000000e-15  5.88815641e-01"
+    } {
+        set start [string first $from $wrdata]
+        set text [string replace $wrdata $start [expr {$start + [string length $from] - 1}] $to]
+        catch {ngspice::waveforms [waveform $name $text] {v(q1) v(q2)}} message
+        lappend messages [string map [list $work/ ""] $message]
+    }
+    catch {ngspice::waveforms [waveform lone.txt [join [lrange [split $wrdata \n] 0 1] \n]] {v(q1) v(q2)}} message
+    lappend messages [string map [list $work/ ""] $message]
+    catch {ngspice::waveforms [file join $work wrdata none.txt] {v(q1) v(q2)}} message
+    lappend messages [string map [list $work/ ""] $message]
+    join $messages \n
+} -result {wrdata/short.txt:3: 2 values where 3 are expected
+wrdata/word.txt:3: 'nan' is not a number
+wrdata/back.txt:4: time 0.50000000e-15 lies before 1.00000000e-15
+wrdata/lone.txt: 1 time points, too few for a waveform
+wrdata/none.txt: waveform not found}
+
 foreach name {PDK PDK_ROOT} {
     if {[dict exists $saved $name]} {set env($name) [dict get $saved $name]} else {unset -nocomplain env($name)}
 }
