@@ -37,7 +37,7 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/SicleSite.lef
 
-.PHONY: all cdl layout tables extracted arcs liberty models study blocks views decks check test signoff pending variants clean
+.PHONY: all cdl layout tables extracted arcs liberty models study blocks views decks mutex_compare check test signoff pending variants clean
 
 all: cdl layout tables liberty models study blocks
 
@@ -185,6 +185,14 @@ $(KIT_CELLS:%=build/extracted/%.spice) &: signoff/sicle.toml
 	signoff extract signoff/sicle.toml $(KIT_CELLS)
 
 blocks: $(foreach block,$(BLOCKS),$(BLOCK_RUNS)/$(block)/$(block).gds) $(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
+
+# MUTEX2X1's node-growth tau beside the kit's arbiter and the fastest inverter pair at every corner;
+# some 40 ngspice runs per corner, so it stays out of all
+mutex_compare: build/mutex/comparison.txt
+
+build/mutex/comparison.txt: benches/mutex_calc.tcl benches/mutex_growth.tcl build/cdl/MUTEX2X1.cdl $(filter build/extracted/MUTEX2X1.spice,$(EXTRACTED)) \
+		build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_inv_1.spice $(CHAR)
+	tclsh benches/mutex_calc.tcl -compare -out $@
 
 # the hold bench's deck, written again from the cell descriptions; tests/hold.test compares the two
 decks:
