@@ -190,7 +190,8 @@ blocks: $(foreach block,$(BLOCKS),$(BLOCK_RUNS)/$(block)/$(block).gds) $(KIT_CEL
 # some 40 ngspice runs per corner, so it stays out of all
 mutex_compare: build/mutex/comparison.txt
 
-build/mutex/comparison.txt: benches/mutex_calc.tcl benches/mutex_growth.tcl build/cdl/MUTEX2X1.cdl $(filter build/extracted/MUTEX2X1.spice,$(EXTRACTED)) \
+build/mutex/comparison.txt: benches/mutex_calc.tcl benches/mutex_growth.tcl build/cdl/MUTEX2X1.cdl \
+		$(sort $(filter build/extracted/MUTEX2X1.spice,$(EXTRACTED)) $(wildcard build/extracted/MUTEX2X1.spice)) \
 		build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_inv_1.spice $(CHAR)
 	tclsh benches/mutex_calc.tcl -compare -out $@
 

@@ -332,8 +332,12 @@ test mutex_calc-bench-tau {MUTEX2X1's node-growth time constant at tt lies withi
         if {![file readable $path]} {error "[mutex_calc::relative $path] not found, so bench mutex's tau_ps cannot be read"}
     }
     source $post
-    set bench [dict get [mutex::figures [text $log] [dict get [corners::corner tt] vdd]] tau_ps]
-    set growth [expr {[dict get [growth_tt] tau_s] * 1e12}]
+    set result [mutex::figures [text $log] [dict get [corners::corner tt] vdd]]
+    if {![dict exists $result figures tau_ps]} {
+        error "bench mutex printed no tau_ps: [join [dict get $result notes] {; }]"
+    }
+    set bench [dict get $result figures tau_ps]
+    set growth [expr {[dict get [mutex_calc::arbiter tt] tau_s] * 1e12}]
     if {abs($growth / $bench - 1) <= 0.2} {
         set verdict within
     } else {
