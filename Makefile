@@ -187,7 +187,7 @@ $(KIT_CELLS:%=build/extracted/%.spice) &: signoff/sicle.toml
 blocks: $(foreach block,$(BLOCKS),$(BLOCK_RUNS)/$(block)/$(block).gds) $(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
 
 # MUTEX2X1's node-growth tau beside the kit's arbiter and the fastest inverter pair at every corner;
-# some 40 ngspice runs per corner, so it stays out of all
+# 36 ngspice runs per corner, about 90 s on one core, so it stays out of all
 mutex_compare: build/mutex/comparison.txt
 
 build/mutex/comparison.txt: benches/mutex_calc.tcl benches/mutex_growth.tcl build/cdl/MUTEX2X1.cdl \

@@ -352,8 +352,8 @@ proc mutex_calc::figures {corner_name} {
     dict set figures peak_netlist [dict get $peak netlist]
     dict set figures peak_skew_fs [dict get $peak skew_fs]
     dict set figures peak_winner [dict get $peak winner]
-    dict set figures arbiter_peak_mv [millivolts [dict get $peak arbiter_v]]
-    dict set figures filter_peak_mv [millivolts [dict get $peak filter_v]]
+    dict set figures arbiter_peak_mv [format %.4f [expr {[dict get $peak arbiter_v] * 1e3}]]
+    dict set figures filter_peak_mv [format %.4f [expr {[dict get $peak filter_v] * 1e3}]]
     dict set figures arbiter_peak_pct [format %.4g [expr {100.0 * [dict get $peak arbiter_v] / $vdd}]]
     dict set figures peak_case [expr {[peak_agrees [dict get $peak arbiter_v] [dict get $peak filter_v]] eq "within" ? "within" : "outside"}]
     return $figures
