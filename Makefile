@@ -186,9 +186,11 @@ $(KIT_CELLS:%=build/extracted/%.spice) &: signoff/sicle.toml
 
 blocks: $(foreach block,$(BLOCKS),$(BLOCK_RUNS)/$(block)/$(block).gds) $(KIT_CELLS:%=build/extracted/%.spice) $(EXTRACTED)
 
-# the hold bench's deck, written again from the cell descriptions; tests/hold.test compares the two
+# the hold and mutex benches' decks, written again from the cell descriptions; tests/hold.test and
+# tests/mutex.test compare them with the committed decks
 decks:
 	tclsh benches/hold.tcl
+	tclsh benches/mutex.tcl
 
 # the committed views, refreshed from a build
 views: all
