@@ -145,6 +145,11 @@ proc function::measure {cell netlist inputs outputs corner folder} {
 # and settles gives one reading; a move from a state that held gives another and takes
 # precedence, because setting the outputs alone cannot set a core node that only charge holds.
 # Readings of one kind that disagree give X.
+#
+# At a vector where moves keep two different output states, a settle reading that left its start
+# is X on every output: the start never reached the latch that holds the state. In MUTEX2X1 these
+# are both grants 0 with both requests 1, which only requests that rise together reach, and both
+# grants 1, which nothing reaches.
 proc function::derive {runs inputs outputs} {
     set settles {}
     set moves {}
@@ -159,10 +164,28 @@ proc function::derive {runs inputs outputs} {
         if {$index < 0} {error "run moves '$moved', which is not an input"}
         dict lappend moves "[flip $vector $index] $start" [dict get $run after]
     }
+
+    # states that moves keep, by input vector
+    set kept {}
+    dict for {key values} $moves {
+        lassign $key vector start
+        if {[lsort -unique $values] eq $start} {dict set kept $vector $start 1}
+    }
+
+    set count [llength $outputs]
     set next {}
     foreach key [dict keys $settles] {
-        set values [expr {[dict exists $moves $key] ? [dict get $moves $key] : [dict get $settles $key]}]
-        dict set next $key [merge [lsort -unique $values] [llength $outputs]]
+        lassign $key vector start
+        if {[dict exists $moves $key]} {
+            set values [dict get $moves $key]
+        } else {
+            set values [dict get $settles $key]
+            if {[dict exists $kept $vector] && [dict size [dict get $kept $vector]] > 1
+                    && [lsort -unique $values] ne $start} {
+                set values [string repeat X $count]
+            }
+        }
+        dict set next $key [merge [lsort -unique $values] $count]
     }
     return $next
 }
@@ -219,11 +242,41 @@ proc function::intended {circuit inputs vector before} {
             if {[dict get $function invert]} {set value [expr {!$value}]}
             return $value
         }
+        mutex {
+            return [mutex_intended $circuit $function $level $before]
+        }
         none {
             return ""
         }
     }
     error "no intended function for a cell of type [dict get $function type]"
+}
+
+# A grant stays while its request is high, and a single high request is granted. Both requests
+# high with no grant is X on both grants: the cell grants exactly one side, and the table cannot
+# say which. Both grants held is X as well, as no sequence of moves reaches it.
+proc function::mutex_intended {circuit function level before} {
+    set outputs [pins $circuit output]
+    set grants [dict get $function grants]
+    set high {}
+    set held {}
+    foreach request [dict get $function requests] grant $grants {
+        if {[dict get $level $request] != 1} continue
+        lappend high $grant
+        if {[string index $before [lsearch -exact $outputs $grant]] eq "1"} {lappend held $grant}
+    }
+    if {[llength $held] == 1} {
+        set winner $held
+    } elseif {[llength $held] == 0 && [llength $high] < 2} {
+        set winner $high
+    } else {
+        return [string repeat X [llength $outputs]]
+    }
+    set result ""
+    foreach output $outputs {
+        append result [expr {$output eq $winner ? 1 : 0}]
+    }
+    return $result
 }
 
 proc function::text {cell inputs outputs corner source runs next} {

@@ -111,6 +111,55 @@ test function-tables-other-cell {a table held against another cell's topology is
     check_table [file join $root build char C2X1.table] INVX1
 } -returnCodes error -result {table of C2X1 has inputs 'A B', its topology 'A'}
 
+# MUTEX2X1's measured table, a copy of build/char/MUTEX2X1.table, against its intended function
+proc mutex_case {from to} {
+    set source [file join $::cases MUTEX2X1.table]
+    set data [text $source]
+    if {$from ne ""} {
+        set index [string first "\n$from\n" $data]
+        if {$index < 0} {error "$source holds no line '$from'"}
+        set data [string replace $data [expr {$index + 1}] [expr {$index + [string length $from]}] $to]
+    }
+    return [put [file join $::work mutex MUTEX2X1.table] $data]
+}
+
+test function-mutex-table {MUTEX2X1's measured table matches its intended function} -body {
+    set path [mutex_case "" ""]
+    list [dict size [dict get [charfiles::read_table $path] next]] [check_table $path MUTEX2X1]
+} -result {16 {}}
+
+test function-mutex-intended {a grant stays with its request, and both requests with no grant or both grants give X} -body {
+    set circuit [topology::load [file join $root cells MUTEX2X1.tcl]]
+    set result {}
+    foreach vector {00 01 10 11} {
+        foreach before {00 01 10 11} {
+            lappend result "$vector $before [function::intended $circuit {R1 R2} $vector $before]"
+        }
+    }
+    set result
+} -result {{00 00 00} {00 01 00} {00 10 00} {00 11 00} {01 00 01} {01 01 01} {01 10 01} {01 11 01} {10 00 10} {10 01 10} {10 10 10} {10 11 10} {11 00 XX} {11 01 01} {11 10 10} {11 11 XX}}
+
+test function-mutex-held-lost {a held grant that passes to the other side gives exactly that row} -body {
+    check_table [mutex_case "next 11 10 10" "next 11 10 01"] MUTEX2X1
+} -result {{next 11 10 01}}
+
+test function-mutex-waiting-lost {the waiting side not granted when the winner releases gives exactly that row} -body {
+    check_table [mutex_case "next 01 10 01" "next 01 10 00"] MUTEX2X1
+} -result {{next 01 10 00}}
+
+test function-mutex-fixed-winner {a table that names a winner for requests that rose together gives that row} -body {
+    list [check_table [mutex_case "next 11 00 XX" "next 11 00 10"] MUTEX2X1] \
+        [check_table [mutex_case "next 11 00 XX" "next 11 00 01"] MUTEX2X1]
+} -result {{{next 11 00 10}} {{next 11 00 01}}}
+
+test function-mutex-both-granted {a table in which both grants stay high gives that row} -body {
+    check_table [mutex_case "next 11 11 XX" "next 11 11 11"] MUTEX2X1
+} -result {{next 11 11 11}}
+
+test function-mutex-garbled {a mutex table with a grant level of three characters is refused} -body {
+    check_table [mutex_case "next 11 00 XX" "next 11 00 XXX"] MUTEX2X1
+} -returnCodes error -match glob -result {*/MUTEX2X1.table:*: outputs after 'XXX' should have 2 characters}
+
 # deriving next outputs from runs
 test function-derive-settle {a settle reading alone gives the entry} -body {
     derived [list [run 0 0 1 A 0]] A Y
@@ -143,6 +192,29 @@ test function-derive-order {the real C2X1 runs give the same entries in either o
     set forward [derived $runs {A B} Y]
     list [expr {$forward eq [derived [lreverse $runs] {A B} Y]}] [dict get $forward {01 1}] [dict get $forward {01 0}]
 } -result {1 1 0}
+
+test function-derive-two-outputs {readings of two outputs keep their leading zero} -body {
+    derived [list [run 00 00 00 - 00] [run 01 00 01 - 01]] {A B} {P Q}
+} -result {{00 00} 00 {01 00} 01}
+
+# vector 11 keeps 01 and 10 by moves, so its settle readings that left 00 and 11 are X
+proc latch_runs {} {
+    return [list [run 01 01 01 A 01] [run 10 10 10 B 10] [run 11 00 01 A 01] [run 11 11 10 B 10] \
+        [run 11 01 10 A 01] [run 11 10 01 B 10]]
+}
+
+test function-derive-unset-state {settle readings at a vector that holds two states, which left their start, give X} -body {
+    set runs [latch_runs]
+    list [derived $runs {A B} {P Q}] [derived [lreverse $runs] {A B} {P Q}]
+} -result {{{01 01} 01 {10 10} 10 {11 00} XX {11 01} 01 {11 10} 10 {11 11} XX} {{01 01} 01 {10 10} 10 {11 00} XX {11 01} 01 {11 10} 10 {11 11} XX}}
+
+test function-derive-unset-kept-start {a settle reading there that kept its start stays} -body {
+    derived [lreplace [latch_runs] 2 2 [run 11 00 00 A 10]] {A B} {P Q}
+} -result {{01 01} 01 {10 10} 10 {11 00} 00 {11 01} 01 {11 10} 10 {11 11} XX}
+
+test function-derive-unset-one-state {a vector at which moves keep one state only keeps its settle readings} -body {
+    derived [lmap index {0 2 3 4} {lindex [latch_runs] $index}] {A B} {P Q}
+} -result {{01 01} 01 {11 00} 01 {11 01} 01 {11 11} 10}
 
 test function-derive-unknown-input {a run that moves no input of the cell is refused} -body {
     function::derive [list [run 0 0 0 C 1]] A Y
