@@ -79,10 +79,41 @@ proc verilog::behaviour {table index} {
         return [list combinational {}]
     }
     if {$count > 1} {
-        error "output $output holds state, and a sequential cell with more than one output\
-            ([join [dict get $table outputs] {, }]) is not modelled yet"
+        if {[catch {arbiter $table} problem]} {
+            error "output $output holds state, and a sequential cell with more than one output\
+                ([join [dict get $table outputs] {, }]) is modelled only as an arbiter: $problem"
+        }
+        return [list arbiter {}]
     }
     return [list sequential {}]
+}
+
+# an arbiter's table, with each input the request of the output in its place: a grant stays while
+# its request is high, a request high alone is granted, and both high with no grant or both
+# grants gives X on both
+proc verilog::arbiter {table} {
+    set inputs [dict get $table inputs]
+    set outputs [dict get $table outputs]
+    if {[llength $inputs] != 2 || [llength $outputs] != 2} {
+        error "an arbiter has two requests and two grants"
+    }
+    foreach vector [charfiles::vectors 2] {
+        foreach before [charfiles::vectors 2] {
+            set high [regexp -all 1 $vector]
+            set held [join [lmap request [split $vector ""] grant [split $before ""] {expr {$request && $grant}}] ""]
+            if {[regexp -all 1 $held] == 1} {
+                set want $held
+            } elseif {$held eq "00" && $high < 2} {
+                set want $vector
+            } else {
+                set want XX
+            }
+            set after [dict get $table next "$vector $before"]
+            if {$after ne $want} {
+                error "inputs $vector with outputs $before give $after, not $want"
+            }
+        }
+    }
 }
 
 # every pattern over 0, 1 and x, those without x first
@@ -197,7 +228,7 @@ proc verilog::udp_text {table} {
     set index 0
     foreach output [dict get $table outputs] {
         lassign [behaviour $table $index] kind
-        if {$kind ne "constant"} {
+        if {$kind ni {constant arbiter}} {
             lappend blocks [primitive $table $index $kind]
         }
         incr index
@@ -301,6 +332,23 @@ proc verilog::specify_lines {table output corners} {
     return $lines
 }
 
+proc verilog::arbiter_lines {inputs outputs} {
+    lassign $inputs first second
+    lassign $outputs one other
+    return [list "    reg grant_$one, grant_$other;" "" \
+        "    // requests that change in one time step are taken together, and $first wins a tie; a grant" \
+        "    // rises only once the other grant's output has fallen, so the outputs are never both 1" \
+        "    always @($first or $second or $one or $other) begin" \
+        "        #0;" \
+        "        if ($first !== 1'b1) grant_$one = $first === 1'b0 ? 1'b0 : 1'bx;" \
+        "        if ($second !== 1'b1) grant_$other = $second === 1'b0 ? 1'b0 : 1'bx;" \
+        "        if ($first === 1'b1 && grant_$other === 1'b0 && $other === 1'b0) grant_$one = 1'b1;" \
+        "        if ($second === 1'b1 && grant_$one === 1'b0 && $one === 1'b0) grant_$other = 1'b1;" \
+        "    end" "" \
+        "    assign $one = grant_$one;" \
+        "    assign $other = grant_$other;"]
+}
+
 proc verilog::model_text {root cell} {
     variable generator
     variable point
@@ -337,6 +385,9 @@ proc verilog::model_text {root cell} {
         lassign [behaviour $table $index] kind level
         if {$kind eq "constant"} {
             lappend logic "    assign $output = 1'b$level;"
+        } elseif {$kind eq "arbiter"} {
+            if {$index == 0} {lappend logic {*}[arbiter_lines $inputs $outputs]}
+            lappend specify {*}[specify_lines $table $output $corners]
         } else {
             lappend logic "    ${cell}_$output core_$output ($output, [join $inputs {, }]);"
             lappend specify {*}[specify_lines $table $output $corners]
