@@ -71,7 +71,6 @@ proc liberty::physical_cell {cell kind area} {
 proc liberty::logic_cell {path table area arcs} {
     variable delay_template
     variable energy_template
-    variable internal_node
     set cell [dict get $table cell]
     set inputs [dict get $table inputs]
     set outputs [dict get $table outputs]
@@ -120,7 +119,7 @@ proc liberty::logic_cell {path table area arcs} {
 
     if {[dict exists $behaviour statetable]} {
         set rows [dict get $behaviour statetable]
-        lappend lines "    statetable (\"$inputs\", \"$internal_node\") \{"
+        lappend lines "    statetable (\"$inputs\", \"[dict get $behaviour nodes]\") \{"
         set count [llength $rows]
         for {set index 0} {$index < $count} {incr index} {
             set row [lindex $rows $index]
@@ -132,10 +131,10 @@ proc liberty::logic_cell {path table area arcs} {
     }
 
     # output pins with their arcs
-    foreach output $outputs {
+    foreach output $outputs node [expr {[dict exists $behaviour nodes] ? [dict get $behaviour nodes] : {}}] {
         lappend lines "    pin ($output) \{" "      direction : \"output\";"
         if {[dict exists $behaviour statetable]} {
-            lappend lines "      internal_node : \"$internal_node\";" "      state_function : \"$internal_node\";"
+            lappend lines "      internal_node : \"$node\";" "      state_function : \"$node\";"
         } else {
             lappend lines "      function : \"[dict get $behaviour functions $output]\";"
         }

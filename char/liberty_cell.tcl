@@ -30,11 +30,11 @@ proc liberty::behaviour {path table} {
     }
 
     if {$sequential} {
-        if {[llength $outputs] != 1} {
-            error "$path: $cell holds state on its outputs [join $outputs {, }], and a statetable is written for one output only"
-        }
         if {[llength $inputs] == 0} {
             error "$path: $cell holds state but has no inputs"
+        }
+        if {[llength $outputs] > 1} {
+            return [statetable_outputs $path $table]
         }
         if {$internal_node in $inputs || $internal_node in $outputs} {
             error "$path: $cell has a pin named $internal_node, the name of its internal node"
@@ -51,7 +51,7 @@ proc liberty::behaviour {path table} {
                 lappend rows "$levels : L : [state $low]" "$levels : H : [state $high]"
             }
         }
-        return [dict create statetable $rows]
+        return [dict create statetable $rows nodes [list $internal_node]]
     }
 
     set functions {}
@@ -70,6 +70,40 @@ proc liberty::behaviour {path table} {
         dict set functions $output [logic::sum_of_products $inputs $ones]
     }
     return [dict create functions $functions]
+}
+
+# a statetable with an internal node for each output (IG1 for G1), one row for a vector whose
+# outputs do not depend on their levels before and one row for each level before otherwise
+proc liberty::statetable_outputs {path table} {
+    set cell [dict get $table cell]
+    set inputs [dict get $table inputs]
+    set outputs [dict get $table outputs]
+    set nodes [lmap output $outputs {string cat I $output}]
+    foreach node $nodes {
+        if {$node in $inputs || $node in $outputs} {
+            error "$path: $cell has a pin named $node, the name of an internal node"
+        }
+    }
+    set befores [charfiles::vectors [llength $outputs]]
+    set anything [join [lrepeat [llength $outputs] -] " "]
+    set rows {}
+    foreach vector [charfiles::vectors [llength $inputs]] {
+        set levels [join [lmap bit [split $vector ""] {state $bit}] " "]
+        set afters [lsort -unique [lmap before $befores {dict get $table next "$vector $before"}]]
+        if {[llength $afters] == 1} {
+            lappend rows "$levels : $anything : [join [lmap level [split $afters ""] {state $level}] { }]"
+            continue
+        }
+        foreach before $befores {
+            set after [dict get $table next "$vector $before"]
+            set now [join [lmap level [split $before ""] {state $level}] " "]
+            set then [lmap was [split $before ""] level [split $after ""] {
+                expr {$level eq $was ? "N" : [state $level]}
+            }]
+            lappend rows "$levels : $now : [join $then { }]"
+        }
+    }
+    return [dict create statetable $rows nodes $nodes]
 }
 
 # arcs, capacitance and leakage of one cell
@@ -126,10 +160,10 @@ proc liberty::timing {path table arcs} {
     foreach move [charfiles::moves $table] {
         dict set expected [dict get $move output] [dict get $move input] [dict get $move edge] 1
     }
-    dict for {pin by_related} $groups {
-        dict for {related edges} $by_related {
+    foreach pin $outputs {
+        foreach related $inputs {
             foreach edge {rise fall} {
-                set made [dict exists $edges $edge]
+                set made [dict exists $groups $pin $related $edge]
                 set wanted [dict exists $expected $pin $related $edge]
                 if {$wanted && !$made} {
                     error "$path: arc from $related to $pin has no $edge edge"

@@ -159,7 +159,43 @@ test arcs-find-xor {an XOR-like table gives non-unate arcs of two side states} -
     arcs_of [case_table XOR2]
 } -result {{A Y fall non_unate {{01 1} {10 1}}} {A Y rise non_unate {{00 0} {11 0}}} {B Y fall non_unate {{01 1} {10 1}}} {B Y rise non_unate {{00 0} {11 0}}}}
 
+test arcs-find-MUTEX2X1 {MUTEX2X1's table gives each grant on its request both ways and the waiting side's grant on the winner's release} -body {
+    arcs_of [case_table MUTEX2X1]
+} -result {{R1 G1 fall positive_unate {{10 10} {11 10}}} {R1 G1 rise positive_unate {{00 00}}} {R1 G2 rise negative_unate {{11 10}}} {R2 G1 rise negative_unate {{11 01}}} {R2 G2 fall positive_unate {{01 01} {11 01}}} {R2 G2 rise positive_unate {{00 00}}}}
+
+test arcs-find-MUTEX2X1-no-waiting {a table in which the waiting side is not granted on release gives no arc for it} -body {
+    set path [put [file join $work MUTEX2X1.table] \
+        [string map {"next 01 10 01" "next 01 10 00"} [text [file join $cases MUTEX2X1.table]]]]
+    lsearch -all -inline -glob [arcs_of [charfiles::read_table $path]] {R1 G2 *}
+} -result {}
+
+# the measured waiting side, at every point of the tt table, rises after the winner's grant falls
+test arcs-MUTEX2X1-waiting-after-release {the waiting side's rise is later than the winner's fall at all 49 points} -body {
+    set arcs [charfiles::read_arcs [file join $cases tt MUTEX2X1.arcs]]
+    set delays {}
+    foreach arc [dict get $arcs arcs] {
+        dict set delays "[dict get $arc related] [dict get $arc pin] [dict get $arc edge]" [dict get $arc delay]
+    }
+    set later {}
+    foreach {winner waiting} {{R1 G1 fall} {R1 G2 rise} {R2 G2 fall} {R2 G1 rise}} {
+        set count 0
+        foreach fall [dict get $delays $winner] rise [dict get $delays $waiting] {
+            if {$rise > $fall} {incr count}
+        }
+        lappend later $count
+    }
+    set later
+} -result {49 49}
+
 # set-up routes
+test arcs-route-MUTEX2X1-waiting {the held grants with both requests high come from one request alone} -body {
+    list [arcs::route [case_table MUTEX2X1] 11 10] [arcs::route [case_table MUTEX2X1] 11 01]
+} -result {{10 1} {01 0}}
+
+test arcs-route-MUTEX2X1-both-low {both grants low with both requests high is no state the moves reach} -body {
+    arcs::route [case_table MUTEX2X1] 11 00
+} -returnCodes error -result {MUTEX2X1: no sequence of single input moves reaches inputs 11 with outputs 00}
+
 test arcs-route-C2X1-held-zero {inputs 01 with Y 0 come from 00 by moving B} -body {
     arcs::route [build_table C2X1] 01 0
 } -result {00 1}

@@ -7,8 +7,8 @@ source [file join $root char liberty.tcl]
 set cases [file join $root tests cases char]
 set work [file normalize [file join /tmp sicle-liberty-[pid]]]
 file mkdir $work
-set cells {INVX1 C2X1 C2PX1 TIE TAP FILL1}
-set widths {INVX1 1.440 C2X1 3.840 C2PX1 3.840 TIE 1.920 TAP 0.960 FILL1 0.480}
+set cells {INVX1 C2X1 C2PX1 TIE TAP FILL1 MUTEX2X1}
+set widths {INVX1 1.440 C2X1 3.840 C2PX1 3.840 TIE 1.920 TAP 0.960 FILL1 0.480 MUTEX2X1 6.240}
 
 proc text {path} {
     set handle [open $path]
@@ -25,7 +25,8 @@ proc put {path data} {
     return $path
 }
 
-# a tree of the sample tables and arcs, one-line LEF macros, the cell files and the limits file
+# a tree of the sample tables and arcs, one-line LEF macros, the cell files and the limits file, whose
+# [library] lists the sample cells
 proc tree {name} {
     set top [file join $::work $name]
     file mkdir [file join $top build char tt]
@@ -43,7 +44,9 @@ proc tree {name} {
             "MACRO $cell\n  CLASS CORE ;\n  SIZE [dict get $::widths $cell] BY 5.040 ;\nEND $cell\n"
     }
     put [file join $top signoff sicle.limits.toml] [text [file join $::root signoff sicle.limits.toml]]
-    put [file join $top signoff sicle.toml] [text [file join $::root signoff sicle.toml]]
+    set list [join [lmap cell $::cells {string cat \" $cell \"}] ", "]
+    put [file join $top signoff sicle.toml] \
+        [regsub -line {^cells = .*$} [text [file join $::root signoff sicle.toml]] "cells = \[$list\]"]
     return $top
 }
 
@@ -83,7 +86,7 @@ test liberty-header-tt {operating conditions and the greatest slew and load at t
 test liberty-file-ss {the ss library is written under its own name} -body {
     set top [tree ss]
     file mkdir [file join $top build char ss]
-    foreach cell {INVX1 C2X1 C2PX1 TIE} {
+    foreach cell {INVX1 C2X1 C2PX1 TIE MUTEX2X1} {
         put [file join $top build char ss $cell.arcs] [string map {"corner tt vdd 1.2 temp 25" "corner ss vdd 1.08 temp 125"} \
             [text [file join $top build char tt $cell.arcs]]]
     }
@@ -128,14 +131,28 @@ test liberty-statetable-C2X1 {the C-element's statetable and state output} -body
 test liberty-statetable-levels {rows split by the level before, a floating level written X} -body {
     set path [put [file join $work hold.table] "cell HOLD\ninputs A\noutputs Y\nnext 0 0 0\nnext 0 1 0\nnext 1 0 1\nnext 1 1 Z\n"]
     liberty::behaviour $path [charfiles::read_table $path]
-} -result {statetable {{L : - : L} {H : L : H} {H : H : X}}}
+} -result {statetable {{L : - : L} {H : L : H} {H : H : X}} nodes IQ}
 
-test liberty-statetable-two-outputs {a cell holding state on two outputs is refused} -body {
+test liberty-statetable-two-outputs {a cell holding state on two outputs has an internal node for each, and N where an output keeps its level} -body {
     set path [put [file join $work pair.table] "cell PAIR\ninputs A\noutputs P Q\n\
         next 0 00 00\nnext 0 01 01\nnext 0 10 10\nnext 0 11 00\n\
         next 1 00 11\nnext 1 01 11\nnext 1 10 11\nnext 1 11 11\n"]
     liberty::behaviour $path [charfiles::read_table $path]
-} -returnCodes error -match glob -result {*pair.table: PAIR holds state on its outputs P, Q, and a statetable is written for one output only}
+} -result {statetable {{L : L L : N N} {L : L H : N N} {L : H L : N N} {L : H H : L L} {H : - - : H H}} nodes {IP IQ}}
+
+test liberty-statetable-mutex {MUTEX2X1's statetable, with X on both grants where requests rose together or both grants are held} -body {
+    set cell [cell_text $sample MUTEX2X1]
+    regexp {statetable \("R1 R2", "IG1 IG2"\) \{\s+table : "([^"]*)";} $cell -> rows
+    list [lmap row [split [string map {"\\\n" ""} $rows] ,] {string trim $row}] \
+        [attribute $cell internal_node] [attribute $cell state_function] [attribute $cell function]
+} -result {{{L L : - - : L L} {L H : - - : L H} {H L : - - : H L} {H H : L L : X X} {H H : L H : N N} {H H : H L : N N} {H H : H H : X X}} {IG1 IG2} {IG1 IG2} {}}
+
+test liberty-statetable-node-clash {a two-output cell with a pin named as an internal node is refused} -body {
+    set path [put [file join $work nodeclash.table] "cell CLASH\ninputs A\noutputs P IP\n\
+        next 0 00 00\nnext 0 01 01\nnext 0 10 10\nnext 0 11 00\n\
+        next 1 00 11\nnext 1 01 11\nnext 1 10 11\nnext 1 11 11\n"]
+    liberty::behaviour $path [charfiles::read_table $path]
+} -returnCodes error -match glob -result {*nodeclash.table: CLASH has a pin named IP, the name of an internal node}
 
 test liberty-function-undecided {an output at X for both levels before has no function} -body {
     set path [put [file join $work undecided.table] "cell ODD\ninputs A\noutputs Y\nnext 0 0 1\nnext 0 1 1\nnext 1 0 X\nnext 1 1 X\n"]
@@ -255,6 +272,25 @@ test liberty-timing-sense {rise and fall arcs that disagree in either order give
     list [attribute [cell_text $data C2X1] timing_sense] [attribute [cell_text $data INVX1] timing_sense]
 } -result {{non_unate non_unate} negative_unate}
 
+test liberty-timing-mutex {each grant is timed from its own request both ways and from the other request rising alone} -body {
+    set cell [cell_text $sample MUTEX2X1]
+    set groups {}
+    foreach pin {G1 G2} {
+        regexp "pin \\($pin\\) \\{(.*?)\n    \\}" $cell -> body
+        foreach timing [regexp -all -inline {timing \(\) \{.*?\n      \}} $body] {
+            lappend groups [list $pin [attribute $timing related_pin] [attribute $timing timing_sense] \
+                [regexp -all -inline {cell_rise|cell_fall} $timing]]
+        }
+    }
+    set groups
+} -result {{G1 R1 positive_unate {cell_rise cell_fall}} {G1 R2 negative_unate cell_rise} {G2 R1 negative_unate cell_rise} {G2 R2 positive_unate {cell_rise cell_fall}}}
+
+test liberty-arc-waiting-missing {arcs without the waiting side's grant rising on the winner's release are refused} -body {
+    set top [tree waiting]
+    edit $top build/char/tt/MUTEX2X1.arcs {^arc related R1 pin G2 edge rise .*$} ""
+    library $top
+} -returnCodes error -match glob -result {*/MUTEX2X1.arcs: arc from R1 to G2 has no rise edge}
+
 test liberty-arc-unknown-pin {an arc to a pin that is not an output is refused} -body {
     set top [tree pin]
     edit $top build/char/tt/INVX1.arcs {^arc related A pin Y edge fall } {arc related A pin Q edge fall }
@@ -300,7 +336,7 @@ test liberty-arc-twice {two rise arcs of one pair are refused} -body {
 # cells and files
 test liberty-area {area from the LEF size} -body {
     lmap cell $cells {attribute [cell_text $sample $cell] area}
-} -result {7.2576 19.3536 19.3536 9.6768 4.8384 2.4192}
+} -result {7.2576 19.3536 19.3536 9.6768 4.8384 2.4192 31.4496}
 
 test liberty-physical {tap and filler cells have no pins, only the filler is marked} -body {
     lmap cell {TAP FILL1} {
@@ -458,11 +494,11 @@ test liberty-script-one-cell {a corner with one cell named is refused and the li
     exec tclsh $script -root $top tt
     set before [text $path]
     set results {}
-    foreach named {INVX1 {INVX1 C2X1 C2PX1 TIE TAP} {C2X1 INVX1 C2PX1 TIE TAP FILL1}} {
+    foreach named {INVX1 {INVX1 C2X1 C2PX1 TIE TAP FILL1} {C2X1 INVX1 C2PX1 TIE TAP FILL1 MUTEX2X1}} {
         lappend results [catch {exec tclsh $script -root $top tt {*}$named} output] $output
     }
     list $results [expr {[text $path] eq $before}] [regexp -all {\n  cell \(} $before]
-} -result {{1 {liberty: cells 'INVX1' are not the library's 'INVX1 C2X1 C2PX1 TIE TAP FILL1' from signoff/sicle.toml [library]; name all of them in that order, or none} 1 {liberty: cells 'INVX1 C2X1 C2PX1 TIE TAP' are not the library's 'INVX1 C2X1 C2PX1 TIE TAP FILL1' from signoff/sicle.toml [library]; name all of them in that order, or none} 1 {liberty: cells 'C2X1 INVX1 C2PX1 TIE TAP FILL1' are not the library's 'INVX1 C2X1 C2PX1 TIE TAP FILL1' from signoff/sicle.toml [library]; name all of them in that order, or none}} 1 6}
+} -result {{1 {liberty: cells 'INVX1' are not the library's 'INVX1 C2X1 C2PX1 TIE TAP FILL1 MUTEX2X1' from signoff/sicle.toml [library]; name all of them in that order, or none} 1 {liberty: cells 'INVX1 C2X1 C2PX1 TIE TAP FILL1' are not the library's 'INVX1 C2X1 C2PX1 TIE TAP FILL1 MUTEX2X1' from signoff/sicle.toml [library]; name all of them in that order, or none} 1 {liberty: cells 'C2X1 INVX1 C2PX1 TIE TAP FILL1 MUTEX2X1' are not the library's 'INVX1 C2X1 C2PX1 TIE TAP FILL1 MUTEX2X1' from signoff/sicle.toml [library]; name all of them in that order, or none}} 1 7}
 
 test liberty-failed-library-kept {a library that fails leaves the last good file as it was} -body {
     set top [tree failedlib]
@@ -491,12 +527,12 @@ test liberty-sta {OpenSTA reads the library without a warning} -body {
         "read_liberty $path\nputs \"cells \[llength \[get_lib_cells sicle_tt_1p20V_25C/*\]\]\"\n"]
     set log [exec sta -no_init -no_splash -exit $script 2>@1]
     list [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}] [lsearch -inline [split $log \n] {cells *}]
-} -result {{} {cells 6}}
+} -result {{} {cells 7}}
 
 test liberty-yosys {yosys reads the library as cell types} -body {
     set path [liberty::write $good tt]
     set log [exec yosys -p "read_liberty -lib $path" 2>@1]
-    list [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}] [regexp {Imported 6 cell types} $log]
+    list [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}] [regexp {Imported 7 cell types} $log]
 } -result {{} 1}
 
 if {[string match /tmp/sicle-liberty-* $work]} {
