@@ -147,9 +147,9 @@ proc function::measure {cell netlist inputs outputs corner folder} {
 # Readings of one kind that disagree give X.
 #
 # At a vector where moves keep two different output states, a settle reading that left its start
-# is X on every output: the start never reached the latch that holds the state. In MUTEX2X1 these
-# are both grants 0 with both requests 1, which only requests that rise together reach, and both
-# grants 1, which nothing reaches.
+# is X on every output, because the start never reached the latch that holds the state. In
+# MUTEX2X1 these are both grants 0 with both requests 1, which only requests that rise together
+# reach, and both grants 1, which nothing reaches.
 proc function::derive {runs inputs outputs} {
     set settles {}
     set moves {}
@@ -253,7 +253,7 @@ proc function::intended {circuit inputs vector before} {
 }
 
 # A grant stays while its request is high, and a single high request is granted. Both requests
-# high with no grant is X on both grants: the cell grants exactly one side, and the table cannot
+# high with no grant is X on both grants, because the cell grants one side and the table cannot
 # say which. Both grants held is X as well, as no sequence of moves reaches it.
 proc function::mutex_intended {circuit function level before} {
     set outputs [pins $circuit output]

@@ -88,9 +88,9 @@ proc verilog::behaviour {table index} {
     return [list sequential {}]
 }
 
-# an arbiter's table, with each input the request of the output in its place: a grant stays while
-# its request is high, a request high alone is granted, and both high with no grant or both
-# grants gives X on both
+# an arbiter's table, each input the request of the output in its place, in which a grant stays
+# while its request is high, a request high alone is granted, and both requests high with no grant
+# or both grants give X on both
 proc verilog::arbiter {table} {
     set inputs [dict get $table inputs]
     set outputs [dict get $table outputs]
@@ -336,8 +336,8 @@ proc verilog::arbiter_lines {inputs outputs} {
     lassign $inputs first second
     lassign $outputs one other
     return [list "    reg grant_$one, grant_$other;" "" \
-        "    // requests that change in one time step are taken together, and $first wins a tie; a grant" \
-        "    // rises only once the other grant's output has fallen, so the outputs are never both 1" \
+        "    // requests that change in one time step are read together after #0, and $first wins such a tie" \
+        "    // a grant rises only after the other grant's output has fallen, so the two are never both 1" \
         "    always @($first or $second or $one or $other) begin" \
         "        #0;" \
         "        if ($first !== 1'b1) grant_$one = $first === 1'b0 ? 1'b0 : 1'bx;" \

@@ -616,8 +616,8 @@ module MUTEX2X1 (R1, R2, G1, G2);
 
     reg grant_G1, grant_G2;
 
-    // requests that change in one time step are taken together, and R1 wins a tie; a grant
-    // rises only once the other grant's output has fallen, so the outputs are never both 1
+    // requests that change in one time step are read together after #0, and R1 wins such a tie
+    // a grant rises only after the other grant's output has fallen, so the two are never both 1
     always @(R1 or R2 or G1 or G2) begin
         #0;
         if (R1 !== 1'b1) grant_G1 = R1 === 1'b0 ? 1'b0 : 1'bx;
