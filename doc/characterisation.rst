@@ -101,7 +101,20 @@ Function tables
 
 ``char/function.tcl`` measures what each cell does on ``build/ext/CELL.spice`` at tt and writes ``build/char/CELL.table``. One ngspice process runs one transient for every input vector, every start level of the outputs and every input. The outputs are set by ``.ic`` at the start, the cell settles for 20 ns, the input then moves with a 100 ps ramp and the cell settles for 20 ns more. Each output is read at the end of both stretches, as 0 below 10 % of VDD, 1 above 90 % and Z in between. A 1 MOhm resistor from each output to VDD/2 pulls an output that nothing drives to Z within the 20 ns.
 
-A ``next`` row gives the outputs that follow an input vector and the outputs before. Its value comes from the moves out of states that held, and from the settled reading where no move reaches that row. Setting the outputs alone cannot set a core node that only charge holds, as in C2X1 drawn without its keeper, so a move takes precedence. Readings that disagree give X. The Liberty function or statetable and the Verilog UDP are written from the ``next`` rows alone.
+A ``next`` row gives the outputs that follow an input vector and the outputs before. Its value comes from the moves out of states that held, and from the settled reading where no move reaches that row. Setting the outputs alone cannot set a core node that only charge holds, as in C2X1 drawn without its keeper, so a move takes precedence. Readings that disagree give X. The Liberty function or statetable and the Verilog model are written from the ``next`` rows alone.
+
+MUTEX2X1 holds its state on the latch nodes Q1 and Q2, and ``.ic`` on the grants does not reach them. With both requests at 1, a start of G1 = 1 settles to G2 = 1 and the reverse. Where moves show that an input vector keeps two different output states, a settled reading at that vector that left its start is therefore X on every output. For MUTEX2X1 this gives X on both grants in two rows. Both grants at 0 with both requests at 1 is reached only by two requests that rise together, and either grant may then win. Both grants at 1 is reached by no sequence of moves. The table states neither which grant wins a tie nor that only one does, and exactly one grant is a rule of the Verilog model. ``function::intended`` gives the same two X rows, so the unit test holds the measured table to them. The table below is from ``make liberty models`` at commit 3028e22 with MUTEX2X1 added to ``[library] cells``.
+
+==========  ===========  ===========  ===========  ===========
+R1 R2       G1 G2 = 00   G1 G2 = 01   G1 G2 = 10   G1 G2 = 11
+==========  ===========  ===========  ===========  ===========
+00          00           00           00           00
+01          01           01           01           01
+10          10           10           10           10
+11          XX           01           10           XX
+==========  ===========  ===========  ===========  ===========
+
+Each entry is the grants that follow the requests of its row from the grants at the head of its column.
 
 The second method for the tables is ``tests/function.test``. It compares every ``next`` row of every library cell with the function that the cell's topology intends, and a copy of a table with one entry changed must fail it.
 
@@ -110,7 +123,11 @@ Timing and power
 
 ``char/arcs.tcl`` writes ``build/char/CORNER/CELL.arcs`` for each cell with an output. It reads the cell's function table and ``build/extracted/CELL.spice`` from ``signoff extract``. Every make target is one cell at one corner with its own run folder under ``build/char/run/``. Each arc is one ngspice process with ``num_threads=1``, which sweeps the whole table in a control loop with ``alterparam`` and ``reset``.
 
-An input that moves an output one way only, as C2PX1's P raises Y but never lowers it, has that edge's tables alone. char/liberty.tcl refuses an edge that no move of the function table gives.
+An input that moves an output one way only, as C2PX1's P raises Y but never lowers it, has that edge's tables alone. char/liberty.tcl refuses an edge that no move of the function table gives, and a move of the table that has no arc.
+
+MUTEX2X1 has six arcs. Each grant rises and falls with its own request, and the waiting grant rises when the winner's request falls (R1 to G2 and R2 to G1, negative unate, rise only). The waiting arc's side state has both requests at 1 and the other grant held, which the set-up reaches by raising the waiting request after the winner's. A release falls from two side states, the winner alone or with the other request waiting, and the slower is taken.
+
+A cell that holds state on two outputs has a statetable with an internal node for each output, named I and the output (IG1 and IG2), and each output's ``state_function`` is its node. An input vector whose outputs do not depend on their levels before has one row with ``-`` for them. Otherwise it has a row for each level before, with N where an output keeps its level and X where the table gives X.
 
 ``tclsh char/liberty.tcl CORNER`` writes the Liberty file of the cells that ``signoff/sicle.toml`` lists once under ``[library] cells``, and the Makefile's ``CELLS`` comes from the same list (``tclsh char/liberty.tcl -cells``). Cells named on its command line must be that whole list in its order, or it refuses them. The file is written aside and renamed over the last one only when complete.
 
@@ -204,7 +221,9 @@ OpenSTA takes the top of each pin's capacitance range for the longest path, and 
 Verilog models
 --------------
 
-``tclsh char/verilog.tcl model CELL`` writes ``build/verilog/CELL.v``. The model holds the UDP written from the function table and, for each output that is not constant, a specify block with one path from each input. Each delay is read from ``build/char/CORNER/CELL.arcs`` by bilinear interpolation at an input slew of 0.04 ns and an output load of 0.007 pF, the minimum from ff, the typical from tt and the maximum from ss. An input that moves the output one way only (C2PX1's P) gives that edge's delay to both edges. A cell with an output needs its arcs file at every corner, and a missing file, a file of another cell or corner, or an input without an arc stops its model.
+``tclsh char/verilog.tcl model CELL`` writes ``build/verilog/CELL.v``. The model holds the UDP written from the function table, or the arbiter's block described below, and, for each output that is not constant, a specify block with one path from each input. Each delay is read from ``build/char/CORNER/CELL.arcs`` by bilinear interpolation at an input slew of 0.04 ns and an output load of 0.007 pF, the minimum from ff, the typical from tt and the maximum from ss. An input that moves the output one way only (C2PX1's P) gives that edge's delay to both edges. A cell with an output needs its arcs file at every corner, and a missing file, a file of another cell or corner, or an input without an arc stops its model.
+
+A table of two outputs that holds state is modelled only as an arbiter, each input the request of the output in its place. Its ``next`` rows must be an arbiter's, both X rows included, or the model is refused with the first row that differs. A UDP has one output, so the arbiter is a behavioural block, and its UDP file holds no primitive. The block reads the requests after ``#0``, so requests that change in one time step are taken together, and R1 wins such a tie. A grant rises only once the other grant's output has fallen behind its specify delay, so the outputs are never both 1, whatever the delays. The waiting grant rises at its own path delay from the winner's request, which is later than the winner's fall at every point of MUTEX2X1's tables. ``tests/verilog.test`` runs the model in Icarus Verilog (``-g2012``): a tie from one process and from two, the waiting grant after a release, and 4000 request moves from ``$random`` with seed 16, many of them faster than the delays, during which the grants are never both 1 and each settles to exactly one for a high request.
 
 The point stands for a cell inside a routed SICLE block. OpenSTA's ``report_dcalc`` was run over every arc of the handshake block's four C2X1 stages and four inverters, with the tt Liberty file, the block's SPEF, 0.1 ns at its input ports and 0.01 pF at its output ports. The spare cells are left out because their outputs are open, and the forward constraints are not read because they disconnect the B inputs of stages 0 to 2. Over the 24 arcs the median input slew was 0.043 ns and the median load 0.0072 pF, and the point is these figures rounded. The run was the arc loop of ``tests/sta.test`` at commit 56a6818 on the block built at commit 14fb3d2. Its test sta-model-point repeats it and fails when either median is more than 20 % from the point.
 
