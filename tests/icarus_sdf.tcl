@@ -50,7 +50,8 @@ proc icarus_sdf::entries {text where} {
 # A copy of the SDF that Icarus 13 reads. Its reader refuses the VOLTAGE and TEMPERATURE triples
 # that OpenSTA writes, and its INTERCONNECT entries need -ginterconnect, under which vvp has crashed,
 # so both are left out: the header lines, and the block's own cell that holds only wire delays.
-proc icarus_sdf::copy {source target} {
+# The instances named in omit are left out as well.
+proc icarus_sdf::copy {source target {omit {}}} {
     set text [charfiles::slurp $source SDF]
     set spans {}
     set cells 0
@@ -60,6 +61,10 @@ proc icarus_sdf::copy {source target} {
         if {$keyword in {VOLTAGE TEMPERATURE}} {
             lappend spans $first $last
         } elseif {$keyword eq "CELL"} {
+            if {[regexp {\(\s*INSTANCE\s+([^()\s]+)\s*\)} $body -> instance] && $instance in $omit} {
+                lappend spans $first $last
+                continue
+            }
             incr cells
             if {![regexp {\(\s*INTERCONNECT\M} $body]} continue
             set wire {\(\s*INTERCONNECT\s+\S+\s+\S+(\s*\([^()]*\))+\s*\)}
