@@ -374,7 +374,7 @@ test docs-liberty-no-arc {an arc that the cell lacks} -body {
     arc_table [liberty_read [file join $cases tiny.lib] gate] gate Y A cell_fall
 } -returnCodes error -result {cell gate has 0 tables cell_fall from A to Y}
 
-# OpenROAD's tapcell on the handshake block's floorplan, taps in each of its four rows
+# OpenROAD's tapcell on the handshake block's floorplan, taps in each of its six rows
 proc tapcell_rows {distance} {
     global root pdk_root
     set here [pwd]
@@ -384,13 +384,13 @@ proc tapcell_rows {distance} {
     cd $here
     if {$status} {error "openroad failed: $output"}
     set counts [regexp -all -inline -line {^tapcell: ROW_\d+ (\d+)$} $output]
-    if {[llength $counts] != 8} {error "no row counts in '$output'"}
+    if {[llength $counts] != 12} {error "no row counts in '$output'"}
     return [lmap {line count} $counts {set count}]
 }
 
-test docs-tapcell {tapcell leaves the second row without a tap at 10 um and places none at 20 um} -body {
+test docs-tapcell {tapcell leaves the second and fourth rows without a tap at 10 um and places none at 20 um} -body {
     list [tapcell_rows 10] [tapcell_rows 20]
-} -result {{1 0 1 1} {0 0 0 0}}
+} -result {{1 0 1 0 1 1} {0 0 0 0 0 0}}
 
 # the rings' loop bounds from each arc's delay at its load on the routed SPEF
 
@@ -636,7 +636,7 @@ proc late_def_block {} {
     set merge [list --def [file join $out handshake.def] --out [file join $out handshake.gds] \
         --lef [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
         --lef [file join $root build lef SicleSite.lef]]
-    foreach cell {INVX1 C2X1 C2PX1 TIE TAP FILL1} {
+    foreach cell {INVX1 NAND2X1 MUTEX2X1 C2X1 C2PX1 TIE TAP FILL1} {
         lappend merge --lef [file join $root build lef $cell.lef] --gds [file join $root build gds $cell.gds]
     }
     global klayout_python
@@ -646,11 +646,11 @@ proc late_def_block {} {
     return [small_metal2 [file join $out handshake.gds]]
 }
 
-test docs-late-def {a DEF written after extraction leaves five Metal2 landings under M2.d's area, the block as built none} -body {
+test docs-late-def {a DEF written after extraction leaves twelve Metal2 landings under M2.d's area, the block as built none} -body {
     list [late_def_block] [small_metal2 [file join $root build blocks handshake handshake.gds]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] docs-late-def]
-} -result {{5 5 0.061 0.061 0.061 0.061 0.061} {0 0}}
+} -result {{12 12 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061} {0 0}}
 
 test docs-small-metal2-missing {a missing GDS is named} -body {
     small_metal2 [file join $cases none.gds]

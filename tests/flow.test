@@ -164,7 +164,7 @@ test flow-outputs-components {the DEF holds the Verilog's instances, the log's t
     set cells {}
     set taps 0
     set width 0
-    set widths [dict create TAP 960 FILL1 480 INVX1 1440 C2X1 3840 C2PX1 3840 TIE 1920]
+    set widths [dict create TAP 960 FILL1 480 INVX1 1440 NAND2X1 1920 MUTEX2X1 6240 C2X1 3840 C2PX1 3840 TIE 1920]
     foreach {- name master x} [def_components $def] {
         switch $master {
             TAP {incr taps}
@@ -197,7 +197,7 @@ test flow-outputs-spef {the SPEF gives a capacitance for every signal net of the
     }
     set def_nets [lmap net [def_nets [text [file join $work first handshake.def]]] {string range $net [string first - $net]+2 end}]
     list [regexp {\*DESIGN "handshake"} $spef] [expr {[lsort $nets] eq $def_nets}] [llength $def_nets]
-} -result {1 1 12}
+} -result {1 1 23}
 
 # catches the second global_connect dropped from pnr.tcl: the fillers' supply pins are then on no net
 test flow-outputs-odb {the database and routed Verilog are the routed block under the top's name} -body {
@@ -207,7 +207,7 @@ test flow-outputs-odb {the database and routed Verilog are the routed block unde
     set placed [lsort [lmap {- name - -} [def_components $def] {set name}]]
     list {*}[odb_facts [file join $work first handshake.odb]] [regexp {DESIGN handshake ;} $def] \
         [regexp {^module handshake \(} $verilog] [expr {$routed eq $placed}] [llength $placed]
-} -result {top handshake instances 69 open 0 wired 12 1 1 1 69}
+} -result {top handshake instances 130 open 0 wired 23 1 1 1 130}
 
 # the router's report against the DEF's own segments, to 5 %
 test flow-wire-length {wire length by layer as pnr reports it} -body {
@@ -321,7 +321,7 @@ test flow-unknown-key {} -body {
 } -returnCodes error -match glob -result {*key.tcl: unknown key seed}
 
 test flow-short-die {a die of three numbers} -body {
-    pnr [case die.tcl [string map {"die {0 0 19.20 28.56}" "die {0 0 19.20}"} [text $handshake]]] [file join $work die]
+    pnr [case die.tcl [string map {"die {0 0 23.04 40.32}" "die {0 0 23.04}"} [text $handshake]]] [file join $work die]
 } -returnCodes error -match glob -result {*die.tcl: die must be four numbers in um}
 
 test flow-wrong-library {a library other than sicle or kit} -body {

@@ -40,7 +40,7 @@ proc altered {name from to} {
 # the bench on the routed block with the cells' models; the netlist takes the bench's timescale
 proc simulate {bench {netlist {}}} {
     if {$netlist eq ""} {set netlist [built build blocks handshake handshake.v]}
-    set models [lmap cell {C2X1 C2PX1 INVX1 TIE TAP FILL1} {built build verilog $cell.v}]
+    set models [lmap cell {MUTEX2X1 NAND2X1 C2X1 C2PX1 INVX1 TIE TAP FILL1} {built build verilog $cell.v}]
     set compiled [file join $::work bench.vvp]
     file delete $compiled
     set status [catch {exec iverilog -g2005 -gspecify -o $compiled $bench $netlist {*}$models 2>@1} output]
@@ -81,11 +81,11 @@ proc literal_blocks {path} {
 test icarus_start-empty {the routed block started empty runs one four-phase cycle with no x} -body {
     simulate $bench
 } -result [join {
-    {start lack=0 c1=0 c2=0 rreq=0 free=1111}
-    {full lack=1 c1=1 c2=1 rreq=1 free=1000}
-    {taken lack=1 c1=1 c2=1 rreq=1 free=0000}
-    {emptied lack=0 c1=0 c2=0 rreq=0 free=0111}
-    {idle lack=0 c1=0 c2=0 rreq=0 free=1111}} \n]
+    {start ack1=0 ack2=0 pass1=0 lack=0 c1=0 c2=0 rreq=0 free=1111}
+    {full ack1=1 ack2=0 pass1=1 lack=1 c1=1 c2=1 rreq=1 free=1000}
+    {taken ack1=1 ack2=0 pass1=1 lack=1 c1=1 c2=1 rreq=1 free=0000}
+    {emptied ack1=0 ack2=0 pass1=0 lack=0 c1=0 c2=0 rreq=0 free=0111}
+    {idle ack1=0 ack2=0 pass1=0 lack=0 c1=0 c2=0 rreq=0 free=1111}} \n]
 
 test icarus_start-none {with no start every stage stays at x} -body {
     set data [text $bench]
@@ -93,17 +93,17 @@ test icarus_start-none {with no start every stage stays at x} -body {
     set last [string first "    task show" $data]
     simulate [put [file join $work none.v] [string replace $data $first [expr {$last - 1}]]]
 } -result [join {
-    {start lack=x c1=x c2=x rreq=x free=1xxx}
-    {full lack=x c1=x c2=x rreq=x free=1xxx}
-    {taken lack=x c1=x c2=x rreq=x free=0xxx}
-    {emptied lack=x c1=x c2=x rreq=x free=0xxx}
-    {idle lack=x c1=x c2=x rreq=x free=1xxx}} \n]
+    {start ack1=x ack2=x pass1=x lack=x c1=x c2=x rreq=x free=1xxx}
+    {full ack1=x ack2=x pass1=x lack=x c1=x c2=x rreq=x free=1xxx}
+    {taken ack1=x ack2=x pass1=x lack=x c1=x c2=x rreq=x free=0xxx}
+    {emptied ack1=x ack2=x pass1=x lack=x c1=x c2=x rreq=x free=0xxx}
+    {idle ack1=x ack2=x pass1=x lack=x c1=x c2=x rreq=x free=1xxx}} \n]
 
-test icarus_start-outputs-only {forcing only the stage outputs leaves x after the release} -body {
-    set path [altered outputs.v "        force dut.free = 4'b0000;\n        #5 force dut.free = 4'b1111;\n" "        #5;\n"]
-    set path [put $path [string map [list "        release dut.free;\n" ""] [text $path]]]
+test icarus_start-outputs-only {forcing only the C-element outputs leaves x after the release} -body {
+    set path [altered outputs.v "        force dut.idle = 1'b0;\n        force dut.merged = 1'b0;\n        force dut.free = 4'b0000;\n        #5 force dut.idle = 1'b1;\n        force dut.free = 4'b1111;\n" "        #5;\n"]
+    set path [put $path [string map [list "        release dut.idle;\n        release dut.merged;\n        release dut.free;\n" ""] [text $path]]]
     lindex [split [simulate $path] \n] 0
-} -result {start lack=x c1=x c2=x rreq=x free=1xxx}
+} -result {start ack1=x ack2=x pass1=x lack=x c1=x c2=x rreq=x free=1xxx}
 
 test icarus_start-doc {the start in the block flow document is the bench's, line for line} -body {
     set snippets [lsearch -all -inline [literal_blocks [file join $root doc flow.rst]] {*force dut.*}]

@@ -78,7 +78,7 @@ proc report_path {from to {constraints {}}} {
 }
 
 proc stages {path} {
-    return [lsearch -all -inline -regexp [dict get $path pins] {/Y$}]
+    return [lsearch -all -inline -regexp [dict get $path pins] {/(Y|G1|G2)$}]
 }
 
 # a delay from the 2 by 2 corner of the table that report_dcalc prints, interpolated here
@@ -152,44 +152,56 @@ test sta-clean {the Liberty, routed Verilog and SPEF load with no warning and an
     list $complaints [lsort $unannotated]
 } -result {{} {VDD VSS spare_c2/Y spare_c2p/Y spare_inv/Y}}
 
-test sta-longest-path {with no constraints the path from rack runs through every stage to lack} -body {
-    set path [report_path rack lack]
+test sta-longest-path {with no constraints the path from req1 runs through the arbiter, the merge and every stage} -body {
+    set path [report_path req1 rreq]
     list [stages $path] [agrees [dict get $path arrival] [derived_arrival $path]]
-} -result {{empty4/Y stage3/Y empty3/Y stage2/Y empty2/Y stage1/Y empty1/Y stage0/Y} 1}
+} -result {{arbiter/G2 gate2/Y negate2/Y merge/Y stage0/Y stage1/Y stage2/Y stage3/Y} 1}
 
-test sta-forward {lreq to rreq through the A input of every stage} -body {
-    set path [report_path lreq rreq blocks/handshake_forward.sdc]
-    list [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_forward.sdc]]
-} -result {{lreq stage0/A stage0/Y stage1/A stage1/Y stage2/A stage2/Y stage3/A stage3/Y rreq} 1}
+test sta-forward {each request to rreq through its grant, its gate, the merge and the A input of every stage} -body {
+    set result {}
+    foreach client {1 2} {
+        set path [report_path req$client rreq blocks/handshake_forward.sdc]
+        lappend result [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_forward.sdc]]
+    }
+    set result
+} -result [list {req1 arbiter/R1 arbiter/G1 gate1/A gate1/Y negate1/A negate1/Y merge/A merge/Y stage0/A stage0/Y\
+    stage1/A stage1/Y stage2/A stage2/Y stage3/A stage3/Y rreq} 1 {req2 arbiter/R2 arbiter/G2 gate2/A gate2/Y negate2/A\
+    negate2/Y merge/B merge/Y stage0/A stage0/Y stage1/A stage1/Y stage2/A stage2/Y stage3/A stage3/Y rreq} 1]
 
-test sta-backward {rack to lack through every inverter and the B input of every stage} -body {
-    set path [report_path rack lack blocks/handshake_backward.sdc]
-    list [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_backward.sdc]]
+test sta-backward {rack to each acknowledge through every inverter and the B input of every stage} -body {
+    set result {}
+    foreach client {1 2} {
+        set path [report_path rack ack$client blocks/handshake_backward.sdc]
+        lappend result [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_backward.sdc]]
+    }
+    set result
 } -result [list {rack empty4/A empty4/Y stage3/B stage3/Y empty3/A empty3/Y stage2/B stage2/Y empty2/A empty2/Y\
-    stage1/B stage1/Y empty1/A empty1/Y stage0/B stage0/Y lack} 1]
+    stage1/B stage1/Y empty1/A empty1/Y stage0/B stage0/Y acknowledge1/B acknowledge1/Y ack1} 1 {rack empty4/A empty4/Y\
+    stage3/B stage3/Y empty3/A empty3/Y stage2/B stage2/Y empty2/A empty2/Y stage1/B stage1/Y empty1/A empty1/Y\
+    stage0/B stage0/Y acknowledge2/B acknowledge2/Y ack2} 1]
 
-test sta-forward-unbroken {without the forward constraints lreq to rreq has no path} -body {
-    report_path lreq rreq
+test sta-backward-unbroken {without the backward constraints rack to ack1 has no path} -body {
+    report_path rack ack1
 } -returnCodes error -result {no path: No paths found.}
 
-# OpenSTA breaks the loops at the A inputs of stages 1 to 3 before it reads any constraint
-test sta-forward-disable-only {cutting the B arcs by set_disable_timing leaves lreq to rreq without a path} -setup {
+# OpenSTA breaks the loops at the B inputs of stages 0 to 2 before it reads any constraint
+test sta-backward-disable-only {cutting the A arcs by set_disable_timing leaves rack to ack1 without a path} -setup {
     set constraints [file join [temporaryDirectory] handshake_disable.sdc]
     set handle [open $constraints w]
-    puts $handle "set_disable_timing -from B -to Y \[get_cells {stage0 stage1 stage2}\]"
+    puts $handle "set_disable_timing -from A -to Y \[get_cells {stage0 stage1 stage2 stage3 acknowledge1 acknowledge2}\]"
     close $handle
 } -body {
-    report_path lreq rreq $constraints
+    report_path rack ack1 $constraints
 } -cleanup {
     file delete $constraints
 } -returnCodes error -result {no path: No paths found.}
 
-test sta-backward-one-way {the backward constraints leave lreq to rreq without a path} -body {
-    report_path lreq rreq blocks/handshake_backward.sdc
+test sta-backward-one-way {the backward constraints leave req1 to rreq without a path} -body {
+    report_path req1 rreq blocks/handshake_backward.sdc
 } -returnCodes error -result {no path: No paths found.}
 
-test sta-forward-one-way {the forward constraints leave rack to lack without a path} -body {
-    report_path rack lack blocks/handshake_forward.sdc
+test sta-forward-one-way {the forward constraints leave rack to ack1 without a path} -body {
+    report_path rack ack1 blocks/handshake_forward.sdc
 } -returnCodes error -result {no path: No paths found.}
 
 test sta-agrees {an arrival twice or half the derived figure, or 3 % off, fails} -body {
@@ -223,13 +235,13 @@ test sta-sdc-warning {a constraint that names no net} -setup {
     puts $handle "disconnect_pin {free\[7\]} stage0/B"
     close $handle
 } -body {
-    report_path lreq rreq $constraints
+    report_path req1 rreq $constraints
 } -cleanup {
     file delete $constraints
 } -returnCodes error -match glob -result {sta: Warning 143: *net 'free\[7\]' not found.}
 
 test sta-missing-sdc {a missing constraints file is an error} -body {
-    report_path lreq rreq blocks/none.sdc
+    report_path req1 rreq blocks/none.sdc
 } -returnCodes error -match glob -result {sta failed:*none.sdc*}
 
 # Verilog models
@@ -315,7 +327,7 @@ test sta-model-point {the models' point is the median input slew and output load
     set slew [median [lmap arc $arcs {dict get $arc slew}]]
     set load [median [lmap arc $arcs {dict get $arc load}]]
     list [llength $arcs] [near $slew [dict get $verilog::point slew] ns] [near $load [dict get $verilog::point load] pF]
-} -result {24 within within}
+} -result {46 within within}
 
 # the specify delays to Y of a built model, by input, output edge and min, typ or max
 proc model_delays {cell} {
@@ -400,13 +412,13 @@ proc model_stage {stage} {
     return $result
 }
 
-# stage2 is the one stage whose input and output nets are inside the block; stage1's A is lack, which
-# carries the output port's 10 fF
+# stage2's input c1 carries two gate loads, as a net inside a block does; stage1's input lack carries four
+# (stage1, empty0 and both acknowledges, 17.0 fF with its wire), which slows its edges to 0.08 ns
 test sta-model-stage {C2X1's typical A to Y delays are within 10 % of OpenSTA's for stage2 of the block} -body {
     model_stage stage2
 } -result {rise within fall within}
 
-# a known miss, listed in signoff/pending: the rise reads a ratio of 0.877 because lack's port load slows A
+# a known miss, listed in signoff/pending: the rise reads a ratio of 0.846 because lack's load slows A
 test sta-model-stage1 {C2X1's typical A to Y delays are within 10 % of OpenSTA's for stage1 of the block} -constraints knownMiss -body {
     model_stage stage1
 } -result {rise within fall within}
