@@ -11,9 +11,11 @@ Each block has a settings file ``blocks/BLOCK.tcl``, a list of keys and values, 
     BLOCK=blocks/handshake.tcl OUT=build/blocks/handshake openroad -exit -no_init flow/pnr.tcl
     $PYTHON_EXE flow/merge.py --def build/blocks/handshake/handshake.def \
         --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --lef build/lef/SicleSite.lef \
-        --lef build/lef/INVX1.lef --lef build/lef/C2X1.lef --lef build/lef/C2PX1.lef \
+        --lef build/lef/INVX1.lef --lef build/lef/NAND2X1.lef --lef build/lef/MUTEX2X1.lef \
+        --lef build/lef/C2X1.lef --lef build/lef/C2PX1.lef \
         --lef build/lef/TIE.lef --lef build/lef/TAP.lef --lef build/lef/FILL1.lef \
-        --gds build/gds/INVX1.gds --gds build/gds/C2X1.gds --gds build/gds/C2PX1.gds \
+        --gds build/gds/INVX1.gds --gds build/gds/NAND2X1.gds --gds build/gds/MUTEX2X1.gds \
+        --gds build/gds/C2X1.gds --gds build/gds/C2PX1.gds \
         --gds build/gds/TIE.gds --gds build/gds/TAP.gds --gds build/gds/FILL1.gds \
         --out build/blocks/handshake/handshake.gds
 
@@ -63,7 +65,7 @@ The core's corner must lie on a multiple of 0.48 um in x and 0.42 um in y for th
 Taps
 ----
 
-Every SICLE cell carries a substrate tie strip under VSS and a well tie strip under VDD along its whole width. TAP cells are placed as well, so that a block meets the kit's latch-up rules (LU.a and LU.b of the SG13G2 layout rules, 20 um from any diffusion to a tie of its well) from taps alone. ``flow/pnr.tcl`` places a TAP at the start of every row and then every 39.84 um (the largest whole number of sites within twice the tap distance), and one more at the row's end when the last stretch is longer than 20 um. OpenROAD's ``tapcell`` command is not used. On the handshake block's floorplan, whose rows are 15.36 um wide, ``tapcell -distance 10`` leaves the second row without a tap and ``-distance 20`` places none (``tests/docs.test``, test docs-tapcell).
+Every SICLE cell carries a substrate tie strip under VSS and a well tie strip under VDD along its whole width. TAP cells are placed as well, so that a block meets the kit's latch-up rules (LU.a and LU.b of the SG13G2 layout rules, 20 um from any diffusion to a tie of its well) from taps alone. ``flow/pnr.tcl`` places a TAP at the start of every row and then every 39.84 um (the largest whole number of sites within twice the tap distance), and one more at the row's end when the last stretch is longer than 20 um. OpenROAD's ``tapcell`` command is not used. On the handshake block's floorplan, whose rows are 19.20 um wide, ``tapcell -distance 10`` leaves the second and fourth rows without a tap and ``-distance 20`` places none (``tests/docs.test``, test docs-tapcell).
 
 The taps of a routed block are judged by the routed check of ``signoff run signoff/sicle.toml``, whose kit DRC runs LU.a and LU.b on the merged GDS, and by ``tests/flow.test`` (test flow-taps), which holds every row point within 20 um of a TAP. In a run of ``signoff run signoff/sicle.toml --only routed`` at commit a33c705, neither rule found a violation on the handshake block. signoff's ``--early`` option checks the constraints and taps of a block-kind configuration before routing (``signoff help early``). SICLE's configuration is of the cells kind and has no SDC, so signoff refuses ``--early`` on it by design.
 
@@ -77,7 +79,7 @@ Placement, filler and routing
 
 Global placement runs once without the I/O pins, the pins are placed on Metal2 and Metal3 at least two tracks apart, and global placement runs again before detailed placement and ``optimize_mirroring``. FILL1 fills every empty site before routing. Global routing and TritonRoute use Metal2 to Metal5, and reach the Metal1 pins through Via1.
 
-The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts five such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
+The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts twelve such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
 
 Blocks of kit cells
 -------------------
@@ -92,13 +94,17 @@ GDS merge
 The handshake block
 -------------------
 
-``blocks/handshake.v`` is a four-phase pipeline of four C-element stages. Stage k is a C2X1 whose inputs are the output of stage k - 1 and the inverted output of stage k + 1 (INVX1), so a stage fills when its predecessor is full and its successor empty. A TIE cell holds the inputs of a spare C2X1, a spare C2PX1 and a spare INVX1. Every row cell of the library is in the block, so the routed check covers each one as now drawn, and each later cell joins it.
+``blocks/handshake.v`` serves two four-phase clients from one pipeline of four C-element stages. A MUTEX2X1 grants one request at a time. Each grant reaches the pipeline through a C2X1 gate whose other input is the inverted output of stage 0, so a grant is passed on only while stage 0 is empty. A NAND2X1 merges the two passed grants, each inverted by an INVX1, into the request of stage 0. Client i is acknowledged by a C2X1 of its passed grant and the output of stage 0, so its acknowledge rises once stage 0 holds its token and falls once that token has moved on and the request has been released. Stage k is a C2X1 whose inputs are the output of stage k - 1 and the inverted output of stage k + 1 (INVX1), so a stage fills when its predecessor is full and its successor empty. A TIE cell holds the inputs of a spare C2X1, a spare C2PX1 and a spare INVX1. Every row cell of the library is in the block, so the routed check covers each one as now drawn, and each later cell joins it.
+
+The gates are needed at a handover. When client 2 requests while client 1 holds its grant, the release of client 1 lowers G1 and raises G2 one latch delay apart. Merged without the gates, the request of stage 0 would stay high across that gap, or fall for too short a time, and stage 0 would not empty, so client 2 would be acknowledged on the token of client 1. With the gates, G2 is passed on only after stage 0 has emptied, and every request puts exactly one token into the pipeline.
 
 =====  =========  =================================================
 Port   Direction  Function
 =====  =========  =================================================
-lreq   input      request from the sender
-lack   output     acknowledge to the sender (output of stage 0)
+req1   input      request from client 1
+ack1   output     acknowledge to client 1
+req2   input      request from client 2
+ack2   output     acknowledge to client 2
 rreq   output     request to the receiver (output of stage 3)
 rack   input      acknowledge from the receiver
 VDD    inout      supply, Metal4 straps
@@ -108,16 +114,16 @@ VSS    inout      ground, Metal4 straps
 Timing a self-timed block
 -------------------------
 
-A self-timed block has no clock, and each handshake between neighbouring stages is a combinational loop to OpenSTA. OpenSTA breaks every loop at an arc of its own choice when it levels the timing graph, and it makes that choice without regard to ``set_disable_timing``. In the handshake block it breaks the A to Y arcs of stages 1 to 3, so the acknowledge path from rack to lack is timed and lreq to rreq gives "No paths found". Each direction is therefore timed with a constraints file of its own beside the block, which cuts every loop at arcs that the other direction needs.
+A self-timed block has no clock, and each handshake between neighbouring stages is a combinational loop to OpenSTA, as is the path from stage 0 through the gates and the merge back to stage 0. OpenSTA breaks every loop at an arc of its own choice when it levels the timing graph, and it makes that choice without regard to ``set_disable_timing``. In the handshake block it breaks the B to Y arcs of stages 0 to 2 and of gate2 and the A to Y arc of the merge, so a request path to rreq is timed and rack to ack1 gives "No paths found". Each direction is therefore timed with a constraints file of its own beside the block, which disconnects the inputs that close the loops on the other side.
 
-=============================  ============  ===============================================================
-File                           Timed path    Cut
-=============================  ============  ===============================================================
-blocks/handshake_forward.sdc   lreq to rreq  B inputs of stages 0 to 2, disconnected from free[0] to free[2]
-blocks/handshake_backward.sdc  rack to lack  A to Y arcs of stages 1 to 3, disabled
-=============================  ============  ===============================================================
+=============================  ====================  =======================================================================================
+File                           Timed path            Cut
+=============================  ====================  =======================================================================================
+blocks/handshake_forward.sdc   req1 or req2 to rreq  B inputs of stages 0 to 2 and of both gates, disconnected
+blocks/handshake_backward.sdc  rack to ack1 or ack2  A inputs of stages 0 to 3, disconnected, and A to Y arcs of both acknowledges, disabled
+=============================  ====================  =======================================================================================
 
-Disabling the B to Y arcs would leave OpenSTA's own breaks in place and give "No paths found" again (``tests/sta.test``, test sta-forward-disable-only), so the forward file disconnects those inputs with ``disconnect_pin``. The free nets are off the forward path, so no load on that path changes. The nets into the A inputs are loads of the backward path, so the backward file disables the arcs rather than disconnecting the pins. It cuts the arcs that OpenSTA picks by itself in this block, and states them so that the timed path does not rest on the order in which OpenSTA visits the graph. The file is read after the parasitics, because a pin disconnected before ``read_spef`` no longer matches the SPEF::
+Disabling the A to Y arcs of the stages would leave OpenSTA's own breaks in place and give "No paths found" again (``tests/sta.test``, test sta-backward-disable-only), so both files disconnect. The nets into the forward cut (free[0] to free[2] and idle) are off the forward path, so no load on that path changes. The backward cut takes the A inputs of stages 1 to 3 off lack, c1 and c2, which are on the backward path, so the backward figures leave out those pin loads. The acknowledges' A inputs close no loop, so their arcs are disabled. The file is read after the parasitics, because a pin disconnected before ``read_spef`` no longer matches the SPEF::
 
     read_liberty build/lib/sicle_tt_1p20V_25C.lib
     read_verilog build/blocks/handshake/handshake.v
@@ -126,20 +132,22 @@ Disabling the B to Y arcs would leave OpenSTA's own breaks in place and give "No
     set_input_transition 0.1 [all_inputs]
     set_load 0.01 [all_outputs]
     read_sdc blocks/handshake_forward.sdc
-    report_checks -unconstrained -from [get_ports lreq] -to [get_ports rreq] -fields input_pins
+    report_checks -unconstrained -from [get_ports req1] -to [get_ports rreq] -fields input_pins
 
-The same script with ``blocks/handshake_backward.sdc`` and ``-from [get_ports rack] -to [get_ports lack]`` times the backward direction. In a pipeline of a user's own, the forward cut is made at the inputs fed by a successor's inverted output, and the backward cut at the inputs fed by a predecessor.
+The same script with ``blocks/handshake_backward.sdc`` and ``-from [get_ports rack] -to [get_ports ack1]`` times the backward direction. In a pipeline of a user's own, the forward cut is made at the inputs fed by a successor's inverted output, and the backward cut at the inputs fed by a predecessor.
 
-The figures below are at the typical corner, in the work tree at commit a33c705 after ``make all``. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
+The figures below are at the typical corner, from the block of commit fb5a6bf built by ``make blocks`` with MUTEX2X1 added to ``[library]`` in the work tree and its cell taken into the typical Liberty file from the build of commit 2c31a2f. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
 
-=========  ==========================================================================  ========  ==================
-Direction  Path                                                                        Arrival   Sum of cell delays
-=========  ==========================================================================  ========  ==================
-forward    lreq, A to Y of stages 0 to 3, rreq                                         0.501 ns  0.499 ns
-backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, lack  0.591 ns  0.588 ns
-=========  ==========================================================================  ========  ==================
+=========  ==================================================================================================  ========  ==================
+Direction  Path                                                                                                Arrival   Sum of cell delays
+=========  ==================================================================================================  ========  ==================
+forward    req1, R1 to G1, gate1, negate1, A to Y of merge and of stages 0 to 3, rreq                          0.797 ns  0.794 ns
+forward    req2, R2 to G2, gate2, negate2, B to Y of merge, A to Y of stages 0 to 3, rreq                      0.804 ns  0.800 ns
+backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, B to Y of acknowledge1, ack1  0.690 ns  0.687 ns
+backward   rack, the same to stage 0, B to Y of acknowledge2, ack2                                             0.688 ns  0.686 ns
+=========  ==================================================================================================  ========  ==================
 
-``tests/sta.test`` times both directions, checks the pins that each path passes through and holds each arrival within 2 % of its sum of cell delays. A direction that gives "No paths found" fails.
+``tests/sta.test`` times both directions for both clients, checks the pins that each path passes through and holds each arrival within 2 % of its sum of cell delays. A direction that gives "No paths found" fails.
 
 Simulating a block
 ------------------
@@ -149,21 +157,54 @@ A block is simulated at gate level in Icarus Verilog from its routed Verilog and
     iverilog -g2005 -gspecify -o bench.vvp bench.v build/blocks/handshake/handshake.v build/verilog/*.v
     vvp -n bench.vvp
 
-The C-elements have no reset, so every stage stays at x until nets are forced. Each model holds its state in a UDP, apart from its output net, and a force on the output net alone does not set that state, so the x comes back at the release. A block is therefore started in two steps. Every net into a C-element is first forced to the level at which that C-element is to start, so that each one sets or resets. The forced nets are then forced to their own levels in the start state, so that every driver equals its net when the nets are released. For the handshake block with every stage empty and lreq and rack low, with ``dut`` the block's instance in the testbench::
+The C-elements have no reset, so every stage stays at x until nets are forced. Each model holds its state in a UDP, apart from its output net, and a force on the output net alone does not set that state, so the x comes back at the release. A block is therefore started in two steps. Every net into a C-element is first forced to the level at which that C-element is to start, so that each one sets or resets. The forced nets are then forced to their own levels in the start state, so that every driver equals its net when the nets are released. The arbiter needs no force, because its grants follow its requests when both are low. For the handshake block with every stage empty and req1, req2 and rack low, with ``dut`` the block's instance in the testbench::
 
     initial begin
+        force dut.pass1 = 1'b0;
+        force dut.pass2 = 1'b0;
         force dut.lack = 1'b0;
         force dut.c1 = 1'b0;
         force dut.c2 = 1'b0;
+        force dut.idle = 1'b0;
+        force dut.merged = 1'b0;
         force dut.free = 4'b0000;
-        #5 force dut.free = 4'b1111;
-        #5 release dut.lack;
+        #5 force dut.idle = 1'b1;
+        force dut.free = 4'b1111;
+        #5 release dut.pass1;
+        release dut.pass2;
+        release dut.lack;
         release dut.c1;
         release dut.c2;
+        release dut.idle;
+        release dut.merged;
         release dut.free;
     end
 
-Each step lasts about thirty times the largest delay in the models' specify blocks (0.167 ns, C2X1's B to Y fall at ss in ``verilog/C2X1.v``). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only their outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+Each step lasts over fifteen times the largest delay in the models' specify blocks (0.305 ns, MUTEX2X1's R1 to G2 at ss). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle of client 1. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only the C-element outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+
+Two clients
+~~~~~~~~~~~
+
+``tests/icarus_handshake.tcl`` runs the routed handshake block in Icarus Verilog with the cells' models and the block's SDF, as the ring test does, after the start above. Its testbench forces every input of a C-element or of the arbiter, which it finds from the netlist and the cells' descriptions. Each client is a four-phase process that makes 20 requests. A sink at rreq and rack acknowledges each token 0.2 ns after each edge of rreq, except every fifth token, which it takes after 0.3 ns and releases after 3 ns so that the pipeline stalls behind it. The requests come in rounds 10 ns apart: each client alone, both in one time step, 1 ps apart in each order, a handover in each order (one client raising its request while the other holds its grant), three back-to-back requests from each client, both clients at once, both through a stall of the sink, and a last run of five requests from each.
+
+The testbench follows the ports, the grants G1 and G2, the passed grants at the merge inverters' inputs and the output of stage 0. All the events of one time step are applied before the pairs are compared, so a grant that falls in the step in which the other rises is no overlap. The run fails on the first of these:
+
+============  ===================================================================================================================================
+Check         Fails when
+============  ===================================================================================================================================
+levels        a followed net goes to x or z after the release
+grants        G1 and G2, the two passed grants, or ack1 and ack2 are high together
+acknowledges  an acknowledge rises while its request is low or falls while it is high
+tokens        stage 0 rises with other than one passed grant high, or again before its token is acknowledged
+order         an acknowledge rises with no unacknowledged rise of stage 0, or on one that carried the other client's grant
+deadlock      the clients are not through by 10 ns per request after the last start, or the run reaches 25 events per request
+counts        the requests, the acknowledges of either client, the rises of stage 0 or the tokens out at rreq differ from the pattern's 20 and 20
+pattern       the run holds no handover in either order, no pair of requests in one step or 1 ps apart, or no back-to-back request
+============  ===================================================================================================================================
+
+The test prints its counts and a last line ``icarus_handshake: PASS`` or ``icarus_handshake: FAIL:`` with the problem, and exits with status 1 on a failure. ``tests/icarus_handshake.test`` runs it on the routed block, with and without the SDF, and on copies of the routed netlist with planted faults. With the gates bypassed, each grant straight into its merge inverter and its acknowledge, the test fails on the acknowledge order. With client 1's acknowledge taken from the passed grant of client 2, the block stops. A missing netlist, model or SDF fails the test as well.
+
+On the block of commit fb5a6bf with the MUTEX2X1 model of commit 2c31a2f, the run on the SDF gives 11 handovers from client 1 to client 2 and 9 from client 2 to client 1 among the 40 requests, and 20 back-to-back requests. In the copy with the gates bypassed, the first failure comes in the round in which both clients request in one step. G1 falls 84 ps before G2 rises, and ack2 rises 71 ps after G2, before stage 0 has fallen.
 
 Delay files
 -----------
@@ -178,12 +219,12 @@ OpenSTA breaks every combinational loop when it levels the timing graph, as desc
 =========  =============  ====================
 Block      Broken edges   Passes until settled
 =========  =============  ====================
-handshake  3              2
+handshake  5              2
 ring5      5              2
 ring5_kit  11             3
 =========  =============  ====================
 
-The figures are from ``make blocks`` at commit 8f0a867 (``build/blocks/BLOCK/pnr.log``). Test sdf-loops-elsewhere reverses the order of ring5's instances, which makes OpenSTA break the B arcs of stages 0 to 3 and the A arc of pass instead of pass's A arc, stage0's B arc and the A arcs of stages 2 to 4, and checks that every IOPATH keeps its delay.
+The figures are from ``make blocks`` at commit 8f0a867, the handshake block's from the build of commit fb5a6bf (``build/blocks/BLOCK/pnr.log``). Test sdf-loops-elsewhere reverses the order of ring5's instances, which makes OpenSTA break the B arcs of stages 0 to 3 and the A arc of pass instead of pass's A arc, stage0's B arc and the A arcs of stages 2 to 4, and checks that every IOPATH keeps its delay.
 
 A wire whose driver has no unbroken arc for a transition gets no wire delay for it. In ring5 this is the INTERCONNECT from pass/Y to stage0/A, which reads 0 for the fall.
 
@@ -213,6 +254,8 @@ Three things get in the way of OpenSTA's file in Icarus 13:
      - The copy leaves out the block's own cell, which holds the INTERCONNECT entries alone, and iverilog runs without ``-ginterconnect``. Every wire delay of ring5 is below 0.5 ps, which the testbench's 1 ps precision would round to nothing.
      - sdf-icarus-wires, sdf-wires-below-precision
 
+The handshake test also leaves the spare cells out of its copy. Their outputs are open, and Icarus matches no IOPATH from the second of two inputs on one net, as on a spare's tie.
+
 Icarus reports a fault in an SDF file on a line that begins with ``SDF ERROR``, ``SDF WARNING`` or ``Error:`` and then runs on as if the file were good. The ring test therefore fails on any such line in the vvp output, and no warning is excepted. A missing SDF fails the test, and so does a file with an unknown pin, instance or cell type or a malformed value (``tests/icarus_ring.test``, the icarus_ring-sdf tests).
 
 The rings
@@ -227,14 +270,14 @@ A copy of ``signoff/sicle.toml``, for example to sign off a user's block as the 
 Block figures
 -------------
 
-The figures below are from ``make blocks`` in the work tree at commit 40a4660 (``build/blocks/BLOCK/pnr.log`` and the DEF).
+The figures below are from ``make blocks`` in the work tree at commit 40a4660, the handshake block's from the build of commit fb5a6bf (``build/blocks/BLOCK/pnr.log`` and the DEF).
 
-===========  ================  =================================================================================  =============  ==========================
-Block        Die (um)          Instances                                                                          Utilisation    Wire (um)
-===========  ================  =================================================================================  =============  ==========================
-handshake    19.20 by 28.56    5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                   58.6 %         Metal2 42.3, Metal3 27.9
-ring5        19.20 by 28.56    5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                   58.6 %         Metal2 61.1, Metal3 14.3
-ring5_kit    26.88 by 22.68    13 sg13g2_nand2_1, 5 sg13g2_o21ai_1, 5 sg13g2_inv_1, 1 sg13g2_tiehi, 52 fillers    50.0 %         Metal2 91.7, Metal3 78.7
-===========  ================  =================================================================================  =============  ==========================
+=========  ==============  ===============================================================================  ===========  ========================
+Block      Die (um)        Instances                                                                        Utilisation  Wire (um)
+=========  ==============  ===============================================================================  ===========  ========================
+handshake  23.04 by 40.32  9 C2X1, 1 C2PX1, 8 INVX1, 1 NAND2X1, 1 MUTEX2X1, 1 TIE, 6 TAP, 103 FILL1         57.1 %       Metal2 96.5, Metal3 86.9
+ring5      19.20 by 28.56  5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                 58.6 %       Metal2 61.1, Metal3 14.3
+ring5_kit  26.88 by 22.68  13 sg13g2_nand2_1, 5 sg13g2_o21ai_1, 5 sg13g2_inv_1, 1 sg13g2_tiehi, 52 fillers  50.0 %       Metal2 91.7, Metal3 78.7
+=========  ==============  ===============================================================================  ===========  ========================
 
-Each block has four rows (ring5_kit four CoreSite rows of 3.78 um), and the router left no violation in any of them. A calculation from the cell areas gives the handshake block's utilisation: 5 × 19.354 + 19.354 + 5 × 7.258 + 9.677 + 4 × 4.838 = 181.44 um2 of cells and taps in four rows of 15.36 um by 5.04 um (309.66 um2) is 58.6 %. The router's wire length is compared with the sum of the DEF's routed segments in ``tests/flow.test`` (test flow-wire-length, which allows 5 %).
+The handshake block has six rows, ring5 four and ring5_kit four CoreSite rows of 3.78 um, and the router left no violation in any of them. A calculation from the cell areas gives the handshake block's utilisation: 9 × 19.354 + 19.354 + 8 × 7.258 + 9.677 + 31.450 + 9.677 + 6 × 4.838 = 331.43 um2 of cells and taps in six rows of 19.20 um by 5.04 um (580.61 um2) is 57.1 %. The router's wire length is compared with the sum of the DEF's routed segments in ``tests/flow.test`` (test flow-wire-length, which allows 5 %).
