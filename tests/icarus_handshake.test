@@ -187,9 +187,9 @@ test icarus_handshake-no-probe {a block without the instance of a followed net i
 } -match glob -result {1 {icarus_handshake: FAIL: /tmp/sicle-icarus-handshake-*/no_probe/handshake.v: no instance negate2, whose A is followed as pass2}}
 
 test icarus_handshake-no-port {a block without a client's port is refused} -body {
-    set netlist [miswired no_port {"    req2,\n" "" " input req2;\n" ""}]
+    set netlist [miswired no_port {"    req2,\n" "" " input req2;\n" " wire req2;\n"}]
     handshake_test -netlist $netlist -sdf none
-} -match glob -result {1 {icarus_handshake: FAIL: /tmp/sicle-icarus-handshake-*/no_port/handshake.v:*}}
+} -match glob -result {1 {icarus_handshake: FAIL: /tmp/sicle-icarus-handshake-*/no_port/handshake.v: handshake has no port req2}}
 
 # Icarus runs
 test icarus_handshake-pass {the routed block on the built models and its SDF serves every request of both clients} -body {
