@@ -96,6 +96,51 @@ Findings of the plan's review
      - The patch removes the keeper's feedback contact, through which Y reaches the keeper's gates. The floating gates were expected near 0 V, so that the pMOS keeper pulls the core up and hold_high_C2X1 fails.
      - ``tests/faults/keeper_contact.patch`` with three ``[[fault]]`` entries. ``signoff run signoff/sicle.toml`` in the CI run of commit 8662365 caught lvs of C2X1 and hold_low_C2X1, neither in its build, and not hold_high_C2X1. The floating gates sit at 0.60 to 0.85 V in the extracted netlist, set by the models' gate tunnelling currents, so the nMOS keeper holds the core low and the held 0 is lost instead (doc/characterisation.rst, Hold). The missed entry stands in ``signoff/pending``.
 
+The grant merge of the handshake block
+--------------------------------------
+
+The handshake block became the client's case with the arbiter: two four-phase clients whose requests MUTEX2X1 arbitrates onto the C2X1 pipeline. The pipeline's request must be high while either grant is, and no cell of the plan forms an OR, because every C-element sets on an AND of its inputs and MUTEX2X1 exports only its grants. The proposal added NAND2X1 (Y = !(A & B), two series nMOS and two parallel pMOS) to form the request as NAND2X1(!G1, !G2). A reader with no part in the design was given the requirement and the plan, and nothing else, before the block was built. It worked the findings out by reading, with no simulation. They and what was done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - When the winner releases while the other client waits, G1 falls and G2 rises one latch delay apart, so an ungated OR returns to zero for a pulse that the pipeline may not see, and the waiting client is acknowledged on the token before.
+     - Hold each grant back until the previous token's handshake is complete.
+     - Each grant passes to the merge through a C2X1 whose other input is stage0's output inverted, so it reaches the merge only while stage0 is empty and the merged request stays low until stage0 has fallen (blocks/handshake.v). The reader's own fix gated on the other client's acknowledge through a C2PX1. The gate on stage0 was taken because it needs one inverter in place of two.
+   * - N2
+     - serious
+     - A test that only checks that the grants are never together and both clients are served passes the ungated merge.
+     - Count tokens, and make each acknowledge follow a stage0 rise after that client's grant passed. Include handovers in both orders.
+     - ``tests/icarus_handshake.test`` runs the routed block with the cells' models and its SDF: 20 requests from each client in a fixed pattern, with handovers in both orders, requests in one time step and 1 ps apart, and back-to-back requests. Stage0 rises 40 times and 40 tokens leave at rreq. The ungated merge, planted in a scratch copy, fails the test (ack2 rose on no token in stage0), and so does an acknowledge taken from the wrong grant.
+   * - N3
+     - moderate
+     - The generator's C-element parameters give no parallel pull-up, and the cell needs a combinational function table.
+     - A gate form in the generator, with the pMOS width stated and a combinational intended function.
+     - The ``nand`` kind in ``generator/gates.tcl`` (two 1.0 um nMOS in series, two 1.2 um pMOS), the unit tests in ``tests/topology.test``, and NAND2X1's table against its intended function in ``tests/function.test``. It passes signoff's drc, lvs, pex, lef, abutment, original, logic, liberty and arcs.
+   * - N4
+     - moderate
+     - A template check that names its cells would leave NAND2X1 out.
+     - List NAND2X1 with the row cells.
+     - NAND2X1 is in [library], so the routed and abutment checks take it. The template check comes in step 7 (``brief:bench:template``).
+   * - N5
+     - moderate
+     - The cell adds views and a comparison for the datasheet.
+     - Views with their rebuilt entries, and sg13g2_nand2_1 beside it.
+     - lef/, cdl/, lib/ and verilog/ hold NAND2X1, compared by the ``[[rebuilt]]`` entries. Its area stands beside sg13g2_nand2_1's in doc/characterisation.rst. Its delays go to the datasheet in step 9 (``brief:doc:datasheet``).
+   * - N6
+     - minor
+     - More characterisation and abutment pairs in the CI budget.
+     - Measure the added time.
+     - The CI times in doc/characterisation.rst.
+
 Changes to the template
 -----------------------
 

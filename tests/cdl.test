@@ -144,7 +144,7 @@ foreach {name message} {
     supply_pin {*supply_pin.v:4: first connects VDD, which is not a signal pin of INVX1}
     two_modules {*two_modules.v:4: module second follows first, and a netlist file holds one module}
     undeclared {*undeclared.v:4: first.Y connects to middle, which is not declared}
-    unknown_cell {*unknown_cell.v:4: first is of NAND2X1, which has no cell file *NAND2X1.tcl}
+    unknown_cell {*unknown_cell.v:4: first is of NOR2X1, which has no cell file *NOR2X1.tcl}
     unknown_pin {*unknown_pin.v:4: first connects Z, which is not a signal pin of INVX1}
 } {
     test cdl-block-$name "a refused block: $name" -body {

@@ -85,7 +85,7 @@ test function-tables {every library cell's table matches its intended function} 
         lappend result $cell [dict size [dict get $table next]] [check_table $path $cell]
     }
     set result
-} -result {INVX1 4 {} C2X1 8 {} C2PX1 8 {} TIE 4 {} TAP 0 {} FILL1 0 {}}
+} -result {INVX1 4 {} NAND2X1 8 {} MUTEX2X1 16 {} C2X1 8 {} C2PX1 8 {} TIE 4 {} TAP 0 {} FILL1 0 {}}
 
 test function-tables-C2X1-held-one-lost {C2X1 dropping its held 1 gives exactly that row} -body {
     check_table [altered C2X1 "next 01 1 1" "next 01 1 0"] C2X1

@@ -417,17 +417,17 @@ test liberty-no-arcs {a library of tap and filler cells alone has no indices and
 # the library's cells, from signoff/sicle.toml alone
 test liberty-cells {the cells come from signoff/sicle.toml [library]} -body {
     liberty::cells $root
-} -result {INVX1 C2X1 C2PX1 TIE TAP FILL1}
+} -result {INVX1 NAND2X1 MUTEX2X1 C2X1 C2PX1 TIE TAP FILL1}
 
 test liberty-cells-makefile {the Makefile's CELLS is that list, as the script prints it} -body {
     list [exec tclsh [file join $root char liberty.tcl] -cells] \
         [exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make --no-print-directory -s -C $root --eval {sicle-cells: ; @echo $(CELLS)} sicle-cells]
-} -result {{INVX1 C2X1 C2PX1 TIE TAP FILL1} {INVX1 C2X1 C2PX1 TIE TAP FILL1}}
+} -result {{INVX1 NAND2X1 MUTEX2X1 C2X1 C2PX1 TIE TAP FILL1} {INVX1 NAND2X1 MUTEX2X1 C2X1 C2PX1 TIE TAP FILL1}}
 
 test liberty-timed-makefile {the Makefile's TIMED is the list's cells with an output} -body {
     list [exec tclsh [file join $root char liberty.tcl] -timed] \
         [exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make --no-print-directory -s -C $root --eval {sicle-timed: ; @echo $(TIMED)} sicle-timed]
-} -result {{INVX1 C2X1 C2PX1 TIE} {INVX1 C2X1 C2PX1 TIE}}
+} -result {{INVX1 NAND2X1 MUTEX2X1 C2X1 C2PX1 TIE} {INVX1 NAND2X1 MUTEX2X1 C2X1 C2PX1 TIE}}
 
 test liberty-timed-edited {a tree's own list gives its own timed cells, taps and fills left out in either order} -body {
     set top [tree timedlist]
