@@ -24,7 +24,7 @@ Findings of the plan's review
      - serious
      - ``signoff extract`` deletes its netlist on a mismatch, so a wiring fault stopped in its own build.
      - ``make layout`` and ``make tables`` never call ``signoff extract``.
-     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). ``make tables`` measures the function tables on the ext2spice netlists and writes the UDPs, and only ``make extracted`` calls ``signoff extract``. A Verilog model is rebuilt from its UDP against the cell's arcs already characterised when make is told with ``-o`` that they are current. The c2px1_swap fault's build does exactly this for C2PX1, and in ``signoff run signoff/sicle.toml`` its two entries fail lvs of C2PX1 and the Icarus ring test, neither in its build. The keeper_contact fault's build does the same for C2X1 (R18), and mutex_swap comes in step 6.
+     - ``make layout`` runs Magic and ext2spice only (Makefile, generator/layout.tcl). ``make tables`` measures the function tables on the ext2spice netlists and writes the UDPs, and only ``make extracted`` calls ``signoff extract``. A Verilog model is rebuilt from its UDP against the cell's arcs already characterised when make is told with ``-o`` that they are current. The c2px1_swap fault's build does exactly this for C2PX1, and in ``signoff run signoff/sicle.toml`` its two entries fail lvs of C2PX1 and the Icarus ring test, neither in its build. The keeper_contact fault's build does the same for C2X1 (R18). The mutex_swap fault's build remakes MUTEX2X1's layout and function table only, because the Verilog writer refuses the swapped cell's table and neither of its checks reads the model. Both of its entries were caught, neither in its build, in ``signoff run signoff/sicle.toml`` at commit 170ba08.
    * - R3
      - serious
      - C2GX1 stores state only as charge on Y, so a model that holds the old level after an off phase fails logic.
@@ -39,7 +39,7 @@ Findings of the plan's review
      - serious
      - A tau fit over the whole sweep reads half the true value when one latch node carries 0.1 to 0.2 fF more.
      - Bisect for the balance skew s0 and fit against the log of the skew from s0 on the log-linear part.
-     - Not built. Step 6 (``brief:bench:mutex``).
+     - Bench mutex finds s0 by bisection in every run and fits tau from 1 fs to 10 ps either side of it. In ``signoff run signoff/sicle.toml`` at commit 170ba08 the fit read 40.85 ps at tt against 40.98 ps by node growth, and agreed within 5 % at every corner. With 0.1 fF on Q1 of the schematic, s0 moves from 0 to 352.6 fs and the fit stays within 0.5 % of the balanced one and of node growth (``tests/mutex.test``, test mutex-unit-fit, and doc/arbiter.rst).
    * - R6
      - serious
      - CI planned for 120 minutes where the client allows 60 on two cores.
@@ -54,7 +54,7 @@ Findings of the plan's review
      - moderate
      - Under mutex_swap the delay measures find no crossing and the run is void instead of failing.
      - Grant levels by ``meas ... find ... at=``, delays in ``may_fail``, the fit skips points without a delay.
-     - Not built. Step 6 (``brief:fault:mutex_swap``).
+     - The mutex_swap entry on mutex_grant_errors read 48 sweep points at every corner with no ngspice error in ``signoff run signoff/sicle.toml`` at commit 170ba08. A 1 TOhm shunt on every node keeps the deck solvable when the fault leaves the latch nodes unnamed, and the post script prints the grant figures without tau when the fit has too few points.
    * - R9
      - moderate
      - The generator refuses np_gap below 0.96 um, so a patch through the parameter stops in the build.
@@ -69,7 +69,7 @@ Findings of the plan's review
      - moderate
      - The held level, the losing grant's peak and the gap had no second method.
      - A DC calculation of keeper against leakage, a second simulation of the filter stage, and C2X1 at np_gap 1.20 um reading 1.20 um.
-     - The held level of C2X1 at ss by the DC balance of ``benches/hold_calc.tcl``, within 20 % of the bench's distance from the rail at the end of its window (``tests/hold_calc.test``). That second method found the bench's first deck ringing by up to 127 uV under trapezoidal integration, so the deck now uses Gear. The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap), and that variant passes signoff's drc, lvs, lef and abutment in ``make variants``. The template check's reading comes in step 7 and the filter stage in step 6.
+     - The held level of C2X1 at ss by the DC balance of ``benches/hold_calc.tcl``, within 20 % of the bench's distance from the rail at the end of its window (``tests/hold_calc.test``). That second method found the bench's first deck ringing by up to 127 uV under trapezoidal integration, so the deck now uses Gear. The drawing side of the gap case is in tests/place.test (C2X1 at 1.20 um is drawn with a 1.20 um gap), and that variant passes signoff's drc, lvs, lef and abutment in ``make variants``. The loser's peak of the schematic arbiter with R1 1 fs ahead is simulated again from the filter stage alone, driven by the latch nodes' waveforms, and the two agree within 0.02 % at every corner (``tests/mutex_calc.test`` and doc/arbiter.rst). The template check's reading comes in step 7.
    * - R12
      - moderate
      - A 1 ms hold transient at a 1 ns step takes over two CPU-hours for all patterns.
@@ -179,7 +179,7 @@ Cases from the second review
 
 A second reading of the plan, with nothing simulated, gave two cases. Each was taken along with the first cells.
 
-**Mutex rows measured around zero skew.** A drawn arbiter has a balance skew s0 of a few picoseconds, so a sweep from 100 ps down to 1 fs around zero never comes near the metastable point, and the binding rows pass a filter that would fail there. Grant levels read at one instant also miss a losing grant that pulses and falls back. The rule for bench mutex is therefore that every run, each mismatch sample included, finds its own s0, counts grant errors over the sweep around s0 as well as around zero, and takes the loser's peak as the highest level of the losing grant over the whole transient. The arbiter is not built yet, so the case stays open as ``brief:case:mutex_balance`` until step 6.
+**Mutex rows measured around zero skew.** A drawn arbiter has a balance skew s0 of a few picoseconds, so a sweep from 100 ps down to 1 fs around zero never comes near the metastable point, and the binding rows pass a filter that would fail there. Grant levels read at one instant also miss a losing grant that pulses and falls back. The rule for bench mutex is therefore that every run, each mismatch sample included, finds its own s0, counts grant errors over the sweep around s0 as well as around zero, and takes the loser's peak as the highest level of the losing grant over the whole transient. Bench mutex does this for MUTEX2X1. In ``signoff run signoff/sicle.toml`` at commit 170ba08 the ten mismatch samples at tt found s0 from -654 to 3236 fs, and no sample and no corner gave a grant error around zero or around s0, with the loser's peak at most 0.922 % of the supply.
 
 **C2GX1 loses a held level.** With the cell enabled, A = B = 1 drives Y to 0, and after B falls both stacks are off and Y is stored charge alone. ``benches/c2gx1_hold_drift.sp`` simulates the gated topology as a schematic with 2 fF on Y at ss (mos_ss, 1.08 V, 125 C). Y crosses 10% of the supply 1.06 us after B falls, half the supply after 7.3 us, and stands at 1.04 V after 1 ms, so the held 0 becomes a 1 with no input event. The case holds for the plan. The rule for C2GX1 is that bench hold measures its hold time for both levels at every corner, the least goes to the datasheet as a usage limit, and the Verilog model gives X on Y when a hold outlasts it. The cell is not built yet, so the case stays open as ``brief:case:c2gx1_hold`` until step 8.
 

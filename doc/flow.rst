@@ -79,7 +79,7 @@ Placement, filler and routing
 
 Global placement runs once without the I/O pins, the pins are placed on Metal2 and Metal3 at least two tracks apart, and global placement runs again before detailed placement and ``optimize_mirroring``. FILL1 fills every empty site before routing. Global routing and TritonRoute use Metal2 to Metal5, and reach the Metal1 pins through Via1.
 
-The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts twelve such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
+The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 to 0.103 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts fifteen such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
 
 Blocks of kit cells
 -------------------
@@ -136,15 +136,15 @@ Disabling the A to Y arcs of the stages would leave OpenSTA's own breaks in plac
 
 The same script with ``blocks/handshake_backward.sdc`` and ``-from [get_ports rack] -to [get_ports ack1]`` times the backward direction. In a pipeline of a user's own, the forward cut is made at the inputs fed by a successor's inverted output, and the backward cut at the inputs fed by a predecessor.
 
-The figures below are at the typical corner, from the block of commit fb5a6bf built by ``make blocks`` with MUTEX2X1 added to ``[library]`` in the work tree and its cell taken into the typical Liberty file from the build of commit 2c31a2f. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
+The figures below are at the typical corner, from the block and the typical Liberty file built by ``make all`` at commit 170ba08. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
 
 =========  ==================================================================================================  ========  ==================
 Direction  Path                                                                                                Arrival   Sum of cell delays
 =========  ==================================================================================================  ========  ==================
-forward    req1, R1 to G1, gate1, negate1, A to Y of merge and of stages 0 to 3, rreq                          0.797 ns  0.794 ns
-forward    req2, R2 to G2, gate2, negate2, B to Y of merge, A to Y of stages 0 to 3, rreq                      0.804 ns  0.800 ns
-backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, B to Y of acknowledge1, ack1  0.690 ns  0.687 ns
-backward   rack, the same to stage 0, B to Y of acknowledge2, ack2                                             0.688 ns  0.686 ns
+forward    req1, R1 to G1, gate1, negate1, A to Y of merge and of stages 0 to 3, rreq                          0.866 ns  0.864 ns
+forward    req2, R2 to G2, gate2, negate2, B to Y of merge, A to Y of stages 0 to 3, rreq                      0.871 ns  0.867 ns
+backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, B to Y of acknowledge1, ack1  0.689 ns  0.686 ns
+backward   rack, the same to stage 0, B to Y of acknowledge2, ack2                                             0.688 ns  0.685 ns
 =========  ==================================================================================================  ========  ==================
 
 ``tests/sta.test`` times both directions for both clients, checks the pins that each path passes through and holds each arrival within 2 % of its sum of cell delays. A direction that gives "No paths found" fails.
@@ -204,7 +204,7 @@ pattern       the run holds no handover in either order, no pair of requests in 
 
 The test prints its counts and a last line ``icarus_handshake: PASS`` or ``icarus_handshake: FAIL:`` with the problem, and exits with status 1 on a failure. ``tests/icarus_handshake.test`` runs it on the routed block, with and without the SDF, and on copies of the routed netlist with planted faults. With the gates bypassed, each grant straight into its merge inverter and its acknowledge, the test fails on the acknowledge order. With client 1's acknowledge taken from the passed grant of client 2, the block stops. A missing netlist, model or SDF fails the test as well.
 
-On the block of commit fb5a6bf with the MUTEX2X1 model of commit 2c31a2f, the run on the SDF gives 11 handovers from client 1 to client 2 and 9 from client 2 to client 1 among the 40 requests, and 20 back-to-back requests. In the copy with the gates bypassed, the first failure comes in the round in which both clients request in one step. G1 falls 84 ps before G2 rises, and ack2 rises 71 ps after G2, before stage 0 has fallen.
+On the block of commit 170ba08 built by ``make all``, ``tclsh tests/icarus_handshake.tcl`` on the SDF gives 11 handovers from client 1 to client 2 and 9 from client 2 to client 1 among the 40 requests, and 20 back-to-back requests. In the copy with the gates bypassed, on the block of commit fb5a6bf with the MUTEX2X1 model of commit 2c31a2f, the first failure comes in the round in which both clients request in one step. G1 falls 84 ps before G2 rises, and ack2 rises 71 ps after G2, before stage 0 has fallen.
 
 Delay files
 -----------
@@ -270,12 +270,12 @@ A copy of ``signoff/sicle.toml``, for example to sign off a user's block as the 
 Block figures
 -------------
 
-The figures below are from ``make blocks`` in the work tree at commit 40a4660, the handshake block's from the build of commit fb5a6bf (``build/blocks/BLOCK/pnr.log`` and the DEF).
+The figures below are from ``make blocks`` in the work tree at commit 40a4660, the handshake block's from ``make all`` at commit 170ba08 (``build/blocks/BLOCK/pnr.log`` and the DEF).
 
 =========  ==============  ===============================================================================  ===========  ========================
 Block      Die (um)        Instances                                                                        Utilisation  Wire (um)
 =========  ==============  ===============================================================================  ===========  ========================
-handshake  23.04 by 40.32  9 C2X1, 1 C2PX1, 8 INVX1, 1 NAND2X1, 1 MUTEX2X1, 1 TIE, 6 TAP, 103 FILL1         57.1 %       Metal2 96.5, Metal3 86.9
+handshake  23.04 by 40.32  9 C2X1, 1 C2PX1, 8 INVX1, 1 NAND2X1, 1 MUTEX2X1, 1 TIE, 6 TAP, 103 FILL1         57.1 %       Metal2 95.7, Metal3 90.4
 ring5      19.20 by 28.56  5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                 58.6 %       Metal2 61.1, Metal3 14.3
 ring5_kit  26.88 by 22.68  13 sg13g2_nand2_1, 5 sg13g2_o21ai_1, 5 sg13g2_inv_1, 1 sg13g2_tiehi, 52 fillers  50.0 %       Metal2 91.7, Metal3 78.7
 =========  ==============  ===============================================================================  ===========  ========================

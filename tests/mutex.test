@@ -344,5 +344,34 @@ test mutex-tau-growth {tau by the fit and tau by node growth agree within 20 % a
     if {$pdk eq ""} {unset -nocomplain env(PDK)} else {set env(PDK) [lindex $pdk 0]}
 } -result {agree 0 0}
 
+# the unit case of the plan's review: 0.1 fF on one latch node of the schematic moves s0, and the fit
+# from s0 must still give the balanced schematic's tau
+proc schematic_arbiter {name load} {
+    set cdl [file join $::work MUTEX2X1.cdl]
+    exec tclsh [file join $::root generator cdl.tcl] $::work [file join $::root cells MUTEX2X1.tcl]
+    set text [mutex::schematic $cdl MUTEX2X1]
+    if {$load ne ""} {
+        set text [string map [list "\n.ENDS MUTEX2X1" "\ncunit Q1 VSS $load\n.ENDS MUTEX2X1"] $text]
+    }
+    set path [file join $::work $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test mutex-unit-fit {with 0.1 fF on Q1 of the schematic, s0 moves and the fitted tau stays within 20 % of the balanced fit and of node growth} -body {
+    set balanced [dict get [mutex::simulate tt [file join $work unit_balanced] -netlist [schematic_arbiter balanced ""]] figures]
+    set loaded [dict get [mutex::simulate tt [file join $work unit_loaded] -netlist [schematic_arbiter loaded 0.1f]] figures]
+    set fit [expr {[dict get $loaded tau_ps] / [dict get $balanced tau_ps]}]
+    set growth [expr {[dict get $loaded tau_ps] / [dict get $loaded tau_growth_ps]}]
+    list [expr {abs($fit - 1) < 0.2 ? "fit" : "loaded [dict get $loaded tau_ps] ps against balanced [dict get $balanced tau_ps] ps"}] \
+        [expr {abs($growth - 1) < 0.2 ? "growth" : "loaded [dict get $loaded tau_ps] ps against growth [dict get $loaded tau_growth_ps] ps"}] \
+        [expr {[dict get $loaded s0_fs] > [dict get $balanced s0_fs] + 10 ? "moved" : "s0 [dict get $balanced s0_fs] to [dict get $loaded s0_fs] fs"}] \
+        [dict get $loaded grant_errors] [dict get $loaded side_errors]
+} -cleanup {
+    if {$pdk eq ""} {unset -nocomplain env(PDK)} else {set env(PDK) [lindex $pdk 0]}
+} -result {fit growth moved 0 0}
+
 file delete -force $work
 cleanupTests
