@@ -63,6 +63,8 @@ ff      0             1      863.1    23.28         0.43          22.34     0.89
 
 Every fit takes all 26 points from 1 fs to 10 ps from s0, and no point was won by the side that the sign of s - s0 does not give. The ten mismatch samples at tt gave no grant error, s0 from -654 to 3236 fs, tau from 39.7 to 42.1 ps by the fit and 39.6 to 42.3 ps by node growth, and a loser's peak of at most 0.922 %. In the same run the winner's delay 1 fs from s0 is 530 ps at tt, 965 ps at ss and 309 ps at ff, against 154, 275 and 94 ps at 10 ps from s0. The difference at tt, 375 ps over ln(10 ps / 1 fs), is 40.8 ps, the fitted tau.
 
+For a designer these figures give the arbiter's decision time. Requests that arrive within d of the balance skew (d at most 10 ps) raise the winning grant about t10 + tau ln(10 ps / d) after the later request, with t10 the delay at 10 ps from s0 (154 ps at tt, 275 ps at ss and 94 ps at ff). A grant that must be decided within a time t is therefore late only for skews within 10 ps exp(-(t - t10) / tau) of s0. At ss, where tau is 75.2 ps, a 2 ns budget leaves a window of about 10 ps x exp(-23.0), or 1e-21 s.
+
 The stretch row mutex_tau (20 ps) is missed at every corner, and it stands in ``signoff/pending`` with the process limit below.
 
 Comparisons
