@@ -256,15 +256,7 @@ proc hold::simulate {corner_name folder args} {
 
 proc hold::main {arguments} {
     variable deck
-    set out $deck
-    if {[llength $arguments] % 2} {error "options come in pairs: '$arguments'"}
-    set options {}
-    foreach {key value} $arguments {
-        if {$key eq "-out"} {set out $value} else {lappend options $key $value}
-    }
-    set text [deck {*}$options]
-    charfiles::put $out.part $text
-    file rename -force $out.part $out
+    bench::write_deck hold::deck $deck $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

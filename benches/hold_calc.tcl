@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval hold_calc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -457,22 +458,7 @@ proc hold_calc::figures {corner_name} {
 }
 
 proc hold_calc::main {arguments} {
-    set corner ss
-    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-corner"} {
-        set corner [lindex $arguments 1]
-    } elseif {[llength $arguments] != 0} {
-        puts stderr "usage: tclsh benches/hold_calc.tcl ?-corner NAME?"
-        return 2
-    }
-    if {[catch {figures $corner} figures]} {
-        puts stderr "hold_calc: $corner: $figures"
-        return 1
-    }
-    puts "corner = $corner"
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
-    return 0
+    return [bench::corner_main hold_calc "usage: tclsh benches/hold_calc.tcl ?-corner NAME?" hold_calc::figures ss $arguments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval hold {
     # a keeper-off cell has lost its held 1 once Y is below this share of the supply
@@ -127,20 +128,11 @@ proc hold::figures {log vdd} {
 }
 
 proc hold::report {result} {
-    set lines {}
-    dict for {name value} [dict get $result figures] {lappend lines "$name = $value"}
-    foreach note [dict get $result notes] {lappend lines "note: $note"}
-    return [join $lines \n]
+    return [bench::report $result]
 }
 
 proc hold::post {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {error "$name is not set"}
-    }
-    set path [file join $::env(SIGNOFF_DIR) run.log]
-    set log [charfiles::slurp $path "ngspice log"]
-    if {[catch {figures $log $::env(SIGNOFF_VDD)} result]} {error "$path: $result"}
-    puts [report $result]
+    bench::post hold::figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] mutex_growth.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval mutex_calc {
     # unit case
@@ -381,22 +382,7 @@ proc mutex_calc::main {arguments} {
         }
         return 0
     }
-    set corner tt
-    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-corner"} {
-        set corner [lindex $arguments 1]
-    } elseif {[llength $arguments] != 0} {
-        puts stderr $usage
-        return 2
-    }
-    if {[catch {figures $corner} figures]} {
-        puts stderr "mutex_calc: $corner: $figures"
-        return 1
-    }
-    puts "corner = $corner"
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
-    return 0
+    return [bench::corner_main mutex_calc $usage mutex_calc::figures tt $arguments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

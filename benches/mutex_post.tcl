@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval mutex {
     # a grant is given above the first share of the supply, and the loser must stay below the second
@@ -254,20 +255,11 @@ proc mutex::figures {log vdd} {
 }
 
 proc mutex::report {result} {
-    set lines {}
-    dict for {name value} [dict get $result figures] {lappend lines "$name = $value"}
-    foreach note [dict get $result notes] {lappend lines "note: $note"}
-    return [join $lines \n]
+    return [bench::report $result]
 }
 
 proc mutex::post {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {error "$name is not set"}
-    }
-    set path [file join $::env(SIGNOFF_DIR) run.log]
-    set log [charfiles::slurp $path "ngspice log"]
-    if {[catch {figures $log $::env(SIGNOFF_VDD)} result]} {error "$path: $result"}
-    puts [report $result]
+    bench::post mutex::figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] ring_states.tcl]
 source [file join [file dirname [file normalize [info script]]] icarus_sdf.tcl]
+source [file join [file dirname [file normalize [info script]]] icarus_run.tcl]
 source [file join [file dirname [file normalize [info script]]] handshake_judge.tcl]
 
 namespace eval icarus_handshake {
@@ -302,19 +303,7 @@ proc icarus_handshake::bench {block pattern {sdf ""}} {
 
 proc icarus_handshake::simulate {block pattern models folder {sdf ""}} {
     variable generator
-    set paths {}
-    foreach cell [dict get $block cells] {
-        set path [file join $models $cell.v]
-        if {![file isfile $path]} {
-            error "[shown $path]: Verilog model of $cell not found"
-        }
-        lappend paths $path
-    }
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool not found on PATH, and the handshake test needs Icarus Verilog"
-        }
-    }
+    set paths [icarus_run::models [dict get $block cells] $models handshake]
 
     file mkdir $folder
     set annotated ""
@@ -324,27 +313,7 @@ proc icarus_handshake::simulate {block pattern models folder {sdf ""}} {
         set annotated [icarus_sdf::copy $sdf [file join $folder icarus.sdf] [dict get $block open]]
     }
     set bench [charfiles::put [file join $folder bench.v] [bench $block $pattern $annotated]]
-    set compiled [file join $folder bench.vvp]
-    file delete $compiled
-
-    set status [catch {exec iverilog -g2005 -gspecify -o $compiled $bench [dict get $block path] {*}$paths 2>@1} output]
-    regsub {\n?child process exited abnormally$} $output "" output
-    charfiles::put [file join $folder iverilog.log] "# iverilog output, from $generator\n$output\n"
-    set remarks [lsearch -all -inline -not -glob [split [string trim $output] \n] {*: warning: Choosing typ expression.}]
-    if {$status || ![file isfile $compiled]} {
-        error "iverilog failed: [expr {[llength $remarks] > 0 ? [join [lrange $remarks 0 2] { / }] : $output}]"
-    }
-    if {[llength $remarks] > 0} {
-        error "iverilog: [join [lrange $remarks 0 2] { / }]"
-    }
-
-    set status [catch {exec vvp -n $compiled 2>@1} output]
-    regsub {\n?child process exited abnormally$} $output "" output
-    charfiles::put [file join $folder vvp.log] "# vvp output, from $generator\n$output\n"
-    if {$status} {
-        error "vvp failed: [lindex [split [string trim $output] \n] end]"
-    }
-    return $output
+    return [icarus_run::run $folder $bench [dict get $block path] $paths $generator]
 }
 
 proc icarus_handshake::parse {output} {

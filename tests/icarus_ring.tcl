@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] ring_states.tcl]
 source [file join [file dirname [file normalize [info script]]] icarus_sdf.tcl]
+source [file join [file dirname [file normalize [info script]]] icarus_run.tcl]
 
 namespace eval icarus_ring {
     namespace import ::ring_states::shown
@@ -80,19 +81,7 @@ proc icarus_ring::bench {ring count {sdf ""}} {
 
 proc icarus_ring::simulate {ring count models folder {sdf ""}} {
     variable generator
-    set paths {}
-    foreach cell [dict get $ring cells] {
-        set path [file join $models $cell.v]
-        if {![file isfile $path]} {
-            error "[shown $path]: Verilog model of $cell not found"
-        }
-        lappend paths $path
-    }
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool not found on PATH, and the ring test needs Icarus Verilog"
-        }
-    }
+    set paths [icarus_run::models [dict get $ring cells] $models ring]
 
     file mkdir $folder
     set annotated ""
@@ -100,28 +89,7 @@ proc icarus_ring::simulate {ring count models folder {sdf ""}} {
         set annotated [icarus_sdf::copy $sdf [file join $folder icarus.sdf]]
     }
     set bench [charfiles::put [file join $folder bench.v] [bench $ring $count $annotated]]
-    set compiled [file join $folder bench.vvp]
-    file delete $compiled
-
-    # the netlist has no timescale of its own, so it follows the bench
-    set status [catch {exec iverilog -g2005 -gspecify -o $compiled $bench [dict get $ring netlist] {*}$paths 2>@1} output]
-    regsub {\n?child process exited abnormally$} $output "" output
-    charfiles::put [file join $folder iverilog.log] "# iverilog output, from $generator\n$output\n"
-    set remarks [lsearch -all -inline -not -glob [split [string trim $output] \n] {*: warning: Choosing typ expression.}]
-    if {$status || ![file isfile $compiled]} {
-        error "iverilog failed: [expr {[llength $remarks] > 0 ? [join [lrange $remarks 0 2] { / }] : $output}]"
-    }
-    if {[llength $remarks] > 0} {
-        error "iverilog: [join [lrange $remarks 0 2] { / }]"
-    }
-
-    set status [catch {exec vvp -n $compiled 2>@1} output]
-    regsub {\n?child process exited abnormally$} $output "" output
-    charfiles::put [file join $folder vvp.log] "# vvp output, from $generator\n$output\n"
-    if {$status} {
-        error "vvp failed: [lindex [split [string trim $output] \n] end]"
-    }
-    return $output
+    return [icarus_run::run $folder $bench [dict get $ring netlist] $paths $generator]
 }
 
 proc icarus_ring::parse {output watch count} {

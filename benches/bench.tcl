@@ -1,0 +1,53 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char files.tcl]
+
+namespace eval bench {}
+
+# figures and notes as signoff reads them
+proc bench::report {result} {
+    set lines {}
+    dict for {name value} [dict get $result figures] {lappend lines "$name = $value"}
+    foreach note [dict get $result notes] {lappend lines "note: $note"}
+    return [join $lines \n]
+}
+
+# a post script's work: the run's log in $SIGNOFF_DIR turned into figures at $SIGNOFF_VDD
+proc bench::post {figures} {
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {error "$name is not set"}
+    }
+    set path [file join $::env(SIGNOFF_DIR) run.log]
+    set log [charfiles::slurp $path "ngspice log"]
+    if {[catch {{*}$figures $log $::env(SIGNOFF_VDD)} result]} {error "$path: $result"}
+    puts [report $result]
+}
+
+# a deck writer's command line, -out PATH and the writer's own options, written aside
+proc bench::write_deck {writer out arguments} {
+    if {[llength $arguments] % 2} {error "options come in pairs: '$arguments'"}
+    set options {}
+    foreach {key value} $arguments {
+        if {$key eq "-out"} {set out $value} else {lappend options $key $value}
+    }
+    set text [{*}$writer {*}$options]
+    charfiles::put $out.part $text
+    file rename -force $out.part $out
+}
+
+# a second method's command line, ?-corner NAME?, printed as the figures of that corner
+proc bench::corner_main {name usage figures corner arguments} {
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-corner"} {
+        set corner [lindex $arguments 1]
+    } elseif {[llength $arguments] != 0} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {{*}$figures $corner} result]} {
+        puts stderr "$name: $corner: $result"
+        return 1
+    }
+    puts "corner = $corner"
+    dict for {key value} $result {
+        puts "$key = $value"
+    }
+    return 0
+}

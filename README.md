@@ -50,10 +50,10 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 | cells/ | one parameter line for each cell, and in cells/study/ the cells of studies |
 | generator/ | template constants, the limits file's reader and its corners (corners.tcl), topology with the NAND and arbiter builders (gates.tcl), column placement (place.tcl), Metal1 routing (route.tcl), drawing (draw.tcl), the LEF size reader (lef.tcl), CDL writer, Magic layout script |
 | char/ | ngspice runs and the one reader of their logs (ngspice.tcl), the table index (index.tcl), readers of function tables, arcs and SPICE or CDL subcircuits (files.tcl), function tables, arcs, the logic minimiser (logic.tcl), the Liberty writer (liberty.tcl with liberty_cell.tcl), the Verilog writer, the keeper-off comparison |
-| benches/ | ngspice benches and their drivers: the hold deck's writer (hold.tcl) and post script (hold_post.tcl), for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl), the arbiter's deck writer (mutex.tcl) and post script (mutex_post.tcl), and its second methods and comparisons (mutex_calc.tcl with mutex_growth.tcl) |
+| benches/ | ngspice benches and their drivers: the plumbing shared by the deck writers, post scripts and second methods (bench.tcl), the hold deck's writer (hold.tcl) and post script (hold_post.tcl), for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl), the arbiter's deck writer (mutex.tcl) and post script (mutex_post.tcl), and its second methods and comparisons (mutex_calc.tcl with mutex_growth.tcl) |
 | blocks/ | block Verilog and each block's flow settings: the handshake block (two clients arbitrated onto a pipeline) with its two timing constraint files, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
 | flow/ | block file reader (settings.tcl), structural Verilog reader (netlist.tcl), SPEF reader (spef.tcl), OpenROAD place and route (pnr.tcl) with its SDF step (sdf.tcl), KLayout GDS merge |
 | lef/, cdl/, lib/, verilog/ | committed views, each naming its generator in its first line |
 | signoff/ | sicle.toml, the locked sicle.limits.toml, pending, and keeper_off.toml for the study cell's extraction |
-| tests/ | tcltest files run by tests/all.tcl, cases/ with the inputs the project writes (cell variants, the C2X1 CDL case, block settings and Verilog, a two-cell DEF and the handshake start testbench), faults/ with the planted faults, and beside them the Icarus ring test's state explorer (ring_states.tcl), its SDF copy for Icarus (icarus_sdf.tcl) and the handshake test's checks of a run (handshake_judge.tcl) |
+| tests/ | tcltest files run by tests/all.tcl, cases/ with the inputs the project writes (cell variants, the C2X1 CDL case, block settings and Verilog, a two-cell DEF and the handshake start testbench), faults/ with the planted faults, and beside them the Icarus ring test's state explorer (ring_states.tcl), its SDF copy for Icarus (icarus_sdf.tcl), the Icarus run shared by the ring and handshake tests (icarus_run.tcl) and the handshake test's checks of a run (handshake_judge.tcl) |
 | doc/ | template, block flow, characterisation, arbiter and design review notes |
