@@ -14,7 +14,6 @@ namespace eval mutex_calc {
 
     # the arbiter's transient for the loser's peak, with the grant loads and request edges of bench mutex
     variable grant_load 5f
-    variable filter_devices {MNG1 MPG1 MNG2 MPG2}
     variable edge_ps 200
     variable ramp_ps 50
     variable skew_fs 1
@@ -192,31 +191,54 @@ proc mutex_calc::arbiter_deck {corner path skew_fs} {
     return [join [concat $lines [ngspice::control $commands]] \n]\n
 }
 
-# the filter devices, copied by name, driven by the latch nodes' waveforms
+# The filter is every transistor with a terminal on a grant, found by its nets so that the
+# extraction serves as well as the schematic: one nMOS and one pMOS on each grant, touching
+# nothing but the grants, the latch nodes and the supplies. Wiring capacitors among those nets
+# come along, and those to the requests or the stack nodes are left out.
+proc mutex_calc::filter_elements {path entry} {
+    set filter {G1 G2 Q1 Q2 VDD VSS}
+    set lines {}
+    set found {}
+    foreach fields [dict get $entry elements] {
+        set nodes [element_nodes $path $fields]
+        set name [lindex $fields 0]
+        if {[string match -nocase c* $name]} {
+            if {[lindex $nodes 0] in $filter && [lindex $nodes 1] in $filter} {
+                lappend lines [element $path $fields]
+            }
+            continue
+        }
+        if {"G1" ni $nodes && "G2" ni $nodes} continue
+        foreach node $nodes {
+            if {$node ni $filter} {
+                error "$path: $name on a grant connects to $node, which is no grant, latch node or supply"
+            }
+        }
+        set type [expr {[string match -nocase *pmos* [join $fields { }]] ? "p" : "n"}]
+        set grant [expr {"G1" in $nodes ? "G1" : "G2"}]
+        dict lappend found $grant$type $name
+        lappend lines [element $path $fields]
+    }
+    foreach grant {G1 G2} {
+        foreach type {n p} {
+            set names [expr {[dict exists $found $grant$type] ? [dict get $found $grant$type] : {}}]
+            if {[llength $names] != 1} {
+                error "$path: MUTEX2X1 has [llength $names] ${type}MOS on $grant, where its filter has one"
+            }
+        }
+    }
+    return $lines
+}
+
+# the filter devices driven by the latch nodes' waveforms
 proc mutex_calc::filter_deck {corner path samples} {
     variable grant_load
-    variable filter_devices
     variable stop_ns
     variable step_ps
     set entry [charfiles::subcircuit $path MUTEX2X1 netlist]
-    set devices {}
-    foreach fields [dict get $entry elements] {
-        dict set devices [string toupper [lindex $fields 0]] $fields
-    }
     set lines [header "mutex calc [dict get $corner name]: filter stage of MUTEX2X1 driven by the latch nodes" $corner]
     lappend lines ".subckt filter G1 G2 Q1 Q2 VDD VSS"
-    foreach name $filter_devices {
-        if {![dict exists $devices $name]} {
-            error "$path: MUTEX2X1 has no filter device $name"
-        }
-        set fields [dict get $devices $name]
-        foreach node [element_nodes $path $fields] {
-            if {$node ni {G1 G2 Q1 Q2 VDD VSS}} {
-                error "$path: filter device $name connects to $node, which is no grant, latch node or supply"
-            }
-        }
-        lappend lines [element $path $fields]
-    }
+    foreach line [filter_elements $path $entry] {lappend lines $line}
     lappend lines ".ends filter" "" {*}[supplies $corner]
 
     # a repeated time point is dropped, since PWL times must rise

@@ -89,7 +89,7 @@ Second methods
 
 The unit case of the design review (R5) puts 0.1 fF on Q1 of the schematic arbiter. By node growth, tau moves from 38.32 to 38.52 ps at tt. The bench's own deck on the same two schematics (``tests/mutex.test``, test mutex-unit-fit) moves s0 from 0 to 352.6 fs and fits 38.28 ps balanced and 38.46 ps loaded, against 38.58 ps by node growth on the loaded schematic. The fit from s0 therefore follows the offset that a fit around zero would misread.
 
-The loser's peak is simulated again from the filter stage alone. A transient of the schematic arbiter with R1 1 fs ahead gives the latch nodes' waveforms, which then drive the four filter devices with the grant loads. The losing grant peaks at 12.6147 mV in the whole arbiter and 12.6134 mV in the filter stage at tt (11.53 and 14.17 mV at ss and ff, with the same agreement). The test allows 20 % or 1 mV, whichever is larger, and the filter driven with the two waveforms exchanged gives the grant to the other side and fails it. This check runs on the schematic, because the extracted netlist's device names do not identify the filter devices.
+The loser's peak is simulated again from the filter stage alone. A transient of the schematic arbiter with R1 1 fs ahead gives the latch nodes' waveforms, which then drive the four filter devices with the grant loads. The losing grant peaks at 12.6147 mV in the whole arbiter and 12.6134 mV in the filter stage at tt (11.53 and 14.17 mV at ss and ff, with the same agreement). The test allows 20 % or 1 mV, whichever is larger, and the filter driven with the two waveforms exchanged gives the grant to the other side and fails it. The filter devices are found by their nets, one nMOS and one pMOS on each grant, so the same check runs on signoff's extraction, with the wiring capacitors among the filter's nets. There it checks the bench's own figure. At 1 ps past s0 in bench mutex's tt case log (``tests/cases/mutex/tt.log.txt``, R1 2104.55 fs ahead), the bench read the losing G2's peak as 5.880 mV, the extracted arbiter run again with the same skew gives 5.884 mV and its filter stage alone 5.885 mV (``tests/mutex_calc.test``, test mutex_calc-bench-peak).
 
 The figures of this section are from ``tclsh benches/mutex_calc.tcl`` at commit 170ba08 and from ``tests/mutex.test`` at the commit that added this file.
 

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches mutex_calc.tcl]
+source [file join $root benches mutex_post.tcl]
 source [file join $root tests helpers.tcl]
 set work [file normalize [file join [temporaryDirectory] mutex-calc]]
 file delete -force $work
@@ -246,9 +247,22 @@ test mutex_calc-skew-zero {a skew of zero, or one that is no number, is refused}
     list [message {mutex_calc::loser_peak tt -skew_fs 0}] [message {mutex_calc::loser_peak tt -skew_fs 1x}]
 } -result {{skew '0' fs is not a number away from zero} {skew '1x' fs is not a number away from zero}}
 
-test mutex_calc-filter-device {a schematic without one of the filter devices is refused} -body {
-    mutex_calc::loser_peak tt -netlist [edited filter.cdl "MPG2 G2 Q2 Q1 VDD" "MPX2 G2 Q2 Q1 VDD"]
-} -returnCodes error -result "[file join $work filter.cdl]: MUTEX2X1 has no filter device MPG2"
+test mutex_calc-filter-device {a schematic whose pull-up of G2 is an nMOS is refused} -body {
+    mutex_calc::loser_peak tt -netlist [edited filter.cdl "MPG2 G2 Q2 Q1 VDD sg13_lv_pmos" "MPG2 G2 Q2 Q1 VSS sg13_lv_nmos"]
+} -returnCodes error -result "[file join $work filter.cdl]: MUTEX2X1 has 2 nMOS on G2, where its filter has one"
+
+test mutex_calc-filter-stray {a device on a grant that reaches another net is refused} -body {
+    set path [edited stray.cdl "MPG2 G2 Q2 Q1 VDD" "MPG2 G2 Q2 SN1 VDD"]
+    mutex_calc::filter_elements $path [charfiles::subcircuit $path MUTEX2X1 netlist]
+} -returnCodes error -result "[file join $work stray.cdl]: MPG2 on a grant connects to SN1, which is no grant, latch node or supply"
+
+test mutex_calc-filter-extracted {the filter is found by its nets in signoff's extraction, with its wiring among the filter's nets} -body {
+    set path [file join $root build extracted MUTEX2X1.spice]
+    set lines [mutex_calc::filter_elements $path [charfiles::subcircuit $path MUTEX2X1 netlist]]
+    set devices [lsearch -all -inline -regexp $lines {^[xX]}]
+    set capacitors [lsearch -all -inline -regexp $lines {^[cC]}]
+    list [llength $devices] [expr {[llength $capacitors] > 0}] [lsearch -regexp $capacitors {(?i) r[12] }]
+} -result {4 1 -1}
 
 test mutex_calc-command {an unknown corner or a stray argument stops the command} -body {
     list [command -corner nokit] [command -corner] [command -compare -out]
@@ -350,5 +364,25 @@ if {$pdk eq ""} {
 } else {
     set env(PDK) [lindex $pdk 0]
 }
+file delete -force $work
+# the bench's loser's peak at one point against the arbiter run again and its filter stage alone
+test mutex_calc-bench-peak {at 1 ps past s0 in bench mutex's tt case log, the loser's peak is the extracted arbiter's own within the margin, and the filter stage alone agrees} -body {
+    set log [text [file join $root tests cases mutex tt.log.txt]]
+    set points [ngspice::points $log]
+    set found ""
+    dict for {name values} $points {
+        if {![string match balance_* $name]} continue
+        set point [mutex::point $points $name]
+        if {abs([dict get $point offset_fs] - 1000) < 1} {set found $point}
+    }
+    if {$found eq ""} {error "test setup: no point 1 ps past s0 in the case log"}
+    set bench [mutex::judge $found 1.2]
+    set peak [mutex_calc::loser_peak tt -netlist [file join $root build extracted MUTEX2X1.spice] -skew_fs [dict get $found skew_fs]]
+    list [string toupper [dict get $bench winner]] [dict get $peak winner] \
+        [mutex_calc::peak_agrees [dict get $bench peak] [dict get $peak arbiter_v]] \
+        [mutex_calc::peak_agrees [dict get $peak arbiter_v] [dict get $peak filter_v]]
+} -result {G1 G1 within within}
+
+
 file delete -force $work
 cleanupTests
