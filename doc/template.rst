@@ -31,7 +31,7 @@ The n-to-p gap is centred on y = 2.52 um, the middle Metal1 track, in every cell
 
 Gate contacts and input pins sit on the gap's centre line. Internal Metal1 runs on two horizontal tracks 0.48 um either side of it (y = 2.04 um and 3.00 um in the library cells), and vertical Metal1 straps join the n and p drains of a net in one column. Wiring inside a cell uses only poly and Metal1, so Metal2 and above are free for the router. Gates of one net with no other gate between them share a poly bar in the gap and one contact.
 
-Two cross-coupled nets cannot each keep to one track when both have drains in both rows, as the latch nodes Q1 and Q2 of MUTEX2X1 do, because each net's strap would cross the other's track. Such a cell is drawn as two diffusion runs with a break between them. Each run ends at the break on a strap of one latch node, and its last gate belongs to the other node. Two poly bars pass through the gap at the break, one 0.07 um above the n row and one 0.07 um below the p row, each 0.30 um high. Each bar runs from a gate on one side to the strap of the same net on the other side, where a poly contact sits under the strap's Metal1, so the two nets pass under each other's straps. A net that a bar carries is routed on each side as a net of its own. The break sets the two straps 0.51 um apart (two contact enclosures and Act.b), and each strap stands 0.48 um from the gate beyond it, a pad and a poly space, because the other bar passes that gate's pad. The bars need a gap of at least 0.92 um, which the template's least gap holds.
+Two cross-coupled nets cannot each keep to one track when both have drains in both rows, as the latch nodes Q1 and Q2 of MUTEX2X1 do, because each net's strap would cross the other's track. Such a cell is drawn as two diffusion runs with a break between them. Each run ends at the break on a strap of one latch node, and its last gate belongs to the other node. Two poly bars pass through the gap at the break, each 0.30 um high. The lower one meets the row of pads from below and the upper one from above, so that no notch opens between a bar and its own gate's pad (Gat.b), and each keeps 0.07 um from its row's Activ. At the least gap that clearance sets their place, and they overlap the pads' row by 0.04 um. Each bar runs from a gate on one side to the strap of the same net on the other side, where a poly contact sits under the strap's Metal1, so the two nets pass under each other's straps. A net that a bar carries is routed on each side as a net of its own. The break sets the two straps 0.51 um apart (two contact enclosures and Act.b), and each strap stands 0.48 um from the gate beyond it, a pad and a poly space, because the other bar passes that gate's pad. The bars need a gap of at least 0.92 um, which the template's least gap holds.
 
 Pins
 ----

@@ -194,7 +194,7 @@ proc draw::draw {circuit columns} {
     }
 
     # poly bars through each break, from a gate to the other side's strap, one below and one
-    # above the pads; the pad on the strap sits under its Metal1
+    # above the pads, with a contact on the strap under its Metal1
     set bar_reach [expr {[dict get $frame pbottom] - [dict get $frame ntop] - 2 * $::template::poly_to_activ}]
     if {$count > 0 && [lsearch -exact [lmap column $columns {dict get $column kind}] cross] >= 0
         && $bar_reach < 4 * $pad + $::template::poly_space} {
@@ -207,10 +207,12 @@ proc draw::draw {circuit columns} {
             set net [dict get $bar net]
             set gx [lindex $xs [dict get $bar gate]]
             set sx [lindex $xs [dict get $bar strap]]
+            # each bar meets the pads' row, so that no notch opens between a bar and its own gate's
+            # pad (Gat.b), and keeps clear of its row's Activ
             if {[dict get $bar level] eq "low"} {
-                set y1 [expr {[dict get $frame ntop] + $::template::poly_to_activ}]
+                set y1 [max [expr {[dict get $frame ntop] + $::template::poly_to_activ}] [expr {$middle - 3 * $pad}]]
             } else {
-                set y1 [expr {[dict get $frame pbottom] - $::template::poly_to_activ - 2 * $pad}]
+                set y1 [min [expr {[dict get $frame pbottom] - $::template::poly_to_activ - 2 * $pad}] [expr {$middle + $pad}]]
             }
             set y2 [expr {$y1 + 2 * $pad}]
             set ends [lsort -integer [list $gx $sx]]

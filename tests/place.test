@@ -183,6 +183,21 @@ test place-break-drawn {the arbiter's bars lie in the gap, clear of both rows, w
     lsort $bars
 } -result {{Q1 1} {Q2 1}}
 
+test place-break-notch {at gaps of 0.96 and 1.20 um each bar meets the pads' row, so that no notch opens against its own gate's pad} -body {
+    set result {}
+    foreach gap {0.96 1.20} {
+        set circuit [topology::build [topology::parameters MGAP mutex [list np_gap $gap]]]
+        set middle $::template::middle
+        set pad [expr {$::template::cont / 2 + $::template::cont_in_poly}]
+        foreach shape [dict get [draw::cell $circuit] shapes] {
+            lassign $shape layer x1 y1 x2 y2 net
+            if {$layer ne "poly" || $x2 - $x1 <= 1000} continue
+            lappend result $gap $net [expr {$y2 >= $middle - $pad && $y1 <= $middle + $pad}]
+        }
+    }
+    set result
+} -result {0.96 Q1 1 0.96 Q2 1 1.20 Q1 1 1.20 Q2 1}
+
 test place-break-narrow-gap {a gap too narrow for both bars is refused} -setup {
     set saved $::template::gap_min
     set ::template::gap_min 700
