@@ -464,18 +464,21 @@ In all, characterisation took 78 CPU-seconds, 7 % of the budget.
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 8662365 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1169 s in all. The same kind of run of commit 5e336ac took 1101 s, before bench hold, its second methods and the keeper_contact faults were added.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 20bd832 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1462 s in all. The same kind of run of commit 8662365 took 1169 s, before NAND2X1, MUTEX2X1, bench mutex with its second methods, the mutex_swap fault and the two-client handshake block were added.
 
 ==================  ======  ==========================================================================================================================
 Step                Time    Work
 ==================  ======  ==========================================================================================================================
-``make all``        177 s   CDL and Magic layout of six cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off study,
-                            the handshake block and both rings routed, merged and given SDF files, the kit cells of ring5_kit extracted
-``make test``       136 s   789 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, bench hold's
-                            deck at ss over 1 ms and over 10 us at two steps, the held level and keeper-off calculations, OpenSTA on the routed block in
-                            both directions and on each block's SDF, the OpenROAD flow runs and their refusals, the Icarus ring test on ring5's SDF and the
-                            start test, the second run of ring5 at tt, the rendering of every document and the characteriser's own ngspice runs
-``make variants``   57 s    eleven cell variants through signoff's drc, lvs, lef and abutment
-``make signoff``    799 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners, bench hold at
-                            three corners, both c2px1_swap faults and the three keeper_contact faults (86 s for the five)
+``make all``        292 s   CDL and Magic layout of eight cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off
+                            study, the handshake block and both rings routed, merged and given SDF files, the kit cells of ring5_kit extracted
+``make test``       240 s   963 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, bench hold's
+                            deck at ss over 1 ms and over 10 us at two steps, the held level and keeper-off calculations, bench mutex's deck at tt on the
+                            extracted arbiter and on the schematic with and without 0.1 fF, the arbiter's node growth and filter stage, OpenSTA on the
+                            routed block in both directions and on each block's SDF, the OpenROAD flow runs and their refusals, the Icarus ring and
+                            handshake tests on their SDF and the start test, the second run of ring5 at tt, the rendering of every document and the
+                            characteriser's own ngspice runs
+``make variants``   52 s    thirteen cell variants through signoff's drc, lvs, lef and abutment
+``make signoff``    877 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners, bench hold at
+                            three corners, bench mutex at three corners and in ten mismatch samples, both c2px1_swap faults, the three keeper_contact
+                            faults and both mutex_swap faults (184 s for the seven); its logic check took 690 s and its arcs check 556 s
 ==================  ======  ==========================================================================================================================
