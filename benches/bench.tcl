@@ -1,6 +1,25 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char files.tcl]
 
-namespace eval bench {}
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# a cell's description file and topology, from cells/ or cells/study/
+proc bench::description {name} {
+    variable root
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $name]} {error "'$name' is not a cell name"}
+    foreach path [list [file join $root cells $name.tcl] [file join $root cells study $name.tcl]] {
+        if {[file readable $path]} {return [list $path [topology::load $path]]}
+    }
+    error "no cell $name in cells/ or cells/study/"
+}
+
+# a path in the project as the generated decks name it
+proc bench::source_name {path} {
+    variable root
+    set root_parts [file split $root]
+    return [file join {*}[lrange [file split [file normalize $path]] [llength $root_parts] end]]
+}
 
 # figures and notes as signoff reads them
 proc bench::report {result} {

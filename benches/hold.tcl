@@ -16,20 +16,6 @@ namespace eval hold {
     variable step_ns 1000
 }
 
-proc hold::description {name} {
-    variable root
-    foreach path [list [file join $root cells $name.tcl] [file join $root cells study $name.tcl]] {
-        if {[file readable $path]} {return [list $path [topology::load $path]]}
-    }
-    error "no cell $name in cells/ or cells/study/"
-}
-
-proc hold::source_name {path} {
-    variable root
-    set root_parts [file split $root]
-    return [file join {*}[lrange [file split [file normalize $path]] [llength $root_parts] end]]
-}
-
 proc hold::keeper {name circuit} {
     set params [dict get $circuit params]
     return [expr {[dict get $circuit kind] eq "celement" && [dict exists $params keeper]
@@ -156,7 +142,7 @@ proc hold::deck {args} {
     set cells [dict get $options -cells]
     if {$cells eq ""} {
         foreach name [liberty::cells $root] {
-            lassign [description $name] path circuit
+            lassign [bench::description $name] path circuit
             if {[keeper $name $circuit]} {lappend cells $name}
         }
         if {$cells eq ""} {error "the library has no cell with a keeper"}
@@ -170,11 +156,11 @@ proc hold::deck {args} {
     set instances {}
     set measures {}
     foreach name $cells {
-        lassign [description $name] path circuit
+        lassign [bench::description $name] path circuit
         if {![keeper $name $circuit]} {
             error "$name has no keeper, so it cannot be asked to hold with its inputs apart"
         }
-        lappend sources [source_name $path]
+        lappend sources [bench::source_name $path]
         set given {}
         if {[dict exists $patterns $name]} {set given [dict get $patterns $name]}
         foreach level {1 0} {
@@ -190,11 +176,11 @@ proc hold::deck {args} {
     set study_name [dict get $options -study]
     set include {}
     if {$study_name ne ""} {
-        lassign [description $study_name] path circuit
+        lassign [bench::description $study_name] path circuit
         if {[dict get $circuit kind] ne "celement" || [keeper $study_name $circuit]} {
             error "$study_name is no C-element drawn without its keeper, so it cannot stand for keeper off"
         }
-        lappend sources [source_name $path]
+        lappend sources [bench::source_name $path]
         set include ".include \$ROOT/build/extracted/$study_name.spice"
         foreach level {1 0} {
             foreach vector [patterns $study_name $circuit] {

@@ -165,16 +165,7 @@ proc icarus_ring::options {arguments} {
         dict set options $key [file normalize [dict get $options $key]]
     }
 
-    # the routed netlist's own SDF beside it, unless another or none is named
-    set sdf [dict get $options -sdf]
-    if {$sdf eq ""} {
-        set sdf [file rootname [dict get $options -netlist]].sdf
-    }
-    if {$sdf ne "none"} {
-        set sdf [file normalize $sdf]
-    }
-    dict set options -sdf $sdf
-    return $options
+    return [icarus_run::sdf $options]
 }
 
 proc icarus_ring::main {arguments} {

@@ -47,3 +47,16 @@ proc icarus_run::run {folder bench netlist paths generator} {
     }
     return $output
 }
+
+# the routed netlist's own SDF beside it, unless another or none is named
+proc icarus_run::sdf {options} {
+    set sdf [dict get $options -sdf]
+    if {$sdf eq ""} {
+        set sdf [file rootname [dict get $options -netlist]].sdf
+    }
+    if {$sdf ne "none"} {
+        set sdf [file normalize $sdf]
+    }
+    dict set options -sdf $sdf
+    return $options
+}
