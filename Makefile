@@ -195,11 +195,12 @@ build/mutex/comparison.txt: benches/mutex_calc.tcl benches/mutex_growth.tcl buil
 		build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_inv_1.spice $(CHAR)
 	tclsh benches/mutex_calc.tcl -compare -out $@
 
-# the hold and mutex benches' decks, written again from the cell descriptions; tests/hold.test and
-# tests/mutex.test compare them with the committed decks
+# the hold, mutex and handover benches' decks, written again from the cell descriptions; tests/hold.test,
+# tests/mutex.test and tests/handover.test compare them with the committed decks
 decks:
 	tclsh benches/hold.tcl
 	tclsh benches/mutex.tcl
+	tclsh benches/handover.tcl
 
 # the committed views, refreshed from a build
 views: all

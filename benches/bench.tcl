@@ -21,6 +21,14 @@ proc bench::source_name {path} {
     return [file join {*}[lrange [file split [file normalize $path]] [llength $root_parts] end]]
 }
 
+# A level in % of the supply to four places, rounded towards the failing side (up for a level that
+# must stay low, down for one that must stay high), so that a level just past a limit never prints as the limit.
+proc bench::percent {value vdd {direction up}} {
+    set scaled [expr {100.0 * $value / $vdd * 1e4}]
+    set rounded [expr {$direction eq "down" ? floor($scaled + 1e-6) : ceil($scaled - 1e-6)}]
+    return [format %.4f [expr {$rounded / 1e4}]]
+}
+
 # figures and notes as signoff reads them
 proc bench::report {result} {
     set lines {}

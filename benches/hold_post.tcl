@@ -6,18 +6,10 @@ namespace eval hold {
     variable loss_pct 10
 }
 
-# A level is printed in % of the supply to four places, rounded towards the failing side
-# (down for a held 1, up for a held 0), so that a level just past a limit never prints as the limit.
-proc hold::percent {value vdd direction} {
-    set scaled [expr {100.0 * $value / $vdd * 1e4}]
-    set rounded [expr {$direction eq "down" ? floor($scaled + 1e-6) : ceil($scaled - 1e-6)}]
-    return [format %.4f [expr {$rounded / 1e4}]]
-}
-
-# a held level in % of the supply from its distance to the rail
+# a held level in % of the supply from its distance to the rail, rounded down for a held 1 and up for a held 0
 proc hold::level {distance level vdd} {
-    if {$level eq "high"} {return [percent [expr {$vdd - $distance}] $vdd down]}
-    return [percent $distance $vdd up]
+    if {$level eq "high"} {return [bench::percent [expr {$vdd - $distance}] $vdd down]}
+    return [bench::percent $distance $vdd up]
 }
 
 # times in ms as ngspice prints them, to whole ns

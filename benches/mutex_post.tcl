@@ -14,13 +14,6 @@ namespace eval mutex {
     variable timings {delay_g1 delay_g2 grow_low grow_high}
 }
 
-# A level is printed in % of the supply to four places, rounded up, so that a loser just past
-# its limit never prints as the limit.
-proc mutex::percent {value vdd} {
-    set scaled [expr {100.0 * $value / $vdd * 1e4}]
-    return [format %.4f [expr {ceil($scaled - 1e-6) / 1e4}]]
-}
-
 # four significant digits, written out without an exponent
 proc mutex::femtoseconds {value} {
     if {$value == 0} {return 0}
@@ -165,8 +158,8 @@ proc mutex::figures {log vdd} {
             if {![dict get $verdict good]} {
                 incr errors
                 lappend notes "grant error at $name (skew [femtoseconds [dict get $values skew_fs]] fs): G1 ends at\
-                    [percent [dict get $values g1_end] $vdd] % and peaks at [percent [dict get $values g1_peak] $vdd] %,\
-                    G2 ends at [percent [dict get $values g2_end] $vdd] % and peaks at [percent [dict get $values g2_peak] $vdd] %"
+                    [bench::percent [dict get $values g1_end] $vdd] % and peaks at [bench::percent [dict get $values g1_peak] $vdd] %,\
+                    G2 ends at [bench::percent [dict get $values g2_end] $vdd] % and peaks at [bench::percent [dict get $values g2_peak] $vdd] %"
             }
             if {$worst eq "" || [dict get $verdict peak] > $worst} {set worst [dict get $verdict peak]}
         }
@@ -191,7 +184,7 @@ proc mutex::figures {log vdd} {
     } else {
         lappend notes "the largest skew around zero already gives a grant error, so least_skew_fs is not printed"
     }
-    dict set figures loser_peak_pct [percent $worst $vdd]
+    dict set figures loser_peak_pct [bench::percent $worst $vdd]
 
     # s0 is the same at every point around it
     set balances [lsort -unique [lmap name [dict get $sweeps balance] {dict get $judged $name balance_fs}]]

@@ -29,3 +29,38 @@ proc pair {{verilog pair.v} {spef pair.spef.txt}} {
     }
     return [routed::block $verilog $spef [file join $::cases extracted]]
 }
+
+# a case log of ngspice with one measurement of one point set to a new value
+proc change {log point name value} {
+    set start [string first "point $point\n" $log]
+    if {$start < 0} {error "test setup: point $point is not in the case log"}
+    set next [string first "\npoint " $log [expr {$start + 1}]]
+    if {$next < 0} {set next [string length $log]}
+    set block [string range $log $start [expr {$next - 1}]]
+    if {![regexp -line -indices "^$name\\s*=.*\$" $block range]} {error "test setup: $name is not at point $point"}
+    set block [string replace $block {*}$range "$name = $value"]
+    return [string replace $log $start [expr {$next - 1}] $block]
+}
+
+# runs a bench's post script with only the named variables of its environment set as given, and
+# returns its exit status and output
+proc post_script {script names changes} {
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    foreach {name value} $changes {set ::env($name) $value}
+    set status [catch {exec tclsh [file join $::root benches $script] 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    foreach name $names {
+        if {[info exists ::env($name)]} {unset ::env($name)}
+        if {[dict exists $saved $name]} {set ::env($name) [dict get $saved $name]}
+    }
+    return [list $status $output]
+}

@@ -25,27 +25,8 @@ proc figure {result name} {
     return [dict get $result figures $name]
 }
 
-# runs the post script with its environment, and returns its exit status and output
 proc post {changes} {
-    set names {SIGNOFF_DIR SIGNOFF_VDD}
-    set saved {}
-    foreach name $names {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-            unset ::env($name)
-        }
-    }
-    foreach {name value} $changes {set ::env($name) $value}
-    set status [catch {exec tclsh [file join $::root benches hold_post.tcl] 2>@1} output options]
-    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    foreach name $names {
-        if {[info exists ::env($name)]} {unset ::env($name)}
-        if {[dict exists $saved $name]} {set ::env($name) [dict get $saved $name]}
-    }
-    return [list $status $output]
+    return [post_script hold_post.tcl {SIGNOFF_DIR SIGNOFF_VDD} $changes]
 }
 
 # the deck

@@ -11,18 +11,6 @@ file mkdir $work
 # ngspice::run sets PDK for ngspice, and it is put back before cleanupTests compares the environment
 set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
 
-# the case log with one measurement of one point set to a new value
-proc change {log point name value} {
-    set start [string first "point $point\n" $log]
-    if {$start < 0} {error "test setup: point $point is not in the case log"}
-    set next [string first "\npoint " $log [expr {$start + 1}]]
-    if {$next < 0} {set next [string length $log]}
-    set block [string range $log $start [expr {$next - 1}]]
-    if {![regexp -line -indices "^$name\\s*=.*\$" $block range]} {error "test setup: $name is not at point $point"}
-    set block [string replace $block {*}$range "$name = $value"]
-    return [string replace $log $start [expr {$next - 1}] $block]
-}
-
 # the case log with G1 and G2 exchanged and every skew negated: the same arbiter seen in a mirror
 proc mirror {log} {
     set lines {}
@@ -56,27 +44,8 @@ proc notes {result pattern} {
     return [lsearch -all -inline -glob [dict get $result notes] $pattern]
 }
 
-# runs the post script with its environment, and returns its exit status and output
 proc post {changes} {
-    set names {SIGNOFF_DIR SIGNOFF_VDD}
-    set saved {}
-    foreach name $names {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-            unset ::env($name)
-        }
-    }
-    foreach {name value} $changes {set ::env($name) $value}
-    set status [catch {exec tclsh [file join $::root benches mutex_post.tcl] 2>@1} output options]
-    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    foreach name $names {
-        if {[info exists ::env($name)]} {unset ::env($name)}
-        if {[dict exists $saved $name]} {set ::env($name) [dict get $saved $name]}
-    }
-    return [list $status $output]
+    return [post_script mutex_post.tcl {SIGNOFF_DIR SIGNOFF_VDD} $changes]
 }
 
 # the deck

@@ -19,27 +19,8 @@ proc rate {name {probes 1}} {
     return [ring::rate [text $path] $path [ring::rises $bench rate_mhz] $found rate_mhz]
 }
 
-# runs the post script with its environment, and returns its exit status and output
 proc post {changes} {
-    set names {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED}
-    set saved {}
-    foreach name $names {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-            unset ::env($name)
-        }
-    }
-    foreach {name value} $changes {set ::env($name) $value}
-    set status [catch {exec tclsh [file join $::root benches ring_post.tcl] 2>@1} output options]
-    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    foreach name $names {
-        if {[info exists ::env($name)]} {unset ::env($name)}
-        if {[dict exists $saved $name]} {set ::env($name) [dict get $saved $name]}
-    }
-    return [list $status $output]
+    return [post_script ring_post.tcl {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} $changes]
 }
 
 # logs
