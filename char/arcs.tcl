@@ -9,7 +9,7 @@ namespace eval arcs {
 
     # time after the input ramp for the output to settle: a fixed part and one per pF of load
     variable settle_fixed 2e-9
-    variable settle_per_pf 25e-9
+    variable settle_per_pf 30e-9
 
     # the output must end within this share of the supply from its new rail
     variable settled 0.05

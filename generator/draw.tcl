@@ -168,6 +168,7 @@ proc draw::draw {circuit columns} {
     set pad [expr {$::template::cont / 2 + $::template::cont_in_poly}]
     set half_cut [expr {$::template::cont / 2}]
     set terminals [dict create]
+    set gate_contacts [dict create]
     set leader [bridges $columns]
     for {set i 0} {$i < $count} {incr i} {
         set column [lindex $columns $i]
@@ -185,11 +186,13 @@ proc draw::draw {circuit columns} {
         lappend shapes [rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top $net]
         set first [dict get $leader $i]
         if {$first != $i} {
-            lappend shapes [rect poly [expr {[lindex $xs $first] - $pad}] [expr {$middle - $pad}] [expr {$x + $pad}] [expr {$middle + $pad}] $net]
+            set ends [lsort -integer [list [lindex $xs $first] $x]]
+            lappend shapes [rect poly [expr {[lindex $ends 0] - $pad}] [expr {$middle - $pad}] [expr {[lindex $ends 1] + $pad}] [expr {$middle + $pad}] $net]
             continue
         }
         lappend shapes [rect poly [expr {$x - $pad}] [expr {$middle - $pad}] [expr {$x + $pad}] [expr {$middle + $pad}] $net]
         lappend shapes [rect pc [expr {$x - $half_cut}] [expr {$middle - $half_cut}] [expr {$x + $half_cut}] [expr {$middle + $half_cut}] $net]
+        dict set gate_contacts $i [lindex $shapes end]
         dict lappend terminals $net [list gate $i $x]
     }
 
@@ -259,7 +262,130 @@ proc draw::draw {circuit columns} {
         set terminals $split
     }
 
-    set routed [route::route $circuit $frame $terminals [port_nets $circuit] $heights(n) $heights(p) $centres]
+    # a part of gates alone that rides a poly line needs no contact on its gates
+    set lines [poly_lines $circuit $terminals]
+    dict for {part place} $lines {
+        if {$place ne "below"} continue
+        foreach terminal [dict get $terminals $part] {
+            set contact [dict get $gate_contacts [lindex $terminal 1]]
+            set shapes [lsearch -all -inline -exact -not $shapes $contact]
+        }
+        dict unset terminals $part
+    }
+    set routed [route::route $circuit $frame $terminals [port_nets $circuit] $heights(n) $heights(p) $centres $lines]
     foreach shape [dict get $routed shapes] {lappend shapes $shape}
+    foreach shape [poly_shapes $circuit $frame $columns $xs [array get heights] $terminals $lines [array get sides] $leader] {
+        lappend shapes $shape
+    }
     return [dict create sites $sites shapes $shapes pins [dict get $routed pins] columns $columns xs $xs]
+}
+
+# The parts of the nets that the circuit routes on poly lines: a part with gates alone rides the line
+# below the n row, and one with diffusion alone the line above the p row, landed on each of its p contacts.
+proc draw::poly_lines {circuit terminals} {
+    set lines [dict create]
+    if {![dict exists $circuit poly]} {return $lines}
+    set name [dict get $circuit name]
+    foreach part [dict keys $terminals] {
+        if {[lindex [split $part /] 0] ni [dict get $circuit poly]} continue
+        set kinds {}
+        set landed {}
+        foreach terminal [dict get $terminals $part] {
+            lappend kinds [lindex $terminal 0]
+            if {[lindex $terminal 0] eq "p"} {lappend landed [lindex $terminal 1]}
+        }
+        if {[lsort -unique $kinds] eq "gate"} {
+            dict set lines $part below
+            continue
+        }
+        if {"gate" in $kinds} {
+            error "$name: $part has gates and diffusion, so no poly line can carry it"
+        }
+        foreach terminal [dict get $terminals $part] {
+            lassign $terminal kind index
+            if {$kind eq "n" && $index ni $landed} {
+                error "$name: $part has an n contact without a p contact above it in column $index, so no poly line can carry it"
+            }
+        }
+        dict set lines $part above
+    }
+    return $lines
+}
+
+# the poly lines, their gate extensions and contact pads, each clear of every other gate by a poly space
+proc draw::poly_shapes {circuit frame columns xs heightpairs terminals lines sidepairs leader} {
+    array set heights $heightpairs
+    array set sides $sidepairs
+    set name [dict get $circuit name]
+    set half [expr {$::template::length / 2}]
+    set pad [expr {$::template::poly_pad / 2}]
+    set half_cut [expr {$::template::cont / 2}]
+    set below $::template::line_below
+    set above $::template::line_above
+    set line $::template::poly_line
+    set space $::template::poly_space
+    set shapes {}
+    set spans {below {} above {}}
+    dict for {part place} $lines {
+        lassign [split $part /] net side
+        if {$side eq ""} {set side 0}
+        set reach {}
+        if {$place eq "below"} {
+            # every gate of the part with an n device reaches down to the line, and every other is bridged to one
+            set groups [dict create]
+            foreach i [dict keys $leader] {
+                set column [lindex $columns $i]
+                if {[dict get $column net] ne $net || $sides($i) != $side} continue
+                set extended [expr {[dict get $column n] ne ""}]
+                if {![dict exists $groups [dict get $leader $i]]} {dict set groups [dict get $leader $i] 0}
+                if {!$extended} continue
+                dict set groups [dict get $leader $i] 1
+                set x [lindex $xs $i]
+                lassign [row_span $frame n [dict get $column n w]] bottom
+                lappend shapes [rect poly [expr {$x - $half}] $below [expr {$x + $half}] [expr {$bottom - $::template::gate_endcap}] $net]
+                lappend reach $x
+            }
+            dict for {first found} $groups {
+                if {!$found} {error "$name: the gates of $part at column $first have no n device to reach the poly line below the n row"}
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$reach] - $half}]
+            set x2 [expr {[tcl::mathfunc::max {*}$reach] + $half}]
+            lappend shapes [rect poly $x1 $below $x2 [expr {$below + $line}] $net]
+        } else {
+            foreach terminal [dict get $terminals $part] {
+                lassign $terminal kind index x
+                if {$kind ne "p"} continue
+                lappend shapes [rect poly [expr {$x - $pad}] $above [expr {$x + $pad}] [expr {$above + 2 * $pad}] $net]
+                set middle [expr {$above + $pad}]
+                lappend shapes [rect pc [expr {$x - $half_cut}] [expr {$middle - $half_cut}] [expr {$x + $half_cut}] [expr {$middle + $half_cut}] $net]
+                lappend reach $x
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$reach] - $pad}]
+            set x2 [expr {[tcl::mathfunc::max {*}$reach] + $pad}]
+            lappend shapes [rect poly $x1 $above $x2 [expr {$above + $line}] $net]
+        }
+
+        # two lines on one side keep a poly space, and every gate that the line passes ends a poly space short of it
+        foreach other [dict get $spans $place] {
+            lassign $other o1 o2 onet
+            if {$x1 < $o2 + $space && $o1 < $x2 + $space} {
+                error "$name: the poly lines of $onet and $part [expr {$place eq "below" ? "below the n row" : "above the p row"}] overlap"
+            }
+        }
+        dict lappend spans $place [list $x1 $x2 $part]
+        set row [expr {$place eq "below" ? "n" : "p"}]
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            set column [lindex $columns $i]
+            if {[dict get $column kind] ne "gate" || [dict get $column $row] eq ""} continue
+            set x [lindex $xs $i]
+            if {$x + $half + $space <= $x1 || $x - $half - $space >= $x2} continue
+            if {$place eq "below" && [dict get $column net] eq $net && $sides($i) == $side} continue
+            lassign [row_span $frame $row [dict get $column $row w]] y1 y2
+            set gap [expr {$place eq "below" ? $y1 - $::template::gate_endcap - ($below + $line) : $above - ($y2 + $::template::gate_endcap)}]
+            if {$gap < $space} {
+                error "$name: the gate in column $i ends [expr {$gap / 1000.0}] um from the poly line of $part, less than a poly space"
+            }
+        }
+    }
+    return $shapes
 }

@@ -46,8 +46,9 @@ proc route::pin_span {low high} {
     return $best
 }
 
-# every net that spans columns takes one of two Metal1 tracks, one on either side of the gap
-proc route::route {circuit frame terminals pins nheights pheights centres} {
+# every net that spans columns takes one of two Metal1 tracks, one on either side of the gap, but for
+# the parts that poly lines carry
+proc route::route {circuit frame terminals pins nheights pheights centres {lines {}}} {
     set middle [dict get $frame middle]
     set name [dict get $circuit name]
 
@@ -59,7 +60,7 @@ proc route::route {circuit frame terminals pins nheights pheights centres} {
     # nets that need a track
     set choices {}
     foreach net [lsort [dict keys $terminals]] {
-        if {[is_rail $net]} continue
+        if {[is_rail $net] || [dict exists $lines $net]} continue
         set columns {}
         foreach terminal [dict get $terminals $net] {lappend columns [lindex $terminal 1]}
         if {[llength [lsort -unique $columns]] > 1} {
@@ -77,7 +78,7 @@ proc route::route {circuit frame terminals pins nheights pheights centres} {
             dict set band $net [expr {($mask >> $index) & 1 ? "p" : "n"}]
             incr index
         }
-        if {[catch {metal $circuit $frame $terminals $band $pins $nheights $pheights $centres [array get track]} result]} {
+        if {[catch {metal $circuit $frame $terminals $band $pins $nheights $pheights $centres [array get track] $lines} result]} {
             lappend failures $result
             continue
         }
@@ -90,7 +91,7 @@ proc route::route {circuit frame terminals pins nheights pheights centres} {
     error "$name: Metal1 cannot be routed: [lindex $failures 0]"
 }
 
-proc route::metal {circuit frame terminals band pins nheights pheights centres trackpairs} {
+proc route::metal {circuit frame terminals band pins nheights pheights centres trackpairs {lines {}}} {
     array set track $trackpairs
     set middle [dict get $frame middle]
     set half_metal [expr {$::template::metal_width / 2}]
@@ -111,7 +112,8 @@ proc route::metal {circuit frame terminals band pins nheights pheights centres t
         set is_pin [expr {$net in $pins}]
         set columns {}
         foreach terminal $net_terminals {lappend columns [lindex $terminal 1]}
-        set multi [expr {!$rail && [llength [lsort -unique $columns]] > 1}]
+        set multi [expr {!$rail && ![dict exists $lines $net] && [llength [lsort -unique $columns]] > 1}]
+        set landed [expr {[dict exists $lines $net] && [dict get $lines $net] eq "above"}]
         set side [expr {$multi ? [dict get $band $net] : ""}]
         set xs {}
         foreach terminal $net_terminals {
@@ -147,6 +149,10 @@ proc route::metal {circuit frame terminals band pins nheights pheights centres t
                 if {($net eq "VSS") != ($kind eq "n")} {
                     error "[dict get $circuit name]: $net contact in the $kind row"
                 }
+            }
+            # a p contact of a net on the poly line above the p row reaches up over its pad's contact
+            if {$landed && $kind eq "p"} {
+                set high [expr {$::template::line_above + $::template::poly_pad - $::template::cont_in_poly + $endcap}]
             }
             lappend shapes [rect m1 [expr {$metal_x - $half_width}] $low [expr {$metal_x + $half_width}] $high $net]
         }

@@ -177,14 +177,16 @@ proc topology::load {path} {
     return [build [read $path]]
 }
 
-# room for a device between its tap strip and the gap, which a wider gap narrows
-proc topology::room {circuit} {
+# room for a device between its tap strip and the gap, which a wider gap and a poly line beside the row narrow
+proc topology::room {circuit type} {
     set half [expr {[dict get $circuit params np_gap_nm] / 2}]
-    return [expr {$::template::middle - $half - $::template::row_edge}]
+    set edge $::template::row_edge
+    if {[dict exists $circuit poly]} {set edge [dict get $::template::poly_row_edge $type]}
+    return [expr {$::template::middle - $half - $edge}]
 }
 
 proc topology::device {circuit name type drain gate source width} {
-    set width [expr {min($width, [room $circuit])}]
+    set width [expr {min($width, [room $circuit $type])}]
     set bulk [expr {$type eq "n" ? "VSS" : "VDD"}]
     dict lappend circuit devices [dict create name $name type $type d $drain g $gate s $source b $bulk \
         w $width l $::template::length]
@@ -198,12 +200,15 @@ proc topology::diff {circuit nnet ncontact pnet pcontact} {
     return $circuit
 }
 
-proc topology::gate {circuit net ndevice nwidth pdevice pwidth} {
-    set nwidth [expr {min($nwidth, [room $circuit])}]
-    set pwidth [expr {min($pwidth, [room $circuit])}]
+# a gate column; lead 1 puts the contact of a run of bridged gates on this one rather than the first
+proc topology::gate {circuit net ndevice nwidth pdevice pwidth {lead 0}} {
+    set nwidth [expr {min($nwidth, [room $circuit n])}]
+    set pwidth [expr {min($pwidth, [room $circuit p])}]
     set n [expr {$ndevice eq "" ? {} : [dict create device $ndevice w $nwidth]}]
     set p [expr {$pdevice eq "" ? {} : [dict create device $pdevice w $pwidth]}]
-    dict lappend circuit columns [dict create kind gate net $net n $n p $p]
+    set column [dict create kind gate net $net n $n p $p]
+    if {$lead} {dict set column lead 1}
+    dict lappend circuit columns $column
     return $circuit
 }
 
