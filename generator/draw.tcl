@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] route.tcl]
 
 namespace eval draw {
     namespace import ::tcl::mathfunc::* ::place::frame ::place::row_span ::place::rect ::place::stack \
-        ::place::port_nets ::place::positions ::place::bridges ::place::crossing
+        ::place::port_nets ::place::positions ::place::bridges ::place::crossing ::place::is_break
 }
 
 # the narrower of the two column orders
@@ -138,8 +138,8 @@ proc draw::draw {circuit columns} {
             if {[dict get $column $row] eq ""} continue
             set left [expr {$i > 0 ? [lindex $xs [expr {$i - 1}]] + $half : $x - $enclosure}]
             set right [expr {$i < $count - 1 ? [lindex $xs [expr {$i + 1}]] - $half : $x + $enclosure}]
-            if {$i == 0 || [dict get [lindex $columns [expr {$i - 1}]] kind] eq "cross"} {set left [expr {$x - $enclosure}]}
-            if {$i == $count - 1 || [dict get [lindex $columns [expr {$i + 1}]] kind] eq "cross"} {set right [expr {$x + $enclosure}]}
+            if {$i == 0 || [is_break [lindex $columns [expr {$i - 1}]]]} {set left [expr {$x - $enclosure}]}
+            if {$i == $count - 1 || [is_break [lindex $columns [expr {$i + 1}]]]} {set right [expr {$x + $enclosure}]}
 
             # steps beside narrower gates
             set inner_left $left
@@ -147,7 +147,7 @@ proc draw::draw {circuit columns} {
             foreach side {-1 1} {
                 set j [expr {$i + $side}]
                 if {$j < 0 || $j >= $count} continue
-                if {[dict get [lindex $columns $j] kind] eq "cross"} continue
+                if {[is_break [lindex $columns $j]]} continue
                 set neighbour_height [lindex $heights($row) $j]
                 if {$neighbour_height < $height} {
                     lassign [row_span $frame $row $neighbour_height] ny1 ny2
@@ -262,130 +262,125 @@ proc draw::draw {circuit columns} {
         set terminals $split
     }
 
-    # a part of gates alone that rides a poly line needs no contact on its gates
+    # the gates of a part that rides a poly line reach down or up to it, so they need no contact
     set lines [poly_lines $circuit $terminals]
     dict for {part place} $lines {
-        if {$place ne "below"} continue
+        set kept {}
         foreach terminal [dict get $terminals $part] {
-            set contact [dict get $gate_contacts [lindex $terminal 1]]
-            set shapes [lsearch -all -inline -exact -not $shapes $contact]
+            if {[lindex $terminal 0] eq "gate"} {
+                set contact [dict get $gate_contacts [lindex $terminal 1]]
+                set shapes [lsearch -all -inline -exact -not $shapes $contact]
+            } else {
+                lappend kept $terminal
+            }
         }
-        dict unset terminals $part
+        dict set terminals $part $kept
     }
     set routed [route::route $circuit $frame $terminals [port_nets $circuit] $heights(n) $heights(p) $centres $lines]
     foreach shape [dict get $routed shapes] {lappend shapes $shape}
-    foreach shape [poly_shapes $circuit $frame $columns $xs [array get heights] $terminals $lines [array get sides] $leader] {
+    foreach shape [poly_shapes $circuit $frame $columns $xs [array get heights] $terminals $lines [array get sides] $leader $shapes] {
         lappend shapes $shape
     }
     return [dict create sites $sites shapes $shapes pins [dict get $routed pins] columns $columns xs $xs]
 }
 
-# The parts of the nets that the circuit routes on poly lines: a part with gates alone rides the line
-# below the n row, and one with diffusion alone the line above the p row, landed on each of its p contacts.
+# The parts of the nets that the circuit routes on poly lines: each part with diffusion of a net that
+# the circuit names rides the line it names, below the n row or above the p row, landed on each of its
+# contacts in that row; a contact in the other row must sit in a strap above or below one of those.
+# A part of gates alone is routed in Metal1.
 proc draw::poly_lines {circuit terminals} {
     set lines [dict create]
     if {![dict exists $circuit poly]} {return $lines}
     set name [dict get $circuit name]
+    set named [dict get $circuit poly]
     foreach part [dict keys $terminals] {
-        if {[lindex [split $part /] 0] ni [dict get $circuit poly]} continue
-        set kinds {}
+        set net [lindex [split $part /] 0]
+        if {![dict exists $named $net]} continue
+        set place [dict get $named $net]
+        if {$place ni {below above}} {error "$name: $net rides no poly line '$place', only below or above"}
+        set near [expr {$place eq "below" ? "n" : "p"}]
+        set far [expr {$place eq "below" ? "p" : "n"}]
         set landed {}
-        foreach terminal [dict get $terminals $part] {
-            lappend kinds [lindex $terminal 0]
-            if {[lindex $terminal 0] eq "p"} {lappend landed [lindex $terminal 1]}
-        }
-        if {[lsort -unique $kinds] eq "gate"} {
-            dict set lines $part below
-            continue
-        }
-        if {"gate" in $kinds} {
-            error "$name: $part has gates and diffusion, so no poly line can carry it"
-        }
+        set others {}
         foreach terminal [dict get $terminals $part] {
             lassign $terminal kind index
-            if {$kind eq "n" && $index ni $landed} {
-                error "$name: $part has an n contact without a p contact above it in column $index, so no poly line can carry it"
+            if {$kind eq $near} {lappend landed $index}
+            if {$kind eq $far} {lappend others $index}
+        }
+        if {[llength $landed] + [llength $others] == 0} continue
+        foreach index $others {
+            if {$index ni $landed} {
+                error "$name: $part has a $far contact in column $index with no $near contact beside it, so the poly line $place the $near row cannot reach it"
             }
         }
-        dict set lines $part above
+        dict set lines $part $place
     }
     return $lines
 }
 
-# the poly lines, their gate extensions and contact pads, each clear of every other gate by a poly space
-proc draw::poly_shapes {circuit frame columns xs heightpairs terminals lines sidepairs leader} {
-    array set heights $heightpairs
+# the poly lines with their contact pads and gate extensions, each a poly space from every other
+# net's poly and from every diffusion
+proc draw::poly_shapes {circuit frame columns xs heightpairs terminals lines sidepairs leader shapes} {
     array set sides $sidepairs
     set name [dict get $circuit name]
     set half [expr {$::template::length / 2}]
     set pad [expr {$::template::poly_pad / 2}]
     set half_cut [expr {$::template::cont / 2}]
-    set below $::template::line_below
-    set above $::template::line_above
     set line $::template::poly_line
-    set space $::template::poly_space
-    set shapes {}
-    set spans {below {} above {}}
+    set added {}
     dict for {part place} $lines {
         lassign [split $part /] net side
-        if {$side eq ""} {set side 0}
+        if {$side eq "" && [lsearch -exact [dict keys $terminals] $net/1] >= 0} {set side 0}
+        set row [expr {$place eq "below" ? "n" : "p"}]
+        set bottom [expr {$place eq "below" ? $::template::line_below : $::template::line_above}]
+        set own {}
         set reach {}
-        if {$place eq "below"} {
-            # every gate of the part with an n device reaches down to the line, and every other is bridged to one
-            set groups [dict create]
-            foreach i [dict keys $leader] {
-                set column [lindex $columns $i]
-                if {[dict get $column net] ne $net || $sides($i) != $side} continue
-                set extended [expr {[dict get $column n] ne ""}]
-                if {![dict exists $groups [dict get $leader $i]]} {dict set groups [dict get $leader $i] 0}
-                if {!$extended} continue
-                dict set groups [dict get $leader $i] 1
-                set x [lindex $xs $i]
-                lassign [row_span $frame n [dict get $column n w]] bottom
-                lappend shapes [rect poly [expr {$x - $half}] $below [expr {$x + $half}] [expr {$bottom - $::template::gate_endcap}] $net]
-                lappend reach $x
-            }
-            dict for {first found} $groups {
-                if {!$found} {error "$name: the gates of $part at column $first have no n device to reach the poly line below the n row"}
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$reach] - $half}]
-            set x2 [expr {[tcl::mathfunc::max {*}$reach] + $half}]
-            lappend shapes [rect poly $x1 $below $x2 [expr {$below + $line}] $net]
-        } else {
-            foreach terminal [dict get $terminals $part] {
-                lassign $terminal kind index x
-                if {$kind ne "p"} continue
-                lappend shapes [rect poly [expr {$x - $pad}] $above [expr {$x + $pad}] [expr {$above + 2 * $pad}] $net]
-                set middle [expr {$above + $pad}]
-                lappend shapes [rect pc [expr {$x - $half_cut}] [expr {$middle - $half_cut}] [expr {$x + $half_cut}] [expr {$middle + $half_cut}] $net]
-                lappend reach $x
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$reach] - $pad}]
-            set x2 [expr {[tcl::mathfunc::max {*}$reach] + $pad}]
-            lappend shapes [rect poly $x1 $above $x2 [expr {$above + $line}] $net]
+
+        # a pad on each contact in the line's row
+        foreach terminal [dict get $terminals $part] {
+            lassign $terminal kind index x
+            if {$kind ne $row} continue
+            lappend own [rect poly [expr {$x - $pad}] $bottom [expr {$x + $pad}] [expr {$bottom + 2 * $pad}] $net]
+            set middle [expr {$bottom + $pad}]
+            lappend own [rect pc [expr {$x - $half_cut}] [expr {$middle - $half_cut}] [expr {$x + $half_cut}] [expr {$middle + $half_cut}] $net]
+            lappend reach [expr {$x - $pad}] [expr {$x + $pad}]
         }
 
-        # two lines on one side keep a poly space, and every gate that the line passes ends a poly space short of it
-        foreach other [dict get $spans $place] {
-            lassign $other o1 o2 onet
-            if {$x1 < $o2 + $space && $o1 < $x2 + $space} {
-                error "$name: the poly lines of $onet and $part [expr {$place eq "below" ? "below the n row" : "above the p row"}] overlap"
-            }
-        }
-        dict lappend spans $place [list $x1 $x2 $part]
-        set row [expr {$place eq "below" ? "n" : "p"}]
-        for {set i 0} {$i < [llength $columns]} {incr i} {
+        # every gate of the part with a device in the line's row reaches to the line, and every other is bridged to one
+        set groups [dict create]
+        foreach i [dict keys $leader] {
             set column [lindex $columns $i]
-            if {[dict get $column kind] ne "gate" || [dict get $column $row] eq ""} continue
+            if {[dict get $column net] ne $net || ($side ne "" && $sides($i) != $side)} continue
+            set first [dict get $leader $i]
+            if {![dict exists $groups $first]} {dict set groups $first 0}
+            if {[dict get $column $row] eq ""} continue
+            dict set groups $first 1
             set x [lindex $xs $i]
-            if {$x + $half + $space <= $x1 || $x - $half - $space >= $x2} continue
-            if {$place eq "below" && [dict get $column net] eq $net && $sides($i) == $side} continue
-            lassign [row_span $frame $row [dict get $column $row w]] y1 y2
-            set gap [expr {$place eq "below" ? $y1 - $::template::gate_endcap - ($below + $line) : $above - ($y2 + $::template::gate_endcap)}]
-            if {$gap < $space} {
-                error "$name: the gate in column $i ends [expr {$gap / 1000.0}] um from the poly line of $part, less than a poly space"
+            lassign [place::row_span $frame $row [dict get $column $row w]] y1 y2
+            if {$place eq "below"} {
+                lappend own [rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$y1 - $::template::gate_endcap}] $net]
+            } else {
+                lappend own [rect poly [expr {$x - $half}] [expr {$y2 + $::template::gate_endcap}] [expr {$x + $half}] [expr {$bottom + $line}] $net]
+            }
+            lappend reach [expr {$x - $half}] [expr {$x + $half}]
+        }
+        dict for {first found} $groups {
+            if {!$found} {error "$name: the gates of $part at column $first have no device in the $row row to reach the poly line $place it"}
+        }
+        lappend own [rect poly [tcl::mathfunc::min {*}$reach] $bottom [tcl::mathfunc::max {*}$reach] [expr {$bottom + $line}] $net]
+
+        foreach shape $own {
+            if {[lindex $shape 0] ne "poly"} continue
+            foreach other [concat $shapes $added] {
+                set layer [lindex $other 0]
+                set limit [expr {$layer eq "poly" ? $::template::poly_space : $layer in {ndiff pdiff} ? $::template::poly_to_activ : ""}]
+                if {$limit eq "" || ($layer eq "poly" && [lindex $other 5] eq $net)} continue
+                if {[route::separation $shape $other] < $limit} {
+                    error "$name: the poly line of $part comes [expr {[route::separation $shape $other] / 1000.0}] um from $layer of [expr {[lindex $other 5] eq "" ? "a device" : [lindex $other 5]}], less than [expr {$limit / 1000.0}] um"
+                }
             }
         }
+        foreach shape $own {lappend added $shape}
     }
-    return $shapes
+    return $added
 }

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] topology.tcl]
 
 namespace eval place {
     namespace import ::tcl::mathfunc::*
-    namespace export frame row_span rect stack is_rail port_nets positions bridges crossing
+    namespace export frame row_span rect stack is_rail is_break port_nets positions bridges crossing
 }
 
 # the gap is centred on the middle track in every cell, so that all wells meet at one height
@@ -48,6 +48,11 @@ proc place::is_rail {net} {
     return [expr {$net in {VDD VSS}}]
 }
 
+# a break ends both rows' diffusion: a cross carries two nets through it on poly bars, a gap none
+proc place::is_break {column} {
+    return [expr {[dict get $column kind] in {cross gap}}]
+}
+
 proc place::port_nets {circuit} {
     set nets {}
     foreach port [dict get $circuit ports] {
@@ -78,7 +83,7 @@ proc place::heights {columns row} {
             lappend devices $i
             lset result $i [dict get $column $row w]
         }
-        if {[dict get $column kind] eq "cross"} {
+        if {[is_break $column]} {
             lappend devices $i
         }
     }
@@ -112,7 +117,7 @@ proc place::heights {columns row} {
 
 # inputs are pins on their gate pads, outputs on their contacted diffusion
 proc place::column_is_pin {circuit column} {
-    if {[dict get $column kind] eq "cross"} {return 0}
+    if {[is_break $column]} {return 0}
     set inputs {}
     set outputs {}
     foreach port [dict get $circuit ports] {
@@ -201,7 +206,7 @@ proc place::bridges {columns} {
     set count [llength $columns]
     for {set i 0} {$i < $count} {incr i} {
         set column [lindex $columns $i]
-        if {[dict get $column kind] eq "cross"} {
+        if {[is_break $column]} {
             if {[llength $run]} {lappend runs $run}
             set run {}
             set previous ""
@@ -294,13 +299,13 @@ proc place::positions {circuit columns} {
         } else {
             set previous [lindex $columns [expr {$i - 1}]]
             set last [lindex $xs end]
-            if {$kind eq "cross"} {
-                crossing $circuit $columns $i
+            if {[is_break $column]} {
+                if {$kind eq "cross"} {crossing $circuit $columns $i}
                 if {[dict get $previous kind] ne "diff" || ![contacted $previous]} {
                     error "[dict get $circuit name]: a break must follow a contacted diffusion column, at column $i"
                 }
                 set x $last
-            } elseif {[dict get $previous kind] eq "cross"} {
+            } elseif {[is_break $previous]} {
                 if {$kind ne "diff" || ![contacted $column]} {
                     error "[dict get $circuit name]: a break must be followed by a contacted diffusion column, at column $i"
                 }
@@ -342,7 +347,7 @@ proc place::positions {circuit columns} {
     # uncontacted regions midway between their gates
     for {set i 1} {$i < $count - 1} {incr i} {
         set column [lindex $columns $i]
-        if {[dict get $column kind] eq "cross" || ([dict get $column kind] eq "diff" && ![contacted $column])} {
+        if {[is_break $column] || ([dict get $column kind] eq "diff" && ![contacted $column])} {
             lset xs $i [expr {([lindex $xs [expr {$i - 1}]] + [lindex $xs [expr {$i + 1}]]) / 2}]
         }
     }

@@ -113,7 +113,7 @@ proc route::metal {circuit frame terminals band pins nheights pheights centres t
         set columns {}
         foreach terminal $net_terminals {lappend columns [lindex $terminal 1]}
         set multi [expr {!$rail && ![dict exists $lines $net] && [llength [lsort -unique $columns]] > 1}]
-        set landed [expr {[dict exists $lines $net] && [dict get $lines $net] eq "above"}]
+        set landed [expr {[dict exists $lines $net] ? ([dict get $lines $net] eq "below" ? "n" : "p") : ""}]
         set side [expr {$multi ? [dict get $band $net] : ""}]
         set xs {}
         foreach terminal $net_terminals {
@@ -150,9 +150,11 @@ proc route::metal {circuit frame terminals band pins nheights pheights centres t
                     error "[dict get $circuit name]: $net contact in the $kind row"
                 }
             }
-            # a p contact of a net on the poly line above the p row reaches up over its pad's contact
-            if {$landed && $kind eq "p"} {
+            # a contact of a net on a poly line reaches over the contact of its pad on that line
+            if {$kind eq $landed && $kind eq "p"} {
                 set high [expr {$::template::line_above + $::template::poly_pad - $::template::cont_in_poly + $endcap}]
+            } elseif {$kind eq $landed} {
+                set low [expr {$::template::line_below + $::template::cont_in_poly - $endcap}]
             }
             lappend shapes [rect m1 [expr {$metal_x - $half_width}] $low [expr {$metal_x + $half_width}] $high $net]
         }

@@ -40,13 +40,13 @@ namespace eval template {
     # (doc/arbiter.rst, Sizing)
     variable mutex_latch_n 1000
     variable mutex_latch_p 1000
-    variable mutex_request_n 1200
+    variable mutex_request_n 1150
     variable mutex_request_p 500
-    variable mutex_hold_n 1200
+    variable mutex_hold_n 1150
     variable mutex_filter_n 300
     variable mutex_filter_p 600
-    variable mutex_sense_n 300
-    variable mutex_sense_p 150
+    variable mutex_sense_n 600
+    variable mutex_sense_p 300
     variable tie_diode_n 300
     variable tie_diode_p 450
     variable tie_out_n 700
@@ -79,12 +79,13 @@ namespace eval template {
     variable psd_over_pgate 300
     variable psd_to_ntie 30
 
-    # Poly lines that carry a net under the other nets' Metal1, one below the n row, a poly space from
-    # the substrate ties, and one above the p row, where the Metal1 over its contact pads keeps a
-    # Metal1 space from the VDD rail. Each row then ends a gate endcap and a poly space from its line.
+    # Poly lines that carry a net under the other nets' Metal1, one below the n row and one above the
+    # p row, each aligned to the edge of its contact pads that faces its rail, where the Metal1 over a
+    # pad's contact keeps a Metal1 space from the rail. A row then ends a gate endcap and a poly
+    # space from its line.
     variable poly_line 130
     variable poly_pad [expr {$cont + 2 * $cont_in_poly}]
-    variable line_below [expr {$strip / 2 + $poly_to_activ}]
+    variable line_below [expr {$rail / 2 + $metal_space + $metal_endcap - $cont_in_poly}]
     variable line_above [expr {$height - $rail / 2 - $metal_space - $metal_endcap + $cont_in_poly - $poly_pad}]
     variable poly_row_edge [dict create \
         n [expr {$line_below + $poly_line + $poly_space + $gate_endcap}] \

@@ -212,6 +212,12 @@ proc topology::gate {circuit net ndevice nwidth pdevice pwidth {lead 0}} {
     return $circuit
 }
 
+# a break in both rows' diffusion that no poly bar crosses
+proc topology::gap {circuit} {
+    dict lappend circuit columns [dict create kind gap]
+    return $circuit
+}
+
 proc topology::supplies {circuit} {
     dict lappend circuit ports {VDD power} {VSS ground}
     return $circuit
