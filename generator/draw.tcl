@@ -186,8 +186,7 @@ proc draw::draw {circuit columns} {
         lappend shapes [rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top $net]
         set first [dict get $leader $i]
         if {$first != $i} {
-            set ends [lsort -integer [list [lindex $xs $first] $x]]
-            lappend shapes [rect poly [expr {[lindex $ends 0] - $pad}] [expr {$middle - $pad}] [expr {[lindex $ends 1] + $pad}] [expr {$middle + $pad}] $net]
+            lappend shapes [rect poly [expr {[lindex $xs $first] - $pad}] [expr {$middle - $pad}] [expr {$x + $pad}] [expr {$middle + $pad}] $net]
             continue
         }
         lappend shapes [rect poly [expr {$x - $pad}] [expr {$middle - $pad}] [expr {$x + $pad}] [expr {$middle + $pad}] $net]

@@ -45,6 +45,7 @@ proc topology::build_mutex {circuit params} {
     set request_n $::template::mutex_request_n
     set request_p $::template::mutex_request_p
     set hold_n $::template::mutex_hold_n
+    set hold_p $::template::mutex_hold_p
     set filter_n $::template::mutex_filter_n
     set filter_p $::template::mutex_filter_p
     set sense_n $::template::mutex_sense_n
@@ -55,9 +56,11 @@ proc topology::build_mutex {circuit params} {
     set circuit [device $circuit MPI1 p GB1 G1 VDD $sense_p]
     set circuit [device $circuit MNG1 n G1 Q1 VSS $filter_n]
     set circuit [device $circuit MPG1 p G1 Q1 Q2 $filter_p]
-    set circuit [device $circuit MN2H n SH2 GB1 VSS $hold_n]
-    set circuit [device $circuit MN2A n SN2 R2 SH2 $request_n]
+    set circuit [device $circuit MN2A n SH2 R2 VSS $request_n]
     set circuit [device $circuit MP2A p Q2 R2 VDD $request_p]
+    set circuit [device $circuit MN2H n SN2 GB1 SH2 $hold_n]
+    set circuit [device $circuit MP2HA p Q2 GB1 VDD $hold_p]
+    set circuit [device $circuit MP2HB p Q2 GB1 VDD $hold_p]
     set circuit [device $circuit MN2B n Q2 Q1 SN2 $latch_n]
     set circuit [device $circuit MP2B p Q2 Q1 VDD $latch_p]
     set circuit [diff $circuit GB1 1 GB1 1]
@@ -67,9 +70,11 @@ proc topology::build_mutex {circuit params} {
     set circuit [diff $circuit G1 1 G1 1]
     set circuit [gate $circuit Q1 MNG1 $filter_n MPG1 $filter_p]
     set circuit [diff $circuit VSS 1 Q2 1]
-    set circuit [gate $circuit GB1 MN2H $hold_n "" 0]
-    set circuit [diff $circuit SH2 0 Q2 0]
     set circuit [gate $circuit R2 MN2A $request_n MP2A $request_p]
+    set circuit [diff $circuit SH2 0 VDD 1]
+    set circuit [gate $circuit GB1 MN2H $hold_n MP2HA $hold_p]
+    set circuit [diff $circuit SN2 0 Q2 1]
+    set circuit [gate $circuit GB1 "" 0 MP2HB $hold_p]
     set circuit [diff $circuit SN2 0 VDD 1]
     set circuit [gate $circuit Q1 MN2B $latch_n MP2B $latch_p]
     set circuit [diff $circuit Q2 1 Q2 1]
@@ -79,9 +84,11 @@ proc topology::build_mutex {circuit params} {
     # half 2, the mirror image
     set circuit [device $circuit MN1B n Q1 Q2 SN1 $latch_n]
     set circuit [device $circuit MP1B p Q1 Q2 VDD $latch_p]
-    set circuit [device $circuit MN1A n SN1 R1 SH1 $request_n]
+    set circuit [device $circuit MP1HB p Q1 GB2 VDD $hold_p]
+    set circuit [device $circuit MN1H n SN1 GB2 SH1 $hold_n]
+    set circuit [device $circuit MP1HA p Q1 GB2 VDD $hold_p]
+    set circuit [device $circuit MN1A n SH1 R1 VSS $request_n]
     set circuit [device $circuit MP1A p Q1 R1 VDD $request_p]
-    set circuit [device $circuit MN1H n SH1 GB2 VSS $hold_n]
     set circuit [device $circuit MNG2 n G2 Q2 VSS $filter_n]
     set circuit [device $circuit MPG2 p G2 Q2 Q1 $filter_p]
     set circuit [device $circuit MNI2 n GB2 G2 VSS $sense_n]
@@ -89,9 +96,11 @@ proc topology::build_mutex {circuit params} {
     set circuit [diff $circuit Q1 1 Q1 1]
     set circuit [gate $circuit Q2 MN1B $latch_n MP1B $latch_p]
     set circuit [diff $circuit SN1 0 VDD 1]
+    set circuit [gate $circuit GB2 "" 0 MP1HB $hold_p]
+    set circuit [diff $circuit SN1 0 Q1 1]
+    set circuit [gate $circuit GB2 MN1H $hold_n MP1HA $hold_p]
+    set circuit [diff $circuit SH1 0 VDD 1]
     set circuit [gate $circuit R1 MN1A $request_n MP1A $request_p]
-    set circuit [diff $circuit SH1 0 Q1 0]
-    set circuit [gate $circuit GB2 MN1H $hold_n "" 0]
     set circuit [diff $circuit VSS 1 Q1 1]
     set circuit [gate $circuit Q2 MNG2 $filter_n MPG2 $filter_p]
     set circuit [diff $circuit G2 1 G2 1]

@@ -197,39 +197,25 @@ proc place::neck {columns gate diff nheights pheights} {
     return 0
 }
 
-# gate columns of one net with no other gate between them share one poly bar in the gap, and one
-# contact, on the first of them or on the one that leads
+# gate columns of one net with no other gate between them share one poly bar in the gap
 proc place::bridges {columns} {
-    set runs {}
-    set run {}
+    set leader [dict create]
     set previous ""
     set count [llength $columns]
     for {set i 0} {$i < $count} {incr i} {
         set column [lindex $columns $i]
         if {[is_break $column]} {
-            if {[llength $run]} {lappend runs $run}
-            set run {}
             set previous ""
             continue
         }
         if {[dict get $column kind] ne "gate"} continue
-        if {$previous ne "" && [dict get [lindex $columns $previous] net] eq [dict get $column net]} {
-            lappend run $i
+        set net [dict get $column net]
+        if {$previous ne "" && [dict get [lindex $columns $previous] net] eq $net} {
+            dict set leader $i [dict get $leader $previous]
         } else {
-            if {[llength $run]} {lappend runs $run}
-            set run [list $i]
+            dict set leader $i $i
         }
         set previous $i
-    }
-    if {[llength $run]} {lappend runs $run}
-
-    set leader [dict create]
-    foreach run $runs {
-        set first [lindex $run 0]
-        foreach i $run {
-            if {[dict exists [lindex $columns $i] lead]} {set first $i}
-        }
-        foreach i $run {dict set leader $i $first}
     }
     return $leader
 }

@@ -41,8 +41,9 @@ namespace eval template {
     variable mutex_latch_n 1000
     variable mutex_latch_p 1000
     variable mutex_request_n 1150
-    variable mutex_request_p 500
+    variable mutex_request_p 600
     variable mutex_hold_n 1150
+    variable mutex_hold_p 150
     variable mutex_filter_n 300
     variable mutex_filter_p 600
     variable mutex_sense_n 600

@@ -200,15 +200,12 @@ proc topology::diff {circuit nnet ncontact pnet pcontact} {
     return $circuit
 }
 
-# a gate column; lead 1 puts the contact of a run of bridged gates on this one rather than the first
-proc topology::gate {circuit net ndevice nwidth pdevice pwidth {lead 0}} {
+proc topology::gate {circuit net ndevice nwidth pdevice pwidth} {
     set nwidth [expr {min($nwidth, [room $circuit n])}]
     set pwidth [expr {min($pwidth, [room $circuit p])}]
     set n [expr {$ndevice eq "" ? {} : [dict create device $ndevice w $nwidth]}]
     set p [expr {$pdevice eq "" ? {} : [dict create device $pdevice w $pwidth]}]
-    set column [dict create kind gate net $net n $n p $p]
-    if {$lead} {dict set column lead 1}
-    dict lappend circuit columns $column
+    dict lappend circuit columns [dict create kind gate net $net n $n p $p]
     return $circuit
 }
 

@@ -273,17 +273,32 @@ test topology-nand-inputs1 {} -body {
 
 # arbiter
 
-test topology-MUTEX2X1-latch {each latch node is a NAND2 of its request and the other node} -body {
+test topology-MUTEX2X1-latch {each latch node is a NAND3 of its request, the other node and the other grant's complement} -body {
     set circuit [cell MUTEX2X1]
-    list [counts $circuit] [chain $circuit n VSS Q1 {R1 Q2}] [terminals $circuit MN2A] [terminals $circuit MN2B] \
-        [lsort [list [terminals $circuit MP1A] [terminals $circuit MP1B]]] \
-        [lsort [list [terminals $circuit MP2A] [terminals $circuit MP2B]]]
-} -result {{6 6} {VSS R1 SN1 Q2 Q1} {SN2 R2 VSS} {Q2 Q1 SN2} {{Q1 Q2 VDD} {Q1 R1 VDD}} {{Q2 Q1 VDD} {Q2 R2 VDD}}}
+    list [counts $circuit] [chain $circuit n VSS Q1 {R1 GB2 Q2}] [lmap name {MN2A MN2H MN2B} {terminals $circuit $name}] \
+        [devices $circuit d Q1] [devices $circuit d Q2] \
+        [lsort [lmap name {MP1A MP1B MP1HA MP1HB} {terminals $circuit $name}]]
+} -result {{10 12} {VSS R1 SH1 GB2 SN1 Q2 Q1} {{SH2 R2 VSS} {SN2 GB1 SH2} {Q2 Q1 SN2}} {MN1B MP1A MP1B MP1HA MP1HB} {MN2B MP2A MP2B MP2HA MP2HB} {{Q1 GB2 VDD} {Q1 GB2 VDD} {Q1 Q2 VDD} {Q1 R1 VDD}}}
+
+test topology-MUTEX2X1-sense {each grant's complement is an inverter of that grant, and gates only the other half's hold devices} -body {
+    set circuit [cell MUTEX2X1]
+    list [terminals $circuit MNI1] [terminals $circuit MPI1] [terminals $circuit MNI2] [terminals $circuit MPI2] \
+        [devices $circuit g GB1] [devices $circuit g GB2]
+} -result {{GB1 G1 VSS} {GB1 G1 VDD} {GB2 G2 VSS} {GB2 G2 VDD} {MN2H MP2HA MP2HB} {MN1H MP1HA MP1HB}}
 
 test topology-MUTEX2X1-filter {each grant's pull-up is supplied from the other latch node} -body {
     set circuit [cell MUTEX2X1]
     list [terminals $circuit MNG1] [terminals $circuit MPG1] [terminals $circuit MNG2] [terminals $circuit MPG2]
 } -result {{G1 Q1 VSS} {G1 Q1 Q2} {G2 Q2 VSS} {G2 Q2 Q1}}
+
+test topology-MUTEX2X1-poly {the grants' complements ride the poly line below the n row} -body {
+    dict get [cell MUTEX2X1] poly
+} -result {GB1 below GB2 below}
+
+test topology-poly-room {a cell with a poly line narrows its devices to the room the lines leave} -body {
+    set circuit [cell MUTEX2X1]
+    list [topology::room $circuit n] [topology::room $circuit p] [topology::room [cell C2X1] n]
+} -result {1170 1000 1560}
 
 test topology-MUTEX2X1-ports {} -body {
     set circuit [cell MUTEX2X1]
