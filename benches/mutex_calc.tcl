@@ -191,31 +191,45 @@ proc mutex_calc::arbiter_deck {corner path skew_fs} {
     return [join [concat $lines [ngspice::control $commands]] \n]\n
 }
 
-# The filter is every transistor with a terminal on a grant, found by its nets so that the
-# extraction serves as well as the schematic: one nMOS and one pMOS on each grant, touching
-# nothing but the grants, the latch nodes and the supplies. Wiring capacitors among those nets
-# come along, and those to the requests or the stack nodes are left out.
+# The filter is every transistor with its drain or source on a grant, found by its nets so that the
+# extraction serves as well as the schematic: one nMOS and one pMOS on each grant, touching nothing
+# but the grants, the latch nodes and the supplies. The grants' sense inverters, gated by a grant and
+# driving its complement GB1 or GB2, come along as the grants' load. Wiring capacitors among those
+# nets come along too, and those to the requests or the stack nodes are left out.
 proc mutex_calc::filter_elements {path entry} {
     set filter {G1 G2 Q1 Q2 VDD VSS}
+    set sense {GB1 GB2}
     set lines {}
     set found {}
     foreach fields [dict get $entry elements] {
         set nodes [element_nodes $path $fields]
         set name [lindex $fields 0]
         if {[string match -nocase c* $name]} {
-            if {[lindex $nodes 0] in $filter && [lindex $nodes 1] in $filter} {
+            if {[lindex $nodes 0] in [concat $filter $sense] && [lindex $nodes 1] in [concat $filter $sense]} {
                 lappend lines [element $path $fields]
             }
             continue
         }
-        if {"G1" ni $nodes && "G2" ni $nodes} continue
+        lassign $nodes drain gate source
+        set ends [list $drain $source]
+        if {"G1" ni $ends && "G2" ni $ends} {
+            if {$gate in {G1 G2}} {
+                foreach node $ends {
+                    if {$node ni [concat $sense VDD VSS]} {
+                        error "$path: $name gated by a grant connects to $node, which is no grant's complement or supply"
+                    }
+                }
+                lappend lines [element $path $fields]
+            }
+            continue
+        }
         foreach node $nodes {
             if {$node ni $filter} {
                 error "$path: $name on a grant connects to $node, which is no grant, latch node or supply"
             }
         }
         set type [expr {[string match -nocase *pmos* [join $fields { }]] ? "p" : "n"}]
-        set grant [expr {"G1" in $nodes ? "G1" : "G2"}]
+        set grant [expr {"G1" in $ends ? "G1" : "G2"}]
         dict lappend found $grant$type $name
         lappend lines [element $path $fields]
     }

@@ -366,14 +366,14 @@ test arcs-models-default-root {without PDK_ROOT the models come from the root th
     if {[llength $saved_root] > 0} {set env(PDK_ROOT) [lindex $saved_root 0]}
 } -result {.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt}
 
-# runs of ngspice. The stall device has no solution after 15 ns, and only point 48 runs that long
-# (to 15.68 ns), so the fall arc stops there.
+# runs of ngspice. The stall device has no solution after 16.5 ns, and only point 48 runs that long
+# (to 17.18 ns), so the fall arc stops there.
 test arcs-write-stall {a transient that stops at one point names the arc, the point, its slew and load} -setup {
     put [file join $work stall INVX1.arcs] $good_arcs
 } -body {
     set source [file join $root build extracted INVX1.spice]
     set netlist [text $source]
-    set stall "bstall 0 nstall i = time > 15n ? (v(nstall) < 0.5 ? 1 : -1) : 0\nrstall nstall 0 1\n"
+    set stall "bstall 0 nstall i = time > 16.5n ? (v(nstall) < 0.5 ? 1 : -1) : 0\nrstall nstall 0 1\n"
     if {![regsub -line {^\.ends} $netlist "$stall.ends" netlist]} {
         error "$source holds no .ends"
     }

@@ -651,11 +651,11 @@ proc late_def_block {} {
     return [small_metal2 [file join $out handshake.gds]]
 }
 
-test docs-late-def {a DEF written after extraction leaves fifteen Metal2 landings under M2.d's area, the block as built none} -body {
+test docs-late-def {a DEF written after extraction leaves eleven Metal2 landings under M2.d's area, the block as built none} -body {
     list [late_def_block] [small_metal2 [file join $root build blocks handshake handshake.gds]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] docs-late-def]
-} -result {{15 15 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.103} {0 0}}
+} -result {{11 11 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061 0.061} {0 0}}
 
 test docs-small-metal2-missing {a missing GDS is named} -body {
     small_metal2 [file join $cases none.gds]

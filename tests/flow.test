@@ -164,7 +164,7 @@ test flow-outputs-components {the DEF holds the Verilog's instances, the log's t
     set cells {}
     set taps 0
     set width 0
-    set widths [dict create TAP 960 FILL1 480 INVX1 1440 NAND2X1 1920 MUTEX2X1 6240 C2X1 3840 C2PX1 3840 TIE 1920]
+    set widths [dict create TAP 960 FILL1 480 INVX1 1440 NAND2X1 1920 MUTEX2X1 11520 C2X1 3840 C2PX1 3840 TIE 1920]
     foreach {- name master x} [def_components $def] {
         switch $master {
             TAP {incr taps}
@@ -207,7 +207,7 @@ test flow-outputs-odb {the database and routed Verilog are the routed block unde
     set placed [lsort [lmap {- name - -} [def_components $def] {set name}]]
     list {*}[odb_facts [file join $work first handshake.odb]] [regexp {DESIGN handshake ;} $def] \
         [regexp {^module handshake \(} $verilog] [expr {$routed eq $placed}] [llength $placed]
-} -result {top handshake instances 130 open 0 wired 23 1 1 1 130}
+} -result {top handshake instances 119 open 0 wired 23 1 1 1 119}
 
 # the router's report against the DEF's own segments, to 5 %
 test flow-wire-length {wire length by layer as pnr reports it} -body {

@@ -97,10 +97,10 @@ test handover-main-keeps {a refused command line leaves the last deck in place} 
 } -result [list 1 "last good\n" "handover: C2X1 has no two requests and two grants, so it is no arbiter for bench handover"]
 
 # the figures
-test handover-figures-case {the case log of the shipped arbiter at tt gives its figures and the worst run} -body {
+test handover-figures-case {the case log of MUTEX2X1 at tt gives its figures and the worst run} -body {
     set result [figures]
     list [lmap name {handover_errors lower_peak_pct overlap_ps handover_ps} {figure $result $name}] [notes $result "the lower grant*"]
-} -result {{0 95.5107 1620.0 2389.0} {{the lower grant peaks highest, at 95.5107 % of the supply, with R2 released with 300 fF on its grant and 1 fF on the waiting one}}}
+} -result {{0 33.4625 0.0 4642.5} {{the lower grant peaks highest, at 33.4625 % of the supply, with R2 released with 300 fF on its grant and 1 fF on the waiting one}}}
 
 test handover-peak-past {a lower grant just past half the supply never prints as 50} -body {
     list [figure [figures [concat [quiet] {run_9 meet_level 0.6000012}]] lower_peak_pct] \
@@ -131,7 +131,7 @@ test handover-delay-missing {a waiting grant that never rises leaves its delay o
     set result [figures $failed]
     list [figure [figures {run_9 handover failed}] handover_ps] [figure $result handover_ps] \
         [notes $result "*never crosses*"]
-} -result {2386.7 none {{the waiting grant never crosses half the supply, so handover_ps is not printed}}}
+} -result {4640.1 none {{the waiting grant never crosses half the supply, so handover_ps is not printed}}}
 
 test handover-error-first {a first grant not given at the release is a handover error} -body {
     set result [figures {run_1 gone_before 1.08}]
@@ -201,7 +201,7 @@ test handover-post-case {the post script prints the figures and the note of the 
     lassign [post [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.2]] status output
     list $status [regexp -all -line -inline {^(?:handover_errors|lower_peak_pct) = .*$} $output] \
         [llength [regexp -all -line -inline {^note: } $output]]
-} -result {0 {{handover_errors = 0} {lower_peak_pct = 95.5107}} 1}
+} -result {0 {{handover_errors = 0} {lower_peak_pct = 33.4625}} 1}
 
 test handover-post-missing {the post script fails on a folder with no run.log} -body {
     set folder [file join $work empty]

@@ -105,7 +105,7 @@ test mutex-schematic {the schematic's transistors become instances of the kit's 
     exec tclsh [file join $root generator cdl.tcl] $work [file join $root cells MUTEX2X1.tcl]
     set lines [split [mutex::schematic [file join $work MUTEX2X1.cdl] MUTEX2X1] \n]
     list [llength [lsearch -all -regexp $lines {^XM\S+ .* sg13_lv_[np]mos }]] [llength [lsearch -all -regexp $lines {^M}]]
-} -result {12 0}
+} -result {22 0}
 
 # the figures
 test mutex-figures-case {the case log gives no grant error, the least skew, the loser's peak, s0 and both taus} -body {
@@ -113,7 +113,7 @@ test mutex-figures-case {the case log gives no grant error, the least skew, the 
     lmap name {grant_errors least_skew_fs loser_peak_pct tau_ps s0_fs fit_from_fs fit_to_fs fit_points tau_growth_ps side_errors bisections} {
         figure $result $name
     }
-} -result {0 1 0.8602 40.845 1104.55 1 10000 26 40.984 0 18}
+} -result {0 1 0.8477 46.609 376.96 1 10000 26 46.569 0 17}
 
 test mutex-error-first {a grant error at the first point is counted, and leaves no least skew} -body {
     set result [figures {zero_1 g2_peak 0.6}]
@@ -123,7 +123,7 @@ test mutex-error-first {a grant error at the first point is counted, and leaves 
 test mutex-error-middle {a grant error in the middle of the sweeps, a winner below 90 %, is counted} -body {
     set result [figures {balance_13 g1_end 1.08}]
     list [figure $result grant_errors] [figure $result least_skew_fs] [notes $result "grant error at *"]
-} -result {1 1 {{grant error at balance_13 (skew 1106 fs): G1 ends at 90.0000 % and peaks at 100.0000 %, G2 ends at 0.0001 % and peaks at 0.7269 %}}}
+} -result {1 1 {{grant error at balance_13 (skew 378 fs): G1 ends at 90.0000 % and peaks at 99.9995 %, G2 ends at 0.0001 % and peaks at 0.6772 %}}}
 
 test mutex-error-last {a grant error at the last point, a loser that pulses, is counted} -body {
     set result [figures {balance_26 g1_peak 0.6}]
@@ -152,7 +152,7 @@ test mutex-balance-sides {s0 is found on either side of zero, with the same tau 
     lmap name {s0_fs tau_ps tau_growth_ps grant_errors side_errors least_skew_fs} {
         list [figure $result $name] [figure $mirrored $name]
     }
-} -result {{1104.55 -1104.55} {40.845 40.845} {40.984 40.984} {0 0} {0 0} {1 1}}
+} -result {{376.96 -376.96} {46.609 46.609} {46.569 46.569} {0 0} {0 0} {1 1}}
 
 test mutex-balance-side-error {a winner on the wrong side of s0 is counted} -body {
     set result [figures {balance_12 g1_end 1e-8 balance_12 g2_end 1.2 balance_12 g1_peak 0.002 balance_12 g2_peak 1.2}]
@@ -160,8 +160,8 @@ test mutex-balance-side-error {a winner on the wrong side of s0 is counted} -bod
 } -result {1 0 {{G2 wins at balance_12, 2.154 fs from s0}}}
 
 test mutex-balance-disagree {points around s0 that disagree on s0 are refused} -body {
-    figures {balance_4 balance_fs 1.10456e+03}
-} -returnCodes error -result {ngspice log: the points around s0 disagree on s0 (1.10455e+03, 1.10456e+03 fs)}
+    figures {balance_4 balance_fs 3.76966e+02}
+} -returnCodes error -result {ngspice log: the points around s0 disagree on s0 (3.76965e+02, 3.76966e+02 fs)}
 
 test mutex-peak-past {a loser's peak just past 10 % is a grant error and never prints as 10} -body {
     set result [figures {balance_5 g2_peak 0.1200012}]
@@ -196,7 +196,7 @@ test mutex-fit-few {a fit with three log-linear points is refused, and tau_ps is
 
 test mutex-fit-four {a fit with four log-linear points is taken} -body {
     set result [kept {balance_12 balance_13 balance_25 balance_26}]
-    list [figure $result fit_points] [expr {abs([figure $result tau_ps] - 40.845) < 1.5}]
+    list [figure $result fit_points] [expr {abs([figure $result tau_ps] - 46.609) < 1.5}]
 } -result {4 1}
 
 test mutex-fit-one-skew {delays at a single skew from s0 give no fit} -body {
@@ -206,7 +206,7 @@ test mutex-fit-one-skew {delays at a single skew from s0 give no fit} -body {
 test mutex-fit-saturated {saturated delays at the largest skews are left out of the fit} -body {
     set result [figures {balance_1 delay_g1 2.15e-10 balance_2 delay_g1 2.15e-10 balance_14 delay_g2 2.15e-10 balance_15 delay_g2 2.15e-10}]
     list [figure $result fit_to_fs] [figure $result fit_points] [figure $result tau_ps]
-} -result {2154 22 40.944}
+} -result {2154 22 46.543}
 
 test mutex-fit-rising {delays that shrink towards s0 give no fit} -body {
     set changes {}
@@ -222,7 +222,7 @@ test mutex-fit-rising {delays that shrink towards s0 give no fit} -body {
 test mutex-growth-next {without growth crossings at the smallest skew from s0, the next skew gives tau_growth_ps} -body {
     set result [figures {balance_13 grow_high failed balance_26 grow_low failed}]
     list [figure $result tau_growth_ps] [notes $result "tau_growth_ps from*"]
-} -result {40.761 {{tau_growth_ps from 2 points 2.154 fs from s0, between 20 and 200 mV}}}
+} -result {46.482 {{tau_growth_ps from 2 points 2.154 fs from s0, between 20 and 200 mV}}}
 
 test mutex-growth-missing {without growth crossings around s0, tau_growth_ps is not printed and the note says why} -body {
     regsub -all -line {^grow_high\s*=.*$} [case_log] {grow_high = failed} log
@@ -275,7 +275,7 @@ test mutex-post-case {the post script prints the figures and notes of a run fold
     lassign [post [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.2]] status output
     list $status [regexp -all -line -inline {^(?:grant_errors|least_skew_fs|loser_peak_pct|tau_ps) = .*$} $output] \
         [llength [regexp -all -line -inline {^note: } $output]]
-} -result {0 {{grant_errors = 0} {least_skew_fs = 1} {loser_peak_pct = 0.8602} {tau_ps = 40.845}} 1}
+} -result {0 {{grant_errors = 0} {least_skew_fs = 1} {loser_peak_pct = 0.8477} {tau_ps = 46.609}} 1}
 
 test mutex-post-missing {the post script fails on a folder with no run.log} -body {
     set folder [file join $work empty]

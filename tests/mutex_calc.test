@@ -256,13 +256,18 @@ test mutex_calc-filter-stray {a device on a grant that reaches another net is re
     mutex_calc::filter_elements $path [charfiles::subcircuit $path MUTEX2X1 netlist]
 } -returnCodes error -result "[file join $work stray.cdl]: MPG2 on a grant connects to SN1, which is no grant, latch node or supply"
 
-test mutex_calc-filter-extracted {the filter is found by its nets in signoff's extraction, with its wiring among the filter's nets} -body {
+test mutex_calc-filter-sense-stray {a device gated by a grant that reaches a stack node is refused} -body {
+    set path [edited sense.cdl "MNI1 GB1 G1 VSS" "MNI1 SN2 G1 VSS"]
+    mutex_calc::filter_elements $path [charfiles::subcircuit $path MUTEX2X1 netlist]
+} -returnCodes error -result "[file join $work sense.cdl]: MNI1 gated by a grant connects to SN2, which is no grant's complement or supply"
+
+test mutex_calc-filter-extracted {the filter and the grants' sense inverters are found by their nets in signoff's extraction, with the wiring among their nets} -body {
     set path [file join $root build extracted MUTEX2X1.spice]
     set lines [mutex_calc::filter_elements $path [charfiles::subcircuit $path MUTEX2X1 netlist]]
     set devices [lsearch -all -inline -regexp $lines {^[xX]}]
     set capacitors [lsearch -all -inline -regexp $lines {^[cC]}]
     list [llength $devices] [expr {[llength $capacitors] > 0}] [lsearch -regexp $capacitors {(?i) r[12] }]
-} -result {4 1 -1}
+} -result {8 1 -1}
 
 test mutex_calc-command {an unknown corner or a stray argument stops the command} -body {
     list [command -corner nokit] [command -corner] [command -compare -out]

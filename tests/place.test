@@ -145,13 +145,13 @@ test place-break-no-gate {a bar whose net has no gate beside the break is refuse
     set columns [mutex_columns]
     set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
     place::crossing [dict create name T] [with_column $columns $i [dict create kind cross low R1 high Q2]] $i
-} -returnCodes error -result {T: the low bar of the break at column 7 finds no gate of R1 on one side and strap of R1 on the other}
+} -returnCodes error -result {T: the low bar of the break at column 15 finds no gate of R1 on one side and strap of R1 on the other}
 
 test place-break-one-gate {two bars from one gate are refused} -body {
     set columns [mutex_columns]
     set i [lsearch -exact [lmap column $columns {dict get $column kind}] cross]
     place::crossing [dict create name T] [with_column $columns $i [dict create kind cross low Q1 high Q1]] $i
-} -returnCodes error -result {T: both bars of the break at column 7 start from one gate}
+} -returnCodes error -result {T: both bars of the break at column 15 start from one gate}
 
 test place-break-at-edge {a break needs two columns on either side} -body {
     set columns [mutex_columns]
@@ -178,7 +178,7 @@ test place-break-drawn {the arbiter's bars lie in the gap, clear of both rows, w
     set bars {}
     foreach shape [dict get $drawing shapes] {
         lassign $shape layer x1 y1 x2 y2 net
-        if {$layer eq "poly" && $x2 - $x1 > 1000} {lappend bars [list $net [expr {$y1 >= $low && $y2 <= $high}]]}
+        if {$layer eq "poly" && $x2 - $x1 > 1000 && $net in {Q1 Q2}} {lappend bars [list $net [expr {$y1 >= $low && $y2 <= $high}]]}
     }
     lsort $bars
 } -result {{Q1 1} {Q2 1}}
@@ -191,7 +191,7 @@ test place-break-notch {at gaps of 0.96 and 1.20 um each bar meets the pads' row
         set pad [expr {$::template::cont / 2 + $::template::cont_in_poly}]
         foreach shape [dict get [draw::cell $circuit] shapes] {
             lassign $shape layer x1 y1 x2 y2 net
-            if {$layer ne "poly" || $x2 - $x1 <= 1000} continue
+            if {$layer ne "poly" || $x2 - $x1 <= 1000 || $net ni {Q1 Q2}} continue
             lappend result $gap $net [expr {$y2 >= $middle - $pad && $y1 <= $middle + $pad}]
         }
     }
@@ -215,5 +215,114 @@ test place-break-wide-enough {the least gap that holds both bars draws} -setup {
 } -cleanup {
     set ::template::gap_min $saved
 } -result 1
+
+# gaps and poly lines
+
+proc mutex_shapes {layer net} {
+    set found {}
+    foreach shape [dict get [drawing MUTEX2X1] shapes] {
+        if {[lindex $shape 0] eq $layer && [lindex $shape 5] eq $net} {lappend found [lrange $shape 1 4]}
+    }
+    return $found
+}
+
+test place-gap-apart {the diffusion on either side of a gap stands an Activ space apart, and no bridge crosses it} -body {
+    set circuit [topology::load [file join $::root cells MUTEX2X1.tcl]]
+    set columns [dict get $circuit columns]
+    set xs [dict get [place::positions $circuit $columns] xs]
+    set leader [place::bridges $columns]
+    set result {}
+    foreach i [lsearch -all -exact [lmap column $columns {dict get $column kind}] gap] {
+        set apart [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs [expr {$i - 1}]]}]
+        set bridged 0
+        dict for {gate first} $leader {
+            if {$first < $i && $gate > $i} {set bridged 1}
+        }
+        lappend result [expr {$apart >= 2 * ($::template::cont / 2 + $::template::cont_in_activ) + $::template::activ_space}] $bridged
+    }
+    set result
+} -result {1 0 1 0}
+
+test place-gap-after-gate {a gap that follows a gate is refused} -body {
+    set circuit [topology::load [file join $::root cells INVX1.tcl]]
+    set columns [dict get $circuit columns]
+    place::positions $circuit [linsert $columns 2 [dict create kind gap]]
+} -returnCodes error -result {INVX1: a break must follow a contacted diffusion column, at column 2}
+
+test place-gap-before-gate {a gap that a gate follows is refused} -body {
+    set circuit [topology::load [file join $::root cells INVX1.tcl]]
+    set columns [dict get $circuit columns]
+    place::positions $circuit [linsert $columns 1 [dict create kind gap]]
+} -returnCodes error -result {INVX1: a break must be followed by a contacted diffusion column, at column 2}
+
+test place-line-below {GB1 and GB2 each ride one poly line below the n row, with a contacted pad at their strap} -body {
+    set result {}
+    foreach net {GB1 GB2} {
+        set lines {}
+        foreach rect [mutex_shapes poly $net] {
+            lassign $rect x1 y1 x2 y2
+            if {$y1 == $::template::line_below && $y2 == $::template::line_below + $::template::poly_line} {lappend lines $rect}
+        }
+        set pads [llength [lsearch -all -inline -index 1 [mutex_shapes pc $net] [expr {$::template::line_below + $::template::cont_in_poly}]]]
+        lappend result [llength $lines] $pads
+    }
+    set result
+} -result {1 1 1 1}
+
+test place-line-gates-clear {every other net's gate ends at least a poly space above the lines below the n row} -body {
+    set top [expr {$::template::line_below + $::template::poly_line}]
+    set lowest ""
+    foreach shape [dict get [drawing MUTEX2X1] shapes] {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer ne "poly" || $net in {GB1 GB2} || $y1 < $top} continue
+        if {$lowest eq "" || $y1 < $lowest} {set lowest $y1}
+    }
+    expr {$lowest - $top >= $::template::poly_space}
+} -result 1
+
+proc lined {name net place} {
+    set circuit [topology::load [file join $::root cells $name.tcl]]
+    dict set circuit poly [list $net $place]
+    return [draw::cell $circuit]
+}
+
+# MUTEX2X1 with its request nMOS drawn at a given width in nm
+proc request_width {width} {
+    set circuit [topology::load [file join $::root cells MUTEX2X1.tcl]]
+    set columns {}
+    foreach column [dict get $circuit columns] {
+        if {[dict get $column kind] eq "gate" && [dict get $column n] ne "" && [dict get $column n device] in {MN1A MN2A}} {
+            dict set column n w $width
+        }
+        lappend columns $column
+    }
+    dict set circuit columns $columns
+    return [draw::cell $circuit]
+}
+
+test place-line-just-clear {request nMOS of 1.17 um end their gates a poly space above the lines, and 1.175 um is refused} -body {
+    list [string is integer [dict get [request_width 1170] sites]] [catch {request_width 1175} problem] $problem
+} -result {1 1 {MUTEX2X1: no layout: forward: MUTEX2X1: the poly line of GB1 comes 0.175 um from poly of R2, less than 0.18 um; backward: MUTEX2X1: the poly line of GB2 comes 0.175 um from poly of R1, less than 0.18 um}}
+
+test place-line-too-close {a poly line that would pass a taller device closer than the kit's spacing is refused} -body {
+    set circuit [topology::load [file join $::root cells MUTEX2X1.tcl]]
+    set columns {}
+    foreach column [dict get $circuit columns] {
+        if {[dict get $column kind] eq "gate" && [dict get $column n] ne "" && [dict get $column n device] in {MN1A MN2A}} {
+            dict set column n w 1500
+        }
+        lappend columns $column
+    }
+    dict set circuit columns $columns
+    draw::cell $circuit
+} -returnCodes error -result {MUTEX2X1: no layout: forward: MUTEX2X1: the poly line of GB1 comes 0.03 um from ndiff of a device, less than 0.07 um; backward: MUTEX2X1: the poly line of GB2 comes 0.03 um from ndiff of a device, less than 0.07 um}
+
+test place-line-far-contact {a net whose contact in the far row has none beside it in the line's row is refused} -body {
+    lined NAND2X1 Y below
+} -returnCodes error -match glob -result {*NAND2X1: Y has a p contact in column * with no n contact beside it, so the poly line below the n row cannot reach it*}
+
+test place-line-unknown {a poly line other than below or above is refused} -body {
+    lined INVX1 Y beside
+} -returnCodes error -match glob -result {*INVX1: Y rides no poly line 'beside', only below or above*}
 
 cleanupTests

@@ -72,8 +72,9 @@ proc timed_path {output} {
     return [dict create pins $pins edges $edges arrival $arrival]
 }
 
-proc report_path {from to {constraints {}}} {
+proc report_path {from to {constraints {}} {through {}}} {
     set command "report_checks -unconstrained -from \[get_ports $from\] -to \[get_ports $to\] -fields input_pins -digits 4"
+    if {$through ne ""} {append command " -through \[get_pins $through\]"}
     return [timed_path [sta_run [concat [load_block $constraints] [list $command]]]]
 }
 
@@ -160,13 +161,26 @@ test sta-longest-path {with no constraints the path from req1 runs through the a
 test sta-forward {each request to rreq through its grant, its gate, the merge and the A input of every stage} -body {
     set result {}
     foreach client {1 2} {
-        set path [report_path req$client rreq blocks/handshake_forward.sdc]
+        set path [report_path req$client rreq blocks/handshake_forward.sdc arbiter/G$client]
         lappend result [dict get $path pins] [agrees [dict get $path arrival] [derived_arrival $path blocks/handshake_forward.sdc]]
     }
     set result
 } -result [list {req1 arbiter/R1 arbiter/G1 gate1/A gate1/Y negate1/A negate1/Y merge/A merge/Y stage0/A stage0/Y\
     stage1/A stage1/Y stage2/A stage2/Y stage3/A stage3/Y rreq} 1 {req2 arbiter/R2 arbiter/G2 gate2/A gate2/Y negate2/A\
     negate2/Y merge/B merge/Y stage0/A stage0/Y stage1/A stage1/Y stage2/A stage2/Y stage3/A stage3/Y rreq} 1]
+
+# the waiting grant rises only once the released one has fallen, so a request's fall hands the grant
+# over on a longer path than its own rise takes
+test sta-forward-handover {with the forward constraints, each request's longest path to rreq is its fall through the other grant} -body {
+    set result {}
+    foreach client {1 2} other {2 1} {
+        set own [report_path req$client rreq blocks/handshake_forward.sdc arbiter/G$client]
+        set path [report_path req$client rreq blocks/handshake_forward.sdc]
+        lappend result [lrange [dict get $path pins] 0 3] [lindex [dict get $path edges] 0] \
+            [expr {[dict get $path arrival] > [dict get $own arrival]}]
+    }
+    set result
+} -result {{req1 arbiter/R1 arbiter/G2 gate2/A} v 1 {req2 arbiter/R2 arbiter/G1 gate1/A} v 1}
 
 test sta-backward {rack to each acknowledge through every inverter and the B input of every stage} -body {
     set result {}
