@@ -268,10 +268,12 @@ proc mutex_calc::filter_deck {corner path samples} {
         lappend lines "v$node $node 0 pwl(" {*}$points "+ )"
     }
     lappend lines "xfilter g1 g2 q1 q2 vdd vss filter" "cg1 g1 0 $grant_load" "cg2 g2 0 $grant_load" ""
+    # the last levels are read 1 ps before the stop, which rounding can place past the last time point
     set stop [lindex $samples end 0]
+    set last [format %.9e [expr {$stop - 1e-12}]]
     set commands [list "tran ${step_ps}p [format %.9e $stop] 0 ${step_ps}p" \
         "meas tran g1_peak max v(g1)" "meas tran g2_peak max v(g2)" \
-        "meas tran g1_end find v(g1) at=[format %.9e $stop]" "meas tran g2_end find v(g2) at=[format %.9e $stop]"]
+        "meas tran g1_end find v(g1) at=$last" "meas tran g2_end find v(g2) at=$last"]
     return [join [concat $lines [ngspice::control $commands]] \n]\n
 }
 

@@ -304,6 +304,19 @@ test place-line-just-clear {request nMOS of 1.17 um end their gates a poly space
     list [string is integer [dict get [request_width 1170] sites]] [catch {request_width 1175} problem] $problem
 } -result {1 1 {MUTEX2X1: no layout: forward: MUTEX2X1: the poly line of GB1 comes 0.175 um from poly of R2, less than 0.18 um; backward: MUTEX2X1: the poly line of GB2 comes 0.175 um from poly of R1, less than 0.18 um}}
 
+test place-line-above {a net on the line above the p row gets a pad over its p contact and Metal1 up to the pad's contact} -body {
+    set drawing [lined INVX1 Y above]
+    set pads {}
+    set reach {}
+    foreach shape [dict get $drawing shapes] {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$net ne "Y"} continue
+        if {$layer eq "pc" && $y1 == $::template::line_above + $::template::cont_in_poly} {lappend pads $x1}
+        if {$layer eq "m1"} {lappend reach $y2}
+    }
+    list [llength $pads] [tcl::mathfunc::max {*}$reach]
+} -result [list 1 [expr {$::template::line_above + $::template::poly_pad - $::template::cont_in_poly + $::template::metal_endcap}]]
+
 test place-line-too-close {a poly line that would pass a taller device closer than the kit's spacing is refused} -body {
     set circuit [topology::load [file join $::root cells MUTEX2X1.tcl]]
     set columns {}
