@@ -21,7 +21,7 @@ One extraction serves every corner. The res and cap keys of the ss and ff corner
 Area
 ----
 
-Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, and for NAND2X1 and MUTEX2X1 from ``signoff run signoff/sicle.toml --only drc,lvs,pex,lef,abutment,original`` on commit 12d399f. The kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is the C-element of ring5_kit, Y = NAND(NAND(A, B), O21AI(A, B, Y)), built from two sg13g2_nand2_1 and one sg13g2_o21ai_1. The kit's counterpart of MUTEX2X1 is the arbiter a user would build from its gates, two cross-coupled sg13g2_nand2_1 with an sg13g2_inv_1 on each latch node, which has no metastability filter. Each counterpart's area is the sum of its cell areas (``tests/docs.test``, tests docs-kit-area and docs-kit-arbiter-area).
+Areas are signoff's lvs figures from ``signoff run signoff/sicle.toml`` on commits 64c6ec8 and 1912205, which agree, for NAND2X1 from ``signoff run signoff/sicle.toml --only drc,lvs,pex,lef,abutment,original`` on commit 12d399f, and for MUTEX2X1 from ``signoff run signoff/sicle.toml --only drc,lvs`` on the cell of commit e7c2971. The kit's areas are those of its typical Liberty file. The kit's counterpart of C2X1 is the C-element of ring5_kit, Y = NAND(NAND(A, B), O21AI(A, B, Y)), built from two sg13g2_nand2_1 and one sg13g2_o21ai_1. The kit's counterpart of MUTEX2X1 is the arbiter a user would build from its gates, two cross-coupled sg13g2_nand2_1 with an sg13g2_inv_1 on each latch node, which has no metastability filter and no handover interlock. Each counterpart's area is the sum of its cell areas (``tests/docs.test``, tests docs-kit-area and docs-kit-arbiter-area).
 
 ========  ===========  ==============================================
 Cell      Area (um2)   Kit counterpart (um2)
@@ -31,7 +31,7 @@ NAND2X1   9.677        sg13g2_nand2_1, 7.258
 TIE       9.677        sg13g2_tiehi and sg13g2_tielo, 14.515
 C2X1      19.354       two sg13g2_nand2_1 and sg13g2_o21ai_1, 23.59
 C2PX1     19.354       none
-MUTEX2X1  31.450       two sg13g2_nand2_1 and two sg13g2_inv_1, 25.40
+MUTEX2X1  58.061       two sg13g2_nand2_1 and two sg13g2_inv_1, 25.40
 TAP       4.838        none
 FILL1     2.419        sg13g2_fill_1, 1.814
 ========  ===========  ==============================================

@@ -226,3 +226,19 @@ The reader's exploration of every firing order agreed with the test's own, 224 s
      - ``tests/ring_states.test`` (ring_states-explore-plus-stage)
 
 A later reading of main found that a user who starts the ring with four tokens meets the slower mode, which the bench did not judge. Bench ring now runs the four-token start y = 10100 beside the two-token one at every corner and prints four_rate_mhz and four_kit_ratio. The locked figures stay those of y = 11000. At ss the four-token rate is 456.2 MHz against ring_rate's 500 MHz, set by the backward loop through each stage's INVX1 and C2X1 input B, and that miss and the mode's kit ratio are rows of signoff/pending (doc/characterisation.rst gives the run).
+
+The arbiter's handover
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 30 24 24
+
+   * - Severity
+     - Failing case
+     - Done
+     - Covered by
+   * - moderate
+     - Without a third pull-up, a waiting latch node floated as the released grant fell, reaching 1.53 V at tt.
+     - Two 0.15 um hold pMOS per NAND3.
+     - Ungated: a copy of the handover deck read at most 86 mV above VDD.

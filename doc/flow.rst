@@ -79,7 +79,7 @@ Placement, filler and routing
 
 Global placement runs once without the I/O pins, the pins are placed on Metal2 and Metal3 at least two tracks apart, and global placement runs again before detailed placement and ``optimize_mirroring``. FILL1 fills every empty site before routing. Global routing and TritonRoute use Metal2 to Metal5, and reach the Metal1 pins through Via1.
 
-The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 to 0.103 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts fifteen such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
+The database and DEF are written before OpenRCX runs, because its extraction reorders the wires in memory and drops the router's minimum-area patches (rule M2.d, 0.144 um2) from them. A DEF written after extraction leaves Metal2 landings of 0.061 um2 between stacked Via1 and Via2. ``tests/docs.test`` (test docs-late-def) routes the handshake block with a copy of the flow in which ``write_def`` follows ``write_spef``, merges it, and counts eleven such landings among the merged Metal2 shapes, against none in the block as built. The SPEF is then extracted with ``rcx_patterns.rules`` of the kit's OpenROAD platform, and gave the same net capacitances as an extraction of the written database in a fresh session.
 
 Blocks of kit cells
 -------------------
@@ -136,18 +136,20 @@ Disabling the A to Y arcs of the stages would leave OpenSTA's own breaks in plac
 
 The same script with ``blocks/handshake_backward.sdc`` and ``-from [get_ports rack] -to [get_ports ack1]`` times the backward direction. In a pipeline of a user's own, the forward cut is made at the inputs fed by a successor's inverted output, and the backward cut at the inputs fed by a predecessor.
 
-The figures below are at the typical corner, from the block and the typical Liberty file built by ``make all`` at commit 170ba08. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
+The figures below are at the typical corner, from the block and the typical Liberty file built by ``make all`` on the cells of commit e7c2971. The arrivals are from this script in ``sta -no_init -no_splash -exit``, and the sums from the derivation in ``tests/sta.test``, which reads each arc of the path against its Liberty table at the slew and load that ``report_dcalc`` gives on the same SPEF. Each arrival exceeds its sum by the wire delays.
 
 =========  ==================================================================================================  ========  ==================
 Direction  Path                                                                                                Arrival   Sum of cell delays
 =========  ==================================================================================================  ========  ==================
-forward    req1, R1 to G1, gate1, negate1, A to Y of merge and of stages 0 to 3, rreq                          0.866 ns  0.864 ns
-forward    req2, R2 to G2, gate2, negate2, B to Y of merge, A to Y of stages 0 to 3, rreq                      0.871 ns  0.867 ns
-backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, B to Y of acknowledge1, ack1  0.689 ns  0.686 ns
-backward   rack, the same to stage 0, B to Y of acknowledge2, ack2                                             0.688 ns  0.685 ns
+forward    req1, R1 to G1, gate1, negate1, A to Y of merge and of stages 0 to 3, rreq                          0.888 ns  0.884 ns
+forward    req2, R2 to G2, gate2, negate2, B to Y of merge, A to Y of stages 0 to 3, rreq                      0.874 ns  0.870 ns
+handover   req1 falling, R1 to G2, gate2, negate2, B to Y of merge, A to Y of stages 0 to 3, rreq              0.971 ns  0.968 ns
+handover   req2 falling, R2 to G1, gate1, negate1, A to Y of merge, A to Y of stages 0 to 3, rreq              0.986 ns  0.983 ns
+backward   rack, A to Y of empty4 to empty1 each before B to Y of stages 3 to 0, B to Y of acknowledge1, ack1  0.698 ns  0.695 ns
+backward   rack, the same to stage 0, B to Y of acknowledge2, ack2                                             0.698 ns  0.694 ns
 =========  ==================================================================================================  ========  ==================
 
-``tests/sta.test`` times both directions for both clients, checks the pins that each path passes through and holds each arrival within 2 % of its sum of cell delays. A direction that gives "No paths found" fails.
+The forward rows are the paths through each client's own grant (``-through`` the grant pin). With the forward constraints alone, each request's longest path to rreq is its fall handing the grant to the other client, because MUTEX2X1 raises the waiting grant only once the released one has fallen. ``tests/sta.test`` times both directions for both clients, checks the pins that each path passes through and holds each arrival within 2 % of its sum of cell delays. A direction that gives "No paths found" fails.
 
 Simulating a block
 ------------------
@@ -180,7 +182,7 @@ The C-elements have no reset, so every stage stays at x until nets are forced. E
         release dut.free;
     end
 
-Each step lasts over fifteen times the largest delay in the models' specify blocks (0.305 ns, MUTEX2X1's R1 to G2 at ss). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle of client 1. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only the C-element outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+Each step lasts over eight times the largest delay in the models' specify blocks (0.622 ns, MUTEX2X1's R1 to G2 at ss). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle of client 1. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only the C-element outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
 
 Two clients
 ~~~~~~~~~~~
@@ -270,14 +272,14 @@ A copy of ``signoff/sicle.toml``, for example to sign off a user's block as the 
 Block figures
 -------------
 
-The figures below are from ``make blocks`` in the work tree at commit 40a4660, the handshake block's from ``make all`` at commit 170ba08 (``build/blocks/BLOCK/pnr.log`` and the DEF).
+The figures below are from ``make blocks`` in the work tree at commit 40a4660, the handshake block's from ``make all`` on the cells of commit e7c2971 (``build/blocks/BLOCK/pnr.log`` and the DEF).
 
 =========  ==============  ===============================================================================  ===========  ========================
 Block      Die (um)        Instances                                                                        Utilisation  Wire (um)
 =========  ==============  ===============================================================================  ===========  ========================
-handshake  23.04 by 40.32  9 C2X1, 1 C2PX1, 8 INVX1, 1 NAND2X1, 1 MUTEX2X1, 1 TIE, 6 TAP, 103 FILL1         57.1 %       Metal2 95.7, Metal3 90.4
+handshake  23.04 by 40.32  9 C2X1, 1 C2PX1, 8 INVX1, 1 NAND2X1, 1 MUTEX2X1, 1 TIE, 6 TAP, 92 FILL1          61.7 %       Metal2 126.9, Metal3 79.5
 ring5      19.20 by 28.56  5 C2X1, 1 C2PX1, 5 INVX1, 1 TIE, 4 TAP, 53 FILL1                                 58.6 %       Metal2 61.1, Metal3 14.3
 ring5_kit  26.88 by 22.68  13 sg13g2_nand2_1, 5 sg13g2_o21ai_1, 5 sg13g2_inv_1, 1 sg13g2_tiehi, 52 fillers  50.0 %       Metal2 91.7, Metal3 78.7
 =========  ==============  ===============================================================================  ===========  ========================
 
-The handshake block has six rows, ring5 four and ring5_kit four CoreSite rows of 3.78 um, and the router left no violation in any of them. A calculation from the cell areas gives the handshake block's utilisation: 9 × 19.354 + 19.354 + 8 × 7.258 + 9.677 + 31.450 + 9.677 + 6 × 4.838 = 331.43 um2 of cells and taps in six rows of 19.20 um by 5.04 um (580.61 um2) is 57.1 %. The router's wire length is compared with the sum of the DEF's routed segments in ``tests/flow.test`` (test flow-wire-length, which allows 5 %).
+The handshake block has six rows, ring5 four and ring5_kit four CoreSite rows of 3.78 um, and the router left no violation in any of them. A calculation from the cell areas gives the handshake block's utilisation: 9 × 19.354 + 19.354 + 8 × 7.258 + 9.677 + 58.061 + 9.677 + 6 × 4.838 = 358.05 um2 of cells and taps in six rows of 19.20 um by 5.04 um (580.61 um2) is 61.7 %. The router's wire length is compared with the sum of the DEF's routed segments in ``tests/flow.test`` (test flow-wire-length, which allows 5 %).

@@ -33,6 +33,13 @@ Gate contacts and input pins sit on the gap's centre line. Internal Metal1 runs 
 
 Two cross-coupled nets cannot each keep to one track when both have drains in both rows, as the latch nodes Q1 and Q2 of MUTEX2X1 do, because each net's strap would cross the other's track. Such a cell is drawn as two diffusion runs with a break between them. Each run ends at the break on a strap of one latch node, and its last gate belongs to the other node. Two poly bars pass through the gap at the break, each 0.30 um high. The lower one meets the row of pads from below and the upper one from above, so that no notch opens between a bar and its own gate's pad (Gat.b), and each keeps 0.07 um from its row's Activ. At the least gap that clearance sets their place, and they overlap the pads' row by 0.04 um. Each bar runs from a gate on one side to the strap of the same net on the other side, where a poly contact sits under the strap's Metal1, so the two nets pass under each other's straps. A net that a bar carries is routed on each side as a net of its own. The break sets the two straps 0.51 um apart (two contact enclosures and Act.b), and each strap stands 0.48 um from the gate beyond it, a pad and a poly space, because the other bar passes that gate's pad. The bars need a gap of at least 0.92 um, which the template's least gap holds.
 
+A gap is a break that no bar crosses. It ends both rows' diffusion between two contacted diffusion columns, which stand two contact enclosures and Act.b (0.51 um) apart, and the Metal1 tracks run across it. MUTEX2X1 draws each grant's sense inverter beyond a gap, so that the inverter's output strap does not stand in the latch nodes' tracks.
+
+Poly lines
+----------
+
+A net that must pass under another net's strap can ride a poly line outside the device rows, which every Metal1 shape crosses freely. The cell names the net and the line, below the n row or above the p row, and the line carries each part of the net that has a contact in the line's row. Each such contact reaches the line through a 0.30 um poly pad with a contact under the contact stack's Metal1, a contact in the other row must share a strap with one in the line's row, and each gate of the net with a device in the line's row runs its poly on to the line. The lines are 0.13 um high. The one below the n row starts at y = 0.38 um, where the Metal1 over a pad's contact keeps 0.18 um from the VSS rail. The one above the p row ends its pads at y = 4.66 um for the same reason against the VDD rail. Every other gate must end a poly space (0.18 um) from a line and every diffusion 0.07 um from it, so a cell with a poly line narrows its nMOS to 1.17 um and its pMOS to 1.00 um at the minimum gap, and the generator refuses a line that would come closer. A gate whose net rides a line needs no contact of its own. MUTEX2X1 carries GB1 and GB2 on the line below the n row.
+
 Pins
 ----
 
@@ -63,5 +70,6 @@ NAND2X1   4      two series nMOS and two parallel pMOS
 TIE       4      HI and LO outputs driven from diode-connected devices
 C2X1      8      C-element with series-device keeper and output inverter
 C2PX1     8      C-element whose P input sits in the pull-down stack alone
-MUTEX2X1  13     two NAND2 latch halves and their grant filters, with a break
+MUTEX2X1  24     two NAND3 latch halves and their grant filters, with a break, each
+                 grant's sense inverter beyond a gap, and its output on a poly line
 ========  =====  ==========================================================

@@ -12,7 +12,7 @@ Each cell is one parameter line in `cells/`. A Tcl generator turns it into a top
 | NAND2X1 | A, B, Y | Y = !(A & B) |
 | C2X1 | A, B, Y | Y rises when A and B are 1, falls when both are 0, else holds |
 | C2PX1 | A, P, Y | Y rises when A and P are 1, falls when A is 0, else holds |
-| MUTEX2X1 | R1, R2, G1, G2 | G1 and G2 never both 1; a grant rises on its request, stays until the request falls, and passes to a waiting request (doc/arbiter.rst) |
+| MUTEX2X1 | R1, R2, G1, G2 | G1 and G2 never both 1; a grant rises on its request, stays until the request falls, and passes to a waiting request once it has fallen (doc/arbiter.rst) |
 | TIE | HI, LO | HI = 1, LO = 0 |
 | TAP | none | well and substrate ties over the whole cell |
 | FILL1 | none | one site of rails, wells and tap strips |
@@ -27,13 +27,14 @@ The build needs Magic, Netgen, KLayout, ngspice 45, OpenROAD, Icarus Verilog, tc
                     # Liberty at tt, ss and ff in build/lib/, Verilog models in build/verilog/,
                     # the keeper-off study in build/study/, and the routed blocks in build/blocks/
                     # (handshake, and the rings ring5 and ring5_kit with their CDL in build/cdl/)
-    make decks      # writes benches/hold.sp again from the cell descriptions
+    make decks      # writes benches/hold.sp, benches/mutex.sp and benches/handover.sp again from the cell descriptions
     make block BLOCK=blocks/NAME.tcl
                     # places, routes and merges one block into build/blocks/NAME/, with NAME.sdf from OpenSTA on its SPEF
     make check      # every cell and block built again, unit tests (the Icarus ring and handshake tests
                     # and the second run of ring5 among them), cell variants (4-input among them)
                     # through signoff's drc, lvs, lef and abutment,
                     # signoff run signoff/sicle.toml with bench ring in both of the ring's modes, bench hold,
+                    # benches mutex and handover,
                     # and the c2px1_swap and keeper_contact faults,
                     # then signoff/pending printed
 
@@ -48,9 +49,9 @@ The Liberty files are `sicle_tt_1p20V_25C.lib`, `sicle_ss_1p08V_125C.lib` and `s
 | Folder | Contents |
 |---|---|
 | cells/ | one parameter line for each cell, and in cells/study/ the cells of studies |
-| generator/ | template constants, the limits file's reader and its corners (corners.tcl), topology with the NAND and arbiter builders (gates.tcl), column placement (place.tcl), Metal1 routing (route.tcl), drawing (draw.tcl), the LEF size reader (lef.tcl), CDL writer, Magic layout script |
+| generator/ | template constants, the limits file's reader and its corners (corners.tcl), topology with the NAND and arbiter builders (gates.tcl), column placement (place.tcl), Metal1 routing (route.tcl), drawing with the poly lines below and above the rows (draw.tcl), the LEF size reader (lef.tcl), CDL writer, Magic layout script |
 | char/ | ngspice runs and the one reader of their logs (ngspice.tcl), the table index (index.tcl), readers of function tables, arcs and SPICE or CDL subcircuits (files.tcl), function tables, arcs, the logic minimiser (logic.tcl), the Liberty writer (liberty.tcl with liberty_cell.tcl), the Verilog writer, the keeper-off comparison |
-| benches/ | ngspice benches and their drivers: the plumbing shared by the deck writers, post scripts and second methods (bench.tcl), the hold deck's writer (hold.tcl) and post script (hold_post.tcl), for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl), the arbiter's deck writer (mutex.tcl) and post script (mutex_post.tcl), and its second methods and comparisons (mutex_calc.tcl with mutex_growth.tcl) |
+| benches/ | ngspice benches and their drivers: the plumbing shared by the deck writers, post scripts and second methods (bench.tcl), the hold deck's writer (hold.tcl) and post script (hold_post.tcl), for the ring's second run (ring_post.tcl) the routed block as a subcircuit (routed.tcl) and the cut-down deck (ring_deck.tcl), the arbiter's deck writer (mutex.tcl) and post script (mutex_post.tcl), its second methods and comparisons (mutex_calc.tcl with mutex_growth.tcl), and the arbiter's handover bench (handover.tcl, handover_post.tcl) with its second run (handover_calc.tcl) |
 | blocks/ | block Verilog and each block's flow settings: the handshake block (two clients arbitrated onto a pipeline) with its two timing constraint files, the five-stage Muller ring ring5 and its copy from kit gates ring5_kit |
 | flow/ | block file reader (settings.tcl), structural Verilog reader (netlist.tcl), SPEF reader (spef.tcl), OpenROAD place and route (pnr.tcl) with its SDF step (sdf.tcl), KLayout GDS merge |
 | lef/, cdl/, lib/, verilog/ | committed views, each naming its generator in its first line |
