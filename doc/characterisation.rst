@@ -464,21 +464,23 @@ In all, characterisation took 78 CPU-seconds, 7 % of the budget.
 CI time
 -------
 
-The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 20bd832 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1462 s in all. The same kind of run of commit 8662365 took 1169 s, before NAND2X1, MUTEX2X1, bench mutex with its second methods, the mutex_swap fault and the two-client handshake block were added.
+The budget for the whole of CI is 60 minutes on two cores. ``make check`` prints the time of each of its steps and runs two make jobs in each. The times below are from one run of ``bash .ci/run`` on a clean clone of commit 1c8acb5 beside a copy of the shared folder, under ``taskset -c 0,1`` with an empty HOME, which took 1843 s in all. The same kind of run of commit 20bd832 took 1462 s, before the arbiter's handover interlock and bench handover were added.
 
 ==================  ======  ==========================================================================================================================
 Step                Time    Work
 ==================  ======  ==========================================================================================================================
-``make all``        292 s   CDL and Magic layout of eight cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off
+``make all``        379 s   CDL and Magic layout of eight cells, function tables, extraction, arcs at three corners, Liberty, Verilog, the keeper-off
                             study, the handshake block and both rings routed, merged and given SDF files, the kit cells of ring5_kit extracted
-``make test``       240 s   963 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, bench hold's
+``make test``       280 s   1013 unit tests, one skipped as a known miss, among them the keeper fight bench at ss, the keeper-off second run, bench hold's
                             deck at ss over 1 ms and over 10 us at two steps, the held level and keeper-off calculations, bench mutex's deck at tt on the
-                            extracted arbiter and on the schematic with and without 0.1 fF, the arbiter's node growth and filter stage, OpenSTA on the
+                            extracted arbiter and on the schematic with and without 0.1 fF, the arbiter's node growth and filter stage, bench handover's
+                            deck at tt on the extracted arbiter with its grants' waveforms read a second time, OpenSTA on the
                             routed block in both directions and on each block's SDF, the OpenROAD flow runs and their refusals, the Icarus ring and
                             handshake tests on their SDF and the start test, the second run of ring5 at tt, the rendering of every document and the
                             characteriser's own ngspice runs
-``make variants``   52 s    thirteen cell variants through signoff's drc, lvs, lef and abutment
-``make signoff``    877 s   ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners, bench hold at
-                            three corners, bench mutex at three corners and in ten mismatch samples, both c2px1_swap faults, the three keeper_contact
-                            faults and both mutex_swap faults (184 s for the seven); its logic check took 690 s and its arcs check 556 s
+``make variants``   63 s    thirteen cell variants through signoff's drc, lvs, lef and abutment
+``make signoff``    1120 s  ``signoff run signoff/sicle.toml``, whole, with bench ring in both modes and its second run at three corners, bench hold at
+                            three corners, bench mutex at three corners and in ten mismatch samples, bench handover at three corners and at -40 and
+                            125 C, both c2px1_swap faults, the three keeper_contact faults and both mutex_swap faults (237 s for the seven); its logic
+                            check took 737 s and its arcs check 780 s
 ==================  ======  ==========================================================================================================================
