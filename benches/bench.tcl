@@ -48,6 +48,56 @@ proc bench::post {figures} {
     puts [report $result]
 }
 
+# options given as key and value pairs laid over their defaults; a lone or unknown option is refused
+proc bench::options {defaults arguments} {
+    if {[llength $arguments] % 2} {error "options come in pairs: '$arguments'"}
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {error "unknown option '$key' (one of [join [dict keys $options] {, }])"}
+        dict set options $key $value
+    }
+    return $options
+}
+
+# the nodes of a cell's ports in its port order: each pin that the map names takes its node, a power pin
+# vdd and a ground pin 0, and any other pin is refused with the bench's name
+proc bench::wiring {bench name circuit map} {
+    set nodes {}
+    foreach port [dict get $circuit ports] {
+        lassign $port pin direction
+        if {[dict exists $map $pin]} {
+            lappend nodes [dict get $map $pin]
+        } elseif {$direction eq "power"} {
+            lappend nodes vdd
+        } elseif {$direction eq "ground"} {
+            lappend nodes 0
+        } else {
+            error "$name: port $pin has no node in bench $bench"
+        }
+    }
+    return $nodes
+}
+
+# the nodes of an arbiter's ports: requests r1 r2 and grants g1 g2 in the order of its function, then the supplies
+proc bench::arbiter {bench name circuit} {
+    set function [dict get $circuit function]
+    if {![dict exists $function type] || [dict get $function type] ne "mutex"
+        || [llength [dict get $function requests]] != 2 || [llength [dict get $function grants]] != 2} {
+        error "$name has no two requests and two grants, so it is no arbiter for bench $bench"
+    }
+    lassign [dict get $function requests] r1 r2
+    lassign [dict get $function grants] g1 g2
+    return [wiring $bench $name $circuit [dict create $r1 r1 $r2 r2 $g1 g1 $g2 g2]]
+}
+
+# a bench script run from the command line: a refusal prints the script's name and the problem and exits 1
+proc bench::script {name command} {
+    if {[catch {uplevel #0 $command} problem]} {
+        puts stderr "$name: $problem"
+        exit 1
+    }
+}
+
 # a deck writer's command line, -out PATH and the writer's own options, written aside
 proc bench::write_deck {writer out arguments} {
     if {[llength $arguments] % 2} {error "options come in pairs: '$arguments'"}

@@ -24,61 +24,21 @@ namespace eval handover {
     }
 }
 
-# the deck's nodes for a cell's ports, in its port order, from a map of pin names
-proc handover::wiring {name circuit map} {
-    set nodes {}
-    foreach port [dict get $circuit ports] {
-        lassign $port pin direction
-        if {[dict exists $map $pin]} {
-            lappend nodes [dict get $map $pin]
-        } elseif {$direction eq "power"} {
-            lappend nodes vdd
-        } elseif {$direction eq "ground"} {
-            lappend nodes 0
-        } else {
-            error "$name: port $pin has no node in bench handover"
-        }
-    }
-    return $nodes
-}
-
-proc handover::arbiter {name circuit} {
-    set function [dict get $circuit function]
-    if {![dict exists $function type] || [dict get $function type] ne "mutex"
-        || [llength [dict get $function requests]] != 2 || [llength [dict get $function grants]] != 2} {
-        error "$name has no two requests and two grants, so it is no arbiter for bench handover"
-    }
-    lassign [dict get $function requests] r1 r2
-    lassign [dict get $function grants] g1 g2
-    return [wiring $name $circuit [dict create $r1 r1 $r2 r2 $g1 g1 $g2 g2]]
-}
-
-# a cell whose first input and output are named by the function's own pins
+# the nodes of a cell with one output: its first input, its output, and every other input on one node
 proc handover::stage {name circuit input output others} {
-    set function [dict get $circuit function]
-    set inputs {}
-    set outputs {}
-    foreach port [dict get $circuit ports] {
-        lassign $port pin direction
-        if {$direction eq "input"} {lappend inputs $pin}
-        if {$direction eq "output"} {lappend outputs $pin}
-    }
+    set inputs [topology::port_names $circuit input]
+    set outputs [topology::port_names $circuit output]
     if {[llength $outputs] != 1 || [llength $inputs] < 1} {
         error "$name has no single output and an input, so it cannot stand in bench handover"
     }
     set map [dict create [lindex $inputs 0] $input [lindex $outputs 0] $output]
     foreach pin [lrange $inputs 1 end] {dict set map $pin $others}
-    return [wiring $name $circuit $map]
+    return [bench::wiring handover $name $circuit $map]
 }
 
 proc handover::options {arguments} {
     variable defaults
-    set options $defaults
-    if {[llength $arguments] % 2} {error "options come in pairs: '$arguments'"}
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {error "unknown option '$key' (one of [join [dict keys $options] {, }])"}
-        dict set options $key $value
-    }
+    set options [bench::options $defaults $arguments]
     foreach key {-edge_ps -first_ns -second_ns -release_ns -stop_ns -step_ps} {
         set value [dict get $options $key]
         if {![ngspice::number $value] || $value <= 0} {error "$key must be a number above 0, not '$value'"}
@@ -119,7 +79,7 @@ proc handover::deck {args} {
     set options [options $args]
     set name [dict get $options -cell]
     lassign [bench::description $name] path circuit
-    set dut [arbiter $name $circuit]
+    set dut [bench::arbiter handover $name $circuit]
     set driver [dict get $options -driver]
     lassign [bench::description $driver] - driver_circuit
     set receiver [dict get $options -receiver]
@@ -203,14 +163,6 @@ proc handover::deck {args} {
     return [join $lines \n]\n
 }
 
-proc handover::main {arguments} {
-    variable deck
-    bench::write_deck handover::deck $deck $arguments
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {handover::main $argv} problem]} {
-        puts stderr "handover: $problem"
-        exit 1
-    }
+    bench::script handover {bench::write_deck handover::deck $handover::deck $argv}
 }

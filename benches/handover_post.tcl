@@ -96,13 +96,6 @@ proc handover::figures {log vdd} {
     return [dict create figures $figures notes $notes]
 }
 
-proc handover::post {} {
-    bench::post handover::figures
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch handover::post problem]} {
-        puts stderr "handover_post: $problem"
-        exit 1
-    }
+    bench::script handover_post {bench::post handover::figures}
 }

@@ -22,19 +22,11 @@ proc hold::keeper {name circuit} {
         && [dict get $params keeper] eq "on" && [dict get $params gated] eq "off"}]
 }
 
-proc hold::inputs {circuit} {
-    set inputs {}
-    foreach port [dict get $circuit ports] {
-        if {[lindex $port 1] eq "input"} {lappend inputs [lindex $port 0]}
-    }
-    return $inputs
-}
-
 # Y for one input vector: 1, 0, or hold when neither stack conducts
 proc hold::drive {circuit vector} {
     set function [dict get $circuit function]
     set level [dict create]
-    foreach input [inputs $circuit] bit [split $vector ""] {dict set level $input $bit}
+    foreach input [topology::port_names $circuit input] bit [split $vector ""] {dict set level $input $bit}
     set set 1
     foreach input [dict get $function set] {if {![dict get $level $input]} {set set 0}}
     set reset 1
@@ -46,7 +38,7 @@ proc hold::drive {circuit vector} {
 
 # every vector at which a C-element holds, or the given ones once each is checked
 proc hold::patterns {name circuit {given {}}} {
-    set inputs [inputs $circuit]
+    set inputs [topology::port_names $circuit input]
     set count [llength $inputs]
     if {$given eq ""} {
         for {set value 0} {$value < (1 << $count)} {incr value} {
@@ -75,7 +67,7 @@ proc hold::patterns {name circuit {given {}}} {
 proc hold::instance {name circuit level vector} {
     set net [string tolower ${name}_[expr {$level ? "high" : "low"}]_$vector]
     set nodes {}
-    foreach input [inputs $circuit] bit [split $vector ""] {
+    foreach input [topology::port_names $circuit input] bit [split $vector ""] {
         if {$bit == $level} {
             lappend nodes [expr {$level ? "hi" : "lo"}]
         } else {
@@ -121,12 +113,8 @@ proc hold::deck {args} {
     variable window_us
     variable step_ns
     variable root
-    set options [dict create -cells "" -patterns {} -study $study -window_us $window_us -settle_ns $settle_ns -step_ns $step_ns]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {error "unknown option '$key' (one of [join [dict keys $options] {, }])"}
-        dict set options $key $value
-    }
-    if {[llength $args] % 2} {error "options come in pairs: '$args'"}
+    set options [bench::options [dict create -cells "" -patterns {} -study $study -window_us $window_us \
+        -settle_ns $settle_ns -step_ns $step_ns] $args]
     foreach key {-window_us -settle_ns -step_ns} {number $key [dict get $options $key]}
     set settle [dict get $options -settle_ns]
     set window [dict get $options -window_us]
@@ -240,14 +228,6 @@ proc hold::simulate {corner_name folder args} {
     return [figures $log [dict get $corner vdd]]
 }
 
-proc hold::main {arguments} {
-    variable deck
-    bench::write_deck hold::deck $deck $arguments
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {hold::main $argv} problem]} {
-        puts stderr "hold: $problem"
-        exit 1
-    }
+    bench::script hold {bench::write_deck hold::deck $hold::deck $argv}
 }

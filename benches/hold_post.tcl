@@ -119,17 +119,6 @@ proc hold::figures {log vdd} {
     return [dict create figures $figures notes $notes]
 }
 
-proc hold::report {result} {
-    return [bench::report $result]
-}
-
-proc hold::post {} {
-    bench::post hold::figures
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch hold::post problem]} {
-        puts stderr "hold_post: $problem"
-        exit 1
-    }
+    bench::script hold_post {bench::post hold::figures}
 }

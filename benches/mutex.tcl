@@ -27,33 +27,9 @@ namespace eval mutex {
 
 # the deck's node for each port: requests r1 r2, grants g1 g2, then the supplies
 proc mutex::nodes {name circuit} {
-    set function [dict get $circuit function]
-    set requests {}
-    set grants {}
-    if {[dict exists $function type] && [dict get $function type] eq "mutex"} {
-        set requests [dict get $function requests]
-        set grants [dict get $function grants]
-    }
-    if {[llength $requests] != 2 || [llength $grants] != 2} {
-        error "$name has no two requests and two grants, so it is no arbiter for bench mutex"
-    }
+    set nodes [bench::arbiter mutex $name $circuit]
     foreach net {Q1 Q2} {
         if {$net ni [dict get $circuit nets]} {error "$name has no latch node $net for the growth probe"}
-    }
-    set nodes {}
-    foreach port [dict get $circuit ports] {
-        lassign $port pin direction
-        if {[set index [lsearch -exact $requests $pin]] >= 0} {
-            lappend nodes r[expr {$index + 1}]
-        } elseif {[set index [lsearch -exact $grants $pin]] >= 0} {
-            lappend nodes g[expr {$index + 1}]
-        } elseif {$direction eq "power"} {
-            lappend nodes vdd
-        } elseif {$direction eq "ground"} {
-            lappend nodes 0
-        } else {
-            error "$name: port $pin is neither a request, a grant nor a supply"
-        }
     }
     return $nodes
 }
@@ -96,12 +72,7 @@ proc mutex::sweep {option limits per_decade} {
 
 proc mutex::options {arguments} {
     variable defaults
-    set options $defaults
-    if {[llength $arguments] % 2} {error "options come in pairs: '$arguments'"}
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {error "unknown option '$key' (one of [join [dict keys $options] {, }])"}
-        dict set options $key $value
-    }
+    set options [bench::options $defaults $arguments]
     foreach key {-resolution_fs -edge_ps -ramp_ps -settle_ps -stop_ns -step_ps -load_ff} {
         positive $key [dict get $options $key]
     }
@@ -314,14 +285,6 @@ proc mutex::simulate {corner_name folder args} {
     return [figures $log [dict get $corner vdd]]
 }
 
-proc mutex::main {arguments} {
-    variable deck
-    bench::write_deck mutex::deck $deck $arguments
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {mutex::main $argv} problem]} {
-        puts stderr "mutex: $problem"
-        exit 1
-    }
+    bench::script mutex {bench::write_deck mutex::deck $mutex::deck $argv}
 }

@@ -300,12 +300,7 @@ proc mutex_calc::grants {log vdd where} {
 # loser's peak of the whole arbiter against that of its filter stage alone
 proc mutex_calc::loser_peak {corner_name args} {
     variable skew_fs
-    set options [dict create -netlist "" -skew_fs $skew_fs -samples ""]
-    if {[llength $args] % 2} {error "options come in pairs: '$args'"}
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {error "unknown option '$key' (one of [join [dict keys $options] {, }])"}
-        dict set options $key $value
-    }
+    set options [bench::options [dict create -netlist "" -skew_fs $skew_fs -samples ""] $args]
     set corner [corners::corner $corner_name]
     set path [dict get $options -netlist]
     if {$path eq ""} {set path [schematic MUTEX2X1]}

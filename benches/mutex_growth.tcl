@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval mutex_calc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -291,12 +292,7 @@ proc mutex_calc::node_growth {path cell nodes levels corner_name args} {
     variable kick
     variable stop_ns
     variable step_ps
-    set options [dict create -loads {} -name ""]
-    if {[llength $args] % 2} {error "options come in pairs: '$args'"}
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {error "unknown option '$key' (one of [join [dict keys $options] {, }])"}
-        dict set options $key $value
-    }
+    set options [bench::options [dict create -loads {} -name ""] $args]
     set corner [corners::corner $corner_name]
     set cell [cell_name $cell]
     if {[llength $nodes] != 2 || [string toupper [lindex $nodes 0]] eq [string toupper [lindex $nodes 1]]} {

@@ -247,17 +247,6 @@ proc mutex::figures {log vdd} {
     return [dict create figures $figures notes $notes]
 }
 
-proc mutex::report {result} {
-    return [bench::report $result]
-}
-
-proc mutex::post {} {
-    bench::post mutex::figures
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch mutex::post problem]} {
-        puts stderr "mutex_post: $problem"
-        exit 1
-    }
+    bench::script mutex_post {bench::post mutex::figures}
 }

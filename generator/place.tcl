@@ -118,16 +118,10 @@ proc place::heights {columns row} {
 # inputs are pins on their gate pads, outputs on their contacted diffusion
 proc place::column_is_pin {circuit column} {
     if {[is_break $column]} {return 0}
-    set inputs {}
-    set outputs {}
-    foreach port [dict get $circuit ports] {
-        lassign $port name direction
-        if {$direction eq "input"} {lappend inputs $name}
-        if {$direction eq "output"} {lappend outputs $name}
-    }
     if {[dict get $column kind] eq "gate"} {
-        return [expr {[dict get $column net] in $inputs}]
+        return [expr {[dict get $column net] in [topology::port_names $circuit input]}]
     }
+    set outputs [topology::port_names $circuit output]
     foreach row {n p} {
         if {[dict get $column $row] ne "" && [dict get $column $row contact] && [dict get $column $row net] in $outputs} {
             return 1

@@ -414,9 +414,12 @@ proc topology::nets {circuit} {
     return $nets
 }
 
-proc topology::port_names {circuit} {
+# the names of a cell's ports in their order, or of those of one direction (input, output, power, ground)
+proc topology::port_names {circuit {direction ""}} {
     set names {}
-    foreach port [dict get $circuit ports] {lappend names [lindex $port 0]}
+    foreach port [dict get $circuit ports] {
+        if {$direction eq "" || [lindex $port 1] eq $direction} {lappend names [lindex $port 0]}
+    }
     return $names
 }
 

@@ -11,24 +11,11 @@ file mkdir $work
 # ngspice::run sets PDK for ngspice, and it is put back before cleanupTests compares the environment
 set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
 
-proc case_log {} {
-    return [text [file join $::cases tt.log.txt]]
-}
-
 # the figures of the tt case log, with changes given as point, name and value
 proc figures {{changes {}} {vdd 1.2}} {
     set log [case_log]
     foreach {point name value} $changes {set log [change $log $point $name $value]}
     return [handover::figures $log $vdd]
-}
-
-proc figure {result name} {
-    if {![dict exists $result figures $name]} {return "none"}
-    return [dict get $result figures $name]
-}
-
-proc notes {result pattern} {
-    return [lsearch -all -inline -glob [dict get $result notes] $pattern]
 }
 
 # changes that set every run's lower grant to 0.1 V, so that one run alone can set the figure
@@ -88,6 +75,13 @@ test handover-not-arbiter {a cell without two requests and two grants, and a dri
     list [catch {handover::deck -cell C2X1} one] $one [catch {handover::deck -driver MUTEX2X1} two] $two \
         [catch {handover::deck -receiver TIE} three] $three
 } -result {1 {C2X1 has no two requests and two grants, so it is no arbiter for bench handover} 1 {MUTEX2X1 has no single output and an input, so it cannot stand in bench handover} 1 {TIE has no single output and an input, so it cannot stand in bench handover}}
+
+test handover-extra-pin {an arbiter with a pin that is neither a request, a grant nor a supply is refused} -body {
+    set circuit [dict create ports {{R1 input} {R2 input} {EN input} {G1 output} {G2 output} {VDD power} {VSS ground}} \
+        function {type mutex requests {R1 R2} grants {G1 G2}}]
+    list [catch {bench::arbiter handover ARB $circuit} problem] $problem \
+        [bench::arbiter handover ARB [dict set circuit ports {{G2 output} {VSS ground} {R2 input} {VDD power} {G1 output} {R1 input}}]]
+} -result {1 {ARB: port EN has no node in bench handover} {g2 0 r2 vdd g1 r1}}
 
 test handover-main-keeps {a refused command line leaves the last deck in place} -body {
     set out [file join $work kept.sp]

@@ -30,6 +30,22 @@ proc pair {{verilog pair.v} {spef pair.spef.txt}} {
     return [routed::block $verilog $spef [file join $::cases extracted]]
 }
 
+# the case log of a bench at a corner, from the folder that $::cases names
+proc case_log {{corner tt}} {
+    return [text [file join $::cases $corner.log.txt]]
+}
+
+# a figure of a post script's result, or none where it printed none
+proc figure {result name} {
+    if {![dict exists $result figures $name]} {return "none"}
+    return [dict get $result figures $name]
+}
+
+# the notes of a post script's result that match a glob pattern
+proc notes {result pattern} {
+    return [lsearch -all -inline -glob [dict get $result notes] $pattern]
+}
+
 # a case log of ngspice with one measurement of one point set to a new value
 proc change {log point name value} {
     set start [string first "point $point\n" $log]

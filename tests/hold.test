@@ -13,16 +13,12 @@ set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : ""}]
 
 # the figures of the ss case log with some of its lines changed
 proc figures {{changes {}} {vdd 1.08}} {
-    set log [text [file join $::cases ss.log.txt]]
+    set log [case_log ss]
     foreach {from to} $changes {
         if {[string first $from $log] < 0} {error "test setup: '$from' is not in the case log"}
         set log [string map [list $from $to] $log]
     }
     return [hold::figures $log $vdd]
-}
-
-proc figure {result name} {
-    return [dict get $result figures $name]
 }
 
 proc post {changes} {

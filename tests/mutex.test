@@ -24,24 +24,11 @@ proc mirror {log} {
     return [join $lines \n]
 }
 
-proc case_log {} {
-    return [text [file join $::cases tt.log.txt]]
-}
-
 # the figures of the tt case log, with changes given as point, name and value
 proc figures {{changes {}} {vdd 1.2}} {
     set log [case_log]
     foreach {point name value} $changes {set log [change $log $point $name $value]}
     return [mutex::figures $log $vdd]
-}
-
-proc figure {result name} {
-    if {![dict exists $result figures $name]} {return "none"}
-    return [dict get $result figures $name]
-}
-
-proc notes {result pattern} {
-    return [lsearch -all -inline -glob [dict get $result notes] $pattern]
 }
 
 proc post {changes} {

@@ -291,6 +291,12 @@ test topology-MUTEX2X1-filter {each grant's pull-up is supplied from the other l
     list [terminals $circuit MNG1] [terminals $circuit MPG1] [terminals $circuit MNG2] [terminals $circuit MPG2]
 } -result {{G1 Q1 VSS} {G1 Q1 Q2} {G2 Q2 VSS} {G2 Q2 Q1}}
 
+test topology-port-directions {the ports of one direction keep the cell's port order, and a direction with no port gives none} -body {
+    set c [cell MUTEX2X1]
+    list [topology::port_names $c input] [topology::port_names $c output] [topology::port_names $c power] \
+        [topology::port_names $c ground] [topology::port_names [cell FILL1] input]
+} -result {{R1 R2} {G1 G2} VDD VSS {}}
+
 test topology-MUTEX2X1-poly {the grants' complements ride the poly line below the n row} -body {
     dict get [cell MUTEX2X1] poly
 } -result {GB1 below GB2 below}
