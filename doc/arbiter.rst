@@ -42,7 +42,7 @@ The second half (MN2A to MPI2) is the mirror image, with R2, Q2, G2 and GB2. Eve
 Sizing
 ------
 
-The resolution time constant tau is the latch nodes' capacitance over the transconductance of the cross-coupled pair at the balance point, so the sizing keeps the latch nodes light. The cross-coupled nMOS are 1.0 um, next to the latch node, and the request and hold nMOS below them are as wide as the poly line under the n row allows (1.15 um), because while the latch resolves they are only a resistance under the pair's source. The pMOS gated by the other latch node is 1.0 um, because it adds to the pair's transconductance. The pMOS gated by the request is off while the latch resolves. It is 0.6 um, enough to restore the node when the request falls, and tall enough for the VDD contact beside it. The two hold pMOS are the least width, since they only keep the node high while the other grant falls. The filter's gates load the latch nodes, so the filter is 0.3 um nMOS and 0.6 um pMOS. The sense inverter's nMOS is twice its pMOS, so that its output rises only once the grant is well below half the supply. Each grant is pulled up through the 0.6 um filter pMOS from the other latch node. That drives a few C-element inputs, and G1 rises 168 ps after R1 at tt into 7 fF (the Verilog model's specify delay). A block that loads a grant heavily should buffer it.
+The resolution time constant tau is the latch nodes' capacitance over the transconductance of the cross-coupled pair at the balance point, so the sizing keeps the latch nodes light. The cross-coupled nMOS are 1.0 um, next to the latch node, and the request and hold nMOS below them are as wide as the poly line under the n row allows (1.15 um), because while the latch resolves they are only a resistance under the pair's source. The pMOS gated by the other latch node is 1.0 um, because it adds to the pair's transconductance. The pMOS gated by the request is off while the latch resolves. It is 0.6 um, enough to restore the node when the request falls, and tall enough for the VDD contact beside it. The two hold pMOS are the least width, since they only keep the node high while the other grant falls. The filter's gates load the latch nodes, so the filter is 0.3 um nMOS and 0.6 um pMOS. The sense inverter's nMOS is twice its pMOS, so that its output rises only once the grant is well below half the supply. Each grant is pulled up through the 0.6 um filter pMOS from the other latch node. That drives a few C-element inputs, and G1 rises 180 ps after R1 at tt into 7 fF (the Verilog model's specify delay). A block that loads a grant heavily should buffer it.
 
 The cell is drawn as two diffusion runs, one for each latch half with its filter, with a break between them in which two poly bars carry Q1 and Q2 under each other's straps, and each sense inverter as an island of its own at the cell edge. The inverter's output crosses under its grant's strap on a poly line below the n row, so the latch nodes keep to the two Metal1 tracks of the gap (doc/template.rst, Device rows and Poly lines).
 

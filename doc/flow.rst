@@ -182,7 +182,7 @@ The C-elements have no reset, so every stage stays at x until nets are forced. E
         release dut.free;
     end
 
-Each step lasts over eight times the largest delay in the models' specify blocks (0.622 ns, MUTEX2X1's R1 to G2 at ss). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle of client 1. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only the C-element outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
+Each step lasts over eight times the largest delay in the models' specify blocks (0.606 ns, MUTEX2X1's R1 to G2 at ss). ``tests/cases/handshake_start.v`` starts the routed block in this way and runs one four-phase cycle of client 1. ``tests/icarus_start.test`` checks that no net is x from the start on, that the stages stay at x without the start or with only the C-element outputs forced, and that the lines above are the testbench's own. The ring test starts ring5 in the same way from the ``.ic`` state of bench ring (``tests/icarus_ring.tcl``).
 
 Two clients
 ~~~~~~~~~~~
@@ -206,7 +206,7 @@ pattern       the run holds no handover in either order, no pair of requests in 
 
 The test prints its counts and a last line ``icarus_handshake: PASS`` or ``icarus_handshake: FAIL:`` with the problem, and exits with status 1 on a failure. ``tests/icarus_handshake.test`` runs it on the routed block, with and without the SDF, and on copies of the routed netlist with planted faults. With the gates bypassed, each grant straight into its merge inverter and its acknowledge, the test fails on the acknowledge order. With client 1's acknowledge taken from the passed grant of client 2, the block stops. A missing netlist, model or SDF fails the test as well.
 
-On the block of commit 170ba08 built by ``make all``, ``tclsh tests/icarus_handshake.tcl`` on the SDF gives 11 handovers from client 1 to client 2 and 9 from client 2 to client 1 among the 40 requests, and 20 back-to-back requests. In the copy with the gates bypassed, on the block of commit fb5a6bf with the MUTEX2X1 model of commit 2c31a2f, the first failure comes in the round in which both clients request in one step. G1 falls 84 ps before G2 rises, and ack2 rises 71 ps after G2, before stage 0 has fallen.
+On the block of commit 170ba08 built by ``make all``, and again on the block with the 24-site MUTEX2X1 of commit e7c2971, ``tclsh tests/icarus_handshake.tcl`` on the SDF gives 11 handovers from client 1 to client 2 and 9 from client 2 to client 1 among the 40 requests, and 20 back-to-back requests. In the copy with the gates bypassed, on the block of commit fb5a6bf with the MUTEX2X1 model of commit 2c31a2f, the first failure comes in the round in which both clients request in one step. G1 falls 84 ps before G2 rises, and ack2 rises 71 ps after G2, before stage 0 has fallen.
 
 Delay files
 -----------
