@@ -127,7 +127,7 @@ Timing and power
 
 An input that moves an output one way only, as C2PX1's P raises Y but never lowers it, has that edge's tables alone. char/liberty.tcl refuses an edge that no move of the function table gives, and a move of the table that has no arc.
 
-MUTEX2X1 has six arcs. Each grant rises and falls with its own request, and the waiting grant rises when the winner's request falls (R1 to G2 and R2 to G1, negative unate, rise only). The waiting arc's side state has both requests at 1 and the other grant held, which the set-up reaches by raising the waiting request after the winner's. A release falls from two side states, the winner alone or with the other request waiting, and the slower is taken.
+MUTEX2X1 has six arcs. Each grant rises and falls with its own request, and the waiting grant rises when the winner's request falls (R1 to G2 and R2 to G1, negative unate, rise only). The waiting arc's side state has both requests at 1 and the other grant held, which the set-up reaches by raising the waiting request after the winner's. A release falls from two side states, the winner alone or with the other request waiting, and the slower is taken. The other grant carries no load while an arc is timed. The waiting grant rises only once the released grant has fallen, so a load on the released grant makes R1 to G2 and R2 to G1 slower than the tables give (doc/arbiter.rst, Bench handover).
 
 A cell that holds state on two outputs has a statetable with an internal node for each output, named I and the output (IG1 and IG2), and each output's ``state_function`` is its node. An input vector whose outputs do not depend on their levels before has one row with ``-`` for them. Otherwise it has a row for each level before, with N where an output keeps its level and X where the table gives X.
 
